@@ -1,0 +1,44 @@
+* rostank edges bench: code 11 and code 0 at both tuning ends
+* ----------------------------------------------------------------------
+* edges.sp  tuning edges at the temperature extremes
+* ----------------------------------------------------------------------
+
+.include rostank_tb.inc
+.options klu
+
+.control
+set num_threads=1
+save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
+
+* code 11 at both ends, then code 0 at both ends; a vtune step waits
+* for the varactor bias, which settles with a 14 ns time constant
+let npoints  = 4
+let tedge    = 100p
+let twindow  = 10n
+let ncycles  = 24
+let fdrift_limit_pct = 0.1
+compose point_code  values 11 11 0 0
+compose point_vtune values 0.2 1.2 1.2 0.2
+compose point_time  values 300n 120n 60n 120n
+.include schedule.inc
+
+tran 4p $&tstop 0 4p
+.include points.inc
+
+if ncounted = npoints
+  let f_low = f_mhz[0]
+  if f_mhz[1] < f_low
+    let f_low = f_mhz[1]
+  end
+  let f_high = f_mhz[2]
+  if f_mhz[3] > f_high
+    let f_high = f_mhz[3]
+  end
+  echo "f_low_mhz = $&f_low"
+  echo "f_high_mhz = $&f_high"
+else
+  echo "only $&ncounted of $&npoints points counted, so no edge is printed"
+end
+.endc
+
+.end

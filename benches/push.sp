@@ -1,0 +1,127 @@
+* rostank push bench: pushing and supply current near 4.8 GHz
+* ----------------------------------------------------------------------
+* push.sp  supply pushing and current at 4.8 GHz
+* ----------------------------------------------------------------------
+
+.include rostank_tb.inc
+.options klu
+
+.control
+set num_threads=1
+save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
+
+* search: codes 0 to 7 at vtune 0.2 V, then back at 1.2 V
+let f_target = 4800
+let ncodes   = 8
+let npoints  = 2*ncodes
+let tedge    = 100p
+let twindow  = 10n
+let ncycles  = 24
+let fdrift_limit_pct = 0.1
+let point_code  = vector(npoints)
+let point_vtune = vector(npoints)
+let point_time  = vector(npoints)
+let kpoint = 0
+while kpoint < npoints
+  let point_code[kpoint] = kpoint
+  let point_vtune[kpoint] = 0.2
+  let point_time[kpoint] = 50n
+  if kpoint >= ncodes
+    let point_code[kpoint] = 2*ncodes - 1 - kpoint
+    let point_vtune[kpoint] = 1.2
+  end
+  let kpoint = kpoint + 1
+end
+let point_time[0] = 250n
+let point_time[ncodes] = 120n
+.include schedule.inc
+tran 4p $&tstop 0 4p
+.include points.inc
+
+* the code that holds 4.8 GHz furthest from its ends, tuning by interpolation
+let best_code = -1
+let best_margin = 0
+let best_vtune = 0
+let code = 0
+while code < ncodes
+  let first = code
+  let second = 2*ncodes - 1 - code
+  let f_one = f_mhz[first]
+  let f_two = f_mhz[second]
+  let v_one = point_vtune[first]
+  let v_two = point_vtune[second]
+  if (f_one > 0) & (f_two > 0) & (f_one <> f_two)
+    let margin = (f_target - f_one)*(f_two - f_target)/(f_two - f_one)^2
+    if margin > best_margin
+      let best_margin = margin
+      let best_code = code
+      let best_vtune = v_one + (v_two - v_one)*(f_target - f_one)/(f_two - f_one)
+    end
+  end
+  let code = code + 1
+end
+echo "4.8 GHz search: code $&best_code, vtune $&best_vtune V"
+
+* a new analysis hides the vectors of the last one, so the setting moves
+* to the constants plot through string variables
+set search_code = "$&best_code"
+set search_vtune = "$&best_vtune"
+setplot const
+let best_code = $search_code
+let best_vtune = $search_vtune
+
+if best_code >= 0
+  * hold that setting and step the supply by 50 mV with a 1 ns edge
+  let npoints = 2
+  let point_code = vector(2)
+  let point_vtune = vector(2)
+  let point_time = vector(2)
+  let point_code[0] = best_code
+  let point_code[1] = best_code
+  let point_vtune[0] = best_vtune
+  let point_vtune[1] = best_vtune
+  let point_time[0] = 10n
+  let point_time[1] = 10n
+.include schedule.inc
+
+  let t_step = 400n
+  let supply_step = 50m
+  let supply_pwl = vector(6)
+  let supply_pwl[0] = 0
+  let supply_pwl[1] = supply_level
+  let supply_pwl[2] = t_step
+  let supply_pwl[3] = supply_level
+  let supply_pwl[4] = t_step + 1n
+  let supply_pwl[5] = supply_level + supply_step
+  alter @vsupply[pwl] = supply_pwl
+
+  * two windows of 115 ns hold 500 cycles down to 4.35 GHz
+  let first_start = 280n
+  let first_end = 395n
+  let second_start = 480n
+  let second_end = 595n
+  let tstop = 600n
+  let tsave = first_start - 10n
+  save v(xdut.tankp) v(xdut.tankn) v(vdd) vsupply#branch
+  tran 1p $&tstop $&tsave 1p
+  let vtank = v(xdut.tankp) - v(xdut.tankn)
+
+  let supply_current = 0
+  meas tran supply_current avg vsupply#branch from=$&first_start to=$&first_end
+  let idd_ma = -1000*supply_current
+  echo "idd_ma = $&idd_ma"
+
+  * full precision, because 62 ppm over 500 cycles is 6.5 ps
+  set numdgt=15
+  wrdata push_wave.txt vtank v(vdd)
+  echo "first_start $&first_start" > push_windows.txt
+  echo "first_end $&first_end" >> push_windows.txt
+  echo "second_start $&second_start" >> push_windows.txt
+  echo "second_end $&second_end" >> push_windows.txt
+  echo "cycles 500" >> push_windows.txt
+else
+  echo "no code holds 4.8 GHz, so nothing is printed"
+end
+.endc
+
+.end

@@ -1,0 +1,157 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  review findings against the rostank plan
+.. ----------------------------------------------------------------------
+
+============================
+rostank design review record
+============================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it at the worst corner with real loads. The table below keeps
+each finding with its failing case, its severity, the fix taken and the run
+that covers it. Estimates in the failing cases are hand calculations from
+the plan, not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A core cross-coupled at DC on both pairs needs two stacked
+       thresholds, about 1.5 to 1.6 V at ss_cold, and cannot start on 1.45 V.
+     - high
+     - The nfet_01v8_lvt pair is cross-coupled through MIM with its gates
+       biased from an ibias mirror through res_high_po, so the core current
+       is set by ibias.
+     - whole (startup, function) and tune at ss_cold, code 11
+   * - R2
+     - The code-0 capacitance budget left out the 15 off bank units and the
+       core. At an on/off ratio of 4 the off bank alone is 327 fF and code 0
+       lands near 4.8 GHz.
+     - high
+     - Itemized code-0 budget, unit on/off ratio of at least 7, switch Q of
+       at least 20 at 3.2 GHz, start-up loop gain of at least 2 at code 11.
+     - tune_high at ss_cold; the bank unit run recorded in the README
+   * - R3
+     - Margins summed in frequency and an understated MIM spread leave the
+       tuning edges short at ff_hot and ss_cold.
+     - high
+     - Budget kept in capacitance with f proportional to C^-1/2, typical
+       targets of 5.40 and 3.20 GHz, wire-load estimate as a lower bound.
+     - tune_low, tune_high and their mismatch rows
+   * - R4
+     - A varactor DC-coupled to the tank puts its C-V step outside 0.2 to
+       1.2 V of vtune and opens gaps at low codes.
+     - high
+     - The varactor is coupled through MIM and biased through res_high_po,
+       so the step sits inside the tuning range.
+     - tune_overlap; channels
+   * - R5
+     - Each tuning edge was tested only at the temperature that helps it.
+       Code 0 at ss and 85 C can lose channel 26 while every row passes.
+     - high
+     - Rows tune_low_temperature and tune_high_temperature at -40 and 85 C
+       at every corner.
+     - edges
+   * - R6
+     - With the pass device outside the Miller loop, the output pole limits
+       the loop to about 97 kHz and start-up takes about 8 us.
+     - high
+     - The pass device sits inside the Miller loop (capacitors close on
+       vreg), and the pass-gate driver slews 1 V well inside 100 ns.
+     - loop (phase_margin at 0.5 and 8 mA); whole (startup, psrr)
+   * - R7
+     - Rejection from .ac at the balanced point sees the core as about
+       75 Ohm instead of about 480 Ohm, reading 29 dB where the circuit
+       gives 16 dB.
+     - medium
+     - Rejection is measured in the whole bench with the core oscillating,
+       from one period of 1 MHz ripple on vdd through the rail's impedance.
+     - whole (psrr)
+   * - R8
+     - Short kicked transients read frequency before vreg settles, and
+       settling every point separately costs hours.
+     - high
+     - One settled run per corner or sample, code and vtune stepped through
+       real-edged sources, a window after a dwell, vreg drift below 1 mV
+       printed and enforced for every point.
+     - tune, edges, channels, divide, push
+   * - R9
+     - A dying tank still reads a plausible frequency, a failed measure
+       keeps its old value in a loop, and start-up was shown only at the
+       easiest code.
+     - medium
+     - Every point prints its swing and counts only at half the settled
+       swing or more, measures are reset on every pass, a failed measure
+       voids the run, the tank is started by about 1 mV of seeded noise, and
+       whole runs at code 11.
+     - tune, edges, channels, divide; whole
+   * - R10
+     - Pushing of 6 MHz/V is a 62 ppm step, below the difference between two
+       separate runs with different time steps.
+     - medium
+     - One run per corner with vdd stepped 50 mV by a real edge, two equal
+       windows of 500 cycles, maximum step 1 ps.
+     - push; tests of the frequency-step measurement on a known 62 ppm step
+       in both directions
+   * - R11
+     - The core's sensitivity to vreg of 300 to 450 MHz/V near a varactor
+       step needs more than 40 dB of line regulation.
+     - medium
+     - Line regulation of at least 60 dB at every corner, CML input biased
+       from vreg, small input coupling capacitors.
+     - push
+   * - R12
+     - Off bank switches had no safe bias. Biased at 1.45 V they peak at
+       2.03 V, biased at 0 V they conduct in each trough.
+     - medium
+     - Off nodes are biased near 0.8 V from a vreg divider through
+       res_high_po.
+     - tune (peak switch voltages printed)
+   * - R13
+     - Codes 0, 4, 8 and 11 cannot separate the bank bits, and comparing the
+       model at its own fit points checks the fit against itself.
+     - medium
+     - Fit per bit on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V, compare
+       all 12 codes at 0.45 and 0.95 V, bank fault in bit 1.
+     - model (not built yet, listed as pending)
+   * - R14
+     - The CI estimate left out fault reruns and the drawn core.
+     - medium
+     - Fault and layout runs counted, bench times recorded.
+     - CI time record in the README
+   * - R15
+     - The band-select logic holds one fixed code table. At ff_hot the
+       capacitance falls by about 10 % and code 9 moves from 3378 to
+       3526 MHz up to 3560 to 3715 MHz, so channel 0 is given a code that
+       cannot reach it while every row passes at tt.
+     - high
+     - rostank_band_select takes a signed code offset per band, set by
+       frequency calibration and clamped to codes 0 to 11, and its bench runs
+       against the model's coefficients from all three corners.
+     - logic_bench (not built yet, listed as pending)
+   * - R16
+     - With pd asserted the TSPC divider keeps its state on floating nodes.
+       Leakage drifts them to mid-rail within microseconds, so later stages
+       conduct and out4 is undefined.
+     - medium
+     - rostank_tspc_div2 has a pd input that forces every dynamic node and
+       out4 to a defined level.
+     - prescaler power-down run recorded in the README
+   * - R17
+     - Three blocks with diode-connected ibias inputs share the 20 uA pin, so
+       each gets about 6.7 uA and the loop bench judges the regulator at
+       three times its bias.
+     - medium
+     - rostank_bias takes the 20 uA and gives the regulator, core and CML
+       divider their own stated currents on separate ports. The loop bench
+       includes it.
+     - loop

@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------
+* rostank.spice  wideband LC VCO IP, top level
+* ----------------------------------------------------------------------
+
+.subckt rostank vdd vss vref ibias pd code3 code2 code1 code0 vtune
++ out2p out2n out2qp out2qn out4
+
+* bias distribution
+xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
+
+* core regulator; tap and feedback are one net here and open only in the loop bench
+xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
+
+* oscillator and its off-core inductor
+xvco      vreg vss ibias_core tankp tankn code3 code2 code1 code0 vtune rostank_vco
+xinductor tankp tankn rostank_inductor
+
+* dividers
+xprescaler vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn out4
++ rostank_prescaler
+
+.ends rostank

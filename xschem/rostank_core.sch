@@ -1,0 +1,136 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------
+rostank_core.sch  complementary cross-coupled VCO core
+--------------------------------------------------------} -40 -400 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -40 -300 0 0 {name=p1 lab=vreg}
+C {devices/iopin.sym} -40 -270 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -40 -240 0 0 {name=p3 lab=ibias}
+C {devices/iopin.sym} -40 -210 0 0 {name=p4 lab=tankp}
+C {devices/iopin.sym} -40 -180 0 0 {name=p5 lab=tankn}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MP1
+L=0.15
+W=80
+nf=16
+mult=1
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
+nrd=0.00362 nrs=0.00362
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l1 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 220 -120 0 0 {name=l2 sig_type=std_logic lab=tankp}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l3 sig_type=std_logic lab=tankn}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l4 sig_type=std_logic lab=vreg}
+T {W 80: tank common mode near 0.5 V at 1.4 mA} 260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MP2
+L=0.15
+W=80
+nf=16
+mult=1
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
+nrd=0.00362 nrs=0.00362
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -180 0 0 {name=l5 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 620 -120 0 0 {name=l6 sig_type=std_logic lab=tankn}
+C {devices/lab_pin.sym} 580 -150 0 0 {name=l7 sig_type=std_logic lab=tankp}
+C {devices/lab_pin.sym} 620 -150 0 0 {name=l8 sig_type=std_logic lab=vreg}
+T {W 80: tank common mode near 0.5 V at 1.4 mA} 660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=MN1
+L=0.15
+W=40
+nf=10
+mult=1
+ad=5.8
+pd=42.9
+as=6.96
+ps=51.48
+nrd=0.00725 nrs=0.00725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l9 sig_type=std_logic lab=tankp}
+C {devices/lab_pin.sym} 220 180 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l11 sig_type=std_logic lab=gaten}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {W 40: loop gain 2.2 at code 11, ss_cold} 260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=MN2
+L=0.15
+W=40
+nf=10
+mult=1
+ad=5.8
+pd=42.9
+as=6.96
+ps=51.48
+nrd=0.00725 nrs=0.00725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l13 sig_type=std_logic lab=tankn}
+C {devices/lab_pin.sym} 620 180 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l15 sig_type=std_logic lab=gatep}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {W 40: loop gain 2.2 at code 11, ss_cold} 660 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -150 0 0 {name=CCN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -180 0 0 {name=l17 sig_type=std_logic lab=tankn}
+C {devices/lab_pin.sym} 1000 -120 0 0 {name=l18 sig_type=std_logic lab=gaten}
+T {14 x 14: 0.4 pF, passes about 90 % of the swing} 1030 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -150 0 0 {name=CCP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -180 0 0 {name=l19 sig_type=std_logic lab=tankp}
+C {devices/lab_pin.sym} 1400 -120 0 0 {name=l20 sig_type=std_logic lab=gatep}
+T {14 x 14: 0.4 pF, passes about 90 % of the swing} 1430 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 150 0 0 {name=RBN
+W=0.35
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 120 0 0 {name=l21 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1000 180 0 0 {name=l22 sig_type=std_logic lab=gaten}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {L 40: 37 kOhm, under 1 % of the tank loss} 1030 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 150 0 0 {name=RBP
+W=0.35
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 120 0 0 {name=l24 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1400 180 0 0 {name=l25 sig_type=std_logic lab=gatep}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {L 40: 37 kOhm, under 1 % of the tank loss} 1430 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 450 0 0 {name=MR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69048 nrs=0.69048
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 420 0 0 {name=l27 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 450 0 0 {name=l29 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {W 0.42: 10 uA diode, pair device about 140 times it} 260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 420 0 0 {name=l31 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1000 480 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {20 x 20: 0.8 pF, holds the mirror gate quiet} 1030 480 0 0 0.2 0.2 {}

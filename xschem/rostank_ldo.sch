@@ -1,0 +1,791 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+rostank_ldo.sch  1.45 V regulator for the VCO core
+------------------------------------------------------------} -200 -500 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=vref}
+C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=ibias}
+C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=pd}
+C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=vreg}
+C {devices/opin.sym} -400 -60 0 0 {name=p7 lab=tap}
+C {devices/ipin.sym} -400 -20 0 0 {name=p8 lab=feedback}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {W 4 L 1: sinks the 10 uA bias, mirror unit} 50 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MTA
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {W 4 L 1: tail unit, 10 uA} 550 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MTB
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {W 4 L 1: tail unit, 10 uA} 1050 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN9
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {W 4 L 1: 10 uA into the pmos bias diode} 1550 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP9
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {W 8 L 1: pmos bias diode, unit of M8} 2050 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M1
+W=10
+L=1
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l21 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 sig_type=std_logic lab=feedback}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2520 0 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {W 10 L 1: lvt keeps the tail out of triode at 0.8 V, -40 C} 2550 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M2
+W=10
+L=1
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l27 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {W 10 L 1: matched to M1} 50 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=M3
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l30 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 520 330 0 1 {name=l31 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 520 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {W 4 L 0.5: mirror load, short for a high mirror pole} 550 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M4
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l34 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l35 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {W 4 L 0.5: matched to M3} 1050 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M5A
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1520 330 0 1 {name=l39 sig_type=std_logic lab=p5}
+C {devices/lab_pin.sym} 1520 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {W 4 L 0.5: unit of M3, same source-gate voltage as M4} 1550 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M5B
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l42 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l43 sig_type=std_logic lab=p5}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {W 4 L 0.5: unit of M3, same source-gate voltage as M4} 2050 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=M6
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 270 0 1 {name=l45 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l46 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2520 330 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 300 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: 20 uA diode} 2550 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7A
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: unit of M6, pulls the pass gate down} 50 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M7B
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l53 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: unit of M6, pulls the pass gate down} 550 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M7C
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l58 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: unit of M6, pulls the pass gate down} 1050 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M7D
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l61 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: unit of M6, pulls the pass gate down} 1550 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M7E
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l65 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: unit of M6, pulls the pass gate down} 2050 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=M7F
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 570 0 1 {name=l69 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l70 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2520 630 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 600 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {W 2 L 0.5: unit of M6, pulls the pass gate down} 2550 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M8A
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l75 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 50 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=M8B
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 870 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l78 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 520 930 0 1 {name=l79 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 520 900 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 550 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=M8C
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 870 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 900 0 0 {name=l82 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=l83 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1020 900 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 1050 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M8D
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l86 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l87 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1520 900 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 1550 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=M8E
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l90 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l91 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 2050 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 900 0 0 {name=M8F
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 870 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l94 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2520 930 0 1 {name=l95 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2520 900 0 1 {name=l96 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 2550 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M8G
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l99 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 50 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=M8H
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l102 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 520 1230 0 1 {name=l103 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 520 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 550 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M8I
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1170 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l106 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1020 1230 0 1 {name=l107 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1020 1200 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 1050 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M8J
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1170 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l110 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=l111 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1520 1200 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 1550 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=M8K
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l114 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l115 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2020 1200 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 2050 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1200 0 0 {name=M8L
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1170 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 1200 0 0 {name=l118 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2520 1230 0 1 {name=l119 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2520 1200 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 2550 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPASS
+W=800
+L=0.15
+nf=80
+mult=1
+ad=116
+pd=823.2
+as=118.9
+ps=843.78
+nrd=0.0003625 nrs=0.0003625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {W 800 nf 80: 8 mA with margin to dropout at ss, 1.71 V, -40 C} 50 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=CM1 model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1470 0 1 {name=l125 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 500 1530 0 1 {name=l126 sig_type=std_logic lab=n1}
+T {outer Miller capacitor, sets the 22 MHz crossover with M1} 550 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=CM2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1470 0 1 {name=l127 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1000 1530 0 1 {name=l128 sig_type=std_logic lab=ng}
+T {inner Miller capacitor around the pass device} 1050 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1500 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1470 0 1 {name=l129 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1500 1530 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {decoupling; kept small, so that gm of the pass device over it stays far above crossover at 0.5 mA} 1550 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=RTOP
+W=0.35
+L=72
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 1470 0 1 {name=l131 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2000 1530 0 1 {name=l132 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {L 72: divider top, 1.45 V to 0.8 V with RBOT} 2050 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 1500 0 0 {name=RBOT
+W=0.35
+L=88
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2500 1470 0 1 {name=l134 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 2500 1530 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 1500 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {L 88: about 10 uA through the divider} 2550 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MIP
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l138 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l139 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {W 1: pd inverter} 50 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=MIN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 1770 0 1 {name=l141 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 480 1800 0 0 {name=l142 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 1800 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {W 0.5: pd inverter} 550 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MSB
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l145 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l146 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {W 1: shorts the bias diode, every mirror off} 1050 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=MS5
+W=8
+L=0.15
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1770 0 1 {name=l149 sig_type=std_logic lab=p5}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=l150 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1520 1830 0 1 {name=l151 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1520 1800 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {W 8: drain switch of M5, open in power-down} 1550 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MSN
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1770 0 1 {name=l153 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l154 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2020 1830 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 1800 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {W 1: parks n1 at vss} 2050 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MSP
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1770 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 1800 0 0 {name=l158 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2520 1830 0 1 {name=l159 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2520 1800 0 1 {name=l160 sig_type=std_logic lab=vdd}
+T {W 1: holds the M8 units off} 2550 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MSG
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l162 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l163 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {W 4: pulls the pass gate to vdd} 50 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2100 0 0 {name=MSD
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 2070 0 1 {name=l165 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 480 2100 0 0 {name=l166 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 520 2130 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 2100 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {W 1 L 0.5: discharges vreg, about 0.3 mA at 1.45 V} 550 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2100 0 0 {name=MIP2
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2070 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 2100 0 0 {name=l170 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1020 2130 0 1 {name=l171 sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 1020 2100 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {W 4: second pd inverter, drives the kick capacitors} 1050 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MIN2
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2070 0 1 {name=l173 sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 1480 2100 0 0 {name=l174 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1520 2130 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 2100 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {W 2: second pd inverter} 1550 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2100 0 0 {name=CKB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2070 0 1 {name=l177 sig_type=std_logic lab=pdd}
+C {devices/lab_pin.sym} 2000 2130 0 1 {name=l178 sig_type=std_logic lab=pbias}
+T {kick on pbias at pd release} 2050 2080 0 0 0.2 0.2 {}
