@@ -40,61 +40,14 @@ let point_time[0] = 300n
 tran 4p $&tstop 0 4p
 .include points.inc
 
-* channel frequencies at the VCO: 4 x 868.3, 4 x (906 + 2(k-1)), 2 x (2405 + 5(k-11))
-let nchannels = 27
-let channel_mhz = vector(nchannels)
-let channel_mhz[0] = 4*868.3
-let k = 1
-while k < 11
-  let channel_mhz[k] = 4*(906 + 2*(k - 1))
-  let k = k + 1
-end
-while k < nchannels
-  let channel_mhz[k] = 2*(2405 + 5*(k - 11))
-  let k = k + 1
-end
-
-* per-code range over the sweep
-let code_min = vector(ncodes)
-let code_max = vector(ncodes)
-let code = 0
-while code < ncodes
-  let code_min[code] = 1e12
-  let code_max[code] = 0
-  let code = code + 1
-end
-let kpoint = 0
-while kpoint < npoints
-  let code = point_code[kpoint]
-  let fk = f_mhz[kpoint]
-  if fk < code_min[code]
-    let code_min[code] = fk
-  end
-  if fk > code_max[code]
-    let code_max[code] = fk
-  end
-  let kpoint = kpoint + 1
-end
-
+.include range.inc
+.include reach.inc
 if ncounted = npoints
-  let unreached = 0
   let k = 0
   while k < nchannels
     let fc = channel_mhz[k]
-    let best = -1
-    let code = 0
-    while code < ncodes
-      if (fc >= code_min[code]) & (fc <= code_max[code]) & (best < 0)
-        let best = code
-      end
-      let code = code + 1
-    end
-    if best < 0
-      let unreached = unreached + 1
-      echo "channel $&k at $&fc MHz: unreached"
-    else
-      echo "channel $&k at $&fc MHz: code $&best"
-    end
+    let best = channel_code[k]
+    echo "channel $&k at $&fc MHz: code $&best"
     let k = k + 1
   end
   echo "unreached = $&unreached"

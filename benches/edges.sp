@@ -25,15 +25,8 @@ compose point_time  values 300n 120n 60n 120n
 tran 4p $&tstop 0 4p
 .include points.inc
 
+.include range.inc
 if ncounted = npoints
-  let f_low = f_mhz[0]
-  if f_mhz[1] < f_low
-    let f_low = f_mhz[1]
-  end
-  let f_high = f_mhz[2]
-  if f_mhz[3] > f_high
-    let f_high = f_mhz[3]
-  end
   echo "f_low_mhz = $&f_low"
   echo "f_high_mhz = $&f_high"
 else

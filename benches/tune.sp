@@ -40,37 +40,8 @@ tran 4p $&tstop 0 4p
 .include points.inc
 
 * range and overlap, printed only when every point counted
+.include range.inc
 if ncounted = npoints
-  let f_low = 1e12
-  let f_high = 0
-  let overlap = 1e12
-  let code = 0
-  while code < ncodes
-    let first = ncodes - 1 - code
-    let second = ncodes + code
-    let f_one = f_mhz[first]
-    let f_two = f_mhz[second]
-    let code_min = f_one
-    let code_max = f_two
-    if f_two < f_one
-      let code_min = f_two
-      let code_max = f_one
-    end
-    if code_min < f_low
-      let f_low = code_min
-    end
-    if code_max > f_high
-      let f_high = code_max
-    end
-    if code > 0
-      let gap = code_max - previous_min
-      if gap < overlap
-        let overlap = gap
-      end
-    end
-    let previous_min = code_min
-    let code = code + 1
-  end
   echo "f_low_mhz = $&f_low"
   echo "f_high_mhz = $&f_high"
   echo "overlap_mhz = $&overlap"

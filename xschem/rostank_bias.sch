@@ -375,15 +375,15 @@ C {devices/lab_pin.sym} 520 930 0 1 {name=l79 sig_type=std_logic lab=ibias_cml}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {W 20 L 0.5: cascode, keeps the current flat with vdd} 550 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MIP
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 1020 870 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l82 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l83 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {W 1: pd inverter} 1050 880 0 0 0.2 0.2 {}
+T {W 4: pd inverter, drives the kick capacitors} 1050 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MIN
 W=0.5
 L=0.15
@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l102 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l103 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {W 4: second pd inverter, drives the kick capacitors} 550 1180 0 0 0.2 0.2 {}
+T {W 4: second pd inverter, falls at release and drives CKP and CKV} 550 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MIN2
 W=2
 L=0.15
@@ -503,16 +503,16 @@ T {W 2: second pd inverter} 1050 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CKI model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l109 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l110 sig_type=std_logic lab=ibias}
-T {kick on ibias at pd release} 1550 1180 0 0 0.2 0.2 {}
+T {16 x 16: lifts ibias near 0.8 V, 20 uA alone takes 25 ns} 1550 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=CKP model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l111 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l112 sig_type=std_logic lab=pb}
-T {kick on pb at pd release} 2050 1180 0 0 0.2 0.2 {}
+T {24 x 24: pulls pb most of the way to its level, 20 uA alone takes 50 ns} 2050 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1200 0 0 {name=CKV model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 1170 0 1 {name=l113 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2500 1230 0 1 {name=l114 sig_type=std_logic lab=vcas}
-T {kick on vcas at pd release} 2550 1180 0 0 0.2 0.2 {}
+T {18 x 18: pulls vcas most of the way to its level} 2550 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CKC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l115 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l116 sig_type=std_logic lab=ibias_core}
-T {kick on ibias_core at pd release} 50 1480 0 0 0.2 0.2 {}
+T {14 x 14: lifts the core bias, whose 0.8 pF decoupling takes 60 ns on 10 uA} 50 1480 0 0 0.2 0.2 {}

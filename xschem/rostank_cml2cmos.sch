@@ -7,7 +7,7 @@ E {}
 T {--------------------------------------------------------
 rostank_cml2cmos.sch  CML to CMOS converter
 --------------------------------------------------------} -40 -260 0 0 0.4 0.4 {}
-T {Inputs are AC-coupled and biased near 0.9 V. At the CML common mode} -40 -170 0 0 0.3 0.3 {}
+T {Inputs are AC-coupled and biased near 1.1 V. At the CML common mode} -40 -170 0 0 0.3 0.3 {}
 T {the pair could not pull its output below the inverter threshold.} -40 -140 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
@@ -27,13 +27,13 @@ W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 50 0 0 {name=l5 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 560 110 0 0 {name=l6 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 540 80 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {L 21: 22 k, 40 uA at 1.8 V} 500 140 0 0 0.25 0.25 {}
+T {L 21: 22 k, 26 uA at 1.8 V} 500 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 920 80 0 0 {name=R2
 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 50 0 0 {name=l8 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l9 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 900 80 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {L 4.5: input bias 0.2 V above the diode} 860 140 0 0 0.25 0.25 {}
+T {L 4.5: input bias 0.14 V above the diode} 860 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 80 0 0 {name=R3
 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l11 sig_type=std_logic lab=vcm}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1660 310 2 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1620 340 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1660 370 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 340 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {W 8 L 0.5: 0.32 mA, 8 times M2} 1580 400 0 0 0.25 0.25 {}
+T {W 8 L 0.5: 0.21 mA, 8 times M2} 1580 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M5
 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 2 0 {name=l33 sig_type=std_logic lab=left}

@@ -660,15 +660,15 @@ C {devices/lab_pin.sym} 1020 1830 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {W 1: shorts the bias diode, every mirror off} 1050 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=MS5
-W=8
+W=4
 L=0.15
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.03625 nrs=0.03625
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -676,7 +676,7 @@ C {devices/lab_pin.sym} 1520 1770 0 1 {name=l149 sig_type=std_logic lab=p5}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=l150 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=l151 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {W 8: drain switch of M5, open in power-down} 1550 1780 0 0 0.2 0.2 {}
+T {W 4: opens M5 in power-down; wider loads x and costs gain margin} 1550 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MSN
 W=1
 L=0.15
@@ -694,7 +694,7 @@ C {devices/lab_pin.sym} 2020 1770 0 1 {name=l153 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l154 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2020 1830 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {W 1: parks n1 at vss} 2050 1780 0 0 0.2 0.2 {}
+T {W 1: parks n1 at vss, so CM1 starts near its working charge and M5 turns on at release} 2050 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MSP
 W=1
 L=0.15
@@ -766,7 +766,7 @@ C {devices/lab_pin.sym} 1020 2070 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 2100 0 0 {name=l170 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 1020 2130 0 1 {name=l171 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 1020 2100 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {W 4: second pd inverter, drives the kick capacitors} 1050 2080 0 0 0.2 0.2 {}
+T {W 4: second pd inverter, falls at release and drives CKB} 1050 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MIN2
 W=2
 L=0.15
@@ -788,4 +788,4 @@ T {W 2: second pd inverter} 1550 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2100 0 0 {name=CKB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 2070 0 1 {name=l177 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2000 2130 0 1 {name=l178 sig_type=std_logic lab=pbias}
-T {kick on pbias at pd release} 2050 2080 0 0 0.2 0.2 {}
+T {12 x 12: pulls pbias most of the way down at release, 10 uA alone takes 40 ns} 2050 2080 0 0 0.2 0.2 {}

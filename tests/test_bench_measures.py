@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------
+# test_bench_measures.py  bench measurement includes on known signals
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_deck(folder, circuit, control, stop="30n", step="1p"):
+    """Run a behavioural deck whose control block includes bench code."""
+    deck = os.path.join(str(folder), "case.sp")
+    with open(deck, "w") as handle:
+        handle.write("* measurement case\n")
+        handle.write(circuit + "\n")
+        handle.write(".control\nset num_threads=1\n")
+        if stop:
+            handle.write(f"tran {step} {stop} 0 {step}\n")
+        handle.write(control.replace("INCLUDE ", f".include {BENCHES}/") + "\n")
+        handle.write(".endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
+                            cwd=str(folder), timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def echo(*names):
+    return "\n".join(f'echo "{name} = $&{name}"' for name in names)
+
+
+# ----------------------------------------------------------------------
+# window.inc: one point's frequency, swing and drift
+# ----------------------------------------------------------------------
+
+WINDOW_SETUP = """
+let vtank = v(tank)
+let vregulated = v(reg)
+let ts = 10n
+let twindow = 10n
+let ncycles = 24
+let swing_settled = 0.8
+let fdrift_limit_pct = 0.1
+INCLUDE window.inc
+""" + echo("fpoint", "swing", "counted", "fdrift_pct", "drift_mv")
+
+STEADY_REG = "breg reg 0 v = 1.45"
+
+
+def test_window_clean_sine(tmp_path):
+    figures = run_deck(tmp_path, "btank tank 0 v = 0.8*sin(2*pi*4.321e9*time)\n" + STEADY_REG,
+                       WINDOW_SETUP)
+    assert figures["fpoint"] == pytest.approx(4.321e9, rel=1e-5)
+    assert figures["swing"] == pytest.approx(0.8, rel=0.01)
+    assert figures["counted"] == 1
+
+
+def test_window_too_slow_for_its_count(tmp_path):
+    figures = run_deck(tmp_path, "btank tank 0 v = 0.8*sin(2*pi*2.16e9*time)\n" + STEADY_REG,
+                       WINDOW_SETUP)
+    assert figures["counted"] == 0
+    assert figures["fpoint"] == -1
+
+
+def test_window_dying_tank(tmp_path):
+    circuit = "btank tank 0 v = 0.8*exp(-time/2n)*sin(2*pi*4.321e9*time)\n" + STEADY_REG
+    figures = run_deck(tmp_path, circuit, WINDOW_SETUP)
+    assert figures["counted"] == 0
+
+
+def test_window_drifting_frequency(tmp_path):
+    # 0.4 % rise over the 10 ns window
+    circuit = ("btank tank 0 v = 0.8*sin(2*pi*(4.321e9*time + 0.5*1.73e15*time*time))\n"
+               + STEADY_REG)
+    figures = run_deck(tmp_path, circuit, WINDOW_SETUP)
+    assert figures["fdrift_pct"] > 0.1
+    assert figures["counted"] == 0
+
+
+def test_window_drifting_vreg(tmp_path):
+    circuit = ("btank tank 0 v = 0.8*sin(2*pi*4.321e9*time)\n"
+               "breg reg 0 v = 1.45 + 0.4e6*time")
+    figures = run_deck(tmp_path, circuit, WINDOW_SETUP)
+    assert figures["drift_mv"] == pytest.approx(2.0, rel=0.05)
+    assert figures["counted"] == 0
+
+
+def test_window_dead_tank(tmp_path):
+    figures = run_deck(tmp_path, "btank tank 0 v = 0\n" + STEADY_REG, WINDOW_SETUP)
+    assert figures["counted"] == 0
+    assert figures["fpoint"] == -1
+
+
+# ----------------------------------------------------------------------
+# range.inc: per-code range, edges and overlap
+# ----------------------------------------------------------------------
+
+def range_case(tmp_path, codes, frequencies):
+    control = (f"let npoints = {len(codes)}\n"
+               f"compose point_code values {' '.join(map(str, codes))}\n"
+               f"compose f_mhz values {' '.join(map(str, frequencies))}\n"
+               "INCLUDE range.inc\n" + echo("f_low", "f_high", "overlap"))
+    return run_deck(tmp_path, "r1 a 0 1k\nv1 a 0 1", control, stop=None)
+
+
+@pytest.mark.parametrize("order", ["low_first", "high_first"])
+def test_range_edges_and_overlap(tmp_path, order):
+    pairs = {11: (3100, 3300), 10: (3250, 3420), 9: (3400, 3600), 0: (4900, 5500)}
+    codes, frequencies = [], []
+    for code, (low, high) in pairs.items():
+        codes += [code, code]
+        frequencies += [low, high] if order == "low_first" else [high, low]
+    figures = range_case(tmp_path, codes, frequencies)
+    assert figures["f_low"] == 3100
+    assert figures["f_high"] == 5500
+    # 11 over 10 overlaps by 50, 10 over 9 by 20: the smaller is taken
+    assert figures["overlap"] == 20
+
+
+@pytest.mark.parametrize("order", ["gap_first", "gap_last"])
+def test_range_gap_is_negative(tmp_path, order):
+    pairs = [(11, 3100, 3200), (10, 3250, 3420), (9, 3400, 3600)]
+    if order == "gap_last":
+        pairs = [(11, 3100, 3300), (10, 3250, 3380), (9, 3400, 3600)]
+    codes, frequencies = [], []
+    for code, low, high in pairs:
+        codes += [code, code]
+        frequencies += [low, high]
+    figures = range_case(tmp_path, codes, frequencies)
+    assert figures["overlap"] == -50 if order == "gap_first" else -20
+
+
+# ----------------------------------------------------------------------
+# reach.inc: channels no code reaches
+# ----------------------------------------------------------------------
+
+def reach_case(tmp_path, ranges):
+    lows = " ".join(str(ranges.get(code, (1e12, 0))[0]) for code in range(12))
+    highs = " ".join(str(ranges.get(code, (1e12, 0))[1]) for code in range(12))
+    control = (f"compose code_min values {lows}\ncompose code_max values {highs}\n"
+               "INCLUDE reach.inc\n"
+               "let first = channel_mhz[0]\nlet second = channel_mhz[1]\n"
+               "let tenth = channel_mhz[10]\nlet eleventh = channel_mhz[11]\n"
+               "let last = channel_mhz[26]\nlet code_last = channel_code[26]\n"
+               + echo("unreached", "first", "second", "tenth", "eleventh", "last", "code_last"))
+    return run_deck(tmp_path, "r1 a 0 1k\nv1 a 0 1", control, stop=None)
+
+
+def test_reach_channel_plan(tmp_path):
+    figures = reach_case(tmp_path, {8: (3400, 3700), 1: (4800, 4960)})
+    assert figures["first"] == pytest.approx(3473.2)
+    assert figures["second"] == 3624
+    assert figures["tenth"] == 3696
+    assert figures["eleventh"] == 4810
+    assert figures["last"] == 4960
+    assert figures["unreached"] == 0
+    assert figures["code_last"] == 1
+
+
+def test_reach_counts_each_missing_channel(tmp_path):
+    figures = reach_case(tmp_path, {8: (3500, 3700), 1: (4800, 4955)})
+    # 3473.2 and 4960 are out of reach
+    assert figures["unreached"] == 2
+    assert figures["code_last"] == -1
+
+
+# ----------------------------------------------------------------------
+# startup.inc: final swing and time to 80 %
+# ----------------------------------------------------------------------
+
+STARTUP_SETUP = """
+let vtank = v(tank)
+let t_release = 2.1n
+let tflat_start = 500n
+let tflat_mid = 550n
+let tflat_end = 600n
+let tslice = 2n
+INCLUDE startup.inc
+""" + echo("final_swing", "flatness_pct", "t80")
+
+
+@pytest.mark.parametrize("tau_ns", [30, 60])
+def test_startup_time(tmp_path, tau_ns):
+    circuit = (f"btank tank 0 v = (time > 20n ? 0.9*(1 - exp(-(time - 20n)/{tau_ns}n)) : 0)"
+               "*sin(2*pi*4e9*time)")
+    figures = run_deck(tmp_path, circuit, STARTUP_SETUP, stop="600n", step="10p")
+    expected = 20e-9 + tau_ns*1e-9*1.6094 - 2.1e-9
+    assert figures["final_swing"] == pytest.approx(0.9, rel=0.01)
+    assert figures["flatness_pct"] < 1
+    assert expected - 1e-9 <= figures["t80"] <= expected + 3e-9
+
+
+def test_startup_never_reached(tmp_path):
+    circuit = "btank tank 0 v = 0.9*(time > 520n ? 1 : 0.1)*sin(2*pi*4e9*time)"
+    figures = run_deck(tmp_path, circuit, STARTUP_SETUP, stop="600n", step="10p")
+    assert figures["t80"] == -1
+
+
+# ----------------------------------------------------------------------
+# ripple.inc: 1 MHz content of supply and vreg
+# ----------------------------------------------------------------------
+
+def test_ripple_amplitudes(tmp_path):
+    circuit = ("bpin pin 0 v = 1.8 + 0.02*sin(2*pi*1e6*(time - 100n))\n"
+               "breg reg 0 v = 1.45 + 0.002*sin(2*pi*1e6*(time - 100n) + 1)"
+               " + 0.005*sin(2*pi*4e9*time)")
+    control = ("let vpin = v(pin)\nlet vregulated = v(reg)\n"
+               "let t_ripple = 100n\nlet ripple_freq = 1meg\nINCLUDE ripple.inc\n"
+               + echo("supply_ripple", "vreg_ripple"))
+    figures = run_deck(tmp_path, circuit, control, stop="1.1u", step="20p")
+    assert figures["supply_ripple"] == pytest.approx(0.02, rel=0.01)
+    assert figures["vreg_ripple"] == pytest.approx(0.002, rel=0.02)
+
+
+# ----------------------------------------------------------------------
+# ratio.inc: divided output against the tank
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio,divided_hz,expected_pct", [
+    (4, 1e9, 0.0), (2, 2e9, 0.0), (4, 4e9/3, 33.33), (2, 1e9, 50.0)])
+def test_ratio_error(tmp_path, ratio, divided_hz, expected_pct):
+    circuit = ("btank tank 0 v = 0.8*sin(2*pi*4e9*time)\n"
+               f"bdiv div 0 v = 0.9*tanh(20*sin(2*pi*{divided_hz}*time + 0.3))")
+    control = (f"let vtank = v(tank)\nlet vdivided = v(div)\nlet ratio = {ratio}\n"
+               "let ts = 5n\nlet te = 45n\nlet ncycles = 48\nINCLUDE ratio.inc\n"
+               + echo("ratio_error_pct"))
+    figures = run_deck(tmp_path, circuit, control, stop="50n", step="2p")
+    assert figures["ratio_error_pct"] == pytest.approx(expected_pct, abs=0.01)
+
+
+def test_ratio_missing_output(tmp_path):
+    circuit = "btank tank 0 v = 0.8*sin(2*pi*4e9*time)\nbdiv div 0 v = -0.5"
+    control = ("let vtank = v(tank)\nlet vdivided = v(div)\nlet ratio = 4\n"
+               "let ts = 5n\nlet te = 45n\nlet ncycles = 48\nINCLUDE ratio.inc\n"
+               + echo("ratio_error_pct"))
+    figures = run_deck(tmp_path, circuit, control, stop="50n", step="2p")
+    assert figures["ratio_error_pct"] == -1

@@ -15,3 +15,26 @@ schematic unless an entry says otherwise.
 | Operating point out of regulation after netlisting | Devices placed on top of each other put net labels on shared coordinates, and xschem joins pins that share a coordinate. | Every device gets its own place in the schematic, and the schematic generator refuses two pins on one coordinate. |
 | Phase margin read as 50 to 75 degrees while a peak above 0 dB sat near 100 MHz at 0.5 mA | The loop bench took the first 0 dB crossing. An under-damped inner pole pair (inner Miller capacitor 0.45 pF) raised the gain above 0 dB again. | The loop bench takes the last 0 dB crossing and prints the gain margin. The inner Miller capacitor went back to about 0.8 pF and the output capacitor to about 5.5 pF, raising the worst gain margin from 3.7 to 6.1 dB. |
 | Bias outputs moved 2 to 3 %/V with vdd | The nfet mirror feeding the pfet reference had its drain moving with vdd and was only weakly saturated, because pfet_01v8 needs 1.2 to 1.4 V of source-gate voltage here. | Wide nfet cascodes gated from the input diode and wider pfet units, giving 0.6 %/V. |
+
+## 2 Oscillator core, bank and varactor
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Code 11 at 3.30 GHz against the 3.20 GHz target (tt) | Bank unit and varactor too small | Unit MIM from 8.4 to 8.8 um, varactor width from 80 to 120 um, varactor coupling MIM from 27 to 32 um |
+| Small-signal loop gain 1.30 at code 11, tt | Pair current too low for the 4.5 mS tank at 3.1 GHz | nfet pair widened from 24 to 40 um, giving 2.16 at ss_cold |
+| Code 0 fell to 5.09 GHz with a wider core (nfet 48 um, pfet 140 um) | The pfet width dominates the core's capacitance (179 fF) | pfet pair back to 80 um |
+| Bank bias vmid sagged to 0.55 V for more than 40 ns after code 7 to 8 | A 40 uA divider with 1.8 pF cannot supply the 2 pC drawn by newly off units | Divider at 100 uA with 3.3 pF; still slower than a 50 ns point, so the bias network was reworked |
+| Frequency drifted 2 % between 250 and 570 ns after power-down release (whole IP, tt, code 5) | The varactor gate bias (Thevenin 19.5 kOhm into 5 pF of coupling MIM) settles with a 130 ns time constant | Varactor bias network made faster |
+| Off switch nodes average 0.1 V (tt) to 0.24 V (ss_cold) above vmid while oscillating | Not isolated; a four times wider pull-up and 200 fF on the bias node changed nothing | Open, peak switch voltages printed by the tune bench |
+| First corner runs gave typical MIM and poly resistors | The rescap files after the combined library do not move them; the library reads parameters_res_* and parameters_cap_* | Corner runs take those parameter files, as the sign-off decks do |
+
+## 3 Prescaler
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Divider sat in its balanced state at 3.2 GHz with 0.25 V drive | Symmetric latches with too little hold-pair gain are bistable: a 0.5 fC kick died away | Hold pairs widened from 6 to 10 um; it now starts from power-down release with no kick |
+| Early measurement windows read nonsense | 20 uA charges about 0.4 pF of tail-mirror gates, 15 to 20 ns after power-down release | Every bench settles the prescaler for at least 30 ns |
+| Divider input capacitance moved 1.9 fF/V with vdd (about 8 MHz/V of pushing) | With the clock gates at 1.15 V the clock pair's drain, which follows vdd, ran near triode | Clock bias lowered to 0.95 V and the track pair widened to 12 um, giving 0.37 fF/V |
+| ngspice stopped with a fatal model error at ff, 85 C | nfet_01v8_lvt reports Pclm below zero for W 4 nf 2 and W 5 nf 4 | Converter pair at nf 1 |
+| Converter drew 158 uA in power-down | The pull-down on the amplifier output closed a path from vdd through the mirror and input pair | pfets driven from inverted pd pull both mirror nodes to vdd |
+| Converter gave no clock at ff, -40 C, 1.98 V above 4.99 GHz with 0.25 V drive | DC-coupled at the CML common mode (about 1.7 V), its tail sat high and its output could not fall below the inverter threshold | Inputs AC-coupled and biased at about 1.1 V; worst /4 error 0.0022 % |
