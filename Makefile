@@ -11,7 +11,7 @@ LEAVES  := rostank_core rostank_bank rostank_varactor rostank_ldo rostank_bias \
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
-.PHONY: all netlist main check test signoff clean
+.PHONY: all netlist main bank-unit check test signoff clean
 
 all: main
 
@@ -35,6 +35,11 @@ $(NETLIST)/%.spice: $(NETLIST)/%.leaf.spice
 
 .SECONDARY:
 
+# leaf schematics, each written by its device list
+.PHONY: schematics
+schematics:
+	set -e; for cell in $(LEAVES); do $(PYTHON) xschem/source/$$cell.py; done
+
 # ----------------------------------------------------------------------
 # Main run, tests and sign-off
 # ----------------------------------------------------------------------
@@ -44,6 +49,9 @@ main: netlist
 	cd benches && ngspice -b main.sp >../build/main/main.log 2>&1 || \
 	    { tail -20 ../build/main/main.log; exit 1; }
 	grep -E "^(point|settled|code 5)" build/main/main.log
+
+bank-unit: $(NETLIST)/rostank_bank.leaf.spice
+	ngspice -b benches/bank_unit.sp 2>&1 | grep -E "^(unit|bank)_"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -33,10 +33,10 @@ let f_peak   = vector(2*ncodes)
 let point_code  = vector(2)
 let point_vtune = vector(2)
 compose point_time values 10n 10n
-let kpoint = 0
-while kpoint < 2*ncodes
-  let code = floor(kpoint/2)
-  let vt = 0.2 + kpoint - 2*floor(kpoint/2)
+let ksearch = 0
+while ksearch < 2*ncodes
+  let code = floor(ksearch/2)
+  let vt = 0.2 + ksearch - 2*floor(ksearch/2)
   let point_code[0] = code
   let point_code[1] = code
   let point_vtune[0] = vt
@@ -59,8 +59,8 @@ while kpoint < 2*ncodes
   * constants plot through a string variable
   set resonance = "$&fk"
   setplot const
-  let f_peak[kpoint] = $resonance*1e6
-  let kpoint = kpoint + 1
+  let f_peak[ksearch] = $resonance*1e6
+  let ksearch = ksearch + 1
 end
 
 * the code that holds 4.8 GHz furthest from its ends
@@ -111,8 +111,13 @@ if best_code >= 0
   set keep_coil_q = "$&coil_q"
 
   let f_noise_stop = f_zero*1.0001
-  noise v(xdut.tankp, xdut.tankn) iprobe lin 2 $keep_f_zero $&f_noise_stop
-  let noise_density = onoise_spectrum[0]
+  let f_noise_band = f_noise_stop - f_zero
+  set keep_band = "$&f_noise_band"
+  noise v(xdut.tankp,xdut.tankn) iprobe lin 2 $keep_f_zero $&f_noise_stop
+
+  * the spectrum's plot number is not known here, so the density comes
+  * from the integral over the narrow band, which is the current plot
+  let noise_density = onoise_total/sqrt($keep_band)
   set keep_noise = "$&noise_density"
 
   * differential swing of the oscillating tank at that setting

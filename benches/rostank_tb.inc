@@ -33,8 +33,10 @@ rcode0    code0_drive code0 1k
 vtuning   vtune_drive 0 pwl(0 0.7 1n 0.7)
 rtuning   vtune_drive vtune 1k
 
-* tank noise that starts the oscillator, about 1 mV on the tank
-inoise    xdut.tankp xdut.tankn dc 0 trrandom(2 1n 0 2u 0)
+* tank noise that starts the oscillator, about 1 mV on the tank. Its steps
+* are offset from the whole nanoseconds where the PWL edges sit, because
+* coinciding breakpoints stopped runs with a timestep too small.
+inoise    xdut.tankp xdut.tankn dc 0 trrandom(2 1n 0.37n 2u 0)
 
 * next stages outside the IP
 cout2p    out2p  0 20f

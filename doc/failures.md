@@ -38,3 +38,16 @@ schematic unless an entry says otherwise.
 | ngspice stopped with a fatal model error at ff, 85 C | nfet_01v8_lvt reports Pclm below zero for W 4 nf 2 and W 5 nf 4 | Converter pair at nf 1 |
 | Converter drew 158 uA in power-down | The pull-down on the amplifier output closed a path from vdd through the mirror and input pair | pfets driven from inverted pd pull both mirror nodes to vdd |
 | Converter gave no clock at ff, -40 C, 1.98 V above 4.99 GHz with 0.25 V drive | DC-coupled at the CML common mode (about 1.7 V), its tail sat high and its output could not fall below the inverter threshold | Inputs AC-coupled and biased at about 1.1 V; worst /4 error 0.0022 % |
+
+## 4 Settling and start-up of the whole IP
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Varactor gate bias settled with a 130 ns time constant, and the frequency drifted 2 % after the benches' settle | A 19.5 kOhm divider charged the 2.6 pF varp and varn nodes through 6.9 kOhm | Divider at 1.4 kOhm Thevenin (150 uA), series resistors 2.95 kOhm, gate decoupling cut to 0.2 pF; code 0 tank loss rose by about 7 % |
+| vmid recovered slowly after bits turn off | The nfet pull-up to vmid, gated at vreg, only passes 0.7 to 0.8 V in weak inversion and cannot sink current; a large vmid capacitor deepened the recovery | A pfet beside it makes a transmission gate, divider at 2 kOhm Thevenin, vmid capacitor 0.2 pF, vmid lowered to 0.70 V (which also brought the off-node peak from 1.57 to 1.41 V) |
+| The regulator and bias took 185 ns to bring vreg up at tt (whole IP) | 10 to 20 uA charged about 2 pF of pfet mirror gates, 1.3 pF on ibias, 0.9 pF on the pull-up bias, the core's 0.8 pF bias decoupling, and moved the first stage's output from vdd through the Miller capacitor | The first stage's output is parked at vss, a drain switch lets the second stage start at once, and MIM kick capacitors from the power-down inverters move each slow bias node near its working level; vreg settles in 38 ns at tt and 66 ns at ss_cold |
+| Kick capacitors on the first stage's output and on the regulator's bias cost 1.6 dB of rejection | They tied a high-impedance node to a vss-referenced one | Removed; the node is parked at vss instead |
+| A switch in the second stage's source cut line regulation from 69 to 63.8 dB | Its on-resistance moves with vdd | Switch moved to the drain |
+| vreg overshot by 154 mV at ff_hot once the first stage was parked at vss | The pull-up bias still sat at vdd at release | A kick capacitor from pd on the pull-up bias |
+| A source follower to pre-charge the core's bias stalled near 0.3 V | Its threshold | Replaced by a kick capacitor |
+| tune and whole stopped with a timestep too small at exactly 750 ns and 1.11 us | The seeded tank noise stepped on whole nanoseconds, where the code and ripple PWL breakpoints also fall | The noise steps are offset by 0.37 ns from the PWL grid |
