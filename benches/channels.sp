@@ -31,10 +31,10 @@ while kpoint < npoints
     let level = nlevels - 1 - level
   end
   let point_vtune[kpoint] = 0.2 + level*0.25
-  let point_time[kpoint] = 50n
+  let point_time[kpoint] = 40n
   let kpoint = kpoint + 1
 end
-let point_time[0] = 300n
+let point_time[0] = 250n
 .include schedule.inc
 
 tran 4p $&tstop 0 4p

@@ -19,7 +19,7 @@ let ncycles  = 24
 let fdrift_limit_pct = 0.1
 compose point_code  values 11 11 0 0
 compose point_vtune values 0.2 1.2 1.2 0.2
-compose point_time  values 300n 120n 60n 120n
+compose point_time  values 250n 100n 50n 100n
 .include schedule.inc
 
 tran 4p $&tstop 0 4p

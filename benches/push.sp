@@ -10,9 +10,9 @@
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
 
-* search: codes 0 to 7 at vtune 0.2 V, then back at 1.2 V
+* search: codes 0 to 5 at vtune 0.2 V, then back at 1.2 V
 let f_target = 4800
-let ncodes   = 8
+let ncodes   = 6
 let npoints  = 2*ncodes
 let tedge    = 100p
 let twindow  = 10n
@@ -25,7 +25,7 @@ let kpoint = 0
 while kpoint < npoints
   let point_code[kpoint] = kpoint
   let point_vtune[kpoint] = 0.2
-  let point_time[kpoint] = 50n
+  let point_time[kpoint] = 40n
   if kpoint >= ncodes
     let point_code[kpoint] = 2*ncodes - 1 - kpoint
     let point_vtune[kpoint] = 1.2
@@ -33,7 +33,7 @@ while kpoint < npoints
   let kpoint = kpoint + 1
 end
 let point_time[0] = 250n
-let point_time[ncodes] = 120n
+let point_time[ncodes] = 100n
 .include schedule.inc
 tran 4p $&tstop 0 4p
 .include points.inc
@@ -84,7 +84,7 @@ if best_code >= 0
   let point_time[1] = 10n
 .include schedule.inc
 
-  let t_step = 400n
+  let t_step = 570n
   let supply_step = 50m
   let supply_pwl = vector(6)
   let supply_pwl[0] = 0
@@ -95,12 +95,14 @@ if best_code >= 0
   let supply_pwl[5] = supply_level + supply_step
   alter @vsupply[pwl] = supply_pwl
 
-  * two windows of 115 ns hold 500 cycles down to 4.35 GHz
-  let first_start = 280n
-  let first_end = 395n
-  let second_start = 480n
-  let second_end = 595n
-  let tstop = 600n
+  * two windows of 115 ns hold 500 cycles down to 4.35 GHz. The first
+  * starts 450 ns after power-down release, because a bias tail still
+  * moving by 30 ppm reads as 3 MHz/V of pushing.
+  let first_start = 450n
+  let first_end = 565n
+  let second_start = 650n
+  let second_end = 765n
+  let tstop = 770n
   let tsave = first_start - 10n
   save v(xdut.tankp) v(xdut.tankn) v(vdd) vsupply#branch
   tran 1p $&tstop $&tsave 1p

@@ -20,7 +20,7 @@ compose point_time  values 10n 10n
 
 * one period of 1 MHz ripple on the source, after the swing is flat
 let t_release    = 2.1n
-let t_ripple     = 600n
+let t_ripple     = 400n
 let ripple_amp   = 20m
 let ripple_freq  = 1meg
 let nripple      = 400
@@ -43,8 +43,8 @@ tran 4p $&tstop 0 4p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 
 * swing settled from a flat window before the ripple
-let tflat_start = 500n
-let tflat_mid   = 550n
+let tflat_start = 300n
+let tflat_mid   = 350n
 let tflat_end   = t_ripple
 let tslice      = 2n
 .include startup.inc
@@ -53,7 +53,7 @@ echo "final swing $&final_swing V, flat halves differ by $&flatness_pct %"
 * /4 output against the tank over 400 tank cycles
 let vdivided = v(out4) - supply_level/2
 let ratio   = 4
-let ts      = 450n
+let ts      = 250n
 let te      = t_ripple
 let ncycles = 400
 .include ratio.inc
