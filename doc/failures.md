@@ -51,3 +51,11 @@ schematic unless an entry says otherwise.
 | vreg overshot by 154 mV at ff_hot once the first stage was parked at vss | The pull-up bias still sat at vdd at release | A kick capacitor from pd on the pull-up bias |
 | A source follower to pre-charge the core's bias stalled near 0.3 V | Its threshold | Replaced by a kick capacitor |
 | tune and whole stopped with a timestep too small at exactly 750 ns and 1.11 us | The seeded tank noise stepped on whole nanoseconds, where the code and ripple PWL breakpoints also fall | The noise steps are offset by 0.37 ns from the PWL grid |
+
+## 5 Benches
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The phase noise bench read no noise density | After .noise the current plot is the integrated one, and the spectrum's plot number depends on how many analyses ran before | The density is taken from the integrated noise over a band of 1e-4 of the frequency, which is the current plot |
+| The phase noise search loop never ended | The loop counter shared its name with the schedule's own counter | The search counts with its own name |
+| push, channels and whole stopped at their time limit when up to 15 runs shared the 8 cores | A whole-IP nanosecond costs 0.4 to 0.7 s on one core and more under load; the 1 ps steps of the push bench cost about four times that | Shorter schedules and longer bench time limits in the configuration |
