@@ -59,3 +59,9 @@ schematic unless an entry says otherwise.
 | The phase noise bench read no noise density | After .noise the current plot is the integrated one, and the spectrum's plot number depends on how many analyses ran before | The density is taken from the integrated noise over a band of 1e-4 of the frequency, which is the current plot |
 | The phase noise search loop never ended | The loop counter shared its name with the schedule's own counter | The search counts with its own name |
 | push, channels and whole stopped at their time limit when up to 15 runs shared the 8 cores | A whole-IP nanosecond costs 0.4 to 0.7 s on one core and more under load; the 1 ps steps of the push bench cost about four times that | Shorter schedules and longer bench time limits in the configuration |
+
+## 6 Supply rejection
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Pushing of 7.06 MHz/V at ss_cold against at most 6 MHz/V (3.32 MHz/V at tt), push bench on the schematic | Not yet isolated; the regulator's line regulation (66 dB at ss_cold) and the divider input (0.41 fF/V) account for under 2 MHz/V by hand, which leaves the bias block's vdd-referenced currents and the core's own supply paths to be measured | Open, listed in signoff/pending |
