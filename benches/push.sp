@@ -65,6 +65,7 @@ echo "4.8 GHz search: code $&best_code, vtune $&best_vtune V"
 * a new analysis hides the vectors of the last one, so the setting moves
 * to the constants plot through string variables
 set search_code = "$&best_code"
+set search_swing = "$&swing_settled"
 set search_vtune = "$&best_vtune"
 setplot const
 let best_code = $search_code
@@ -110,8 +111,16 @@ if best_code >= 0
 
   let supply_current = 0
   meas tran supply_current avg vsupply#branch from=$&first_start to=$&first_end
+  * the current counts only with the held setting oscillating
+  let held_pp = -1
+  meas tran held_pp pp vtank from=$&first_start to=$&first_end
+  let held_swing = held_pp/2
   let idd_ma = -1000*supply_current
-  echo "idd_ma = $&idd_ma"
+  if held_swing >= $search_swing/2
+    echo "idd_ma = $&idd_ma"
+  else
+    echo "the held setting swung $&held_swing V only, so no current is printed"
+  end
 
   * full precision, because 62 ppm over 500 cycles is 6.5 ps
   set numdgt=15

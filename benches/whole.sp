@@ -82,9 +82,12 @@ if ratio_error_pct >= 0
 else
   echo "the /4 output did not toggle through the count, so no error is printed"
 end
-if vreg_ripple > 0
+* rejection counts only with the core oscillating and settled
+if (vreg_ripple > 0) & (flatness_pct < 2) & (t80 > 0)
   let psrr = db(supply_ripple/vreg_ripple)
   echo "psrr_db = $&psrr"
+else
+  echo "the core was not oscillating and settled, so no rejection is printed"
 end
 .endc
 
