@@ -35,23 +35,16 @@ $(NETLIST)/%.spice: $(NETLIST)/%.leaf.spice
 
 .SECONDARY:
 
-# leaf schematics, each written by its device list
-.PHONY: schematics
-schematics:
-	set -e; for cell in $(LEAVES); do $(PYTHON) xschem/source/$$cell.py; done
-
 # ----------------------------------------------------------------------
 # Main run, tests and sign-off
 # ----------------------------------------------------------------------
 
+# design runs through the sign-off's own kit header, at the typical corner
 main: netlist
-	mkdir -p build/main
-	cd benches && ngspice -b main.sp >../build/main/main.log 2>&1 || \
-	    { tail -20 ../build/main/main.log; exit 1; }
-	grep -E "^(point|settled|code 5)" build/main/main.log
+	signoff sim signoff/rostank.toml main --corner tt
 
-bank-unit: $(NETLIST)/rostank_bank.leaf.spice
-	ngspice -b benches/bank_unit.sp 2>&1 | grep -E "^(unit|bank)_"
+bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
+	signoff sim signoff/rostank.toml bank_unit --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
