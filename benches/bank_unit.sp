@@ -2,13 +2,11 @@ bank unit capacitance and Q at 3.2 GHz
 * ----------------------------------------------------------------------
 * bank_unit.sp  on and off capacitance of one bank unit
 * ----------------------------------------------------------------------
-* Run from the project root with ngspice -b after the netlists are built.
 * The unit is bit 0 of the real bank, so its bias and drivers are those of
 * the bank. Code 0 leaves all 15 units off and code 1 turns on bit 0 alone.
 * The unit's step is the difference of the two admittances.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/netlist/rostank_bank.leaf.spice
+.include ../build/netlist/rostank_bank.leaf.spice
 
 .param fmeas=3.2e9 tank_cm=0.66
 

@@ -3,15 +3,6 @@
 * main.sp  frequency, swing and current at tt
 * ----------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlist/rostank_bias.spice
-.include ../build/netlist/rostank_ldo.spice
-.include ../build/netlist/rostank_vco.spice
-.include ../build/netlist/rostank_cml_div2.spice
-.include ../build/netlist/rostank_cml2cmos.spice
-.include ../build/netlist/rostank_tspc_div2.spice
-.param vdd=1.8
-.temp 27
 .include rostank_tb.inc
 .options klu
 
@@ -38,6 +29,10 @@ meas tran supply_current avg vsupply#branch from=$&tcurrent to=$&tstop
 let idd_ma = -1000*supply_current
 let vreg_final = v(xdut.vreg)[length(time) - 1]
 echo "code 5, vtune 0.7 V: $&fm MHz, swing $&swing V, vreg $&vreg_final V, supply current $&idd_ma mA"
+echo "f_mhz = $&fm"
+echo "swing_v = $&swing"
+echo "vreg_v = $&vreg_final"
+echo "idd_ma = $&idd_ma"
 .endc
 
 .end
