@@ -1,0 +1,39 @@
+* rostank span bench: code 0 at the top of the tuning range
+* ----------------------------------------------------------------------
+* span.sp  highest frequency of the drawn core
+* ----------------------------------------------------------------------
+
+* the drawn cell's neighbours, from their schematics
+.include ../build/netlist/rostank_bias.spice
+.include ../build/netlist/rostank_ldo.spice
+.include ../build/netlist/rostank_cml_div2.spice
+.include tank_tb.inc
+.options klu
+
+.control
+set num_threads=1
+save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
+
+* code 0 at 1.2 V from power-down release, then held for a second window
+let npoints  = 2
+let tedge    = 100p
+let twindow  = 10n
+let ncycles  = 24
+let fdrift_limit_pct = 0.1
+compose point_code  values 0 0
+compose point_vtune values 1.2 1.2
+compose point_time  values 200n 20n
+.include schedule.inc
+
+tran 4p $&tstop 0 4p
+.include points.inc
+
+.include range.inc
+if ncounted = npoints
+  echo "f_high_mhz = $&f_high"
+else
+  echo "only $&ncounted of $&npoints points counted, so no edge is printed"
+end
+.endc
+
+.end
