@@ -3,7 +3,7 @@
 * channels.sp  channels reached by the 12 codes
 * ----------------------------------------------------------------------
 
-.include rostank_tb.inc
+.include tank_tb.inc
 .options klu
 
 .control
@@ -34,7 +34,7 @@ while kpoint < npoints
   let point_time[kpoint] = 40n
   let kpoint = kpoint + 1
 end
-let point_time[0] = 250n
+let point_time[0] = 200n
 .include schedule.inc
 
 tran 4p $&tstop 0 4p

@@ -3,23 +3,29 @@
 * edges.sp  tuning edges at the temperature extremes
 * ----------------------------------------------------------------------
 
-.include rostank_tb.inc
+.include tank_tb.inc
 .options klu
 
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
 
-* code 11 at both ends, then code 0 at both ends; a vtune step waits
-* for the varactor bias, which settles with a 14 ns time constant
+* code 11 at both ends, then code 0 at both ends. The step to code 0 turns
+* 11 units off, and the frequency takes about 170 ns to come within
+* 0.03 % after it.
 let npoints  = 4
 let tedge    = 100p
 let twindow  = 10n
 let ncycles  = 24
 let fdrift_limit_pct = 0.1
+let dwell       = 30n
+let unit_dwell  = 13n
+let vtune_dwell = 60n
 compose point_code  values 11 11 0 0
 compose point_vtune values 0.2 1.2 1.2 0.2
-compose point_time  values 250n 100n 50n 100n
+let point_time = vector(npoints)
+let point_time[0] = 200n
+.include dwell.inc
 .include schedule.inc
 
 tran 4p $&tstop 0 4p

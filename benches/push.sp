@@ -10,14 +10,17 @@
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
 
-* search: codes 0 to 5 at vtune 0.2 V, then back at 1.2 V
+* search: codes 0 to 3 at vtune 0.2 V, then back at 1.2 V
 let f_target = 4800
-let ncodes   = 6
+let ncodes   = 4
 let npoints  = 2*ncodes
 let tedge    = 100p
 let twindow  = 10n
 let ncycles  = 24
 let fdrift_limit_pct = 0.1
+let dwell       = 30n
+let unit_dwell  = 2n
+let vtune_dwell = 60n
 let point_code  = vector(npoints)
 let point_vtune = vector(npoints)
 let point_time  = vector(npoints)
@@ -25,15 +28,14 @@ let kpoint = 0
 while kpoint < npoints
   let point_code[kpoint] = kpoint
   let point_vtune[kpoint] = 0.2
-  let point_time[kpoint] = 40n
   if kpoint >= ncodes
     let point_code[kpoint] = 2*ncodes - 1 - kpoint
     let point_vtune[kpoint] = 1.2
   end
   let kpoint = kpoint + 1
 end
-let point_time[0] = 250n
-let point_time[ncodes] = 100n
+let point_time[0] = 200n
+.include dwell.inc
 .include schedule.inc
 tran 4p $&tstop 0 4p
 .include points.inc

@@ -3,7 +3,7 @@
 * tune.sp  tuning range and code overlap
 * ----------------------------------------------------------------------
 
-.include rostank_tb.inc
+.include tank_tb.inc
 .options klu
 
 .control
@@ -12,30 +12,38 @@ save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
 save v(xdut.xvco.xbank.sp0_0) v(xdut.xvco.xbank.sn0_0) v(xdut.xvco.xbank.gate0)
 save v(xdut.xvco.xbank.sp3_0) v(xdut.xvco.xbank.sn3_0) v(xdut.xvco.xbank.gate3)
 
-* codes 11 down to 0 at vtune 0.2 V, then 0 up to 11 at 1.2 V, so that
-* vtune steps once; its varactor bias settles with a 14 ns time constant
+* code 11 at 0.2 V from the settle, codes 0 up to 10 at 0.2 V, then 11
+* down to 0 at 1.2 V. A unit turned off reads the frequency low for about
+* 100 ns. That would widen the overlap in the 0.2 V leg and narrows it in
+* the 1.2 V leg, so the 0.2 V leg climbs the codes, after one long point
+* at code 0 where 11 units turn off at once.
 let ncodes   = 12
 let npoints  = 2*ncodes
 let tedge    = 100p
 let twindow  = 10n
 let ncycles  = 24
 let fdrift_limit_pct = 0.1
+let dwell       = 30n
+let unit_dwell  = 2n
+let vtune_dwell = 60n
 let point_code  = vector(npoints)
 let point_vtune = vector(npoints)
 let point_time  = vector(npoints)
-let kpoint = 0
+let kpoint = 1
 while kpoint < npoints
-  let point_code[kpoint] = ncodes - 1 - kpoint
+  let point_code[kpoint] = kpoint - 1
   let point_vtune[kpoint] = 0.2
-  let point_time[kpoint] = 40n
   if kpoint >= ncodes
-    let point_code[kpoint] = kpoint - ncodes
+    let point_code[kpoint] = 2*ncodes - 1 - kpoint
     let point_vtune[kpoint] = 1.2
   end
   let kpoint = kpoint + 1
 end
-let point_time[0] = 250n
-let point_time[ncodes] = 100n
+let point_code[0] = ncodes - 1
+let point_vtune[0] = 0.2
+let point_time[0] = 200n
+.include dwell.inc
+let point_time[1] = 170n
 .include schedule.inc
 
 tran 4p $&tstop 0 4p

@@ -38,8 +38,10 @@ let supply_pwl[2*nripple + 4] = t_ripple + 1/ripple_freq + 10n
 let supply_pwl[2*nripple + 5] = supply_level
 alter @vsupply[pwl] = supply_pwl
 
+* none of these figures is a frequency, and 10 ps still gives 30 points a
+* cycle at 3.1 GHz
 let tstop = t_ripple + 1/ripple_freq
-tran 4p $&tstop 0 4p
+tran 10p $&tstop 0 10p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 
 * swing settled from a flat window before the ripple

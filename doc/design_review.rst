@@ -155,3 +155,22 @@ the plan, not simulations.
        divider their own stated currents on separate ports. The loop bench
        includes it.
      - loop
+   * - R21
+     - The main job loaded the kit from a fixed path and without the
+       resistor and capacitor corner files, so ``make`` failed where PDK_ROOT
+       pointed elsewhere and read 3898.5 MHz at code 5 and 0.7 V where the
+       sign-off read 3907.8 MHz at tt.
+     - medium
+     - The main job and the bank unit run are benches of the configuration
+       that ``make`` runs through ``signoff sim``, with the kit from PDK_ROOT
+       and the sign-off's model set.
+     - ``make bank-unit`` with the kit reached through another PDK_ROOT
+   * - R22
+     - pip refuses to install pytest into Debian's externally managed
+       python3, so CI's install step fails with PATH limited to the system's
+       folders.
+     - medium
+     - .ci/run installs python3-pytest from the distribution and runs the
+       tests with Debian's python3 where the first python3 on PATH has no
+       pytest.
+     - .ci/run on a clean clone with an empty HOME

@@ -247,3 +247,54 @@ def test_ratio_missing_output(tmp_path):
                + echo("ratio_error_pct"))
     figures = run_deck(tmp_path, circuit, control, stop="50n", step="2p")
     assert figures["ratio_error_pct"] == -1
+
+
+# ----------------------------------------------------------------------
+# dwell.inc: point lengths from the code and tuning steps
+# ----------------------------------------------------------------------
+
+def run_dwell(tmp_path, codes, vtunes):
+    control = f"""
+let npoints = {len(codes)}
+compose point_code values {' '.join(str(code) for code in codes)}
+compose point_vtune values {' '.join(str(level) for level in vtunes)}
+let point_time = vector(npoints)
+let point_time[0] = 200n
+let dwell = 30n
+let unit_dwell = 2n
+let vtune_dwell = 60n
+INCLUDE dwell.inc
+let k = 0
+while k < npoints
+  let length_ns = point_time[k]*1e9
+  echo "length$&k = $&length_ns"
+  let k = k + 1
+end
+"""
+    figures = run_deck(tmp_path, "r1 a 0 1k\nv1 a 0 1", control, stop=None)
+    return [figures.get(f"length{k}") for k in range(len(codes))]
+
+
+def test_dwell_units_turned_off(tmp_path):
+    # 11 to 10 turns off one unit, 10 to 7 eight, 7 to 8 seven with a 1 V step
+    lengths = run_dwell(tmp_path, [11, 10, 7, 8, 8], [0.2, 0.2, 0.2, 1.2, 0.2])
+    assert lengths == pytest.approx([200, 32, 46, 104, 90], abs=1e-6)
+
+
+def test_dwell_units_turned_on_cost_nothing(tmp_path):
+    # the same codes upwards only turn units on
+    lengths = run_dwell(tmp_path, [0, 1, 3, 7, 15], [0.7, 0.7, 0.7, 0.7, 0.7])
+    assert lengths == pytest.approx([200, 30, 30, 30, 30], abs=1e-6)
+
+
+def test_dwell_missing_setting_fails(tmp_path):
+    control = """
+let npoints = 2
+compose point_code values 3 2
+compose point_vtune values 0.2 0.2
+let point_time = vector(npoints)
+INCLUDE dwell.inc
+echo "length1 = $&point_time[1]"
+"""
+    figures = run_deck(tmp_path, "r1 a 0 1k\nv1 a 0 1", control, stop=None)
+    assert "length1" not in figures

@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------
+* tank_tb.inc  testbench of the blocks that load the tank
+* ----------------------------------------------------------------------
+* The converter and the TSPC divider do not load the tank, so the
+* frequency benches leave them out. The converter's input stays on the
+* I outputs as 7 fF each, a 4 x 4 um MIM in series with its input gate.
+* Instance names follow rostank, so xdut's probes are the same.
+
+.include ../spice/rostank_inductor.spice
+.include stimulus.inc
+
+.subckt rostank_tank vdd vss vref ibias pd code3 code2 code1 code0 vtune
++ out2p out2n out2qp out2qn
+xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
+xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
+xvco      vreg vss ibias_core tankp tankn code3 code2 code1 code0 vtune rostank_vco
+xinductor tankp tankn rostank_inductor
+xcml      vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn
++ rostank_cml_div2
+cinputp   out2p vss 7f
+cinputn   out2n vss 7f
+.ends rostank_tank
+
+xdut vdd vss vref ibias pd code3 code2 code1 code0 vtune
++ out2p out2n out2qp out2qn rostank_tank

@@ -59,6 +59,10 @@ schematic unless an entry says otherwise.
 | The phase noise bench read no noise density | After .noise the current plot is the integrated one, and the spectrum's plot number depends on how many analyses ran before | The density is taken from the integrated noise over a band of 1e-4 of the frequency, which is the current plot |
 | The phase noise search loop never ended | The loop counter shared its name with the schedule's own counter | The search counts with its own name |
 | push, channels and whole stopped at their time limit when up to 15 runs shared the 8 cores | A whole-IP nanosecond costs 0.4 to 0.7 s on one core and more under load; the 1 ps steps of the push bench cost about four times that | Shorter schedules and longer bench time limits in the configuration |
+| A tune run with 25 ns points read the 0.2 V leg up to 0.13 % low at tt against 40 ns points, while every point passed its drift checks | A unit that turns off holds the frequency low while its nodes charge to the off bias through 41 kOhm, with a time constant near 30 ns (ss_cold); 11 units turned off at once read 2.4 % low after 20 ns and 0.04 % low after 160 ns. The window's 0.1 % drift check is too coarse to see this tail. The 40 ns points of the first tune bench read the 0.2 V leg up to 0.18 % low at ss_cold against 200 ns points, which widened the overlap. | After one 170 ns point at code 0, the tune bench climbs the codes at 0.2 V, so that few units turn off there, and descends at 1.2 V, where a low reading narrows the overlap. Points last 30 ns, plus 2 ns for every unit turned off and 60 ns per volt of tuning step (benches/dwell.inc). At ss_cold the 0.2 V leg agrees with 200 ns points within 0.075 %, and the 1.2 V leg reads up to 0.30 % low. The edges bench gives its step to code 0 about 170 ns. |
+| The bank's unit bias resistors were labelled with a 9 ns settling time | The figure did not come from a step run | Labels corrected to about 30 ns, from the step runs above |
+| `make` read 3898.5 MHz at code 5 and 0.7 V where the sign-off read 3907.8 MHz at tt | The main deck loaded the kit from a fixed path without the resistor and capacitor corner files | The main job and the bank unit run are benches of the configuration, run with `signoff sim`, so they take the kit from PDK_ROOT with the sign-off's models |
+| CI's pytest install failed with Debian's own python3 | pip refuses to install into an externally managed python3 | .ci/run installs the distribution's python3-pytest and runs the tests with that python3 where the first python3 on PATH has no pytest |
 
 ## 6 Supply rejection
 
