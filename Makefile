@@ -6,8 +6,6 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 NETLIST := build/netlist
 
-LEAVES  := rostank_core rostank_bank rostank_varactor rostank_ldo rostank_bias \
-           rostank_cml_div2 rostank_cml2cmos rostank_tspc_div2
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
