@@ -28,11 +28,16 @@ let supply_current = 0
 meas tran supply_current avg vsupply#branch from=$&tcurrent to=$&tstop
 let idd_ma = -1000*supply_current
 let vreg_final = v(xdut.vreg)[length(time) - 1]
-echo "code 5, vtune 0.7 V: $&fm MHz, swing $&swing V, vreg $&vreg_final V, supply current $&idd_ma mA"
-echo "f_mhz = $&fm"
-echo "swing_v = $&swing"
-echo "vreg_v = $&vreg_final"
-echo "idd_ma = $&idd_ma"
+* figures only with the tank oscillating and settled in both windows
+if ncounted = npoints
+  echo "code 5, vtune 0.7 V: $&fm MHz, swing $&swing V, vreg $&vreg_final V, supply current $&idd_ma mA"
+  echo "f_mhz = $&fm"
+  echo "swing_v = $&swing"
+  echo "vreg_v = $&vreg_final"
+  echo "idd_ma = $&idd_ma"
+else
+  echo "only $&ncounted of $&npoints points counted, so nothing is printed"
+end
 .endc
 
 .end
