@@ -9,7 +9,7 @@ NETLIST := build/netlist
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
-.PHONY: all netlist main bank-unit check test signoff clean
+.PHONY: all netlist layout layout-png main bank-unit check test signoff clean
 
 all: main
 
@@ -32,6 +32,25 @@ $(NETLIST)/%.spice: $(NETLIST)/%.leaf.spice
 	cp $< $@
 
 .SECONDARY:
+
+# ----------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------
+
+LAYOUT := build/layout
+MAGIC  := magic -dnull -noconsole \
+          -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# always redrawn: the script takes seconds and a fault patches it in place
+layout:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/rostank_vco.gds
+	$(MAGIC) layout/rostank_vco.tcl >$(LAYOUT)/rostank_vco.log 2>&1
+	test -s $(LAYOUT)/rostank_vco.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/rostank_vco.gds \
+	    doc/rostank_vco_layout.png
 
 # ----------------------------------------------------------------------
 # Main run, tests and sign-off

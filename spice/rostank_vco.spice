@@ -6,9 +6,4 @@
 Xcore     vreg vss ibias tankp tankn                       rostank_core
 Xbank     vreg vss tankp tankn code3 code2 code1 code0     rostank_bank
 Xvaractor vreg vss tankp tankn vtune                       rostank_varactor
-
-* wire-load estimates
-Cwirep    tankp vss   130f
-Cwiren    tankn vss   130f
-Cwirepn   tankp tankn 5f
 .ends rostank_vco

@@ -1,0 +1,623 @@
+# ----------------------------------------------------------------------
+# rostank_vco.tcl  drawn VCO core, switched bank and varactor
+# ----------------------------------------------------------------------
+
+# bias diode and its decoupling, as in the core schematic
+set mr_w      0.42
+set mr_nf     1
+set cd_size   20
+
+# tank trunks, bank pitch and bank bus positions
+set trunk_x   7.2
+set trunk_w   4.0
+set unit_dy   11.8
+set unit_y0   6.0
+set gate_bus_x  {-1.2 -0.4 0.4 1.2}
+set bias_bus_x  {60.5 61.3 62.1 62.9}
+set vreg_x    -64.5
+set vmid_x    -65.5
+set vss_x     -66.5
+set top_y     241.5
+
+# ----------------------------------------------------------------------
+# Drawing primitives, in microns
+# ----------------------------------------------------------------------
+
+proc u {x} { expr {int(round($x * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] \
+               [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y w} {
+    rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# cut, lower pad and upper pad of each via
+array set via_rule {
+    via1 {metal1 0.32 metal2 0.32 0.26}
+    via2 {metal2 0.37 metal3 0.50 0.28}
+    via3 {metal3 0.50 metal4 0.33 0.32}
+    via4 {metal4 1.18 metal5 1.60 1.18}
+}
+
+proc via {name x y} {
+    lassign $::via_rule($name) lower lower_size upper upper_size cut
+    square $lower $x $y $lower_size
+    square $upper $x $y $upper_size
+    square $name $x $y $cut
+}
+
+# vias from metal FROM up to metal TO at one point
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+proc label_port {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------
+# Kit device generators
+# ----------------------------------------------------------------------
+
+# generate a device and centre it on (x, y); returns its bounding box
+proc device {name kind x y orient args} {
+    set params [sky130::${kind}_defaults]
+    foreach {key value} $args { dict set params $key $value }
+    box values 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$params
+    select cell $name
+    switch $orient {
+        R90    { rotate 90 }
+        FLIP   { sideways }
+    }
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[u $x] - ($x1 + $x2) / 2}]
+    set dy [expr {[u $y] - ($y1 + $y2) / 2}]
+    move e [expr {$dx / 200.0}]um
+    move n [expr {$dy / 200.0}]um
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x1/200.0}] [expr {$y1/200.0}] [expr {$x2/200.0}] [expr {$y2/200.0}]]
+}
+
+# finger pitch of the kit's generator, read from its cells at L 0.15 and 0.5
+proc pitch {l} { expr {$l < 0.26 ? 0.48 : $l + 0.29} }
+
+proc column_x {x nf l k} { expr {$x + ($k - $nf / 2.0) * [pitch $l]} }
+
+proc finger_x {x nf l j} { expr {$x + ($j - 0.5 - $nf / 2.0) * [pitch $l]} }
+
+# the generator stops at 30 um unless told otherwise, and XCVP is 32 um
+proc mim {name x y size orient} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y $orient w $size l $size \
+        wmax 32 lmax 32
+}
+
+# top plate centre: the bottom-plate strip sits on the unflipped right
+proc mim_top_x {x orient} {
+    expr {$orient eq "FLIP" ? $x + 0.73 : $x - 0.73}
+}
+
+# the top plate takes no via4 over its contact, so metal4 leaves it past
+# the plate's edge at y_edge and two via4 land there
+proc top_tongue {x y_edge side} {
+    set y_via [expr {$y_edge + $side * 1.0}]
+    rect metal4 [expr {$x - 1.5}] [expr {$y_edge - $side * 0.4}] \
+        [expr {$x + 1.5}] [expr {$y_via + $side * 0.7}]
+    via via4 [expr {$x - 0.85}] $y_via
+    via via4 [expr {$x + 0.85}] $y_via
+    return $y_via
+}
+
+proc poly_res {name width length x y orient} {
+    set kind [dict get {0.35 0p35 1.41 1p41} $width]
+    device $name sky130_fd_pr__res_high_po_$kind $x $y $orient w $width l $length
+}
+
+# end contacts of a poly resistor, along its length
+proc res_ends {length x y orient} {
+    set d [expr {$length / 2.0 + 1.0}]
+    if {$orient eq "R90"} {
+        return [list [expr {$x - $d}] $y [expr {$x + $d}] $y]
+    }
+    return [list $x [expr {$y - $d}] $x [expr {$y + $d}]]
+}
+
+# ----------------------------------------------------------------------
+# Interdigitated cross-coupled pair with a dummy finger at each end
+# ----------------------------------------------------------------------
+# Units of two fingers share a drain; pattern gives each unit's device.
+# Device A drains to tankp and device B to tankn; gates of A leave to the
+# right and gates of B to the left on two buses each side.
+
+proc pair {name kind w pattern x y pad strap gate_a_x gate_b_x} {
+    set units [string length $pattern]
+    set nf [expr {2 * $units + 2}]
+    set box [device $name $kind $x $y N w $w l 0.15 nf $nf guard 1 \
+        viagl 100 viagr 100]
+    set ring_left  [expr {[lindex $box 0] + 0.265}]
+    set ring_right [expr {[lindex $box 2] - 0.265}]
+    set half [expr {$w / 2.0}]
+
+    # source, tankp and tankn straps
+    set y_source [expr {$y - $strap}]
+    set y_tankn  [expr {$y + $strap}]
+    hwire metal2 $ring_left $ring_right $y_source [expr {$strap / 2.0}]
+    hwire metal2 -$::trunk_x [column_x $x $nf 0.15 $nf] $y [expr {$strap / 2.0}]
+    hwire metal2 [column_x $x $nf 0.15 0] $::trunk_x $y_tankn [expr {$strap / 2.0}]
+    via via1 $ring_left $y_source
+    via via1 $ring_right $y_source
+    stack -$::trunk_x $y 2 5
+    stack $::trunk_x $y_tankn 2 5
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [column_x $x $nf 0.15 $k]
+        if {$k >= 2 && $k <= 2 * $units && $k % 2 == 0} {
+            set unit [expr {($k - 2) / 2}]
+            set ydrain [expr {[string index $pattern $unit] eq "A" ? $y : $y_tankn}]
+            via via1 $cx $ydrain
+        } else {
+            via via1 $cx $y_source
+        }
+    }
+
+    # dummy gates tied to their source columns
+    set c0 [column_x $x $nf 0.15 0]
+    set c1 [column_x $x $nf 0.15 1]
+    rect metal1 [expr {$c0 - 0.115}] [expr {$y - $half - $pad - 0.115}] \
+        [expr {$c1 + 0.115}] [expr {$y - $half + 0.1}]
+    set c0 [column_x $x $nf 0.15 [expr {$nf - 1}]]
+    set c1 [column_x $x $nf 0.15 $nf]
+    rect metal1 [expr {$c0 - 0.115}] [expr {$y + $half - 0.1}] \
+        [expr {$c1 + 0.115}] [expr {$y + $half + $pad + 0.115}]
+
+    # gate buses, A nearer the device, B beyond it
+    foreach side {1 -1} {
+        set y_pad [expr {$y + $side * ($half + $pad)}]
+        set y_a [expr {$y + $side * ($half + 0.9)}]
+        set y_b [expr {$y + $side * ($half + 1.6)}]
+        set a_left 1e9
+        set b_right -1e9
+        for {set unit 0} {$unit < $units} {incr unit} {
+            # even fingers carry their gate contact on top, odd ones below
+            set j [expr {$side > 0 ? 2 * $unit + 2 : 2 * $unit + 3}]
+            set fx [finger_x $x $nf 0.15 $j]
+            if {[string index $pattern $unit] eq "A"} {
+                set y_bus $y_a
+                set a_left [expr {min($a_left, $fx)}]
+            } else {
+                set y_bus $y_b
+                set b_right [expr {max($b_right, $fx)}]
+            }
+            vwire metal1 $fx $y_pad $y_bus 0.2
+            via via1 $fx $y_bus
+        }
+        hwire metal2 $a_left $gate_a_x $y_a 0.3
+        hwire metal2 $gate_b_x $b_right $y_b 0.3
+    }
+}
+
+# ----------------------------------------------------------------------
+# Small bank drivers, one row per bit
+# ----------------------------------------------------------------------
+# Each device's drain and source drop on metal2 to metal3 tracks below the
+# row, and its gate rises on metal1 to metal2 tracks above it.
+
+proc driver_row {bit y0 gate_y} {
+    # widths of the bank schematic, rising with the bit
+    set scale [expr {$bit + 1}]
+    set devices [list \
+        [list mdp${bit}a sky130_fd_pr__pfet_01v8      2                  codeb$bit vreg  code$bit] \
+        [list mdp${bit}b sky130_fd_pr__pfet_01v8      [expr {2*$scale}]  gate$bit  vreg  codeb$bit] \
+        [list mbp$bit    sky130_fd_pr__pfet_01v8      [expr {4*$scale}]  bias$bit  vmid  gate$bit] \
+        [list mdn${bit}a sky130_fd_pr__nfet_01v8      1                  codeb$bit vss   code$bit] \
+        [list mdn${bit}b sky130_fd_pr__nfet_01v8      $scale             gate$bit  vss   codeb$bit] \
+        [list mbh$bit    sky130_fd_pr__nfet_01v8_lvt  [expr {2*$scale}]  vmid      bias$bit codeb$bit] \
+        [list mbl$bit    sky130_fd_pr__nfet_01v8_lvt  [expr {2*$scale}]  bias$bit  vss   gate$bit]]
+
+    # track heights: sources and drains below, gates above
+    set low {vss vreg vmid bias gate codeb}
+    foreach net $low { dict set track $net [expr {$y0 - 1.5 - 0.85 * [lsearch $low $net]}] }
+    set high [list code$bit codeb$bit gate$bit]
+    foreach net $high { dict set track_up $net [expr {$gate_y - 1.2 + 0.6 * [lsearch $high $net]}] }
+    set left 1e9
+    set wells {}
+
+    set x -68.5
+    foreach dev $devices {
+        lassign $dev name kind w drain source gate
+        set cy [expr {$y0 + $w / 2.0}]
+        set pad [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+        if {[string match *pfet* $kind]} {
+            set box [device $name $kind $x $cy N w $w l 0.15 nf 1 viagl 100]
+            set ring_x [expr {[lindex $box 0] + 0.265}]
+            via via1 $ring_x [expr {$y0 + 0.3}]
+            vwire metal2 $ring_x [dict get $track vreg] [expr {$y0 + 0.3}] 0.2
+            via via2 $ring_x [dict get $track vreg]
+        } else {
+            device $name $kind $x $cy N w $w l 0.15 nf 1
+        }
+        foreach k {0 1} net [list $drain $source] {
+            set net [regsub {[0-9]$} $net {}]
+            set cx [column_x $x 1 0.15 $k]
+            via via1 $cx [expr {$y0 + 0.3}]
+            vwire metal2 $cx [dict get $track $net] [expr {$y0 + 0.3}] 0.2
+            via via2 $cx [dict get $track $net]
+        }
+        # the unused lower gate contact needs metal1 area
+        rect metal1 [expr {$x - 0.145}] [expr {$y0 - $pad - 0.3}] \
+            [expr {$x + 0.145}] [expr {$y0 - $pad + 0.115}]
+        if {[string match *pfet* $kind]} {
+            lappend wells $box
+        }
+        set y_gate [dict get $track_up $gate]
+        vwire metal1 $x [expr {$y0 + $w + $pad}] $y_gate 0.2
+        via via1 $x $y_gate
+        set left [expr {min($left, $x)}]
+        set x [expr {$x - ([string match mdp*b $name] || [string match mbp* $name] ? 3.6 : 2.6)}]
+    }
+
+    # one well under the row's pfets
+    set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
+    foreach b $wells {
+        lassign $b bx1 by1 bx2 by2
+        set wx1 [expr {min($wx1,$bx1)}]; set wy1 [expr {min($wy1,$by1)}]
+        set wx2 [expr {max($wx2,$bx2)}]; set wy2 [expr {max($wy2,$by2)}]
+    }
+    rect nwell $wx1 $wy1 $wx2 $wy2
+    set left [expr {$left - 1.6}]
+
+    # tracks to the supply buses, the bias buses and the joins
+    foreach net $low { hwire metal3 [expr {$left - 1.0}] -68.0 [dict get $track $net] 0.3 }
+    hwire metal3 -68.0 $::vss_x  [dict get $track vss]  0.3
+    hwire metal3 -68.0 $::vreg_x [dict get $track vreg] 0.3
+    hwire metal3 -68.0 $::vmid_x [dict get $track vmid] 0.3
+    via via3 $::vss_x  [dict get $track vss]
+    via via3 $::vreg_x [dict get $track vreg]
+    via via3 $::vmid_x [dict get $track vmid]
+    set y_bias [dict get $track bias]
+    hwire metal3 -68.0 -63.8 $y_bias 0.3
+    via via2 -63.8 $y_bias
+    set bus_x [expr {-[lindex $::bias_bus_x $bit]}]
+    hwire metal2 -63.8 $bus_x $y_bias 0.3
+    via via2 $bus_x $y_bias
+
+    # codeb and gate rise to their gate tracks at the row's left end
+    foreach net [list codeb gate] offset {0 0.8} {
+        set jx [expr {$left - $offset}]
+        set y_low [dict get $track $net]
+        set y_high [dict get $track_up $net$bit]
+        hwire metal3 $jx [expr {$left - 1.0}] $y_low 0.3
+        via via3 $jx $y_low
+        vwire metal4 $jx $y_low $y_high 0.3
+        stack $jx $y_high 2 4
+    }
+    foreach net $high {
+        hwire metal2 [expr {$left - 3.6}] -68.3 [dict get $track_up $net] 0.3
+    }
+    hwire metal2 $left [lindex $::gate_bus_x $bit] $gate_y 0.3
+    via via2 [lindex $::gate_bus_x $bit] $gate_y
+    label_port code$bit metal2 [expr {$left - 3.4}] [dict get $track_up code$bit]
+}
+
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+
+load rostank_vco -silent
+units internal
+snap internal
+box values 0 0 0 0
+
+# ----------------------------------------------------------------------
+# Switched bank
+# ----------------------------------------------------------------------
+# Position p = 1..15 along the axis holds a unit of bit 3 - (trailing
+# zeros of p), so each bit's units sit symmetrically about the centre.
+
+set count {0 0 0 0}
+for {set i 0} {$i < 15} {incr i} {
+    set p [expr {$i + 1}]
+    set zeros 0
+    while {$p % 2 == 0} { set p [expr {$p / 2}]; incr zeros }
+    set bit [expr {3 - $zeros}]
+    set n [lindex $count $bit]
+    lset count $bit [expr {$n + 1}]
+    set y [expr {$unit_y0 + $i * $unit_dy}]
+    lappend unit_y $y
+
+    # switch between the two unit capacitors
+    device xms$bit$n sky130_fd_pr__nfet_01v8_lvt 0 $y N w 9 l 0.15 nf 4 ;# XMS: W 36 nf 4
+    foreach k {0 2 4} { via via1 [column_x 0 4 0.15 $k] [expr {$y + 1.5}] }
+    foreach k {1 3}   { via via1 [column_x 0 4 0.15 $k] [expr {$y - 1.5}] }
+    rect metal2 -2.5 [expr {$y + 1.0}] 1.1 [expr {$y + 2.0}]
+    rect metal2 -1.1 [expr {$y - 2.0}] 2.5 [expr {$y - 1.0}]
+
+    # via2 keeps clear of the capacitor, on a widened bottom plate
+    foreach side {-1 1} {
+        set yv [expr {$y - $side * 1.5}]
+        via via2 [expr {$side * 2.3}] $yv
+        rect metal3 [expr {$side * 1.95}] [expr {$yv - 0.25}] [expr {$side * 2.75}] [expr {$yv + 0.25}]
+    }
+
+    # gate contacts alternate top and bottom, joined on the right
+    rect metal1 -1.4 [expr {$y + 4.66}] 1.6 [expr {$y + 4.89}]
+    rect metal1 -0.87 [expr {$y - 4.89}] 1.6 [expr {$y - 4.66}]
+    rect metal1 1.4 [expr {$y - 4.89}] 1.6 [expr {$y + 4.89}]
+    stack [lindex $gate_bus_x $bit] [expr {$y + 4.85}] 1 3
+
+    # mirrored unit capacitors, top plates on the tank
+    mim xcp$bit$n -7.93 $y 8.8 FLIP   ;# unit capacitor, 8.8 um square
+    mim xcn$bit$n  7.93 $y 8.8 N
+    foreach side {-1 1} { top_tongue [expr {$side * $trunk_x}] [expr {$y + 4.4}] 1 }
+
+    # bias resistors from each bottom plate to the bit's bias buses
+    foreach side {-1 1} name [list xrp$bit$n xrn$bit$n] {
+        poly_res $name 0.35 40 [expr {$side * 36.77}] $y R90   ;# XRP, XRN: 0.35 x 40
+        set inner [expr {$side * 15.77}]
+        set outer [expr {$side * 57.77}]
+        stack $inner $y 1 3
+        hwire metal3 $inner [expr {$side * 13.1}] $y 0.4
+        via via1 $outer $y
+        set bus [expr {$side * [lindex $bias_bus_x $bit]}]
+        hwire metal2 $outer $bus $y 0.3
+        via via2 $bus $y
+    }
+}
+
+# bit buses along the bank
+set bank_low [lindex $unit_y 0]
+set bank_high [lindex $unit_y end]
+foreach x $gate_bus_x {
+    vwire metal3 $x [expr {$bank_low + 4.55}] [expr {$bank_high + 5.15}] 0.3
+}
+foreach x $bias_bus_x k {0 1 2 3} {
+    set y_join [expr {-1.0 - 0.6 * $k}]
+    foreach side {-1 1} {
+        vwire metal3 [expr {$side * $x}] [expr {$y_join - 0.15}] [expr {$bank_high + 0.3}] 0.3
+        via via2 [expr {$side * $x}] $y_join
+    }
+    hwire metal2 -$x $x $y_join 0.3
+}
+
+# drivers beside a unit of their own bit
+foreach bit {0 1 2 3} unit {7 11 5 2} {
+    set gate_y [expr {[lindex $unit_y $unit] + $unit_dy / 2.0}]
+    set tallest [expr {4 * ($bit + 1)}]
+    set y0 [expr {$gate_y - 1.2 - 0.4 - $tallest - 1.0}]
+    driver_row $bit $y0 $gate_y
+}
+
+# ----------------------------------------------------------------------
+# Driver bias divider
+# ----------------------------------------------------------------------
+
+poly_res xrtop 1.41 16.9 -40 -5.5 R90   ;# 1.41 x 16.9
+poly_res xrbot 1.41 15.7 -40 -9.2 R90   ;# 1.41 x 15.7
+mim xcmid -40 -17 10 N                  ;# 10 um square
+lassign [res_ends 16.9 -40 -5.5 R90] vmid_a_x - vreg_a_x -
+lassign [res_ends 15.7 -40 -9.2 R90] vmid_b_x - vss_b_x -
+via via1 $vmid_a_x -5.5
+via via1 $vmid_b_x -9.2
+vwire metal2 $vmid_b_x -9.36 -5.34 0.32
+hwire metal2 $vmid_x [expr {$vmid_b_x + 0.16}] -5.5 0.32
+stack $vmid_x -5.5 2 4
+stack $vreg_a_x -5.5 1 3
+hwire metal3 $vreg_a_x $vreg_x -5.5 0.3
+via via3 $vreg_x -5.5
+stack $vss_b_x -9.2 1 3
+hwire metal3 $vss_b_x $vss_x -9.2 0.3
+via via3 $vss_x -9.2
+vwire metal3 -36.0 -12.0 -9.2 0.4
+hwire metal4 $vmid_x [mim_top_x -40 N] -17 0.6
+
+# ----------------------------------------------------------------------
+# Varactor
+# ----------------------------------------------------------------------
+
+set var_y 195.7
+mim xcvp -19.53 $var_y 32 FLIP   ;# coupling capacitor, 32 um square
+mim xcvn  19.53 $var_y 32 N
+foreach side {-1 1} {
+    top_tongue [expr {$side * $trunk_x}] [expr {$var_y + 16.0}] 1
+    top_tongue [expr {$side * $trunk_x}] [expr {$var_y - 16.0}] -1
+}
+
+# varactor devices above their coupling capacitors, tune on one strap
+set mv_y 216.2
+foreach side {-1 1} name {xmvp xmvn} {
+    set mx [expr {$side * 13.0}]
+    device $name sky130_fd_pr__nfet_01v8_lvt $mx $mv_y N w 5 l 0.5 nf 24 ;# W 120 nf 24
+    for {set k 0} {$k <= 24} {incr k} { via via1 [column_x $mx 24 0.5 $k] $mv_y }
+    set first [finger_x $mx 24 0.5 1]
+    set last [finger_x $mx 24 0.5 24]
+    rect metal1 [expr {$first - 0.46}] [expr {$mv_y - 3.2}] \
+        [expr {$last + 0.46}] [expr {$mv_y - 2.66}]
+    for {set j 2} {$j <= 24} {incr j 4} {
+        set fx [finger_x $mx 24 0.5 $j]
+        stack $fx [expr {$mv_y - 2.9}] 1 3
+        vwire metal3 $fx [expr {$var_y + 16.05}] [expr {$mv_y - 2.9}] 0.4
+    }
+}
+hwire metal2 -88.5 23.5 $mv_y 1.0
+label_port vtune metal2 -88.0 $mv_y
+
+# gate bias resistors and their divider
+set vgate_y 178.5
+foreach side {-1 1} name {xrvp xrvn} {
+    set rx [expr {$side * 1.3}]
+    poly_res $name 0.35 2 $rx 185 N   ;# XRVP, XRVN: 0.35 x 2
+    stack $rx 187 1 3
+    hwire metal3 $rx [expr {$side * 2.7}] 187 0.5
+    via via1 $rx 183
+    vwire metal2 $rx $vgate_y 183 0.3
+}
+poly_res xrgt 1.41 6 -43 183 N      ;# 1.41 x 6
+poly_res xrgb 1.41 33.6 -39 196 N   ;# 1.41 x 33.6
+mim xcg -51 185 10 N                ;# 10 um square
+via via1 -43 179
+vwire metal2 -43 $vgate_y 179 0.3
+via via1 -39 178.2
+via via1 -43 187
+hwire metal2 -43 $vreg_x 187 0.3
+stack $vreg_x 187 2 4
+via via1 -39 213.8
+hwire metal2 -39 $vss_x 213.8 0.3
+stack $vss_x 213.8 2 4
+set cg_top [mim_top_x -51 N]
+vwire metal4 $cg_top [expr {$vgate_y - 0.5}] 180.5 0.6
+stack $cg_top [expr {$vgate_y - 0.3}] 2 4
+hwire metal2 $cg_top 1.3 $vgate_y 0.4
+hwire metal3 -56.0 $vss_x 185 0.4
+via via3 $vss_x 185
+
+# ----------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------
+
+set mn_y 224.0
+set mp_y 232.2
+
+# XMN1 and XMN2 are W 40 nf 10 each: ten units of two 4 um fingers
+pair xmn sky130_fd_pr__nfet_01v8_lvt 4 ABBABAABBA 0 $mn_y 0.275 1.3 8.45 -8.45
+
+# XMP1 and XMP2 are W 80 nf 16 each: sixteen units of two 5 um fingers
+pair xmp sky130_fd_pr__pfet_01v8 5 ABBAABBAABBAABBA 0 $mp_y 0.32 1.6 \
+    $trunk_x -$trunk_x
+foreach y_bus [list [expr {$mp_y - 4.1}] [expr {$mp_y + 4.1}]] {
+    stack -$trunk_x $y_bus 2 5
+}
+foreach y_bus [list [expr {$mp_y - 3.4}] [expr {$mp_y + 3.4}]] {
+    stack $trunk_x $y_bus 2 5
+}
+
+# coupling capacitors, gates of the nfet pair on their bottom plates
+mim xccp -16.6 227.5 14 FLIP   ;# coupling capacitor, 14 um square
+mim xccn  16.6 227.5 14 N
+foreach side {-1 1} {
+    foreach y_bus [list [expr {$mn_y - 3.6}] [expr {$mn_y + 3.6}] \
+                        [expr {$mn_y - 2.9}] [expr {$mn_y + 2.9}]] {
+        if {($side < 0) == (abs($y_bus - $mn_y) > 3.0)} {
+            via via2 [expr {$side * 8.45}] $y_bus
+            rect metal3 [expr {$side * 8.2}] [expr {$y_bus - 0.25}] \
+                [expr {$side * 8.9}] [expr {$y_bus + 0.25}]
+        }
+    }
+    set top [mim_top_x [expr {$side * 16.6}] [expr {$side < 0 ? "FLIP" : "N"}]]
+    set y_via [top_tongue $top [expr {227.5 + 7.0}] 1]
+    rect metal5 [expr {$side * 5.2}] [expr {$y_via - 0.8}] \
+        [expr {$top + $side * 1.7}] [expr {$y_via + 0.8}]
+}
+
+# gate bias resistors to ibias
+set ibias_y 240.0
+foreach side {-1 1} name {xrbp xrbn} {
+    poly_res $name 0.35 40 [expr {$side * 48.1}] 222.0 R90   ;# XRBP, XRBN: 0.35 x 40
+    set inner [expr {$side * 27.1}]
+    set outer [expr {$side * 69.1}]
+    stack $inner 222.0 1 3
+    hwire metal3 $inner [expr {$side * 24.4}] 222.0 0.4
+    stack $outer 222.0 1 3
+    vwire metal3 $outer 222.0 $ibias_y 0.3
+    via via2 $outer $ibias_y
+}
+hwire metal2 -69.1 72.0 $ibias_y 0.4
+label_port ibias metal2 71.5 $ibias_y
+
+# source straps to the supply buses
+hwire metal2 $vreg_x -8.0 [expr {$mp_y - 1.6}] 0.8
+stack $vreg_x [expr {$mp_y - 1.6}] 2 4
+hwire metal2 $vss_x 66.5 [expr {$mn_y - 1.3}] 0.6
+stack $vss_x [expr {$mn_y - 1.3}] 2 4
+
+# bias diode: even columns to ibias above, odd columns to vss below
+set mr_x 66.0
+set mr_y 232.0
+device xmr sky130_fd_pr__nfet_01v8_lvt $mr_x $mr_y N w $mr_w l 0.15 nf $mr_nf
+set offset [expr {$mr_w < 1.0 ? 0.0 : $mr_w / 4.0}]
+for {set k 0} {$k <= $mr_nf} {incr k} {
+    set cx [column_x $mr_x $mr_nf 0.15 $k]
+    if {$k % 2 == 0} {
+        set yv [expr {$mr_y + $offset}]
+        via via1 $cx $yv
+        vwire metal2 $cx $yv $ibias_y 0.2
+    } else {
+        set yv [expr {$mr_y - $offset}]
+        via via1 $cx $yv
+        vwire metal2 $cx [expr {$mn_y - 1.3}] $yv 0.2
+    }
+}
+
+# gate contacts on both sides, joined right of the device
+set first [finger_x $mr_x $mr_nf 0.15 1]
+set join [expr {[column_x $mr_x $mr_nf 0.15 $mr_nf] + 0.45}]
+foreach side {1 -1} {
+    set y_pad [expr {$mr_y + $side * ($mr_w / 2.0 + 0.275)}]
+    rect metal1 [expr {$first - 0.145}] [expr {$y_pad - 0.115}] \
+        [expr {$join + 0.1}] [expr {$y_pad + 0.115}]
+}
+vwire metal1 $join [expr {$mr_y - $mr_w / 2.0 - 0.39}] [expr {$mr_y + $mr_w / 2.0 + 0.39}] 0.2
+vwire metal1 $first [expr {$mr_y + $mr_w / 2.0 + 0.275}] $ibias_y 0.2
+via via1 $first $ibias_y
+
+# decoupling capacitor kept 1.34 um clear of the varactor capacitor
+set cd_x [expr {38.0 + 0.73 + $cd_size / 2.0}]
+mim xcd $cd_x 196.0 $cd_size N
+set cd_top [mim_top_x $cd_x N]
+vwire metal4 $cd_top 196.0 $ibias_y 0.6
+stack $cd_top $ibias_y 2 4
+vwire metal3 40.0 196.0 [expr {$mn_y - 1.3}] 0.4
+via via2 40.0 [expr {$mn_y - 1.3}]
+
+# ----------------------------------------------------------------------
+# Tank trunks, supplies and ports
+# ----------------------------------------------------------------------
+
+foreach side {-1 1} {
+    set x [expr {$side * $trunk_x}]
+    vwire metal5 $x 1.5 $top_y $trunk_w
+}
+vwire metal4 $vreg_x -6.0 [expr {$mp_y - 1.2}] 0.6
+vwire metal4 $vmid_x -17.3 140.0 0.6
+vwire metal4 $vss_x -9.6 [expr {$mn_y - 1.0}] 0.6
+label_port tankp metal5 -$trunk_x [expr {$top_y - 0.8}]
+label_port tankn metal5 $trunk_x [expr {$top_y - 0.8}]
+label_port vreg metal4 $vreg_x 0.0
+label_port vss metal4 $vss_x 0.0
+
+# ----------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------
+
+select top cell
+set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+if {[info exists ::env(LAYOUT_DRC)]} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "drc_count = [drc listall count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"
+    }
+}
+# the DRC run leaves its own CIF style selected
+cif ostyle gdsii
+gds write $out/rostank_vco.gds
+quit -noprompt
