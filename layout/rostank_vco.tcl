@@ -596,6 +596,18 @@ foreach side {-1 1} {
 vwire metal4 $vreg_x -6.0 [expr {$mp_y - 1.2}] 0.6
 vwire metal4 $vmid_x -17.3 140.0 0.6
 vwire metal4 $vss_x -9.6 [expr {$mn_y - 1.0}] 0.6
+# inner nets that the benches probe, named as in the schematic; bit 3's
+# units are alike, so only a label tells the match which one is 3_0
+set centre [lindex $unit_y 7]
+set lowest [lindex $unit_y 0]
+foreach {name x y} [list \
+        xbank.sp0_0 -2.3 [expr {$centre + 1.5}] xbank.sn0_0 2.3 [expr {$centre - 1.5}] \
+        xbank.sp3_0 -2.3 [expr {$lowest + 1.5}] xbank.sn3_0 2.3 [expr {$lowest - 1.5}] \
+        xbank.gate0 [lindex $gate_bus_x 0] 100.0 xbank.gate3 [lindex $gate_bus_x 3] 100.0] {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c metal3
+}
+
 label_port tankp metal5 -$trunk_x [expr {$top_y - 0.8}]
 label_port tankn metal5 $trunk_x [expr {$top_y - 0.8}]
 label_port vreg metal4 $vreg_x 0.0
@@ -608,6 +620,10 @@ label_port vss metal4 $vss_x 0.0
 select top cell
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
+gds write $out/rostank_vco.gds
+
+# Magic's own rules, on request, after the GDS is out: the DRC run leaves
+# its own CIF style behind, which writes the poly resistors wrongly
 if {[info exists ::env(LAYOUT_DRC)]} {
     drc style drc(full)
     drc check
@@ -617,7 +633,4 @@ if {[info exists ::env(LAYOUT_DRC)]} {
         puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"
     }
 }
-# the DRC run leaves its own CIF style selected
-cif ostyle gdsii
-gds write $out/rostank_vco.gds
 quit -noprompt

@@ -16,17 +16,17 @@ import klayout.lay as lay
 
 # layer, datatype, colour, stipple index
 LAYERS = [
-    ((64, 20), 0x8c8c8c, 5),     # nwell
-    ((65, 20), 0x2fa84f, 1),     # diffusion
-    ((66, 20), 0xd0342c, 1),     # poly
-    ((86, 20), 0xe08a2c, 5),     # high-resistance poly implant
+    ((64, 20), 0x9a9a9a, 1),     # nwell
+    ((65, 20), 0x2fa84f, 0),     # diffusion
+    ((66, 20), 0xd0342c, 0),     # poly
+    ((86, 20), 0xe08a2c, 1),     # high-resistance poly implant
     ((67, 20), 0x7a4fb0, 1),     # local interconnect
-    ((68, 20), 0x3c78d8, 1),     # metal1
-    ((69, 20), 0xd6a400, 1),     # metal2
-    ((70, 20), 0x19a3a3, 1),     # metal3
+    ((68, 20), 0x3c78d8, 2),     # metal1
+    ((69, 20), 0xd6a400, 2),     # metal2
+    ((70, 20), 0x19a3a3, 3),     # metal3
     ((89, 44), 0xb0306a, 1),     # MIM top plate
     ((71, 20), 0x6a9a2a, 1),     # metal4
-    ((72, 20), 0x444444, 1),     # metal5
+    ((72, 20), 0x303030, 5),     # metal5
 ]
 WIDTH = 900
 
