@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 3620 510 0 1 {name=l53 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3580 480 0 0 {name=l54 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 3620 480 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {W 20 L 0.5: cascode unit} 3730 470 0 0 0.2 0.2 {}
-T {outputs, one unit to the regulator and core, two to the divider} -60 610 0 0 0.3 0.3 {}
+T {outputs, one unit to the regulator, fifteen to the core, two to the divider} -60 610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MPLDOA
 W=40
 L=1
@@ -270,15 +270,15 @@ C {devices/lab_pin.sym} 880 720 0 0 {name=l62 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {W 20 L 0.5: cascode, keeps the current flat with vdd} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPCOREA
-W=40
+W=600
 L=1
-nf=1
+nf=15
 mult=1
-ad=11.6
-pd=80.58
-as=11.6
-ps=80.58
-nrd=0.00725 nrs=0.00725
+ad=92.8
+pd=644.64
+as=92.8
+ps=644.64
+nrd=0.000483 nrs=0.000483
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -286,17 +286,17 @@ C {devices/lab_pin.sym} 1820 690 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l65 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1780 720 0 0 {name=l66 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 720 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {W 40 L 1: mirror unit, 10 uA} 1930 710 0 0 0.2 0.2 {}
+T {W 600 L 1: fifteen mirror units, 150 uA keeps the core's balanced 2.3 mA} 1930 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 720 0 0 {name=MCCOREA
-W=20
+W=300
 L=0.5
-nf=1
+nf=15
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
-nrd=0.0145 nrs=0.0145
+ad=46.4
+pd=324.64
+as=46.4
+ps=324.64
+nrd=0.000967 nrs=0.000967
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 2720 690 0 1 {name=l68 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 2720 750 0 1 {name=l69 sig_type=std_logic lab=ibias_core}
 C {devices/lab_pin.sym} 2680 720 0 0 {name=l70 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2720 720 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {W 20 L 0.5: cascode, keeps the current flat with vdd} 2830 710 0 0 0.2 0.2 {}
+T {W 300 L 0.5: fifteen cascode units, keeps the current flat with vdd} 2830 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 720 0 0 {name=MPCMLA
 W=40
 L=1
@@ -511,17 +511,17 @@ C {devices/lab_pin.sym} 1800 1410 0 1 {name=l116 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 1800 1470 0 1 {name=l117 sig_type=std_logic lab=ibias}
 T {16 x 16: pdb rising lifts ibias near 0.8 V, 20 uA alone takes 25 ns} 1930 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1440 0 0 {name=CKP
-model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1410 0 1 {name=l118 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2700 1470 0 1 {name=l119 sig_type=std_logic lab=pb}
-T {24 x 24: pdd falling pulls pb most of the way to its level, 20 uA alone takes 50 ns} 2830 1430 0 0 0.2 0.2 {}
+T {44 x 44: pdd falling pulls pb most of the way to its level past twenty mirror units of gate, 20 uA alone takes 130 ns} 2830 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1440 0 0 {name=CKV
 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 1410 0 1 {name=l120 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 3600 1470 0 1 {name=l121 sig_type=std_logic lab=vcas}
 T {18 x 18: pdd falling pulls vcas most of the way to its level} 3730 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1680 0 0 {name=CKC
-model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1650 0 1 {name=l122 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 0 1710 0 1 {name=l123 sig_type=std_logic lab=ibias_core}
-T {14 x 14: pdb rising lifts the core bias, whose 0.8 pF decoupling takes 60 ns on 10 uA} 130 1670 0 0 0.2 0.2 {}
+T {8 x 8: pdb rising lifts the core bias to about 0.4 V, under its level, ahead of the mirror} 130 1670 0 0 0.2 0.2 {}

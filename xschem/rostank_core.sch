@@ -118,15 +118,15 @@ C {devices/lab_pin.sym} 2680 240 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {L 40: 37 kOhm, under 1 % of the tank loss} 2830 230 0 0 0.2 0.2 {}
 T {bias diode} -60 370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 480 0 0 {name=MR
-W=0.42
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.69048 nrs=0.69048
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -134,9 +134,9 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l32 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l33 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {W 0.42: 10 uA diode, pair device about 140 times it} 130 470 0 0 0.2 0.2 {}
+T {W 4 L 0.15: one finger of the pair's, 150 uA, pair devices ten times it, sized for matching} 130 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 480 0 0 {name=CD
-model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 450 0 1 {name=l36 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 900 510 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {20 x 20: 0.8 pF, holds the mirror gate quiet} 1030 470 0 0 0.2 0.2 {}
+T {14 x 14: 0.4 pF, under 120 Ohm at 3.45 GHz against the diode's 0.6 kOhm} 1030 470 0 0 0.2 0.2 {}
