@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------
 
 # bias diode and its decoupling, as in the core schematic
-set mr_w      0.42
+set mr_w      4
 set mr_nf     1
-set cd_size   20
+set cd_size   14
 
 # tank trunks, bank pitch and bank bus positions
 set trunk_x   7.2
