@@ -15,8 +15,9 @@ xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
 xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
 xvco      vreg vss ibias_core tankp tankn code3 code2 code1 code0 vtune rostank_vco
 xinductor tankp tankn rostank_inductor
-clead_p   tankp vss 5.2f
-clead_n   tankn vss 5.2f
+* coil leads outside the drawn core, as in rostank
+clead_p   tankp vss 13.4f
+clead_n   tankn vss 13.4f
 xcml      vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn
 + rostank_cml_div2
 cinputp   out2p vss 7f

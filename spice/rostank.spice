@@ -15,9 +15,10 @@ xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
 xvco      vreg vss ibias_core tankp tankn code3 code2 code1 code0 vtune rostank_vco
 xinductor tankp tankn rostank_inductor
 
-* coil leads outside the drawn core, 50 um of its 4 um metal5 trunks
-clead_p   tankp vss   5.2f
-clead_n   tankn vss   5.2f
+* coil leads outside the drawn core: 50 um more of its 4 um metal5 trunks,
+* 0.269 fF/um each in the extraction that judges the core
+clead_p   tankp vss   13.4f
+clead_n   tankn vss   13.4f
 
 * dividers
 xprescaler vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn out4
