@@ -66,7 +66,7 @@ bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    signoff run $$config; \
 	done
