@@ -9,7 +9,7 @@ NETLIST := build/netlist
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
-.PHONY: all netlist layout layout-png main bank-unit check test signoff clean
+.PHONY: all netlist layout extract layout-png main bank-unit check test signoff clean
 
 all: main
 
@@ -48,6 +48,13 @@ layout:
 	$(MAGIC) layout/rostank_vco.tcl >$(LAYOUT)/rostank_vco.log 2>&1
 	test -s $(LAYOUT)/rostank_vco.gds
 
+# parallel fingers merged into one device each, as the schematic has them,
+# which halves the simulation time of every bench on the drawn core
+extract: layout $(NETLIST)/rostank_vco.spice
+	$(MAGIC) layout/rostank_vco_extract.tcl >$(LAYOUT)/rostank_vco_extract.log 2>&1
+	$(PYTHON) scripts/merge_fingers.py $(LAYOUT)/rostank_vco.flat.spice \
+	    $(NETLIST)/rostank_vco.spice rostank_vco $(LAYOUT)/rostank_vco.pex.spice
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/rostank_vco.gds \
 	    doc/rostank_vco_layout.png
@@ -66,7 +73,7 @@ bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist extract
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    signoff run $$config; \
 	done
