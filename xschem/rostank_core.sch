@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l14 sig_type=std_logic lab=tankp}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l15 sig_type=std_logic lab=gaten}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {W 40: loop gain 2.2 at code 11, ss_cold} 1930 -10 0 0 0.2 0.2 {}
+T {W 40: loop gain 1.64 at code 11 and 0.2 V, ss_cold, from the core admittance} 1930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=MN2
 W=40
 L=0.15
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l18 sig_type=std_logic lab=tankn}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l19 sig_type=std_logic lab=gatep}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {W 40: loop gain 2.2 at code 11, ss_cold} 2830 -10 0 0 0.2 0.2 {}
+T {W 40: loop gain 1.64 at code 11 and 0.2 V, ss_cold, from the core admittance} 2830 -10 0 0 0.2 0.2 {}
 T {nmos gate coupling and bias} -60 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=CCN
 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
