@@ -18,8 +18,8 @@ xbias    vdd 0 ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
 xldo     vdd 0 vref ibias_ldo pd vreg tap feedback rostank_ldo
 
 * the other bias outputs sink into diodes like their blocks' own
-xcore_diode ibias_core ibias_core 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xcore_diode ibias_core ibias_core 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xcml_diode  ibias_cml  ibias_cml  0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 

@@ -4,7 +4,10 @@
 * The converter and the TSPC divider do not load the tank, so the
 * frequency benches leave them out. The converter's input stays on the
 * I outputs as 7 fF each, a 4 x 4 um MIM in series with its input gate.
-* Instance names follow rostank, so xdut's probes are the same.
+* Net names follow rostank, so xdut's probes are the same. The VCO stands
+* at the deck's top level on xdut's inner nets, because the sign-off finds
+* the drawn core's extracted nets (xvco.xbank_sp0_0) only for probes that
+* start at the core's own instance (xvco.xbank.sp0_0).
 
 .include ../spice/rostank_inductor.spice
 .include stimulus.inc
@@ -13,7 +16,6 @@
 + out2p out2n out2qp out2qn
 xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
 xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
-xvco      vreg vss ibias_core tankp tankn code3 code2 code1 code0 vtune rostank_vco
 xinductor tankp tankn rostank_inductor
 * coil leads outside the drawn core, as in rostank
 clead_p   tankp vss 13.4f
@@ -26,3 +28,6 @@ cinputn   out2n vss 7f
 
 xdut vdd vss vref ibias pd code3 code2 code1 code0 vtune
 + out2p out2n out2qp out2qn rostank_tank
+
+xvco xdut.vreg vss xdut.ibias_core xdut.tankp xdut.tankn
++ code3 code2 code1 code0 vtune rostank_vco

@@ -27,6 +27,10 @@ schematic unless an entry says otherwise.
 | Frequency drifted 2 % between 250 and 570 ns after power-down release (whole IP, tt, code 5) | The varactor gate bias (Thevenin 19.5 kOhm into 5 pF of coupling MIM) settles with a 130 ns time constant | Varactor bias network made faster |
 | Off switch nodes average 0.1 V (tt) to 0.24 V (ss_cold) above vmid while oscillating | Not isolated; a four times wider pull-up and 200 fF on the bias node changed nothing | Open, peak switch voltages printed by the tune bench |
 | First corner runs gave typical MIM and poly resistors | The rescap files after the combined library do not move them; the library reads parameters_res_* and parameters_cap_* | Corner runs take those parameter files, as the sign-off decks do |
+| Balanced core current spread from 1.21 to 3.24 mA (sigma 19.5 %) over 30 mismatch samples at tt (core_current bench, schematic) | The 0.42 x 0.15 um bias diode has about 22 mV of threshold mismatch, and each pair device is about 95 times its width. | The diode is one 4 um finger of the pair's and carries 150 uA, so each pair device is ten times it. The spread is 1.85 to 2.54 mA (sigma 6.5 %). |
+| 11 mirror units (110 uA) into the new diode gave only 1.74 mA balanced at tt | The narrow diode had mirrored 1.24 times its width ratio through short-channel effects, and the 4 um diode mirrors 0.77 times it. | 15 units (150 uA), giving 2.32 mA. |
+| Start-up at ss_cold slowed to 172 ns and vreg took 164 ns to reach 98 % after the larger mirror | pb drives about 3.3 times more gate, so the 24 um pb kick capacitor moved it too little at release. | pb kick at 44 um: pb settles in 31 ns, vreg in 83 ns, start-up in 94 ns. A 48 um kick gave 75 ns, but pb undershot by 0.2 V at ff_hot. |
+| Small-signal loop gain at code 11 and 0.2 V measured 1.64 at ss_cold and 1.40 with fast transistors and high capacitors, against the plan's aim of 2 (core_current bench) | The label beside the pair carried a hand estimate of 2.2. The gain rises only weakly with current (1.83 at 3.0 mA balanced). | Open. Start-up is met at every corner and crossing (26 to 100 ns), and the labels carry the measured figure. |
 
 ## 3 Prescaler
 
@@ -69,3 +73,20 @@ schematic unless an entry says otherwise.
 | What failed | Cause | Fix |
 |---|---|---|
 | Pushing of 7.06 MHz/V at ss_cold against at most 6 MHz/V (3.32 MHz/V at tt), push bench on the schematic | Not yet isolated; the regulator's line regulation (66 dB at ss_cold) and the divider input (0.41 fF/V) account for under 2 MHz/V by hand, which leaves the bias block's vdd-referenced currents and the core's own supply paths to be measured | Open, listed in signoff/pending |
+
+## 7 Drawn core
+
+| What failed | Cause | Fix |
+|---|---|---|
+| LVS saw res_generic_po where the schematic has res_high_po | Magic's DRC run leaves its own output style selected, which drops the resistor implant from the GDS. | The layout script writes the GDS before its optional DRC run. |
+| via4 on the MIM top plates refused by DRC | The top plate is a contact over the whole plate. | A metal4 tongue leaves each plate past its edge, and the via4 land there. |
+| via2 and metal3 too close to the MIM capacitors (bank straps, core gate buses, varactor resistors, the core's decoupling and the gate-bias capacitor) | MIM spacing rules | via2 moved onto widened plate margins, metal3 drawn into the plate at its full width, the decoupling capacitor moved out and the gate-bias stack lowered. |
+| Metal1 area too small on single-finger devices | The generator leaves an unused lower gate contact. | A metal1 patch on it. |
+| N-well spacing between the bank drivers' pfets | Each generated device has its own well. | One well per driver row. |
+| Metal3 and metal5 area and spacing errors at vias and driver tracks | Pads and tracks drawn too tight | Larger pads, 0.85 um track pitch, one metal5 box per coupling capacitor. |
+| The 32 um varactor coupling capacitor was drawn at 30 um | The generator stops at 30 um unless told otherwise. | wmax and lmax set to 32. |
+| LVS refused the drawn core's schematic | The estimated wire loads were ideal capacitors inside rostank_vco. | The estimates left the cell, and only the coil's leads stay in the level above. |
+| tune_high and span_high missed on the extracted core, 4830.9 MHz at ss_cold and 85 C against at least 4990 (span bench, 2.0 nH) | The tank's own wiring extracted to about 70 fF a side, under the old estimate, but each bank switch node carries 14.5 fF (6.1 fF across the switch inside the generated device) and the varactor's gate node 40 fF, which no estimate held. Through the off units this adds about 200 fF a side at code 0. | The coil is 1.78 nH instead of 2.0 nH, as the plan foresees when the budget does not close, since this wiring does not scale with the inductance. Edges on the extracted core then gave 5127.3 MHz at ss_cold and 85 C and 3330.7 MHz at ff_hot and 85 C. |
+| Benches on the extracted core took about twice the schematic's time (tune 587 s against 275 s at tt, span 127 s against 60 s) | Magic writes every finger as its own device, about 190 transistors against the schematic's 50. | The project's extraction merges parallel fingers into one device with its width, junctions and finger count, as the schematic writes them. span ran in 68 s and read 4878.4 MHz against 4876.5 MHz from Magic's own netlist. |
+| The tune bench's run was void on the extracted core though every point counted | It probed the bank's nodes as xdut.xvco.xbank.sp0_0, and the extracted core names them xbank_sp0_0. The sign-off renames such probes only where the drawn cell's instance stands at the deck's top level. | See section 5. |
+
