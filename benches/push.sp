@@ -1,8 +1,10 @@
-* rostank push bench: pushing and supply current near 4.8 GHz
+* rostank push bench: settled pushing and supply current near 4.8 GHz
 * ----------------------------------------------------------------------
 * push.sp  supply pushing and current at 4.8 GHz
 * ----------------------------------------------------------------------
 
+.param fine_step = 1p
+.csparam fine_step = {fine_step}
 .include rostank_tb.inc
 .options klu
 
@@ -72,9 +74,14 @@ set search_vtune = "$&best_vtune"
 setplot const
 let best_code = $search_code
 let best_vtune = $search_vtune
+let swing_searched = $search_swing
 
 if best_code >= 0
-  * hold that setting and step the supply by 50 mV with a 1 ns edge
+  * ------------------------------------------------------------------
+  * pushing and current: the setting held from the operating point, vdd
+  * stepped by 50 mV with a 1 ns edge, 500 cycles before the step and
+  * twice after it
+  * ------------------------------------------------------------------
   let npoints = 2
   let point_code = vector(2)
   let point_vtune = vector(2)
@@ -86,8 +93,26 @@ if best_code >= 0
   let point_time[0] = 10n
   let point_time[1] = 10n
 .include schedule.inc
+  compose pd_low values 0 0 1 0
+  alter @vpd[pwl] = pd_low
 
-  let t_step = 570n
+  * Windows of 110 ns hold 500 cycles down to 4.6 GHz. From the operating
+  * point the frequency settles within 0.5 ppm (0.05 MHz/V) in 400 ns at
+  * ss_cold. The supply step moves the core's bias for about 300 ns, so
+  * the early window starts 300 ns after it and must agree with the late
+  * one within agreement_mhz_per_v.
+  let window = 110n
+  let before_start = 400n
+  let before_end = before_start + window
+  let t_step = before_end + 5n
+  let early_start = t_step + 300n
+  let early_end = early_start + window
+  let late_start = early_end + 5n
+  let late_end = late_start + window
+  let tstop = late_end + 5n
+  let tsave = before_start - 5n
+  let agreement_mhz_per_v = 0.5
+
   let supply_step = 50m
   let supply_pwl = vector(6)
   let supply_pwl[0] = 0
@@ -98,40 +123,39 @@ if best_code >= 0
   let supply_pwl[5] = supply_level + supply_step
   alter @vsupply[pwl] = supply_pwl
 
-  * two windows of 115 ns hold 500 cycles down to 4.35 GHz. The first
-  * starts 450 ns after power-down release, because a bias tail still
-  * moving by 30 ppm reads as 3 MHz/V of pushing.
-  let first_start = 450n
-  let first_end = 565n
-  let second_start = 650n
-  let second_end = 765n
-  let tstop = 770n
-  let tsave = first_start - 10n
+  echo "fine step $&fine_step s"
   save v(xdut.tankp) v(xdut.tankn) v(vdd) vsupply#branch
-  tran 1p $&tstop $&tsave 1p
+  tran $&fine_step $&tstop $&tsave $&fine_step
   let vtank = v(xdut.tankp) - v(xdut.tankn)
 
-  let supply_current = 0
-  meas tran supply_current avg vsupply#branch from=$&first_start to=$&first_end
-  * the current counts only with the held setting oscillating
+  * the current and the waveform count only with the held setting
+  * oscillating
   let held_pp = -1
-  meas tran held_pp pp vtank from=$&first_start to=$&first_end
+  let supply_current = 0
+  meas tran held_pp pp vtank from=$&before_start to=$&before_end
+  meas tran supply_current avg vsupply#branch from=$&before_start to=$&before_end
   let held_swing = held_pp/2
   let idd_ma = -1000*supply_current
-  if held_swing >= $search_swing/2
-    echo "idd_ma = $&idd_ma"
-  else
-    echo "the held setting swung $&held_swing V only, so no current is printed"
-  end
+  echo "held swing $&held_swing V"
 
-  * full precision, because 62 ppm over 500 cycles is 6.5 ps
-  set numdgt=15
-  wrdata push_wave.txt vtank v(vdd)
-  echo "first_start $&first_start" > push_windows.txt
-  echo "first_end $&first_end" >> push_windows.txt
-  echo "second_start $&second_start" >> push_windows.txt
-  echo "second_end $&second_end" >> push_windows.txt
-  echo "cycles 500" >> push_windows.txt
+  if held_swing >= swing_searched/2
+    echo "idd_ma = $&idd_ma"
+
+    * full precision, because 62 ppm over 500 cycles is 6.5 ps
+    set numdgt=15
+    wrdata push_wave.txt vtank v(vdd)
+    set numdgt=10
+    echo "before_start $&before_start" > push_windows.txt
+    echo "before_end $&before_end" >> push_windows.txt
+    echo "early_start $&early_start" >> push_windows.txt
+    echo "early_end $&early_end" >> push_windows.txt
+    echo "late_start $&late_start" >> push_windows.txt
+    echo "late_end $&late_end" >> push_windows.txt
+    echo "cycles 500" >> push_windows.txt
+    echo "agreement_mhz_per_v $&agreement_mhz_per_v" >> push_windows.txt
+  else
+    echo "the held setting swung $&held_swing V only, so nothing is printed"
+  end
 else
   echo "no code holds 4.8 GHz, so nothing is printed"
 end

@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# frequency_step.py  pushing from two equal tank windows
+# frequency_step.py  settled pushing from three tank windows
 # ----------------------------------------------------------------------
-"""Frequency of the tank in two equal windows, one on each side of a
-supply step, and the pushing that follows from them.
+"""Frequency of the tank in one window before a supply step and two after
+it, and the pushing that follows once the two after the step agree.
 
 The push bench writes push_wave.txt (ngspice wrdata of the differential
 tank voltage and the supply at the IP's pin) and push_windows.txt (the
-window bounds and the cycle count). Each window's frequency is taken
-from its first rising zero crossing and the one a fixed number of
-cycles later, so both windows span exactly the same number of cycles.
+window bounds, the cycle count and the agreement limit). Every window's
+frequency is taken from its first rising zero crossing and the one a
+fixed number of cycles later, so all windows span the same number of
+cycles.
 """
 
 import os
 import sys
 
-WINDOW_KEYS = ("first_start", "first_end", "second_start", "second_end", "cycles")
+WINDOWS = ("before", "early", "late")
+WINDOW_KEYS = tuple(f"{window}_{edge}" for window in WINDOWS for edge in ("start", "end"))
+KEYS = WINDOW_KEYS + ("cycles", "agreement_mhz_per_v")
 SMALLEST_STEP_V = 0.01
 
 
@@ -30,25 +33,30 @@ def read_windows(path):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 2 or words[0] not in WINDOW_KEYS:
+            if len(words) != 2 or words[0] not in KEYS:
                 raise MeasurementError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            if words[0] in values:
+                raise MeasurementError(f"{path}:{number}: {words[0]} given twice")
             try:
                 values[words[0]] = float(words[1])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: {words[1]!r} is not a number")
-    missing = [key for key in WINDOW_KEYS if key not in values]
+    missing = [key for key in KEYS if key not in values]
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)}")
     if values["cycles"] < 1 or values["cycles"] != int(values["cycles"]):
         raise MeasurementError(f"{path}: cycles must be a positive whole number")
-    length_first = values["first_end"] - values["first_start"]
-    length_second = values["second_end"] - values["second_start"]
-    if length_first <= 0 or length_second <= 0:
+    if not values["agreement_mhz_per_v"] > 0:
+        raise MeasurementError(f"{path}: the agreement limit must be above zero")
+
+    lengths = [values[f"{window}_end"] - values[f"{window}_start"] for window in WINDOWS]
+    if min(lengths) <= 0:
         raise MeasurementError(f"{path}: a window ends before it starts")
-    if abs(length_first - length_second) > 1e-6*length_first:
-        raise MeasurementError(f"{path}: the two windows differ in length")
-    if values["second_start"] < values["first_end"]:
-        raise MeasurementError(f"{path}: the windows overlap")
+    if max(lengths) - min(lengths) > 1e-6*lengths[0]:
+        raise MeasurementError(f"{path}: the windows differ in length")
+    for earlier, later in zip(WINDOWS, WINDOWS[1:]):
+        if values[f"{later}_start"] < values[f"{earlier}_end"]:
+            raise MeasurementError(f"{path}: the {later} window starts before the {earlier} one ends")
     return values
 
 
@@ -113,26 +121,37 @@ def window_average(time, value, start, end):
 
 
 def measure(folder):
+    """Figures of the three windows; settled is False where the two after
+    the step disagree by more than the bench's limit."""
     windows = read_windows(os.path.join(folder, "push_windows.txt"))
     time, tank, supply = read_wave(os.path.join(folder, "push_wave.txt"))
     crossings = rising_crossings(time, tank)
     cycles = int(windows["cycles"])
 
-    first = window_frequency(crossings, windows["first_start"], windows["first_end"], cycles)
-    second = window_frequency(crossings, windows["second_start"], windows["second_end"], cycles)
-    supply_first = window_average(time, supply, windows["first_start"], windows["first_end"])
-    supply_second = window_average(time, supply, windows["second_start"], windows["second_end"])
+    frequency, level = {}, {}
+    for window in WINDOWS:
+        start, end = windows[f"{window}_start"], windows[f"{window}_end"]
+        frequency[window] = window_frequency(crossings, start, end, cycles)
+        level[window] = window_average(time, supply, start, end)
 
-    step = supply_second - supply_first
-    if abs(step) < SMALLEST_STEP_V:
-        raise MeasurementError(f"supply step of {step*1e3:.2f} mV is too small to judge")
-    pushing = (second - first)/step/1e6
+    pushing = {}
+    for window in ("early", "late"):
+        step = level[window] - level["before"]
+        if abs(step) < SMALLEST_STEP_V:
+            raise MeasurementError(f"supply step of {step*1e3:.2f} mV is too small to judge")
+        pushing[window] = (frequency[window] - frequency["before"])/step/1e6
+
+    disagreement = abs(pushing["late"] - pushing["early"])
     return {
-        "f_mhz": first/1e6,
-        "f_after_mhz": second/1e6,
-        "supply_step_mv": step*1e3,
-        "pushing_signed_mhz_per_v": pushing,
-        "pushing_mhz_per_v": abs(pushing),
+        "f_mhz": frequency["before"]/1e6,
+        "f_early_mhz": frequency["early"]/1e6,
+        "f_late_mhz": frequency["late"]/1e6,
+        "supply_step_mv": (level["late"] - level["before"])*1e3,
+        "pushing_early_mhz_per_v": pushing["early"],
+        "pushing_late_mhz_per_v": pushing["late"],
+        "window_disagreement_mhz_per_v": disagreement,
+        "agreement_mhz_per_v": windows["agreement_mhz_per_v"],
+        "settled": disagreement <= windows["agreement_mhz_per_v"],
     }
 
 
@@ -143,8 +162,21 @@ def main(arguments):
     except (OSError, MeasurementError) as error:
         print(f"frequency_step: {error}", file=sys.stderr)
         return 1
+
+    settled = figures.pop("settled")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not settled:
+        print(f"frequency_step: the two windows after the step read "
+              f"{figures['pushing_early_mhz_per_v']:.3f} and "
+              f"{figures['pushing_late_mhz_per_v']:.3f} MHz/V, more than "
+              f"{figures['agreement_mhz_per_v']:g} MHz/V apart, so the frequency has not "
+              f"settled and no pushing is printed", file=sys.stderr)
+        return 1
+
+    # the figure comes from the later of the two windows
+    print(f"pushing_signed_mhz_per_v = {figures['pushing_late_mhz_per_v']:.6g}")
+    print(f"pushing_mhz_per_v = {abs(figures['pushing_late_mhz_per_v']):.6g}")
     return 0
 
 

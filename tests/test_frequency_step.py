@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_frequency_step.py  pushing measurement on known signals
+# test_frequency_step.py  settled pushing measurement on known signals
 # ----------------------------------------------------------------------
 
 import math
@@ -21,29 +21,37 @@ import frequency_step  # noqa: E402
 F_BASE = 4.8e9
 STEP_PPM = 62.0
 T_STEP = 400e-9
-WINDOWS = {"first_start": 280e-9, "first_end": 395e-9,
-           "second_start": 480e-9, "second_end": 595e-9, "cycles": 500}
+WINDOWS = {"before_start": 285e-9, "before_end": 395e-9,
+           "early_start": 500e-9, "early_end": 610e-9,
+           "late_start": 615e-9, "late_end": 725e-9,
+           "cycles": 500, "agreement_mhz_per_v": 0.5}
 
 
-def write_case(folder, ppm, supply_step, windows=WINDOWS, jitter_seed=7):
-    """Sine whose frequency moves by ppm when the supply steps at T_STEP.
+def write_case(folder, ppm, supply_step, tail_ppm=0.0, tail_ns=10.0, windows=WINDOWS):
+    """Sine whose frequency moves by ppm when the supply steps at T_STEP,
+    plus a tail of tail_ppm that dies away with a time constant of tail_ns.
 
-    Samples fall 0.6 to 1 ps apart, as the bench's adaptive steps do.
+    Samples fall 1.5 to 2.5 ps apart; a zero crossing is nearly straight,
+    so this reads the same as the bench's 1 ps steps.
     """
-    generator = random.Random(jitter_seed)
+    generator = random.Random(7)
     f_after = F_BASE*(1 + ppm*1e-6)
+    tail_hz = F_BASE*tail_ppm*1e-6
+    tau = tail_ns*1e-9
     rows = []
-    moment = 270e-9
-    while moment < 600e-9:
+    moment = 280e-9
+    while moment < 730e-9:
         if moment < T_STEP:
             phase = F_BASE*moment
             supply = 1.8
         else:
-            phase = F_BASE*T_STEP + f_after*(moment - T_STEP)
+            since = moment - T_STEP
+            phase = (F_BASE*T_STEP + f_after*since
+                     + tail_hz*tau*(1 - math.exp(-since/tau)))
             supply = 1.8 + supply_step
         tank = 0.6*math.sin(2*math.pi*phase)
         rows.append(f"{moment:.15e} {tank:.9e} {moment:.15e} {supply:.9e}\n")
-        moment += generator.uniform(0.6e-12, 1.0e-12)
+        moment += generator.uniform(1.5e-12, 2.5e-12)
     with open(os.path.join(folder, "push_wave.txt"), "w") as handle:
         handle.writelines(rows)
     with open(os.path.join(folder, "push_windows.txt"), "w") as handle:
@@ -53,6 +61,15 @@ def write_case(folder, ppm, supply_step, windows=WINDOWS, jitter_seed=7):
 
 def expected_pushing(ppm, supply_step):
     return F_BASE*ppm*1e-6/supply_step/1e6
+
+
+def run_command(folder):
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
 
 
 # ----------------------------------------------------------------------
@@ -65,8 +82,9 @@ def test_known_step(tmp_path, ppm, supply_step):
     write_case(str(tmp_path), ppm, supply_step)
     figures = frequency_step.measure(str(tmp_path))
     target = expected_pushing(ppm, supply_step)
-    assert figures["pushing_signed_mhz_per_v"] == pytest.approx(target, rel=0.10)
-    assert figures["pushing_mhz_per_v"] == pytest.approx(abs(target), rel=0.10)
+    assert figures["settled"]
+    assert figures["pushing_late_mhz_per_v"] == pytest.approx(target, rel=0.05)
+    assert figures["pushing_early_mhz_per_v"] == pytest.approx(target, rel=0.05)
     assert figures["f_mhz"] == pytest.approx(F_BASE/1e6, rel=1e-6)
     assert figures["supply_step_mv"] == pytest.approx(supply_step*1e3, rel=1e-3)
 
@@ -74,71 +92,92 @@ def test_known_step(tmp_path, ppm, supply_step):
 def test_no_step_reads_near_zero(tmp_path):
     write_case(str(tmp_path), 0.0, 0.05)
     figures = frequency_step.measure(str(tmp_path))
-    assert abs(figures["pushing_mhz_per_v"]) < 0.1*expected_pushing(STEP_PPM, 0.05)
+    assert abs(figures["pushing_late_mhz_per_v"]) < 0.1*expected_pushing(STEP_PPM, 0.05)
 
 
-def test_command_prints_figures(tmp_path):
-    write_case(str(tmp_path), STEP_PPM, 0.05)
-    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)],
-                            capture_output=True, text=True)
+def test_command_prints_settled_figure(tmp_path):
+    write_case(str(tmp_path), -STEP_PPM, 0.05)
+    result, figures = run_command(str(tmp_path))
     assert result.returncode == 0
-    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(lines["pushing_mhz_per_v"]) == pytest.approx(
-        expected_pushing(STEP_PPM, 0.05), rel=0.10)
+    target = expected_pushing(-STEP_PPM, 0.05)
+    assert figures["pushing_signed_mhz_per_v"] == pytest.approx(target, rel=0.05)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(abs(target), rel=0.05)
+
+
+# ----------------------------------------------------------------------
+# the windows after the step must agree
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("tail_ppm", [300.0, -300.0])
+def test_fast_tail_is_settled(tmp_path, tail_ppm):
+    # a 10 ns tail has died away 100 ns after the step
+    write_case(str(tmp_path), STEP_PPM, 0.05, tail_ppm=tail_ppm, tail_ns=10.0)
+    result, figures = run_command(str(tmp_path))
+    assert result.returncode == 0
+    assert figures["pushing_mhz_per_v"] == pytest.approx(
+        expected_pushing(STEP_PPM, 0.05), rel=0.05)
+
+
+@pytest.mark.parametrize("tail_ppm", [300.0, -300.0])
+def test_slow_tail_fails(tmp_path, tail_ppm):
+    # a 150 ns tail still moves the frequency between the two windows,
+    # whichever way it runs
+    write_case(str(tmp_path), STEP_PPM, 0.05, tail_ppm=tail_ppm, tail_ns=150.0)
+    result, figures = run_command(str(tmp_path))
+    assert result.returncode != 0
+    assert "pushing_mhz_per_v" not in figures
+    assert "not settled" in result.stderr
+    early, late = figures["pushing_early_mhz_per_v"], figures["pushing_late_mhz_per_v"]
+    assert abs(early - late) > 0.5
+    # the window nearer the step sees more of the tail
+    assert (early - late > 0) == (tail_ppm > 0)
 
 
 # ----------------------------------------------------------------------
 # missing and garbled inputs must fail
 # ----------------------------------------------------------------------
 
-def run_command(folder):
-    return subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+def assert_fails(folder):
+    result, figures = run_command(folder)
+    assert result.returncode != 0
+    assert "pushing_mhz_per_v" not in figures
 
 
 def test_missing_window_file_fails(tmp_path):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     os.remove(os.path.join(str(tmp_path), "push_windows.txt"))
-    result = run_command(str(tmp_path))
-    assert result.returncode != 0
-    assert "pushing_mhz_per_v" not in result.stdout
+    assert_fails(str(tmp_path))
 
 
-def test_missing_second_window_fails(tmp_path):
+@pytest.mark.parametrize("key", ["late_start", "agreement_mhz_per_v"])
+def test_missing_key_fails(tmp_path, key):
     short = dict(WINDOWS)
-    del short["second_start"]
+    del short[key]
     write_case(str(tmp_path), STEP_PPM, 0.05, windows=short)
-    result = run_command(str(tmp_path))
-    assert result.returncode != 0
-    assert "pushing_mhz_per_v" not in result.stdout
+    assert_fails(str(tmp_path))
 
 
-def test_garbled_window_file_fails(tmp_path):
+@pytest.mark.parametrize("case", ["garbled_windows.txt", "unequal_windows.txt",
+                                  "overlapping_windows.txt"])
+def test_bad_window_file_fails(tmp_path, case):
     write_case(str(tmp_path), STEP_PPM, 0.05)
-    shutil.copy(os.path.join(CASES, "garbled_windows.txt"),
-                os.path.join(str(tmp_path), "push_windows.txt"))
-    assert run_command(str(tmp_path)).returncode != 0
-
-
-def test_unequal_windows_fail(tmp_path):
-    write_case(str(tmp_path), STEP_PPM, 0.05)
-    shutil.copy(os.path.join(CASES, "unequal_windows.txt"),
-                os.path.join(str(tmp_path), "push_windows.txt"))
-    assert run_command(str(tmp_path)).returncode != 0
+    shutil.copy(os.path.join(CASES, case), os.path.join(str(tmp_path), "push_windows.txt"))
+    assert_fails(str(tmp_path))
 
 
 def test_wave_too_short_fails(tmp_path):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     shutil.copy(os.path.join(CASES, "short_wave.txt"),
                 os.path.join(str(tmp_path), "push_wave.txt"))
-    assert run_command(str(tmp_path)).returncode != 0
+    assert_fails(str(tmp_path))
 
 
 def test_garbled_wave_fails(tmp_path):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     path = os.path.join(str(tmp_path), "push_wave.txt")
     with open(path, "a") as handle:
-        handle.write("6.0e-07 nan? 6.0e-07 1.85\n")
-    assert run_command(str(tmp_path)).returncode != 0
+        handle.write("7.3e-07 nan? 7.3e-07 1.85\n")
+    assert_fails(str(tmp_path))
 
 
 def test_dead_tank_fails(tmp_path):
@@ -149,7 +188,7 @@ def test_dead_tank_fails(tmp_path):
     with open(path, "w") as handle:
         for row in rows:
             words = row.split()
-            if float(words[0]) > 450e-9:
+            if float(words[0]) > 620e-9:
                 words[1] = "1e-4"
             handle.write(" ".join(words) + "\n")
-    assert run_command(str(tmp_path)).returncode != 0
+    assert_fails(str(tmp_path))
