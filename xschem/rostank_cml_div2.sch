@@ -21,15 +21,15 @@ C {devices/opin.sym} -700 360 0 0 {name=p10 lab=outqp}
 C {devices/opin.sym} -700 400 0 0 {name=p11 lab=outqn}
 T {input coupling and clock bias} -60 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1
-model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l12 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l13 sig_type=std_logic lab=ckp}
-T {6 x 6: 76 fF, tank sees 11 fF differential} 130 -10 0 0 0.2 0.2 {}
+T {4 x 4: 35 fF, tank sees 8 fF differential; the clock pair's vdd-dependent gate charge then moves the tank less} 130 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2
-model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l14 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l15 sig_type=std_logic lab=ckn}
-T {6 x 6: matched to C1} 1030 -10 0 0 0.2 0.2 {}
+T {4 x 4: matched to C1} 1030 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R1
 W=0.35
 L=50
