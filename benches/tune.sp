@@ -4,6 +4,8 @@
 * ----------------------------------------------------------------------
 
 .include tank_tb.inc
+.param tran_step = 8p
+.csparam tran_step = {tran_step}
 .options klu
 
 .control
@@ -46,42 +48,32 @@ let point_time[0] = 200n
 let point_time[1] = 170n
 .include schedule.inc
 
-tran 4p $&tstop 0 4p
+* 8 ps steps with the trapezoidal correction of window.inc read within
+* 0.07 % of 1 ps steps from 3.1 to 5.5 GHz
+set trapezoid_step = "$&tran_step"
+tran $&tran_step $&tstop 0 $&tran_step
 .include points.inc
 
-* peak voltages on the bank switches of bits 0 and 3 after the settle,
-* with elementwise max(a, b) written as (a + b + abs(a - b))/2
+* bank switch voltages of one unit of bits 0 and 3, judged in the
+* settled windows; the code steps are printed apart
 let tsettled = point_end[0] - twindow
 let sp0 = v(xdut.xvco.xbank.sp0_0)
 let sn0 = v(xdut.xvco.xbank.sn0_0)
+let gate0 = v(xdut.xvco.xbank.gate0)
 let sp3 = v(xdut.xvco.xbank.sp3_0)
 let sn3 = v(xdut.xvco.xbank.sn3_0)
-let gate0 = v(xdut.xvco.xbank.gate0)
 let gate3 = v(xdut.xvco.xbank.gate3)
-let high0 = (sp0 + sn0 + abs(sp0 - sn0))/2
-let high3 = (sp3 + sn3 + abs(sp3 - sn3))/2
-let node_high = (high0 + high3 + abs(high0 - high3))/2
-let low0 = (sp0 + sn0 - abs(sp0 - sn0))/2
-let low3 = (sp3 + sn3 - abs(sp3 - sn3))/2
-let node_low = (low0 + low3 - abs(low0 - low3))/2
-let across0 = abs(sp0 - sn0)
-let across3 = abs(sp3 - sn3)
-let across = (across0 + across3 + abs(across0 - across3))/2
-let gate_node0 = abs(gate0 - low0)
-let gate_node3 = abs(gate3 - low3)
-let gate_node = (gate_node0 + gate_node3 + abs(gate_node0 - gate_node3))/2
-let node_peak = -10
-let node_trough = 10
-let across_peak = -1
-let gate_node_peak = -1
-meas tran node_peak max node_high from=$&tsettled to=$&tstop
-meas tran node_trough min node_low from=$&tsettled to=$&tstop
-meas tran across_peak max across from=$&tsettled to=$&tstop
-meas tran gate_node_peak max gate_node from=$&tsettled to=$&tstop
-echo "switch_node_peak_v = $&node_peak"
-echo "switch_node_trough_v = $&node_trough"
-echo "switch_across_peak_v = $&across_peak"
-echo "switch_gate_node_peak_v = $&gate_node_peak"
+.include switch.inc
+if switch_valid
+  echo "switch_off_trough_v = $&off_trough"
+  echo "switch_off_peak_v = $&off_peak"
+  echo "switch_junction_peak_v = $&junction_peak"
+else
+  echo "the settled switch voltages were not all measured, so none is printed"
+end
+echo "step_node_trough_v = $&step_node_trough"
+echo "step_node_peak_v = $&step_node_peak"
+echo "step_junction_peak_v = $&step_junction_peak"
 
 * range and overlap, printed only when every point counted
 .include range.inc

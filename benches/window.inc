@@ -4,7 +4,10 @@
 * Expects vtank, vregulated, ts (window start), twindow, ncycles (even)
 * and swing_settled; leaves fpoint (-1 when not counted), swing, drift_mv,
 * fdrift_pct and counted. Every measure is reset first because a failed
-* one keeps the value of the previous pass.
+* one keeps the value of the previous pass. Where the variable
+* trapezoid_step holds the bench's maximum step, the frequency is
+* corrected for the trapezoidal rule, which turns an oscillation at f
+* into one at atan(pi f h)/(pi h).
 
 let tfirst = -1
 let tmiddle = -1
@@ -36,6 +39,9 @@ if (tfirst > ts) & (tmiddle > tfirst) & (tlast > tmiddle) & (tlast < te) & (swin
   let fdrift_pct = 100*abs(f_late - f_early)/f_late
   if (swing >= swing_settled/2) & (drift_mv < 1) & (fdrift_pct < fdrift_limit_pct)
     let fpoint = ncycles/(tlast - tfirst)
+    if $?trapezoid_step
+      let fpoint = tan(pi*fpoint*$trapezoid_step)/(pi*$trapezoid_step)
+    end
     let counted = 1
   end
 end

@@ -2,6 +2,7 @@
 # test_bench_measures.py  bench measurement includes on known signals
 # ----------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -101,6 +102,19 @@ def test_window_dead_tank(tmp_path):
     figures = run_deck(tmp_path, "btank tank 0 v = 0\n" + STEADY_REG, WINDOW_SETUP)
     assert figures["counted"] == 0
     assert figures["fpoint"] == -1
+
+
+@pytest.mark.parametrize("f_true", [3.1e9, 5.5e9])
+def test_window_trapezoid_correction(tmp_path, f_true):
+    # a tank integrated at 8 ps runs at atan(pi f h)/(pi h); the window
+    # takes it back to f
+    step = 8e-12
+    f_seen = math.atan(math.pi*f_true*step)/(math.pi*step)
+    circuit = f"btank tank 0 v = 0.8*sin(2*pi*{f_seen!r}*time)\n" + STEADY_REG
+    control = "set trapezoid_step = 8p\n" + WINDOW_SETUP
+    figures = run_deck(tmp_path, circuit, control)
+    assert f_seen < f_true*(1 - 0.002)
+    assert figures["fpoint"] == pytest.approx(f_true, rel=2e-5)
 
 
 # ----------------------------------------------------------------------
@@ -298,3 +312,91 @@ echo "length1 = $&point_time[1]"
 """
     figures = run_deck(tmp_path, "r1 a 0 1k\nv1 a 0 1", control, stop=None)
     assert "length1" not in figures
+
+
+# ----------------------------------------------------------------------
+# switch.inc: bank switch voltages in settled windows
+# ----------------------------------------------------------------------
+
+# Three 20 ns points with 5 ns windows at their ends. Bit 0 is off at
+# codes 2 and 8, bit 3 at code 2. Outside the windows the nodes dip to
+# -0.6 V and peak at 1.9 V, as code steps make them.
+SWITCH_POINTS = """
+let npoints = 3
+let point_end = vector(3)
+let point_end[0] = 20n
+let point_end[1] = 40n
+let point_end[2] = 60n
+let twindow = 5n
+let tsettled = 15n
+let tstop = 60n
+let sp0 = v(sp0)
+let sn0 = v(sn0)
+let gate0 = v(gate0)
+let sp3 = v(sp3)
+let sn3 = v(sn3)
+let gate3 = v(gate3)
+"""
+SWITCH_ECHO = echo("switch_valid", "off_trough", "off_peak", "junction_peak", "noff", "step_node_trough",
+                   "step_node_peak", "step_junction_peak")
+
+
+def in_window(expression, outside):
+    windows = " || ".join(f"(time > {end - 6}n && time < {end + 1}n)" for end in (20, 40, 60))
+    return f"(({windows}) ? ({expression}) : ({outside}))"
+
+
+def switch_circuit(center0, amplitude0, center3, amplitude3):
+    wave = "sin(2*pi*1e9*time)"
+    return "\n".join([
+        f"bsp0 sp0 0 v = {in_window(f'{center0} + {amplitude0}*{wave}', '-0.6')}",
+        f"bsn0 sn0 0 v = {in_window(f'{center0} - {amplitude0}*{wave}', '1.9')}",
+        "bgate0 gate0 0 v = 0",
+        f"bsp3 sp3 0 v = {in_window(f'{center3} + {amplitude3}*{wave}', '0.7')}",
+        f"bsn3 sn3 0 v = {in_window(f'{center3} - {amplitude3}*{wave}', '0.7')}",
+        "bgate3 gate3 0 v = 0"])
+
+
+def run_switch(tmp_path, circuit, codes):
+    control = (SWITCH_POINTS + f"compose point_code values {codes}\nINCLUDE switch.inc\n"
+               + SWITCH_ECHO)
+    return run_deck(tmp_path, circuit, control, stop="60n", step="10p")
+
+
+# bit 0's unit swings 0.6 V in one window and 0.3 V in the others
+@pytest.mark.parametrize("wide", ["(time < 30n ? 0.6 : 0.3)", "(time > 50n ? 0.6 : 0.3)"])
+def test_switch_settled_windows(tmp_path, wide):
+    figures = run_switch(tmp_path, switch_circuit(0.7, wide, 0.8, 0.2), "2 8 2")
+    assert figures["switch_valid"] == 1
+    assert figures["noff"] == 5
+    assert figures["off_trough"] == pytest.approx(0.1, abs=0.01)
+    assert figures["off_peak"] == pytest.approx(1.3, abs=0.01)
+    assert figures["junction_peak"] == pytest.approx(1.3, abs=0.01)
+    assert figures["step_node_trough"] == pytest.approx(-0.6, abs=0.01)
+    assert figures["step_node_peak"] == pytest.approx(1.9, abs=0.01)
+    assert figures["step_junction_peak"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_switch_only_off_bits_count(tmp_path):
+    # bit 3's unit swings widest, but it is on at code 8
+    figures = run_switch(tmp_path, switch_circuit(0.8, 0.2, 0.7, 0.6), "0 8 0")
+    assert figures["noff"] == 5
+    assert figures["off_trough"] == pytest.approx(0.1, abs=0.01)
+    figures = run_switch(tmp_path, switch_circuit(0.8, 0.2, 0.7, 0.6), "8 8 8")
+    assert figures["noff"] == 3
+    assert figures["off_trough"] == pytest.approx(0.6, abs=0.01)
+    assert figures["off_peak"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_switch_on_units_are_not_off_nodes(tmp_path):
+    # bits 0 and 3 on at code 9: no window holds an off unit
+    figures = run_switch(tmp_path, switch_circuit(0.0, 0.05, 0.0, 0.05), "9 9 9")
+    assert figures["noff"] == 0
+    assert figures["switch_valid"] == 0
+    assert figures["junction_peak"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_switch_missing_node_is_not_valid(tmp_path):
+    circuit = switch_circuit(0.7, 0.6, 0.8, 0.3).replace("bsn3 sn3", "bsn3 sx3")
+    figures = run_switch(tmp_path, circuit, "2 8 2")
+    assert figures.get("switch_valid", 0) == 0
