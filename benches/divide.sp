@@ -4,6 +4,8 @@
 * ----------------------------------------------------------------------
 
 .include rostank_tb.inc
+.param tran_step = 10p
+.csparam tran_step = {tran_step}
 .options klu
 
 .control
@@ -11,7 +13,8 @@ set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg) v(out2p) v(out2n) v(out4)
 
 * code 11 at both ends, then code 0 at both ends; a vtune step waits
-* for the varactor bias, which settles with a 14 ns time constant
+* for the varactor bias, which settles with a 14 ns time constant, and
+* the step to code 0 waits 80 ns for the 11 units that it turns off
 let npoints  = 4
 let tedge    = 100p
 let twindow  = 20n
@@ -19,10 +22,13 @@ let ncycles  = 48
 let fdrift_limit_pct = 0.1
 compose point_code  values 11 11 0 0
 compose point_vtune values 0.2 1.2 1.2 0.2
-compose point_time  values 250n 110n 60n 110n
+compose point_time  values 250n 110n 80n 110n
 .include schedule.inc
 
-tran 4p $&tstop 0 4p
+* none of the ratios needs a fine step, and the trapezoidal correction of
+* window.inc keeps the frequencies within 0.1 % of 1 ps steps
+set trapezoid_step = "$&tran_step"
+tran $&tran_step $&tstop 0 $&tran_step
 .include points.inc
 
 * divided outputs over the same windows as the tank

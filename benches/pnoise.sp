@@ -121,7 +121,9 @@ if best_code >= 0
   set keep_noise = "$&noise_density"
 
   * differential swing of the oscillating tank at that setting
-  tran 2p 200n 0 2p
+  * the swing needs no fine step; the frequency is corrected for the
+  * trapezoidal rule as in window.inc
+  tran 10p 200n 0 10p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let swing_pp = -1
   meas tran swing_pp pp vtank from=180n to=200n
@@ -131,6 +133,7 @@ if best_code >= 0
   meas tran tfirst when vtank=0 rise=1 td=180n
   meas tran tlast when vtank=0 rise=51 td=180n
   let f_large = 50/(tlast - tfirst)
+  let f_large = tan(pi*f_large*10p)/(pi*10p)
 
   let f_zero = $keep_f_zero
   let coil_henry = $keep_coil_henry
