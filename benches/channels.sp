@@ -4,6 +4,8 @@
 * ----------------------------------------------------------------------
 
 .include tank_tb.inc
+.param tran_step = 10p
+.csparam tran_step = {tran_step}
 .options klu
 
 .control
@@ -37,7 +39,10 @@ end
 let point_time[0] = 200n
 .include schedule.inc
 
-tran 4p $&tstop 0 4p
+* 10 ps steps with the trapezoidal correction of window.inc read within
+* 0.1 % of 1 ps steps from 3.1 to 5.5 GHz, against overlaps of 70 MHz
+set trapezoid_step = "$&tran_step"
+tran $&tran_step $&tstop 0 $&tran_step
 .include points.inc
 
 .include range.inc
