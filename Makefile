@@ -73,10 +73,21 @@ bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so that the drawn core's short runs
+# use the cores that the long push runs leave idle; each log is printed
+# whole once both are done
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist extract
-	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    signoff run $$config; \
-	done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config, log in build/$$name.signoff.log"; \
+	    signoff run $$config >build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 check: test signoff
 

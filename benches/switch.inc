@@ -1,11 +1,13 @@
 * ----------------------------------------------------------------------
 * switch.inc  bank switch voltages in settled windows
 * ----------------------------------------------------------------------
-* Expects npoints, point_code, point_end, twindow, tsettled and tstop, and
-* the nodes of one unit of bits 0 and 3 as sp0, sn0, gate0, sp3, sn3 and
-* gate3. Leaves off_trough and off_peak (the unit's nodes in the settled
-* windows where its bit is off), junction_peak (the largest voltage across
-* the switch, gate to node or node to bulk in any settled window), and
+* Expects npoints, point_code, point_end, twindow, tsettled, tstop and
+* bias_settle, and the nodes of one unit of bits 0 and 3 as sp0, sn0,
+* gate0, sp3, sn3 and gate3. A unit's window is settled where its bit is on,
+* or has been off for bias_settle before the window starts. Leaves
+* off_trough and off_peak (the unit's nodes in its settled windows where
+* its bit is off), junction_peak (the largest voltage across the switch,
+* gate to node or node to bulk in windows where both units are settled), and
 * the same three over the whole run after tsettled as step_node_trough,
 * step_node_peak and step_junction_peak, code steps included. noff counts
 * the windows that held an off unit, and switch_valid is 1 only where
@@ -40,21 +42,47 @@ let off_trough = 10
 let off_peak = -10
 let junction_peak = -1
 let noff = 0
+let off_since0 = -1
+let off_since3 = -1
 let kpoint = 0
 while kpoint < npoints
   let te = point_end[kpoint]
   let ts = te - twindow
+  let tstart = 0
+  if kpoint > 0
+    let tstart = point_end[kpoint - 1]
+  end
   let code_now = point_code[kpoint]
   let bit0 = code_now - 2*floor(code_now/2)
   let bit3 = floor(code_now/8) - 2*floor(code_now/16)
 
-  let window_junction = -1
-  meas tran window_junction max junction from=$&ts to=$&te
-  if window_junction > junction_peak
-    let junction_peak = window_junction
+  * time since each unit turned off
+  if bit0 = 0
+    if off_since0 < 0
+      let off_since0 = tstart
+    end
+  else
+    let off_since0 = -1
+  end
+  if bit3 = 0
+    if off_since3 < 0
+      let off_since3 = tstart
+    end
+  else
+    let off_since3 = -1
+  end
+  let settled0 = (bit0 eq 1) | ((off_since0 ge 0) & (ts - off_since0 ge bias_settle))
+  let settled3 = (bit3 eq 1) | ((off_since3 ge 0) & (ts - off_since3 ge bias_settle))
+
+  if settled0 & settled3
+    let window_junction = -1
+    meas tran window_junction max junction from=$&ts to=$&te
+    if window_junction > junction_peak
+      let junction_peak = window_junction
+    end
   end
 
-  if bit0 = 0
+  if (bit0 = 0) & settled0
     let window_low = 10
     let window_high = -10
     meas tran window_low min low0 from=$&ts to=$&te
@@ -67,7 +95,7 @@ while kpoint < npoints
     end
     let noff = noff + 1
   end
-  if bit3 = 0
+  if (bit3 = 0) & settled3
     let window_low = 10
     let window_high = -10
     meas tran window_low min low3 from=$&ts to=$&te

@@ -11,8 +11,8 @@
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.vreg)
-save v(xdut.xvco.xbank.sp0_0) v(xdut.xvco.xbank.sn0_0) v(xdut.xvco.xbank.gate0)
-save v(xdut.xvco.xbank.sp3_0) v(xdut.xvco.xbank.sn3_0) v(xdut.xvco.xbank.gate3)
+save v(xvco.xbank.sp0_0) v(xvco.xbank.sn0_0) v(xvco.xbank.gate0)
+save v(xvco.xbank.sp3_0) v(xvco.xbank.sn3_0) v(xvco.xbank.gate3)
 
 * code 11 at 0.2 V from the settle, codes 0 up to 10 at 0.2 V, then 11
 * down to 0 at 1.2 V. A unit turned off reads the frequency low for about
@@ -55,14 +55,17 @@ tran $&tran_step $&tstop 0 $&tran_step
 .include points.inc
 
 * bank switch voltages of one unit of bits 0 and 3, judged in the
-* settled windows; the code steps are printed apart
+* settled windows; the code steps are printed apart. An off unit's nodes
+* charge to their bias in about 30 ns, so its window counts once it has
+* been off for 150 ns.
 let tsettled = point_end[0] - twindow
-let sp0 = v(xdut.xvco.xbank.sp0_0)
-let sn0 = v(xdut.xvco.xbank.sn0_0)
-let gate0 = v(xdut.xvco.xbank.gate0)
-let sp3 = v(xdut.xvco.xbank.sp3_0)
-let sn3 = v(xdut.xvco.xbank.sn3_0)
-let gate3 = v(xdut.xvco.xbank.gate3)
+let bias_settle = 150n
+let sp0 = v(xvco.xbank.sp0_0)
+let sn0 = v(xvco.xbank.sn0_0)
+let gate0 = v(xvco.xbank.gate0)
+let sp3 = v(xvco.xbank.sp3_0)
+let sn3 = v(xvco.xbank.sn3_0)
+let gate3 = v(xvco.xbank.gate3)
 .include switch.inc
 if switch_valid
   echo "switch_off_trough_v = $&off_trough"

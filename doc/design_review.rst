@@ -12,8 +12,10 @@ rostank design review record
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it at the worst corner with real loads. The table below keeps
 each finding with its failing case, its severity, the fix taken and the run
-that covers it. Estimates in the failing cases are hand calculations from
-the plan, not simulations.
+that covers it. Estimates in the failing cases of R1 to R17 are hand
+calculations from the plan, not simulations. R18 to R23 and R27 came from
+the review of the first whole circuit, and their failing cases are runs of
+that circuit on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +157,37 @@ the plan, not simulations.
        divider their own stated currents on separate ports. The loop bench
        includes it.
      - loop
+   * - R18
+     - A clean-clone CI run took about 22,800 CPU-seconds and 69 to 72
+       minutes on 8 cores on the schematic alone, and the drawn core, the
+       model, its fault and the flow add about 4,000 more, so a 2-core
+       machine would miss CI's 120-minute limit.
+     - high
+     - CI aims at about 3 core-hours and 30 minutes on 8 cores and never
+       exceeds 3.5 core-hours. Frequencies are read at 8 and 10 ps steps
+       with the trapezoidal rule's error undone, the drawn core is
+       simulated with its fingers merged as the schematic writes them, and
+       the two configurations run side by side.
+     - README bench table from the final CI run
+   * - R19
+     - The push bench read the supply step's transient. Its second window
+       started 80 ns after the step, where the frequency still moves by
+       hundreds of ppm, so it read 7.06 MHz/V at ss_cold. Once settled,
+       the divider's input took +6.4 of the +5.6 MHz/V there, through the
+       clock pair's vdd-dependent gate charge.
+     - high
+     - Pushing from 500-cycle windows 300 and 415 ns after the step, which
+       must agree within 0.5 MHz/V, at a 1 ps step that agrees with
+       0.5 ps. The divider's input capacitors went from 6 to 4 um.
+     - push at every corner; half-step runs at tt and ss_cold and path
+       runs at ss_cold and tt recorded in the README
+   * - R20
+     - The tune bench's -0.69 V trough on the bank switch nodes came from
+       code steps, where a newly opened unit's nodes start near 0 V.
+     - low
+     - The tune bench prints the switch voltages of windows where each
+       unit is on or has been off for 150 ns, and the code steps apart.
+     - tune at every corner
    * - R21
      - The main job loaded the kit from a fixed path and without the
        resistor and capacitor corner files, so ``make`` failed where PDK_ROOT
@@ -174,3 +207,19 @@ the plan, not simulations.
        tests with Debian's python3 where the first python3 on PATH has no
        pytest.
      - .ci/run on a clean clone with an empty HOME
+   * - R23
+     - The leaf schematics were written by a generator and marked not to
+       be edited, and the core's bias diode (0.42 x 0.15 um, about 95
+       times smaller than each pair device) spread the balanced core
+       current from 1.21 to 3.24 mA over 30 samples at tt.
+     - medium
+     - The .sch files are the sources and the fault patch edits one. The
+       diode is one 4 um finger of the pair's at 150 uA.
+     - the regulator fault on its .sch; a 30-sample core_current run
+       recorded in the README
+   * - R27
+     - span_high ran at each corner's own temperature only, while the high
+       edge is about 140 MHz lower at ss and 85 C than at ss_cold.
+     - medium
+     - span_high runs at -40 and 85 C at every corner.
+     - span in signoff/rostank_vco.toml

@@ -2,7 +2,7 @@
 # rostank_vco_extract.tcl  flat capacitance extraction of the drawn core
 # ----------------------------------------------------------------------
 
-set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+set out [file normalize [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]]
 
 gds read $out/rostank_vco.gds
 load rostank_vco
@@ -12,7 +12,8 @@ load rostank_vco
 flatten rostank_vco_flat
 load rostank_vco_flat
 
-extract path $out
+# the .ext files are written in the working folder
+cd $out
 extract do local
 extract no resistance
 extract all

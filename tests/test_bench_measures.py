@@ -330,6 +330,7 @@ let point_end[2] = 60n
 let twindow = 5n
 let tsettled = 15n
 let tstop = 60n
+let bias_settle = 0
 let sp0 = v(sp0)
 let sn0 = v(sn0)
 let gate0 = v(gate0)
@@ -357,9 +358,9 @@ def switch_circuit(center0, amplitude0, center3, amplitude3):
         "bgate3 gate3 0 v = 0"])
 
 
-def run_switch(tmp_path, circuit, codes):
-    control = (SWITCH_POINTS + f"compose point_code values {codes}\nINCLUDE switch.inc\n"
-               + SWITCH_ECHO)
+def run_switch(tmp_path, circuit, codes, bias_settle="0"):
+    control = (SWITCH_POINTS + f"let bias_settle = {bias_settle}\n"
+               + f"compose point_code values {codes}\nINCLUDE switch.inc\n" + SWITCH_ECHO)
     return run_deck(tmp_path, circuit, control, stop="60n", step="10p")
 
 
@@ -375,6 +376,17 @@ def test_switch_settled_windows(tmp_path, wide):
     assert figures["step_node_trough"] == pytest.approx(-0.6, abs=0.01)
     assert figures["step_node_peak"] == pytest.approx(1.9, abs=0.01)
     assert figures["step_junction_peak"] == pytest.approx(2.5, abs=0.01)
+
+
+# with 30 ns to settle, bit 0's first window (off from 0 ns) and bit 3's
+# last (off again from 40 ns) are left out, whichever window swings widest
+@pytest.mark.parametrize("wide, trough", [("(time < 30n ? 0.6 : 0.3)", 0.4), ("(time > 50n ? 0.6 : 0.3)", 0.1)])
+def test_switch_unsettled_windows_left_out(tmp_path, wide, trough):
+    figures = run_switch(tmp_path, switch_circuit(0.7, wide, 0.8, 0.2), "2 8 2", bias_settle="30n")
+    assert figures["switch_valid"] == 1
+    assert figures["noff"] == 2
+    assert figures["off_trough"] == pytest.approx(trough, abs=0.01)
+    assert figures["step_node_trough"] == pytest.approx(-0.6, abs=0.01)
 
 
 def test_switch_only_off_bits_count(tmp_path):
