@@ -130,8 +130,8 @@ if best_code >= 0
   let swing = swing_pp/2
   let tfirst = -1
   let tlast = -1
-  meas tran tfirst when vtank=0 rise=1 td=180n
-  meas tran tlast when vtank=0 rise=51 td=180n
+  meas tran tfirst when vtank=0 rise=2 td=180n
+  meas tran tlast when vtank=0 rise=52 td=180n
   let f_large = 50/(tlast - tfirst)
   let f_large = tan(pi*f_large*10p)/(pi*10p)
 

@@ -3,7 +3,7 @@
 * push.sp  supply pushing and current at 4.8 GHz
 * ----------------------------------------------------------------------
 
-.param fine_step = 1p
+.param fine_step = 2p
 .csparam fine_step = {fine_step}
 .include rostank_tb.inc
 .options klu
@@ -39,8 +39,13 @@ end
 let point_time[0] = 200n
 .include dwell.inc
 .include schedule.inc
-tran 4p $&tstop 0 4p
+
+* the search needs the frequency to a few MHz only, so it steps at 10 ps
+* with the trapezoidal correction of window.inc
+set trapezoid_step = "10e-12"
+tran 10p $&tstop 0 10p
 .include points.inc
+unset trapezoid_step
 
 * the code that holds 4.8 GHz furthest from its ends, tuning by interpolation
 let best_code = -1

@@ -5,16 +5,17 @@
 * multiple of ratio); leaves ratio_error_pct (-1 when either count does
 * not fit between ts and te).
 
+* both counts start at the second rise, as in window.inc
 let ndivided = ncycles/ratio
-let rise_tank = ncycles + 1
-let rise_divided = ndivided + 1
+let rise_tank = ncycles + 2
+let rise_divided = ndivided + 2
 let ttank_first = -1
 let ttank_last = -1
 let tdiv_first = -1
 let tdiv_last = -1
-meas tran ttank_first when vtank=0 rise=1 td=$&ts
+meas tran ttank_first when vtank=0 rise=2 td=$&ts
 meas tran ttank_last when vtank=0 rise=$&rise_tank td=$&ts
-meas tran tdiv_first when vdivided=0 rise=1 td=$&ts
+meas tran tdiv_first when vdivided=0 rise=2 td=$&ts
 meas tran tdiv_last when vdivided=0 rise=$&rise_divided td=$&ts
 
 let ratio_error_pct = -1

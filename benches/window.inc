@@ -17,10 +17,14 @@ let vreg_early = -1
 let vreg_late = -1
 let te = ts + twindow
 let tmid = ts + twindow/2
-let rise_middle = ncycles/2 + 1
-let rise_last = ncycles + 1
 
-meas tran tfirst when vtank=0 rise=1 td=$&ts
+* The count starts at the second rise. A mismatch run at tt once read the
+* first rise at the window's start itself, and such a point did not count.
+let rise_first = 2
+let rise_middle = rise_first + ncycles/2
+let rise_last = rise_first + ncycles
+
+meas tran tfirst when vtank=0 rise=$&rise_first td=$&ts
 meas tran tmiddle when vtank=0 rise=$&rise_middle td=$&ts
 meas tran tlast when vtank=0 rise=$&rise_last td=$&ts
 meas tran swing_pp pp vtank from=$&ts to=$&te
@@ -34,7 +38,7 @@ let fpoint = -1
 let fdrift_pct = 100
 let counted = 0
 if (tfirst > ts) & (tmiddle > tfirst) & (tlast > tmiddle) & (tlast < te) & (swing_pp > 0)
-  let f_early = (rise_middle - 1)/(tmiddle - tfirst)
+  let f_early = (rise_middle - rise_first)/(tmiddle - tfirst)
   let f_late = (rise_last - rise_middle)/(tlast - tmiddle)
   let fdrift_pct = 100*abs(f_late - f_early)/f_late
   if (swing >= swing_settled/2) & (drift_mv < 1) & (fdrift_pct < fdrift_limit_pct)

@@ -67,12 +67,20 @@ schematic unless an entry says otherwise.
 | The bank's unit bias resistors were labelled with a 9 ns settling time | The figure did not come from a step run | Labels corrected to about 30 ns, from the step runs above |
 | `make` read 3898.5 MHz at code 5 and 0.7 V where the sign-off read 3907.8 MHz at tt | The main deck loaded the kit from a fixed path without the resistor and capacitor corner files | The main job and the bank unit run are benches of the configuration, run with `signoff sim`, so they take the kit from PDK_ROOT with the sign-off's models |
 | CI's pytest install failed with Debian's own python3 | pip refuses to install into an externally managed python3 | .ci/run installs the distribution's python3-pytest and runs the tests with that python3 where the first python3 on PATH has no pytest |
+| The divide bench printed no figure at ss_cold after the core bias change, and at ss_cold with 1.98 V before it | Its 60 ns point after the step from code 11 to code 0 turns 11 units off, and the frequency drifted 0.104 % within the window against the bench's 0.1 % check. Larger core decoupling or more core current moved it the wrong way. | The point lasts 80 ns. The case is kept as the rows divide2_cold_high_supply and divide4_cold_high_supply. |
+| The first core_current runs failed | The sign-off supplies only the cells that a deck instantiates, and ngspice names a subcircuit's source branches v.xdut.NAME#branch. | The deck includes the core's netlist itself and saves those vectors. |
+| A push bench that left the converter and TSPC divider out of its fine run stopped with "Undefined parameter [rrdl]" | Any .if in the deck breaks the kit's parameters in ngspice, and includes are expanded before .if, so a duplicate .subckt in the unused branch is fatal too. | The whole IP runs in both of the push bench's transients, about 21 % more CPU at 1 ps. |
+| A push run with 10 ns waits after the step printed no pushing | Its two windows after the step disagreed by more than 0.5 MHz/V, as the bench requires. | The windows start 300 and 415 ns after the step. |
+| The first no-step runs of the push bench had no step | An expression inside an alter of a PWL list is not evaluated. | The list is built from plain vectors. These runs were kept as drift runs. |
+| The settled off-node trough of the bank switches read -0.02 to +0.02 V | Every point's window counted as settled, including points 30 ns after a unit turned off, while its nodes still charge to their bias. | A unit's window counts once it has been on or off for 150 ns. The trough then reads 0.10 to 0.15 V. |
+| The tune bench's run was void on the extracted core | It probed the bank's nodes as xdut.xvco.xbank.sp0_0, and the sign-off renames probes into an extracted cell only where they start at that cell's own instance. | The frequency benches place the VCO at the deck's top level on the other blocks' inner nets, and the tune bench probes xvco.xbank.sp0_0. |
+| The tune bench printed no range in one of its 10 mismatch samples (tt sample 8, extracted core, CI run) | ngspice read the first rise of one window at the window's start itself, 2e-22 s before the start as the bench holds it, so the window failed its own check and the point did not count. | Every count starts at the second rise (window.inc, ratio.inc and the phase noise swing). A rerun of that sample with the CI's deck showed the same reading. |
 
 ## 6 Supply rejection
 
 | What failed | Cause | Fix |
 |---|---|---|
-| Pushing of 7.06 MHz/V at ss_cold against at most 6 MHz/V (3.32 MHz/V at tt), push bench on the schematic | Not yet isolated; the regulator's line regulation (66 dB at ss_cold) and the divider input (0.41 fF/V) account for under 2 MHz/V by hand, which leaves the bias block's vdd-referenced currents and the core's own supply paths to be measured | Open, listed in signoff/pending |
+| Pushing of 7.06 MHz/V at ss_cold against at most 6 MHz/V (3.32 MHz/V at tt), push bench on the schematic | The bench's second window started 80 ns after the supply step, where the frequency still moves by hundreds of ppm. Settled, ss_cold read +5.57 MHz/V, and a run with the divider's supply held fixed took +6.43 MHz/V of it, through its clock pair's vdd-dependent gate charge seen through the input capacitors. The regulator and the bias block took -0.39 and -0.32 MHz/V. | The push bench reads two windows 300 and 415 ns after the step. The divider's input capacitors went from 6 x 6 to 4 x 4 um, and pushing fell to 0.45, 0.66 and 0.06 MHz/V at tt, ss_cold and ff_hot (schematic). |
 
 ## 7 Drawn core
 
@@ -88,5 +96,4 @@ schematic unless an entry says otherwise.
 | LVS refused the drawn core's schematic | The estimated wire loads were ideal capacitors inside rostank_vco. | The estimates left the cell, and only the coil's leads stay in the level above. |
 | tune_high and span_high missed on the extracted core, 4830.9 MHz at ss_cold and 85 C against at least 4990 (span bench, 2.0 nH) | The tank's own wiring extracted to about 70 fF a side, under the old estimate, but each bank switch node carries 14.5 fF (6.1 fF across the switch inside the generated device) and the varactor's gate node 40 fF, which no estimate held. Through the off units this adds about 200 fF a side at code 0. | The coil is 1.78 nH instead of 2.0 nH, as the plan foresees when the budget does not close, since this wiring does not scale with the inductance. Edges on the extracted core then gave 5127.3 MHz at ss_cold and 85 C and 3330.7 MHz at ff_hot and 85 C. |
 | Benches on the extracted core took about twice the schematic's time (tune 587 s against 275 s at tt, span 127 s against 60 s) | Magic writes every finger as its own device, about 190 transistors against the schematic's 50. | The project's extraction merges parallel fingers into one device with its width, junctions and finger count, as the schematic writes them. span ran in 68 s and read 4878.4 MHz against 4876.5 MHz from Magic's own netlist. |
-| The tune bench's run was void on the extracted core though every point counted | It probed the bank's nodes as xdut.xvco.xbank.sp0_0, and the extracted core names them xbank_sp0_0. The sign-off renames such probes only where the drawn cell's instance stands at the deck's top level. | See section 5. |
 
