@@ -63,8 +63,9 @@ layout-png: layout
 # Main run, tests and sign-off
 # ----------------------------------------------------------------------
 
-# design runs through the sign-off's own kit header, at the typical corner
-main: netlist
+# design runs through the sign-off's own kit header, at the typical corner,
+# with the drawn core extracted
+main: netlist extract
 	signoff sim signoff/rostank.toml main --corner tt
 
 bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice

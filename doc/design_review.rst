@@ -166,8 +166,9 @@ that circuit on the schematic.
      - CI aims at about 3 core-hours and 30 minutes on 8 cores and never
        exceeds 3.5 core-hours. Frequencies are read at 8 and 10 ps steps
        with the trapezoidal rule's error undone, the drawn core is
-       simulated with its fingers merged as the schematic writes them, and
-       the two configurations run side by side.
+       simulated with its fingers merged as the schematic writes them, the
+       push bench holds its setting at 2 ps, and the two configurations run
+       side by side.
      - README bench table from the final CI run
    * - R19
      - The push bench read the supply step's transient. Its second window
@@ -177,8 +178,9 @@ that circuit on the schematic.
        clock pair's vdd-dependent gate charge.
      - high
      - Pushing from 500-cycle windows 300 and 415 ns after the step, which
-       must agree within 0.5 MHz/V, at a 1 ps step that agrees with
-       0.5 ps. The divider's input capacitors went from 6 to 4 um.
+       must agree within 0.5 MHz/V, at a 2 ps step that agrees with 1 ps
+       within 0.07 MHz/V. The divider's input capacitors went from 6 to
+       4 um.
      - push at every corner; half-step runs at tt and ss_cold and path
        runs at ss_cold and tt recorded in the README
    * - R20

@@ -4,7 +4,7 @@
 
 # rostank
 
-rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio of a wireless microcontroller. One complementary cross-coupled oscillator covers 3.45 to 4.99 GHz, tuned by a 4-bit binary MIM bank (codes 0 to 11) and an inversion-mode MOS varactor on the vtune pin. The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V rail that the IP shares with the MCU's logic and also powers the core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I and Q, and a TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of the VCO frequency.
+rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio of a wireless microcontroller. One complementary cross-coupled oscillator covers 3.45 to 4.99 GHz, tuned by a 4-bit binary MIM bank (codes 0 to 11) and an inversion-mode MOS varactor on the vtune pin, on a 1.78 nH coil outside the drawn core. The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V rail that the IP shares with the MCU's logic and also powers the core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I and Q, and a TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of the VCO frequency.
 
 ## 1 Block diagram
 
@@ -15,8 +15,8 @@ The diagram shows the signal path and the supplies.
                       |                      |                          |
  ibias 20 uA --> rostank_bias --10 uA-->  rostank_ldo (vref 0.8 V, pd)  |
                       |  \                   | vreg 1.45 V              |
-                      |   \--10 uA-->  rostank_vco  core | bank (code[3:0]) | varactor (vtune)
-                      |                      | tankp / tankn <==> rostank_inductor (2.0 nH, Q 10)
+                      |   \--150 uA--> rostank_vco  core | bank (code[3:0]) | varactor (vtune)
+                      |                      | tankp / tankn <==> rostank_inductor (1.78 nH, Q 10)
                       +------20 uA------> rostank_cml_div2 (AC coupled, bias from vreg)
                                              |-- out2p, out2n (I), out2qp, out2qn (Q)
                                          rostank_cml2cmos
@@ -24,58 +24,60 @@ The diagram shows the signal path and the supplies.
                                          rostank_tspc_div2 -- out4
 ```
 
+rostank_vco is drawn and extracted. The other blocks are simulated from their schematics.
+
 ## 2 Results
 
-The table below holds every locked row with its limit and its worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 1aa5ef9, with an empty HOME and PATH limited to the system's folders. Both configurations ended in SIGNOFF OPEN: every row that failed is listed in signoff/pending. Every figure is from the schematic, that is transistors with junction areas and estimated wire loads, because no layout has been drawn yet. The tt column of a mismatch row is the worst of its 10 samples, and a temperature or load row gives the worst of its settings. Rows whose part is not built stand in signoff/pending with their reason.
+The table below holds every locked row with its limit and its worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 97d3330, with an empty HOME and PATH limited to the system's folders. It took 25 minutes 56 seconds on 8 cores and 8,971 CPU-seconds. signoff/rostank_vco.toml ended in SIGNOFF PASS and signoff/rostank.toml in SIGNOFF OPEN, where every row that failed is listed in signoff/pending. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| tune_low | at most 3450 MHz | 3078.5 | 2923.5 | 3237.4 | met |
-| tune_high | at least 4990 MHz | 5544.0 | 5531.2 | 5554.3 | met |
-| tune_overlap | at least 0 MHz | 80.20 | 67.90 | 90.44 | met |
-| tune_low_mismatch | at most 3450 MHz | 3085.2 |  |  | met |
-| tune_high_mismatch | at least 4990 MHz | 5535.1 |  |  | met |
-| tune_overlap_mismatch | at least 0 MHz | 79.68 |  |  | met |
-| tune_low_temperature | at most 3450 MHz | 3081.7 | 2935.9 | 3237.4 | met |
-| tune_high_temperature | at least 4990 MHz | 5495.0 | 5439.8 | 5557.0 | met |
-| pushing | at most 6 MHz/V | 3.34 | 7.08 | 2.98 | missed at ss_cold, pending |
-| psrr | at least 20 dB | 27.40 | 27.43 | 27.71 | met |
-| phase_margin | at least 50 deg | 76.19 | 76.22 | 75.24 | met |
-| startup | at most 500 ns | 54 | 76 | 22 | met |
-| function | at most 0.05 % | 7.7e-05 | 7.3e-05 | 1.6e-04 | met |
-| function_typical | at most 0 | 0 |  |  | met |
-| divide2 | at most 0.05 % | 3.5e-03 | 4.6e-03 | 1.2e-03 | met |
-| divide4 | at most 0.05 % | 4.6e-03 | 9.2e-03 | 3.5e-03 | met |
-| divide_span_low | at most 3450 MHz | 3078.5 | 2923.7 | 3237.3 | met |
-| divide_span_high | at least 4990 MHz | 5530.5 | 5504.9 | 5547.7 | met |
-| supply_current | at most 10 mA | 5.11 |  |  | met |
-| phase_noise | at most -100 dBc/Hz (stretch) | -115.4 |  |  | stretch, estimate |
-| span_high (rostank_vco) | at least 4990 MHz | 5495.4 | 5441.2 | 5557.0 | met on the schematic, pending until drawn |
-| model_agreement | at most 0.5 % |  |  |  | pending, not built |
-| model_channels | at most 0 |  |  |  | pending, not built |
-| logic_bench | at most 0 |  |  |  | pending, not built |
-| logic_reset | at most 0 |  |  |  | pending, not built |
-| flow_setup | at least 0 ns |  |  |  | pending, not built |
-| flow_hold | at least 0 ns |  |  |  | pending, not built |
-| flow_violations | at most 0 |  |  |  | pending, not built |
-| flow_derate | at least 5 % |  |  |  | pending, not built |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| tune_low | at most 3450 MHz | 3180.7 | 3031.4 | 3336.4 | extracted core | met |
+| tune_high | at least 4990 MHz | 5232.5 | 5212.0 | 5256.8 | extracted core | met |
+| tune_overlap | at least 0 MHz | 78.53 | 67.54 | 87.25 | extracted core | met |
+| tune_low_mismatch | at most 3450 MHz | 3181.8 |  |  | extracted core | met |
+| tune_high_mismatch | at least 4990 MHz | 5228.0 |  |  | extracted core | met |
+| tune_overlap_mismatch | at least 0 MHz | 78.03 |  |  | extracted core | met |
+| tune_low_temperature | at most 3450 MHz | 3183.5 | 3040.6 | 3336.4 | extracted core | met |
+| tune_high_temperature | at least 4990 MHz | 5198.5 | 5147.2 | 5260.1 | extracted core | met |
+| pushing | at most 6 MHz/V | 0.322 | 0.838 | 0.0742 | extracted core | met |
+| psrr | at least 20 dB | 27.75 | 27.79 | 28.05 | extracted core | met |
+| phase_margin | at least 50 deg | 76.19 | 76.22 | 75.24 | schematic | met |
+| startup | at most 500 ns | 56 | 94 | 32 | extracted core | met |
+| function | at most 0.05 % | 7.9e-05 | 3.2e-14 | 4.3e-14 | extracted core | met |
+| function_typical | at most 0 | 0 |  |  | extracted core | met |
+| divide2 | at most 0.05 % | 1.1e-03 | 2.2e-03 | 2.2e-03 | extracted core | met |
+| divide4 | at most 0.05 % | 1.1e-03 | 1.1e-03 | 1.1e-03 | extracted core | met |
+| divide_span_low | at most 3450 MHz | 3180.8 | 3031.6 | 3336.5 | extracted core | met |
+| divide_span_high | at least 4990 MHz | 5233.2 | 5209.9 | 5259.1 | extracted core | met |
+| supply_current | at most 10 mA | 5.32 |  |  | extracted core | met |
+| phase_noise | at most -100 dBc/Hz (stretch) | -115.6 |  |  | extracted core | stretch, estimate |
+| span_high (rostank_vco) | at least 4990 MHz | 5188.9 | 5138.1 | 5249.9 | extracted core | met |
+| model_agreement | at most 0.5 % |  |  |  |  | pending, not built |
+| model_channels | at most 0 |  |  |  |  | pending, not built |
+| logic_bench | at most 0 |  |  |  |  | pending, not built |
+| logic_reset | at most 0 |  |  |  |  | pending, not built |
+| flow_setup | at least 0 ns |  |  |  |  | pending, not built |
+| flow_hold | at least 0 ns |  |  |  |  | pending, not built |
+| flow_violations | at most 0 |  |  |  |  | pending, not built |
+| flow_derate | at least 5 % |  |  |  |  | pending, not built |
+| divide2_cold_high_supply | at most 0.05 % |  | 0 |  | extracted core | met |
+| divide4_cold_high_supply | at most 0.05 % |  | 2.2e-03 |  | extracted core | met |
 
-The push bench found 4.8 GHz at code 1 and ran at 4777 MHz (tt), 4844 MHz (ss_cold) and 4750 MHz (ff_hot). Its second window starts 80 ns after the supply step, and review runs at tt and ss_cold showed the frequency still settling then, so the pushing row stays pending until the bench measures the settled step. The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis.
-
-The tune bench reads the high edge up to 0.3 % low, because its 1.2 V leg follows code steps that turn units off (section 6.1). A design run at ss_cold with 200 ns points gave 5546.6 MHz for tune_high and 68.24 MHz for tune_overlap, against 5531.2 and 67.90 MHz above.
+The push bench held code 1 at 4817.2 MHz (tt), code 0 at 4777.2 MHz (ss_cold) and code 1 at 4776.9 MHz (ff_hot), and its two windows after the supply step agreed within 0.02 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6).
 
 ## 3 Set-up and use
 
-The project needs the SKY130 PDK (sky130A under $PDK_ROOT), ngspice, xschem, python3 with pytest, make, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and mismatch sample, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the SKY130 PDK (sky130A under $PDK_ROOT), ngspice, xschem, Magic, python3 with pytest, make, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two commands do all set-up and work on a fresh machine:
+Two commands do all set-up and work on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic and runs the whole IP at the typical corner (code 5, vtune 0.7 V) through `signoff sim`, printing frequency, swing, vreg and supply current |
-| `make check` | runs the tests of the project's measurements, then `signoff run` on every configuration in signoff/ |
+| `make` | netlists every leaf schematic, draws and extracts rostank_vco, and runs the whole IP at the typical corner (code 5, vtune 0.7 V) through `signoff sim`, printing frequency, swing, vreg and supply current |
+| `make check` | runs the tests of the project's measurements, draws and extracts rostank_vco, then runs `signoff run` on both configurations in signoff/ side by side, and prints each one's log once both are done |
 
-Both take the kit from $PDK_ROOT with the sign-off's own model files, so `make` and the sign-off agree on a figure. `.ci/run` installs what is missing from Debian's packages (python3-pytest where the first python3 on PATH has no pytest) and calls `make check`. Other targets are `make netlist`, `make test`, `make signoff` and `make bank-unit` (the block run of one bank unit).
+Both take the kit from $PDK_ROOT with the sign-off's own model files, so `make` and the sign-off agree on a figure. `.ci/run` installs what is missing from Debian's packages (python3-pytest where the first python3 on PATH has no pytest, Magic where it is absent) and calls `make check`. Other targets are `make netlist`, `make layout` (the GDS of rostank_vco under build/layout), `make extract` (its extracted netlist), `make layout-png` (the picture in section 5.4, with $PYTHON_EXE's KLayout module), `make test`, `make signoff` and `make bank-unit` (the block run of one bank unit).
 
 ## 4 Ports
 
@@ -98,15 +100,15 @@ The IP is instantiated as `rostank` from spice/rostank.spice. Its ports are list
 
 ### 5.1 Oscillator
 
-The core is a pfet_01v8 pair (80 um, L 0.15) cross-coupled at DC with its sources on vreg, and an nfet_01v8_lvt pair (40 um) cross-coupled through 0.4 pF MIM capacitors with its gates biased from a 10 uA mirror through res_high_po. The core current is therefore set by ibias and not by vreg, and the tank's common mode settles at vreg less the pfet's source-gate voltage. The tank coil is a lumped 2.0 nH differential inductor with a series loss for Q 10 at 4.5 GHz (spice/rostank_inductor.spice). It is kept outside the drawn core, and the kit has no inductor model, so it is a plain L and R.
+The core is a pfet_01v8 pair (80 um, L 0.15) cross-coupled at DC with its sources on vreg, and an nfet_01v8_lvt pair (40 um) cross-coupled through 0.4 pF MIM capacitors with its gates biased through res_high_po from a 150 uA diode. The diode is one 4 um finger of the pair's, so each pair device is ten times it. The core current is therefore set by ibias and not by vreg, and the tank's common mode settles at vreg less the pfet's source-gate voltage. The tank coil is a lumped 1.78 nH differential inductor with a series loss for Q 10 at 4.5 GHz (spice/rostank_inductor.spice). It is kept outside the drawn core, and the kit has no inductor model, so it is a plain L and R. The first cut used 2.0 nH. The drawn core carries more capacitance than the schematic's estimate (section 5.4), and this wiring does not scale with the inductance, so the coil was lowered to center the tuning range between its two limits.
 
 The bank holds 15 binary-weighted units in four bits. Each unit is a pair of 8.8 x 8.8 um cap_mim_m3_1 capacitors with one nfet_01v8_lvt switch (36 um) between them, and every unit is its own instance so that mismatch is drawn per unit. Switch gates are driven from vreg. An off unit's nodes are biased at 0.70 V from a vreg divider through res_high_po, and a transmission gate per bit connects the bias line to that divider or to ground.
 
 The varactor is a pair of inversion-mode nfet_01v8_lvt devices (120 um, L 0.5) with source and drain on vtune, coupled to the tank through 2.1 pF MIM capacitors. Their gates sit at 1.2 V from a 1.4 kOhm vreg divider through 2.95 kOhm res_high_po resistors, so the C-V step lies inside 0.2 to 1.2 V of vtune whatever the tank's common mode. Higher vtune gives a higher frequency.
 
-The estimated wire loads of the tank are 130 fF from each tank node to ground and 5 fF across it (70 fF differential), placed in spice/rostank_vco.spice. They are an estimate and a lower bound of the extracted wiring.
+The first cut carried estimated wire loads of 130 fF from each tank node to ground and 5 fF across it (70 fF differential). The drawn core replaced them with its extracted wiring, and only the coil's leads outside the cell stay as an estimate in spice/rostank.spice (13.4 fF from each tank node to ground).
 
-The code-0 tank capacitance was itemized on the first cut at tt, code 0 and vtune 1.2 V, from the AC admittance of each block through a 0 V source at 5.4 GHz. That run was a design run outside the committed benches. The table compares it with the budget.
+The code-0 tank capacitance was itemized on the first cut (2.0 nH, estimated wire loads) at tt, code 0 and vtune 1.2 V, from the AC admittance of each block through a 0 V source at 5.4 GHz. That run was a design run outside the committed benches. The table compares it with the budget.
 
 | Share (differential) | First cut | Budget |
 |---|---|---|
@@ -127,47 +129,136 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (800 um, nf 80) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 22 MHz crossover at 0.5 mA. The output carries 5.5 pF of MIM decoupling. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels, so vreg settles in about 40 ns at tt.
 
-rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 10 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off.
+rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 150 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's fifteen mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um.
 
 ### 5.3 Prescaler
 
-rostank_cml_div2 is an AC-coupled CML master-slave divider on the 1.8 V rail with 0.8 mA per latch, mirrored from its 20 uA. Its inputs connect to the tank through 76 fF MIM capacitors and are biased at 0.95 V from vreg, so the input capacitance seen by the tank (about 12 fF differential) moves by only 0.37 fF/V with vdd. The master gives the I outputs and the slave the Q outputs. rostank_cml2cmos is a self-biased, AC-coupled nfet_01v8_lvt differential amplifier with two inverters, and rostank_tspc_div2 is a nine-transistor TSPC divider with an output driver. Power-down stops the CML and converter currents, forces every TSPC node to a defined level and drives out4 low.
+rostank_cml_div2 is an AC-coupled CML master-slave divider on the 1.8 V rail with 0.8 mA per latch, mirrored from its 20 uA. Its inputs connect to the tank through 4 x 4 um MIM capacitors (about 35 fF) and are biased at 0.95 V from vreg. The clock pair's gate charge moves with vdd, and the small coupling capacitors keep that charge from the tank, which is the largest path of supply pushing (section 6.4). The master gives the I outputs and the slave the Q outputs. rostank_cml2cmos is a self-biased, AC-coupled nfet_01v8_lvt differential amplifier with two inverters, and rostank_tspc_div2 is a nine-transistor TSPC divider with an output driver. Power-down stops the CML and converter currents, forces every TSPC node to a defined level and drives out4 low.
+
+### 5.4 Drawn core
+
+rostank_vco (core, bank and varactor) is drawn by one Magic script, layout/rostank_vco.tcl, which places the kit's device generators and draws every wire as plain boxes and vias. `make layout` writes build/layout/rostank_vco.gds. The cell measures 163.3 by 263.7 um (43,062 um2, signoff's rostank_vco.area_um2). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and it matches its schematic in LVS.
+
+The tank's axis runs vertically through the cell. tankp lies to its left and tankn to its right, each on a 4 um metal5 trunk that leaves the top edge for the off-core coil. The fifteen bank units sit along the axis, each with its switch on the axis between its two unit capacitors, whose top plates land on the trunks. Position p from 1 to 15 holds a unit of bit 3 less the number of trailing zeros of p, so each bit's units lie symmetrically about the centre unit. The units' bias resistors run outwards to their bit's bias lines at both edges, and each bit's code inverters and bias switches sit at the left edge beside one of its units. The varactor is mirrored about the axis above the bank, and the core sits at the top. Each cross-coupled pair is one interdigitated row of two-finger units with a dummy finger at each end, and the nfet pair's coupling capacitors and bias resistors are mirrored on either side.
+
+Figure 1 shows the drawn core (`make layout-png`).
+
+![Figure 1: drawn rostank_vco](doc/rostank_vco_layout.png)
+
+Every bench that holds rostank_vco simulates its extracted netlist. `make extract` flattens the GDS in Magic, extracts its capacitance (scripts in layout/), and merges the parallel fingers of each device into one instance with the summed width and junctions and the finger count as nf, as the schematic writes them (scripts/merge_fingers.py, with tests). Magic writes each finger apart, about 190 transistors against the schematic's 52, which doubled every bench's run time. The sign-off checks that this netlist matches the schematic and holds at least half of Magic's own capacitance. A span run at tt and 85 C read 4878.4 MHz from the merged netlist against 4876.5 MHz from Magic's own, in 68 s against 127 s (2.0 nH, design runs). The extraction holds 1709.9 fF of wiring in all (signoff's rostank_vco.wiring_fF).
+
+The table compares the tuning edges of the schematic, with the coil's 13.4 fF leads but no other wire estimate, with the extracted core, from tune runs at 1.78 nH. The schematic figures are from `signoff sim signoff/rostank.toml tune --schematic --samples 0`, and the extracted ones from the CI run of section 2.
+
+| Corner | Code 11 at 0.2 V, schematic | Code 11 at 0.2 V, extracted | Code 0 at 1.2 V, schematic | Code 0 at 1.2 V, extracted |
+|---|---|---|---|---|
+| tt | 3356.9 MHz | 3180.7 MHz | 6440.1 MHz | 5232.5 MHz |
+| ss_cold | 3185.1 MHz | 3031.4 MHz | 6450.5 MHz | 5212.0 MHz |
+| ff_hot | 3537.8 MHz | 3336.4 MHz | 6445.3 MHz | 5256.8 MHz |
+
+At tt the extracted wiring adds 176.6 fF of differential tank capacitance at code 0 (343.1 against 519.8 fF, from the two frequencies and 1.78 nH) and 143.8 fF at code 11, against 65 fF for wiring in the code-0 budget of section 5.1. The tank nodes themselves extract to about 70 fF a side (54 fF to vss and vreg, 12.7 fF from tankp to tankn), less than the first cut's estimate. The rest sits in the bank and the varactor. Each bank switch node carries 14.5 fF besides its unit capacitor (6.1 fF across the switch inside the generated device, 5.0 fF to vss, 2.7 fF to the gate lines), which adds about 200 fF a side through the off units at code 0, and the varactor's gate node carries 40 fF, mostly the bottom plate of its 32 um coupling capacitor. This breakdown was read from Magic's extracted netlist at 2.0 nH, and the share of each part in the frequency is a hand estimate.
 
 ## 6 Verification
 
 ### 6.1 Benches
 
-Every bench is a plain ngspice deck in benches/. The testbench feeds vdd through 0.5 Ohm, vref through 1 kOhm, ibias from a 20 uA source with 10 MOhm in parallel, and pd, the code pins and vtune from PWL sources through 1 kOhm with 100 ps edges (benches/stimulus.inc). It loads out2p, out2n, out2qp and out2qn with 20 fF each and out4 with 50 fF. A seeded random current of 2 uA rms, stepped every nanosecond, starts the tank at about 1 mV. The push, whole, divide and pnoise benches instantiate the whole IP (benches/rostank_tb.inc). The tune, edges, channels and span benches leave out the converter and the TSPC divider, which do not load the tank, and keep the converter's input on the /2 outputs as 7 fF each (benches/tank_tb.inc). A design run of the tune bench at tt gave the same three figures with and without them, in 79 % of the CPU time.
+Every bench is a plain ngspice deck in benches/. The testbench feeds vdd through 0.5 Ohm, vref through 1 kOhm, ibias from a 20 uA source with 10 MOhm in parallel, and pd, the code pins and vtune from PWL sources through 1 kOhm with 100 ps edges (benches/stimulus.inc). It loads out2p, out2n, out2qp and out2qn with 20 fF each and out4 with 50 fF. A seeded random current of 2 uA rms, stepped every nanosecond, starts the tank at about 1 mV. The push, whole, divide and pnoise benches instantiate the whole IP (benches/rostank_tb.inc). The tune, edges, channels and span benches leave out the converter and the TSPC divider, which do not load the tank, and keep the converter's input on the /2 outputs as 7 fF each (benches/tank_tb.inc). They place rostank_vco at the deck's top level on the other blocks' nets, because the sign-off maps a probe such as xvco.xbank.sp0_0 onto the extracted core's net only where it starts at the drawn cell's own instance.
 
-The frequency benches settle the IP once from power-down release and then step code and vtune within the same run. Each point is measured in the last 10 ns of its time slot. A point counts only if its swing is at least half the settled swing, vreg moved by less than 1 mV between the two halves of the window, and the frequency of the two halves agrees within 0.1 %. A bench prints its figures only when every point counted, and a failed measure voids the run. The maximum time step is 4 ps, so the trapezoidal rule reads the frequency low by at most 0.16 % at 5.5 GHz and 0.06 % at 3.45 GHz. The push bench steps at most 1 ps. The whole bench steps at most 10 ps, because none of its figures is a frequency, and a design run at tt gave the same start-up time, division error and rejection (within 0.002 dB) as at 4 ps in 56 % of the CPU time.
+The frequency benches settle the IP once from power-down release and then step code and vtune within the same run. Each point is measured in the last 10 ns of its time slot. A point counts only if its swing is at least half the settled swing, vreg moved by less than 1 mV between the two halves of the window, and the frequency of the two halves agrees within 0.1 %. A bench prints its figures only when every point counted, and a failed measure voids the run.
 
-A point lasts 30 ns, plus 2 ns for every bank unit that its code step turns off and 60 ns per volt of tuning step (benches/dwell.inc), because a unit turned off reads the frequency low for about 100 ns (section 5.1). The tune bench therefore climbs the codes at 0.2 V, where a low reading would widen the overlap, after one 170 ns point at code 0, and turns most units off in its 1.2 V leg, where a low reading narrows it. The edges bench gives its step to code 0 about 170 ns.
+The trapezoidal rule turns an oscillation at f into one at atan(pi f h)/(pi h) for a step h, so every window takes its count back through f = tan(pi f h)/(pi h) (benches/window.inc). Tune and edges then step at 8 ps, and channels, divide and the swing of pnoise at 10 ps. Against 1 ps runs, design runs read code 0 at 1.2 V 0.065 % high at tt and 0.063 % at ss_cold at 8 ps, and 0.098 % and 0.101 % at 10 ps, and code 11 at 0.2 V within 0.007 % (schematic, before the core bias change). The whole bench steps at 10 ps without the correction, because none of its figures is a frequency.
 
-The table lists the benches with the run time of each run in the CI run of section 2, taken from the files of each run's folder. Each run is one ngspice process on one core, and eight runs shared the eight cores. The shell counted 11,917 CPU-seconds for the whole of `make check` (3.3 core-hours), and the CI run took 34 minutes 10 seconds. The first CI run took 4301 s and about 22,800 CPU-seconds.
+A point lasts 30 ns, plus 2 ns for every bank unit that its code step turns off and 60 ns per volt of tuning step (benches/dwell.inc), because a unit turned off reads the frequency low for about 100 ns (section 5.1). The tune bench therefore climbs the codes at 0.2 V, where a low reading would widen the overlap, after one 170 ns point at code 0, and turns most units off in its 1.2 V leg, where a low reading narrows it. The edges bench gives its step to code 0 about 170 ns, and the divide bench its step to code 0 80 ns.
 
-| Bench | Rows | What it runs | Runs in CI | Seconds a run | Seconds in all |
-|---|---|---|---|---|---|
-| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 4 ps), then that setting held for 0.77 us at 1 ps with a 50 mV vdd step at 570 ns and two windows of 500 cycles | 3 corners | 1230 to 1262 | 3722 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us) | 3 corners and 10 mismatch samples at tt | 326 to 370 | 4576 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us) | 3 corners at -40 and 85 C | 155 to 169 | 969 |
-| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us) | 3 corners | 274 to 316 | 885 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us) | tt | 742 | 742 |
-| divide | divide2, divide4, divide_span_low, divide_span_high | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.53 us) | 3 corners | 205 to 229 | 661 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient for the swing | tt | 196 | 196 |
-| loop | phase_margin | .ac of the regulator loop broken between tap and feedback, with the bias block and a current-sink load | 3 corners at 0.5 and 8 mA | under 1 | 3 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us) | 3 corners at -40 and 85 C | 58 to 64 | 363 |
-| Sum | | | | | 12,117 |
+The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/switch.inc). A window counts as settled for a unit where its bit is on or has been off for 150 ns, five times the off nodes' time constant. The settled figures are the off nodes' trough and peak and the largest voltage across any thin-oxide junction of the switch (gate to node, node to node, node to bulk). The whole run after the settle, code steps included, is printed apart. The CI run of section 2 gave these figures on the extracted core.
 
-The main job (benches/main.sp) and the bank unit run (benches/bank_unit.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out and `make` runs them through `signoff sim`.
+| Corner | Settled off-node trough | Settled off-node peak | Settled junction peak | Code steps: trough, peak, junction |
+|---|---|---|---|---|
+| tt | 0.111 V | 1.296 V | 1.522 V | -0.623, 1.342, 1.551 V |
+| ss_cold | 0.148 V | 1.274 V | 1.502 V | -0.558, 1.302, 1.530 V |
+| ff_hot | 0.105 V | 1.297 V | 1.529 V | -0.633, 1.344, 1.545 V |
+
+The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.63 V for a few nanoseconds.
+
+The table lists the benches with the run time of each run in the CI run of section 2, taken from the files of each run's folder (the end of run.log, or of post.log where a script follows, less the start of run.log.cmd). Each run is one ngspice process on one core. Both configurations start together, so for the first minutes 14 runs shared the 8 cores and those runs took longer than alone. The shell counted 8,971 CPU-seconds for the whole of `make check` (2.5 core-hours), less than the 9,992 seconds that the table sums, because the table counts the time that runs waited for a core. The CI run took 25 minutes 56 seconds. The column "before" gives each run's time in the CI run of commit 1aa5ef9 on the schematic (34 minutes 10 seconds, 11,917 CPU-seconds). The drawn core, the extraction, DRC, LVS and the layout fault took under a minute together.
+
+| Bench | Rows | What it runs | Runs in CI | Seconds a run before | Seconds a run | Seconds in all |
+|---|---|---|---|---|---|---|
+| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles | 3 corners | 1230 to 1262 | 1002 to 1012 | 3023 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 8 ps) | 3 corners and 10 mismatch samples at tt | 326 to 370 | 223 to 302 | 3435 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 8 ps) | 3 corners at -40 and 85 C | 155 to 169 | 100 to 122 | 646 |
+| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us at 10 ps) | 3 corners | 274 to 316 | 311 to 338 | 976 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 742 | 444 | 444 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 205 to 229 | 117 to 133 | 496 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 196 | 94 | 94 |
+| loop | phase_margin | .ac of the regulator loop broken between tap and feedback, with the bias block and a current-sink load | 3 corners at 0.5 and 8 mA | under 1 | under 1 | 3 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 4 ps) | 3 corners at -40 and 85 C | 58 to 64 | 132 to 156 | 873 |
+| Sum | | | | 12,117 | | 9,992 |
+
+The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp) and the core current run (benches/core_current.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out.
 
 ### 6.2 Tests
 
-`make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on a signal with no step, and on a missing, garbled, unequal or too short input, each of which must fail. The bench includes that pick a point's frequency, a code's range, the channels reached, the start-up time, the 1 MHz ripple and the division ratio are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing.
+`make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on fast and slow tails after the step in both orders, on a signal with no step, and on a missing, garbled, unequal, overlapping or too short input, each of which must fail. The bench includes that pick a point's frequency, correct it for the trapezoidal rule, take a code's range, the channels reached, the start-up time, the 1 MHz ripple, the division ratio and the settled switch voltages are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing. The finger merge of the extracted core is checked on fingers drawn in both orientations with unequal junctions, on fingers of two lengths, and on a finger without its width, a lost port and a missing file, each of which must fail.
 
 ### 6.3 Planted faults
 
-The configuration holds one planted fault so far, tests/faults/miller_one_unit.patch. It edits the regulator's schematic to place the outer Miller capacitor as one unit instead of three, and `signoff run` must see phase_margin fail with it. The other three planted faults wait for the parts they test (signoff/pending).
+Two planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch edits the regulator's schematic to place the outer Miller capacitor as one unit instead of three, and phase_margin must fail with it (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). Both were caught in the CI run of section 2. The model's fault and the logic's fault wait for the parts they test (signoff/pending).
+
+### 6.4 Pushing
+
+The push bench finds 4.8 GHz among codes 0 to 3 at both tuning ends (whole IP, 10 ps steps with the trapezoidal correction), then holds that code and tuning voltage in a second transient of the whole IP from its operating point at 2 ps steps. The supply steps by 50 mV at 515 ns through a 1 ns edge. The frequency comes from 500-cycle windows before the step (400 to 510 ns) and 300 and 415 ns after it (scripts/frequency_step.py). Pushing is read from the later window, and the bench prints no pushing when the two windows after the step disagree by more than 0.5 MHz/V. The supply current of the row supply_current is the average over the window before the step.
+
+The first push bench read its second window 80 ns after the step, where the frequency was still moving by hundreds of ppm, and printed 7.06 MHz/V at ss_cold. Runs without a step showed that 300 ns after the operating point the frequency still sits 3.9 ppm (about 0.37 MHz/V) below its settled value at ss_cold, and within 0.5 ppm at 400 ns, so the window before the step starts at 400 ns.
+
+The time step was checked by running the same bench at half the step. The first design runs compared 1 ps with 0.5 ps on the schematic, and the CI run of commit 2d578a3, which held its setting at 1 ps, gives the half step of the 2 ps runs on the extracted core. The table gives the pushing from the later window in MHz/V.
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 ps, schematic before the divider's mend and the core bias change (design runs) | 3.513 |  |  |
+| 0.5 ps, the same runs | 3.513 |  |  |
+| 1 ps, schematic, final circuit with 2.0 nH and estimated wire loads (design runs) | 0.446 | 0.658 | 0.055 |
+| 0.5 ps, the same run at ss_cold |  | 0.658 |  |
+| 1 ps, extracted core, CI run of commit 2d578a3 (search at 4 ps) | 0.300 | 0.892 | 0.030 |
+| 2 ps, extracted core, the same settings (design runs) | 0.334 | 0.829 |  |
+| 2 ps, extracted core, CI run of section 2 (search at 10 ps) | 0.322 | 0.838 | 0.074 |
+| 20 ps, extracted core (design run) | 8.35 |  |  |
+
+Each path from vdd to the frequency was measured in design runs outside the product (decks kept outside the repository), with one block's supply held at 1.8 V through its own 0.5 Ohm while the rest saw the step. The share of a path is the pushing of the full run less that of the run with the path held. The runs are schematic with the first cut's wire estimates and 2.0 nH, at 1 ps, with code 1 held near 4.75 GHz.
+
+| Run | Full run | CML divider held | Regulator held | Bias block held |
+|---|---|---|---|---|
+| ss_cold, before the divider's mend and the core bias change | +5.57 MHz/V | -0.86 (share +6.43) | +5.96 (share -0.39) | +5.89 (share -0.32) |
+| tt, after the divider's mend and the core bias change | +0.48 MHz/V | -0.54 (share +1.02) | +0.65 (share -0.17) | +0.67 (share -0.19) |
+
+The divider's input is the largest path. Its clock pair's gate charge moves with vdd, and the tank saw it through 6 x 6 um input capacitors. These went to 4 x 4 um, and the divider still divides at every corner and crossing. The regulator's and the bias block's shares are negative and small, so they were left as they are.
+
+### 6.5 Core current matching
+
+The core's bias diode was first a 0.42 x 0.15 um device, about 95 times smaller than each pair device. It is now one 4 um finger of the pair's at 150 uA. The design bench benches/core_current.sp, which no row uses, prints the core's balanced current, its small-signal loop gain at code 11 and 0.2 V, and its settled current at code 0. The table gives 30 mismatch samples at tt (`signoff sim signoff/rostank.toml core_current --corner tt --samples 30`, schematic with the first cut's wire estimates and 2.0 nH), before and after the change.
+
+| Figure | Before: mean, sigma, range | After: mean, sigma, range |
+|---|---|---|
+| Balanced core current | 2.277 mA, 19.5 %, 1.214 to 3.240 mA | 2.283 mA, 6.5 %, 1.854 to 2.544 mA |
+| Settled current, code 0 at 0.7 V | 2.102 mA, 3.4 %, 1.938 to 2.248 mA | 2.105 mA, 1.5 %, 2.046 to 2.164 mA |
+| Loop gain, code 11 at 0.2 V | 1.617, 0.143, 1.191 to 1.865 | 1.634, 0.048, 1.491 to 1.711 |
+
+The small-signal loop gain at code 11 is 1.64 at ss_cold and 1.40 with fast transistors and high capacitors, below the 2 that the plan aimed for. It rises only weakly with current (1.83 at 3.0 mA balanced). Start-up is met at every corner and crossing, in 32 to 102 ns against at most 500 ns.
+
+### 6.6 Crossings
+
+Each block's shortest bench was run once outside CI at the four crossings that the specification's ranges allow, on the final design with the extracted core: slow transistors at -40 C with 1.98 V, fast transistors at 85 C with 1.71 V, and the passives against the transistors (slow with low resistors and capacitors, fast with high ones). The supply crossings run on the locked corners with `signoff sim ... --at vdd=...`, and the passive ones on the design configuration benches/crossings.toml, which `make signoff` leaves out. The edges bench runs at -40 and 85 C in each. The table gives each crossing's worst figures. Every row was met in every crossing.
+
+| Crossing | Phase margin (loop) | Start-up, rejection, /4 error (whole) | /2 and /4 error, span (divide) | Code 11 highest, code 0 lowest (edges) | Run time |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V, R and C high | 77.1 deg | 50 ns, 27.7 dB, 0 % | 0 %, 0.0022 % (the CI rows divide2_cold_high_supply and divide4_cold_high_supply) | 3040.4, 5147.5 MHz | 434 s |
+| ff, 85 C, 1.71 V, R and C low | 73.8 deg | 58 ns, 28.1 dB, 0 % | 0.0015 %, 0.0011 %, 3336.5 to 5259.0 MHz | 3336.4, 5259.9 MHz | 566 s |
+| ss, -40 C, 1.71 V, R and C low | 74.8 deg | 102 ns, 29.9 dB, 8.3e-05 % | 0.0069 %, 0.0011 %, 3326.2 to 5319.1 MHz | 3335.2, 5244.2 MHz | 595 s |
+| ff, 85 C, 1.98 V, R and C high | 76.7 deg | 34 ns, 26.0 dB, 5e-14 % | 0.0011 %, 0.0011 %, 3044.0 to 5160.0 MHz | 3043.6, 5168.0 MHz | 681 s |
+
+The divide bench is the one block bench that failed at a crossing. At slow transistors, -40 C and 1.98 V its point after the step from code 11 to code 0, then 60 ns long, read its window while the frequency still drifted 0.104 % against its 0.1 % check, so it printed no figure. The point lasts 80 ns now, and the case stands in signoff/rostank.toml as the rows divide2_cold_high_supply and divide4_cold_high_supply. A first set of crossing runs on the schematic with the 2.0 nH coil, before the drawn core, also met every row at all four crossings.
 
 ## 7 Open items
 
-signoff/pending lists every row, part and planted fault that is not met or not built, each with its reason. Pushing at ss_cold is missed, and the bench that reads it is to be rebuilt to measure the settled step. CI took 34 minutes and 3.3 core-hours against its aim of 30 minutes and 3 core-hours. The real-number model, the band-select logic and its flow, the layout of rostank_vco, three of the four planted faults, the corner crossings and the datasheet are not built yet, so the model, logic and flow rows are pending and every figure above is from the schematic. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
+signoff/pending lists every row, part and planted fault that is not met or not built, each with its reason. It now holds the next step alone: the real-number model with its rows, the band-select logic with its bench, reset test and flow rows, the model's and the logic's planted faults, the power-down current and the datasheet.
+
+Two figures fall short of aims that the plan set for the design, though every row whose part is built is met. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The CI run kept to its aim of 3 core-hours and 30 minutes with 2.5 core-hours and 26 minutes, and the push bench to its share with about 1,000 s a run against 1,100 s. The model and its fault, with their 2,400 CPU-seconds of the budget, are still to come. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
