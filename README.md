@@ -230,7 +230,7 @@ Each path from vdd to the frequency was measured in design runs outside the prod
 | ss_cold, before the divider's mend and the core bias change | +5.57 MHz/V | -0.86 (share +6.43) | +5.96 (share -0.39) | +5.89 (share -0.32) |
 | tt, after the divider's mend and the core bias change | +0.48 MHz/V | -0.54 (share +1.02) | +0.65 (share -0.17) | +0.67 (share -0.19) |
 
-The divider's input is the largest path. Its clock pair's gate charge moves with vdd, and the tank saw it through 6 x 6 um input capacitors. These went to 4 x 4 um, and the divider still divides at every corner and crossing. The regulator's and the bias block's shares are negative and small, so they were left as they are.
+At ss_cold after both changes only the full run was repeated, and it read +0.70 MHz/V. The divider's input is the largest path. Its clock pair's gate charge moves with vdd, and the tank saw it through 6 x 6 um input capacitors. These went to 4 x 4 um, and the divider still divides at every corner and crossing. The regulator's and the bias block's shares are negative and small, so they were left as they are.
 
 ### 6.5 Core current matching
 
