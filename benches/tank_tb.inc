@@ -17,9 +17,7 @@
 xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
 xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
 xinductor tankp tankn rostank_inductor
-* coil leads outside the drawn core, as in rostank
-clead_p   tankp vss 13.4f
-clead_n   tankn vss 13.4f
+xleads    tankp tankn vss rostank_coil_leads
 xcml      vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn
 + rostank_cml_div2
 cinputp   out2p vss 7f

@@ -14,11 +14,7 @@ xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
 * oscillator and its off-core inductor
 xvco      vreg vss ibias_core tankp tankn code3 code2 code1 code0 vtune rostank_vco
 xinductor tankp tankn rostank_inductor
-
-* coil leads outside the drawn core: 50 um more of its 4 um metal5 trunks,
-* 0.269 fF/um each in the extraction that judges the core
-clead_p   tankp vss   13.4f
-clead_n   tankn vss   13.4f
+xleads    tankp tankn vss rostank_coil_leads
 
 * dividers
 xprescaler vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn out4

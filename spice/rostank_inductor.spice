@@ -12,3 +12,10 @@ L1 tankp lossp 0.89n
 R1 lossp lossn 5.033
 L2 lossn tankn 0.89n
 .ends rostank_inductor
+
+* coil leads outside the drawn core: 50 um more of its 4 um metal5 trunks,
+* 0.269 fF/um each in the extraction that judges the core
+.subckt rostank_coil_leads tankp tankn vss
+clead_p   tankp vss   13.4f
+clead_n   tankn vss   13.4f
+.ends rostank_coil_leads
