@@ -106,7 +106,7 @@ The bank holds 15 binary-weighted units in four bits. Each unit is a pair of 8.8
 
 The varactor is a pair of inversion-mode nfet_01v8_lvt devices (120 um, L 0.5) with source and drain on vtune, coupled to the tank through 2.1 pF MIM capacitors. Their gates sit at 1.2 V from a 1.4 kOhm vreg divider through 2.95 kOhm res_high_po resistors, so the C-V step lies inside 0.2 to 1.2 V of vtune whatever the tank's common mode. Higher vtune gives a higher frequency.
 
-The first cut carried estimated wire loads of 130 fF from each tank node to ground and 5 fF across it (70 fF differential). The drawn core replaced them with its extracted wiring, and only the coil's leads outside the cell stay as an estimate in spice/rostank.spice (13.4 fF from each tank node to ground).
+The first cut carried estimated wire loads of 130 fF from each tank node to ground and 5 fF across it (70 fF differential). The drawn core replaced them with its extracted wiring, and only the coil's leads outside the cell stay as an estimate (13.4 fF from each tank node to ground, the subcircuit rostank_coil_leads beside the coil in spice/rostank_inductor.spice), which rostank and the frequency testbench both place.
 
 The code-0 tank capacitance was itemized on the first cut (2.0 nH, estimated wire loads) at tt, code 0 and vtune 1.2 V, from the AC admittance of each block through a 0 V source at 5.4 GHz. That run was a design run outside the committed benches. The table compares it with the budget.
 
@@ -261,4 +261,4 @@ The divide bench is the one block bench that failed at a crossing. At slow trans
 
 signoff/pending lists every row, part and planted fault that is not met or not built, each with its reason. It now holds the next step alone: the real-number model with its rows, the band-select logic with its bench, reset test and flow rows, the model's and the logic's planted faults, the power-down current and the datasheet.
 
-Two figures fall short of aims that the plan set for the design, though every row whose part is built is met. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The CI run kept to its aim of 3 core-hours and 30 minutes with 2.5 core-hours and 26 minutes, and the push bench to its share with about 1,000 s a run against 1,100 s. The model and its fault, with their 2,400 CPU-seconds of the budget, are still to come. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
+Two figures fall short of aims that the plan set for the design, though every row whose part is built is met. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The CI run kept to its aim of 3 core-hours and 30 minutes with 2.5 core-hours and 26 minutes, and the push bench to its share with about 1,000 s a run against 1,100 s. The model and its fault, with their 2,400 CPU-seconds of the budget, are still to come. Two benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output, and the design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads and still carries the first cut's wire estimates. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
