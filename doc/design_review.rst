@@ -15,7 +15,9 @@ each finding with its failing case, its severity, the fix taken and the run
 that covers it. Estimates in the failing cases of R1 to R17 are hand
 calculations from the plan, not simulations. R18 to R23 and R27 came from
 the review of the first whole circuit, and their failing cases are runs of
-that circuit on the schematic.
+that circuit on the schematic. R24 to R26 came from a reading of the plan's
+later steps (the model, its fault and the CPU budget) against the measured
+costs.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +125,9 @@ that circuit on the schematic.
        model at its own fit points checks the fit against itself.
      - medium
      - Fit per bit on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V, compare
-       all 12 codes at 0.45 and 0.95 V, bank fault in bit 1.
-     - model (not built yet, listed as pending)
+       all 12 codes at 0.45 and 0.95 V. The planned bank fault in bit 1
+       gave way to the varactor fault of R24.
+     - model_agreement and model_channels at every corner
    * - R14
      - The CI estimate left out fault reruns and the drawn core.
      - medium
@@ -139,7 +142,7 @@ that circuit on the schematic.
      - rostank_band_select takes a signed code offset per band, set by
        frequency calibration and clamped to codes 0 to 11, and its bench runs
        against the model's coefficients from all three corners.
-     - logic_bench (not built yet, listed as pending)
+     - logic_bench with the committed tables of tt, ss_cold and ff_hot
    * - R16
      - With pd asserted the TSPC divider keeps its state on floating nodes.
        Leakage drifts them to mid-rail within microseconds, so later stages
@@ -219,6 +222,37 @@ that circuit on the schematic.
        diode is one 4 um finger of the pair's at 150 uA.
      - the regulator fault on its .sch; a 30-sample core_current run
        recorded in the README
+   * - R24
+     - The planned model fault, a bank bit-1 switch tied off in the
+       schematic, never reaches the extracted core that the model bench
+       simulates. On the schematic its gaps (about 3584 to 3601 and 4258
+       to 4287 MHz at tt) hold no channel, and the per-bit fit learns the
+       smaller bit from code 2.
+     - high
+     - The model's fault ties the varactor's gate bias to vss, in the
+       varactor's schematic and the layout script alike, and its build
+       redraws and extracts the core. Every code then keeps a nearly fixed
+       frequency.
+     - model_channels at every corner under the fault,
+       ``signoff run --only faults``
+   * - R25
+     - Push and the model did not fit their first CPU shares. Windows on
+       both sides of a settled supply step need about 0.8 us at the fine
+       step that pushing needs, and the model needs 39 points, a supply
+       step and a second temperature, about 1.3 us.
+     - medium
+     - Shares re-split (push 1,100 s, model 400 s a run, the model's fault
+       reruns counted) within 3 core-hours, never over 3.5.
+     - README bench table from the final CI run
+   * - R26
+     - The logic bench needs the coefficients of all three corners, which
+       no CI run hands it, because benches share no results.
+     - medium
+     - Coefficient tables per corner are committed with their generator,
+       and the model bench prints how far its fresh fit lies from the
+       committed table of its corner, held by the project's row
+       model_table.
+     - logic_bench; model_table at every corner
    * - R27
      - span_high ran at each corner's own temperature only, while the high
        edge is about 140 MHz lower at ss and 85 C than at ss_cold.
