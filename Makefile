@@ -9,7 +9,7 @@ NETLIST := build/netlist
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
-.PHONY: all netlist layout extract layout-png main bank-unit check test signoff clean
+.PHONY: all netlist layout extract layout-png main bank-unit check test signoff plots clean
 
 all: main
 
@@ -91,6 +91,20 @@ signoff: netlist extract
 	exit $$status
 
 check: test signoff
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+
+# from the logs of a finished run, for example
+# make plots RUN=build/signoff/rostank LABEL="CI run of commit 1234abc"
+RUN   ?= build/signoff/rostank
+LABEL ?= run $(RUN)
+ONLY  ?=
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --out doc --label "$(LABEL)" \
+	    $(addprefix --only ,$(ONLY))
 
 clean:
 	rm -rf build

@@ -52,6 +52,11 @@ let tslice      = 2n
 .include startup.inc
 echo "final swing $&final_swing V, flat halves differ by $&flatness_pct %"
 
+* start-up envelope for the datasheet, every 4 ns up to 300 ns
+let envelope_step = 4n
+let envelope_end  = 300n
+.include envelope.inc
+
 * /4 output against the tank over 400 tank cycles
 let vdivided = v(out4) - supply_level/2
 let ratio   = 4
