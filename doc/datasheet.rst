@@ -1,0 +1,622 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst  rostank wideband LC VCO datasheet
+.. ----------------------------------------------------------------------
+
+=====================================
+rostank wideband LC VCO for SKY130
+=====================================
+
+1 Description
+=============
+
+rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio
+of a wireless microcontroller. One complementary cross-coupled oscillator
+covers 3.45 to 4.99 GHz. It is tuned by a 4-bit binary MIM bank, of which
+codes 0 to 11 are used, and by an inversion-mode MOS varactor on the vtune
+pin. The tank coil is a 1.78 nH differential inductor with a Q of 10 at
+4.5 GHz, placed outside the drawn core.
+
+The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V
+rail that the IP shares with the microcontroller's logic and also powers the
+core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I
+and Q. A TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of
+the VCO frequency.
+
+The block diagram below shows the signal path and the supplies.
+
+.. code-block:: text
+
+    vdd 1.8 V (shared) --+-------------------------+---------------------------+
+                         |                         |                           |
+    ibias 20 uA --> rostank_bias ---10 uA---> rostank_ldo (vref 0.8 V, pd)     |
+                         |                         | vreg 1.45 V               |
+                         +---150 uA----------> rostank_vco                     |
+                         |                     core, bank (code3 to code0),    |
+                         |                     varactor (vtune)                |
+                         |                         | tankp, tankn              |
+                         |                     coil 1.78 nH, Q 10, off-core    |
+                         |                         |                           |
+                         +---20 uA-----------> rostank_cml_div2 ---------------+
+                                                   |-- out2p, out2n (I)
+                                                   |-- out2qp, out2qn (Q)
+                                               rostank_cml2cmos
+                                                   |
+                                               rostank_tspc_div2 --> out4
+
+2 Pins
+======
+
+The IP is instantiated as the subcircuit rostank, whose pins are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.8 V rail, shared with the microcontroller's logic
+   * - vss
+     - supply
+     - Ground
+   * - vref
+     - input
+     - 0.8 V reference for the regulator
+   * - ibias
+     - input
+     - 20 uA bias current, sourced into the pin
+   * - pd
+     - input
+     - Power-down, 1.8 V CMOS, high stops the oscillator
+   * - code3 to code0
+     - input
+     - Bank code, 1.8 V CMOS, static, codes 0 to 11 (code 0 is the highest frequency)
+   * - vtune
+     - input
+     - Tuning voltage, higher is a higher frequency
+   * - out2p, out2n
+     - output
+     - CML output at half the VCO frequency, I phase
+   * - out2qp, out2qn
+     - output
+     - CML output at half the VCO frequency, Q phase
+   * - out4
+     - output
+     - CMOS output at a quarter of the VCO frequency
+
+3 Operating conditions
+======================
+
+The IP is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage, vdd
+     - 1.71
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Bias current into ibias
+     -
+     - 20
+     -
+     - uA
+   * - Reference voltage, vref
+     -
+     - 0.8
+     -
+     - V
+   * - Tuning voltage, vtune
+     - 0.2
+     -
+     - 1.2
+     - V
+   * - Bank code
+     - 0
+     -
+     - 11
+     -
+
+The figures in this datasheet are simulated in ngspice at the corners
+below, with the kit's resistor and capacitor corners as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Transistors
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+
+4 Electrical characteristics
+============================
+
+The table gives each figure as its least value over the three corners, its
+value at tt and its greatest value over the corners. Rows that hold at tt
+alone have a typical value only. The Netlist column says what was simulated.
+"Extracted core" means that rostank_vco is its extracted layout and every
+other block is its schematic, and "schematic" means that every block is its
+schematic. The Run column names the run that made the figure. "CI 97d3330"
+is the CI run of commit 97d3330 recorded in section 2 of the project's
+README, and "sim 610048d" is a `signoff sim` run of the named bench at
+commit 610048d. The figures of the CI run will be renewed from the final CI
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 14 14 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Netlist
+     - Run
+   * - Lowest frequency, code 11 at vtune 0.2 V
+     - 3031.4
+     - 3180.7
+     - 3336.4
+     - MHz
+     - at most 3450
+     - extracted core
+     - CI 97d3330
+   * - Highest frequency, code 0 at vtune 1.2 V
+     - 5212.0
+     - 5232.5
+     - 5256.8
+     - MHz
+     - at least 4990
+     - extracted core
+     - CI 97d3330
+   * - Least overlap of adjacent codes
+     - 67.54
+     - 78.53
+     - 87.25
+     - MHz
+     - at least 0
+     - extracted core
+     - CI 97d3330
+   * - Lowest frequency, worse of -40 and 85 C
+     - 3040.6
+     - 3183.5
+     - 3336.4
+     - MHz
+     - at most 3450
+     - extracted core
+     - CI 97d3330
+   * - Highest frequency, worse of -40 and 85 C
+     - 5147.2
+     - 5198.5
+     - 5260.1
+     - MHz
+     - at least 4990
+     - extracted core
+     - CI 97d3330
+   * - Highest frequency, drawn core with the regulator and the divider's input, worse of -40 and 85 C
+     - 5138.1
+     - 5188.9
+     - 5249.9
+     - MHz
+     - at least 4990
+     - extracted core
+     - CI 97d3330
+   * - Pushing from vdd at 4.8 GHz
+     - 0.074
+     - 0.322
+     - 0.838
+     - MHz/V
+     - at most 6
+     - extracted core
+     - CI 97d3330
+   * - Supply current at 4.8 GHz
+     -
+     - 5.32
+     -
+     - mA
+     - at most 10
+     - extracted core
+     - CI 97d3330
+   * - Regulator rejection of vdd ripple at 1 MHz
+     - 27.75
+     - 27.75
+     - 28.05
+     - dB
+     - at least 20
+     - extracted core
+     - CI 97d3330
+   * - Regulator phase margin, worse of 0.5 and 8 mA load
+     - 75.24
+     - 76.19
+     - 76.22
+     - deg
+     - at least 50
+     - schematic
+     - CI 97d3330
+   * - Start-up to 80 % of the final swing after power-down release
+     - 32
+     - 56
+     - 94
+     - ns
+     - at most 500
+     - extracted core
+     - CI 97d3330
+   * - Lowest frequency divided correctly at /2 and /4
+     - 3031.6
+     - 3180.8
+     - 3336.5
+     - MHz
+     - at most 3450
+     - extracted core
+     - CI 97d3330
+   * - Highest frequency divided correctly at /2 and /4
+     - 5209.9
+     - 5233.2
+     - 5259.1
+     - MHz
+     - at least 4990
+     - extracted core
+     - CI 97d3330
+   * - Error of the /2 output against half the VCO frequency
+     - 1.1e-3
+     - 1.1e-3
+     - 2.2e-3
+     - %
+     - at most 0.05
+     - extracted core
+     - CI 97d3330
+   * - Error of the /4 output against a quarter of the VCO frequency
+     - 1.1e-3
+     - 1.1e-3
+     - 1.1e-3
+     - %
+     - at most 0.05
+     - extracted core
+     - CI 97d3330
+   * - IP current from vdd in power-down
+     - 0.00017
+     - 0.092
+     - 32.8
+     - uA
+     - at most 1
+     - extracted core
+     - sim 610048d
+   * - Phase noise at 1 MHz offset from 4.8 GHz, estimate
+     -
+     - -115.6
+     -
+     - dBc/Hz
+     - at most -100 (stretch)
+     - extracted core
+     - CI 97d3330
+   * - Frequency error of the model against the transistors
+     - pending
+     - pending
+     - pending
+     - %
+     - at most 0.5
+     - model
+     - final CI run
+
+Ten mismatch samples at tt give a lowest frequency of at most 3181.8 MHz, a
+highest frequency of at least 5228.0 MHz and an overlap of at least
+78.03 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows no
+error in its count and the /4 output an error of 0.0022 %. The
+power-down current at ff_hot misses its limit (section 8), and the model's
+agreement is filled in from the final CI run.
+
+5 Tuning curves
+===============
+
+Figure 1 shows the VCO frequency against vtune at tt for each of the 12
+codes. The lines are the real-number model's curves, and the markers are
+the transistor runs of the model bench. Dots are the points compared with
+the model, and squares are the points that its coefficients were fitted
+to. The figure is drawn by `make plots` from the model bench's log of the
+final CI run, and its title names that run.
+
+.. figure:: rostank_tuning_curves.png
+   :alt: VCO frequency against vtune for codes 0 to 11 at tt
+
+   Figure 1: tuning curves at tt, model and transistors
+
+6 Start-up
+==========
+
+Figure 2 shows the tank swing after power-down release at tt, at code 11 and
+vtune 0.2 V, where the tank impedance is lowest. The swing is half the
+tank's differential peak-to-peak in 2 ns slices, printed every 4 ns by the
+whole bench (`signoff sim signoff/rostank.toml whole --corner tt` at commit
+610048d, extracted core). The regulator brings vreg up within about 40 ns,
+and the swing reaches 80 % of its final 0.893 V 56 ns after release. Over
+the three corners start-up takes 32 to 94 ns.
+
+.. figure:: rostank_startup.png
+   :alt: tank swing against time after power-down release at tt
+
+   Figure 2: start-up from power-down release at tt, extracted core
+
+7 Channels
+==========
+
+The table lists the 27 channels with the output that carries each, the VCO
+frequency, and the code and tuning voltage that the model's channel table
+picks at tt. The channel table takes, for each channel, the code whose
+tuning voltage lies closest to 0.7 V among the codes that reach the channel
+within 0.2 to 1.2 V. The code and vtune columns read "pending" until they
+are filled from the model bench's log of the final CI run, whose rows
+`python3 scripts/datasheet_plots.py RUN --only tuning --channels` prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 12 20 18 20
+
+   * - Channel
+     - Output frequency (MHz)
+     - Output
+     - VCO frequency (MHz)
+     - Code
+     - vtune (V)
+   * - 0
+     - 868.3
+     - /4
+     - 3473.2
+     - pending
+     - pending
+   * - 1
+     - 906
+     - /4
+     - 3624
+     - pending
+     - pending
+   * - 2
+     - 908
+     - /4
+     - 3632
+     - pending
+     - pending
+   * - 3
+     - 910
+     - /4
+     - 3640
+     - pending
+     - pending
+   * - 4
+     - 912
+     - /4
+     - 3648
+     - pending
+     - pending
+   * - 5
+     - 914
+     - /4
+     - 3656
+     - pending
+     - pending
+   * - 6
+     - 916
+     - /4
+     - 3664
+     - pending
+     - pending
+   * - 7
+     - 918
+     - /4
+     - 3672
+     - pending
+     - pending
+   * - 8
+     - 920
+     - /4
+     - 3680
+     - pending
+     - pending
+   * - 9
+     - 922
+     - /4
+     - 3688
+     - pending
+     - pending
+   * - 10
+     - 924
+     - /4
+     - 3696
+     - pending
+     - pending
+   * - 11
+     - 2405
+     - /2
+     - 4810
+     - pending
+     - pending
+   * - 12
+     - 2410
+     - /2
+     - 4820
+     - pending
+     - pending
+   * - 13
+     - 2415
+     - /2
+     - 4830
+     - pending
+     - pending
+   * - 14
+     - 2420
+     - /2
+     - 4840
+     - pending
+     - pending
+   * - 15
+     - 2425
+     - /2
+     - 4850
+     - pending
+     - pending
+   * - 16
+     - 2430
+     - /2
+     - 4860
+     - pending
+     - pending
+   * - 17
+     - 2435
+     - /2
+     - 4870
+     - pending
+     - pending
+   * - 18
+     - 2440
+     - /2
+     - 4880
+     - pending
+     - pending
+   * - 19
+     - 2445
+     - /2
+     - 4890
+     - pending
+     - pending
+   * - 20
+     - 2450
+     - /2
+     - 4900
+     - pending
+     - pending
+   * - 21
+     - 2455
+     - /2
+     - 4910
+     - pending
+     - pending
+   * - 22
+     - 2460
+     - /2
+     - 4920
+     - pending
+     - pending
+   * - 23
+     - 2465
+     - /2
+     - 4930
+     - pending
+     - pending
+   * - 24
+     - 2470
+     - /2
+     - 4940
+     - pending
+     - pending
+   * - 25
+     - 2475
+     - /2
+     - 4950
+     - pending
+     - pending
+   * - 26
+     - 2480
+     - /2
+     - 4960
+     - pending
+     - pending
+
+8 Power-down
+============
+
+With pd high, the regulator pulls its pass gate to vdd and discharges vreg,
+the bias block turns every current off, and out4 is driven low. The table
+gives the IP's own current from vdd at each corner, with pd high from the
+start of a 20 us transient (`signoff sim signoff/rostank.toml powerdown`
+at commit 610048d, extracted core). The IP's current is the supply's less
+the current of the ibias pin. In power-down the ibias pin is pulled to vss,
+so it still sinks the 20 uA of its source and the 0.18 uA of that source's
+10 MOhm, which are given apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - IP current from vdd
+     - ibias pin current
+     - vreg
+   * - tt
+     - 0.092 uA
+     - 20.18 uA
+     - 0.13 mV
+   * - ss_cold
+     - 0.00017 uA
+     - 20.17 uA
+     - below 0.001 mV
+   * - ff_hot
+     - 32.8 uA
+     - 20.20 uA
+     - 47.0 mV
+
+The project holds the power-down current to at most 1 uA at every corner,
+a small share of the few microamperes that a sleeping 802.15.4 node allows
+its whole microcontroller. The ff_hot figure misses that limit. Nearly all
+of it, about 31.6 uA in a design run at the same corner, is the
+subthreshold leakage of the regulator's 800 um pfet_01v8 pass device at its
+minimum length of 0.15 um, whose gate sits at vdd and whose drain is held
+near vss by the vreg discharge switch.
+
+9 Phase noise
+=============
+
+The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.6 dBc/Hz
+at tt on the extracted core, against the specification's stretch aim of
+-100 dBc/Hz (CI 97d3330). ngspice has no periodic noise analysis, so the
+tank's equivalent noise current is taken from .noise at the balanced
+operating point and turned into phase noise with an impulse sensitivity of
+rms 1/sqrt(2) and the tank's charge swing from a short transient.
+
+10 Layout
+=========
+
+rostank_vco, which holds the core, the bank and the varactor, is drawn in
+Magic with the kit's device generators. The cell measures 163.3 by 263.7 um,
+an area of 43,062 um2 (signoff's rostank_vco.area_um2 figure). It has no DRC
+error and matches its schematic in LVS. The tank's axis runs vertically
+through the cell, with tankp on its left and tankn on its right, and both
+tank nodes leave the top edge on metal5 for the coil. The coil, the
+regulator, the bias block and the prescaler are not drawn. Figure 3 shows
+the drawn cell.
+
+.. figure:: rostank_vco_layout.png
+   :alt: layout of rostank_vco
+
+   Figure 3: drawn rostank_vco
