@@ -4,9 +4,6 @@
 * ----------------------------------------------------------------------
 
 .include rostank_tb.inc
-
-* The figure is the difference of two currents near 20 uA, and the default
-* reltol moved it by about 1 %, so this deck solves tighter.
 .options klu
 
 .control
