@@ -560,14 +560,14 @@ C {devices/lab_pin.sym} 20 1440 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {W 8 L 1: 10 uA pull-up unit, 12 units slew the gate 1 V in 100 ns} 130 1430 0 0 0.2 0.2 {}
 T {pass device, compensation and divider} -60 1570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MPASS
-W=800
-L=0.15
-nf=80
+W=960
+L=0.18
+nf=96
 mult=1
-ad=116
-pd=823.2
-as=118.9
-ps=843.78
+ad=139.2
+pd=987.84
+as=142.1
+ps=1008.42
 nrd=0.0003625 nrs=0.0003625
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -576,7 +576,7 @@ C {devices/lab_pin.sym} 20 1650 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l130 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} -20 1680 0 0 {name=l131 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 20 1680 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {W 800 nf 80: 8 mA with margin to dropout at ss, 1.71 V, -40 C} 130 1670 0 0 0.2 0.2 {}
+T {W 960 nf 96: 8 mA with margin to dropout at ss, 1.71 V, -40 C. L 0.18, because at L 0.15 it leaks 35 uA in power-down at ff, 85 C} 130 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1680 0 0 {name=CM1
 model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1650 0 1 {name=l133 sig_type=std_logic lab=vreg}
@@ -762,3 +762,21 @@ model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 2370 0 1 {name=l177 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2700 2430 0 1 {name=l178 sig_type=std_logic lab=pbias}
 T {12 x 12: pd falling pulls pbias most of the way down, 10 uA alone takes 40 ns} 2830 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MSX
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2370 0 1 {name=l179 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 3580 2400 0 0 {name=l180 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3620 2430 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 2400 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {W 0.5: holds x at vss in power-down, or the leak of MS5 is mirrored six times onto the pass gate} 3730 2390 0 0 0.2 0.2 {}
