@@ -9,7 +9,7 @@ NETLIST := build/netlist
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
-.PHONY: all netlist layout extract layout-png main bank-unit check test signoff clean
+.PHONY: all netlist layout extract layout-png main bank-unit logic flow check test signoff clean
 
 all: main
 
@@ -58,6 +58,18 @@ extract: layout $(NETLIST)/rostank_vco.spice
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/rostank_vco.gds \
 	    doc/rostank_vco_layout.png
+
+# ----------------------------------------------------------------------
+# Band select
+# ----------------------------------------------------------------------
+
+# Icarus bench around the model at three corners, and the reset test
+logic:
+	sh scripts/logic.sh
+
+# stock OpenROAD flow on sky130hd, in build/flow
+flow:
+	sh flow/run.sh
 
 # ----------------------------------------------------------------------
 # Main run, tests and sign-off

@@ -1,0 +1,314 @@
+// ----------------------------------------------------------------------
+// logic_tb.sv  band select against the model at three corners
+// ----------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module logic_tb;
+
+  `include "rostank_band_table.svh"
+
+  localparam int  CHANNELS      = 27;
+  localparam int  LAST_CODE     = 11;
+  localparam real VTUNE_LOW     = 0.2;
+  localparam real VTUNE_HIGH    = 1.2;
+  localparam real VTUNE_CENTRE  = 0.7;
+  localparam real VTUNE_LSB     = 0.005;
+  localparam real TOLERANCE_PCT = 0.1;
+  localparam int  BISECTIONS    = 40;
+  localparam int  CORNERS       = 3;
+
+  // ------------------------------------------------------------------
+  // Band select and model
+  // ------------------------------------------------------------------
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic [4:0]        channel = '0;
+  logic              load = 1'b0;
+  logic [1:0]        band = '0;
+  logic signed [4:0] offset = '0;
+  logic [3:0]        code;
+  logic [7:0]        vtune_target;
+  logic              valid;
+  logic              unreachable;
+
+  rostank_band_select dut (
+    .clk, .rst_n, .channel, .load, .band, .offset,
+    .code, .vtune_target, .valid, .unreachable
+  );
+
+  logic [3:0] model_code = '0;
+  real        model_vtune = 0.7;
+  real        model_vdd = 1.8;
+  real        model_temp = 27.0;
+  real        model_frequency;
+
+  rostank_model model (
+    .code(model_code), .vtune(model_vtune), .vdd(model_vdd), .temp(model_temp),
+    .frequency(model_frequency)
+  );
+
+  always #5 clk = ~clk;
+
+  int failures = 0;
+  int band_offsets [3];
+  int calibrated [3];
+
+  // ------------------------------------------------------------------
+  // Corners of the committed coefficient tables
+  // ------------------------------------------------------------------
+
+  string corner_name [CORNERS];
+  real   corner_vdd  [CORNERS];
+  real   corner_temp [CORNERS];
+
+  // middle channel of each band, where calibration measures
+  int band_middle [3];
+
+  // offsets of the clamp passes, both ends of the signed range included
+  int clamp_offsets [6];
+
+  initial begin
+    corner_name   = '{"tt", "ss_cold", "ff_hot"};
+    corner_vdd    = '{1.8, 1.71, 1.98};
+    corner_temp   = '{27.0, -40.0, 85.0};
+    band_middle   = '{0, 5, 18};
+    clamp_offsets = '{-16, -9, -1, 1, 9, 15};
+  end
+
+  // ------------------------------------------------------------------
+  // Channel plan
+  // ------------------------------------------------------------------
+
+  function automatic real channel_hz(input int k);
+    if (k == 0)
+      return 4.0 * 868.3e6;
+    else if (k <= 10)
+      return 4.0 * (906.0 + 2.0 * (k - 1)) * 1e6;
+    else
+      return 2.0 * (2405.0 + 5.0 * (k - 11)) * 1e6;
+  endfunction
+
+  function automatic int band_of(input int k);
+    if (k == 0)
+      return 0;
+    else if (k <= 10)
+      return 1;
+    else
+      return 2;
+  endfunction
+
+  // ------------------------------------------------------------------
+  // Model probes
+  // ------------------------------------------------------------------
+
+  task automatic model_at(input int probe_code, input real vtune, output real frequency);
+    model_code  = probe_code[3:0];
+    model_vtune = vtune;
+    #1;
+    frequency = model_frequency;
+  endtask
+
+  // tuning voltage that puts probe_code on target_hz, or -1 where 0.2 to 1.2 V
+  // does not reach it; the frequency rises with vtune
+  task automatic tuning_voltage(input int probe_code, input real target_hz, output real vtune);
+    real low, high, middle, frequency;
+    model_at(probe_code, VTUNE_LOW, frequency);
+    if (frequency > target_hz) begin
+      vtune = -1.0;
+      return;
+    end
+    model_at(probe_code, VTUNE_HIGH, frequency);
+    if (frequency < target_hz) begin
+      vtune = -1.0;
+      return;
+    end
+    low  = VTUNE_LOW;
+    high = VTUNE_HIGH;
+    repeat (BISECTIONS) begin
+      middle = 0.5 * (low + high);
+      model_at(probe_code, middle, frequency);
+      if (frequency < target_hz)
+        low = middle;
+      else
+        high = middle;
+    end
+    vtune = 0.5 * (low + high);
+  endtask
+
+  // ------------------------------------------------------------------
+  // Band select stimulus
+  // ------------------------------------------------------------------
+
+  task automatic load_offset(input int which, input int value);
+    @(negedge clk);
+    load   = 1'b1;
+    band   = which[1:0];
+    offset = value[4:0];
+    @(negedge clk);
+    load   = 1'b0;
+  endtask
+
+  task automatic load_offsets(input int band0, input int band1, input int band2);
+    load_offset(0, band0);
+    load_offset(1, band1);
+    load_offset(2, band2);
+    band_offsets = '{band0, band1, band2};
+  endtask
+
+  task automatic select(input int k);
+    @(negedge clk);
+    channel = k[4:0];
+    @(posedge clk);
+    #1;
+  endtask
+
+  task automatic fail(input string corner, input int k, input string what);
+    failures++;
+    $display("FAIL %s channel %0d: %s (code %0d, valid %b, unreachable %b)",
+             corner, k, what, code, valid, unreachable);
+  endtask
+
+  // ------------------------------------------------------------------
+  // Checks of one pass over the 32 channel numbers
+  // ------------------------------------------------------------------
+
+  // reach: the model must place each reachable channel within 0.2 to 1.2 V;
+  // target: vtune_target must land within TOLERANCE_PCT of the channel
+  task automatic check_channels(input string corner, input bit reach, input bit target);
+    int  table_code, shifted, expected_code;
+    bit  expected_clamp;
+    real target_hz, vtune, frequency, error_pct;
+    for (int k = 0; k < 32; k++) begin
+      select(k);
+      if (k >= CHANNELS) begin
+        if (valid !== 1'b0 || unreachable !== 1'b0)
+          fail(corner, k, "not a channel, yet valid or unreachable is set");
+        continue;
+      end
+      if (valid !== 1'b1) begin
+        fail(corner, k, "valid is not set");
+        continue;
+      end
+      table_code     = band_entry(k[4:0]) >> 8;
+      shifted        = table_code + band_offsets[band_of(k)];
+      expected_clamp = shifted < 0 || shifted > LAST_CODE;
+      expected_code  = shifted < 0 ? 0 : (shifted > LAST_CODE ? LAST_CODE : shifted);
+      if (code !== expected_code[3:0])
+        fail(corner, k, $sformatf("code differs from the clamped %0d", expected_code));
+      if (unreachable !== expected_clamp)
+        fail(corner, k, $sformatf("unreachable differs from the clamp flag %b", expected_clamp));
+      if (!reach || expected_clamp || code !== expected_code[3:0])
+        continue;
+
+      target_hz = channel_hz(k);
+      tuning_voltage(code, target_hz, vtune);
+      if (vtune < 0.0) begin
+        fail(corner, k, $sformatf("the model cannot reach %.1f MHz with this code", target_hz / 1e6));
+        continue;
+      end
+      $display("channel %s %0d %.1f %0d %.3f", corner, k, target_hz / 1e6, code, vtune);
+
+      if (target) begin
+        model_at(code, VTUNE_LSB * vtune_target, frequency);
+        error_pct = 100.0 * (frequency - target_hz) / target_hz;
+        if (error_pct > TOLERANCE_PCT || error_pct < -TOLERANCE_PCT)
+          fail(corner, k, $sformatf("vtune_target %0d gives %.1f MHz, %.3f %% off",
+                                    vtune_target, frequency / 1e6, error_pct));
+      end
+    end
+  endtask
+
+  // ------------------------------------------------------------------
+  // Frequency calibration
+  // ------------------------------------------------------------------
+
+  // per band, the code that places the middle channel closest to 0.7 V,
+  // less the table's code for that channel
+  task automatic calibrate(input string corner);
+    int  best_code, table_code;
+    real vtune, best_vtune;
+    for (int which = 0; which < 3; which++) begin
+      best_code  = -1;
+      best_vtune = 0.0;
+      for (int probe_code = 0; probe_code <= LAST_CODE; probe_code++) begin
+        tuning_voltage(probe_code, channel_hz(band_middle[which]), vtune);
+        if (vtune < 0.0)
+          continue;
+        if (best_code < 0 || (vtune - VTUNE_CENTRE) ** 2 < (best_vtune - VTUNE_CENTRE) ** 2) begin
+          best_code  = probe_code;
+          best_vtune = vtune;
+        end
+      end
+      table_code = band_entry(band_middle[which][4:0]) >> 8;
+      if (best_code < 0) begin
+        failures++;
+        $display("FAIL %s band %0d: no code reaches channel %0d", corner, which, band_middle[which]);
+        calibrated[which] = 0;
+      end else begin
+        calibrated[which] = best_code - table_code;
+      end
+      $display("calibration %s band %0d code %0d vtune %.3f offset %0d",
+               corner, which, best_code, best_vtune, calibrated[which]);
+    end
+  endtask
+
+  // ------------------------------------------------------------------
+  // Coefficient tables
+  // ------------------------------------------------------------------
+
+  // a missing table stops the run, so that no pass is skipped in silence
+  task automatic load_corner(input int corner);
+    string path;
+    int    handle;
+    path   = {"model/coefficients/rostank_", corner_name[corner], ".coef"};
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "coefficient table %s is missing", path);
+    $fclose(handle);
+    model.load(path);
+    model_vdd  = corner_vdd[corner];
+    model_temp = corner_temp[corner];
+  endtask
+
+  // ------------------------------------------------------------------
+  // Run
+  // ------------------------------------------------------------------
+
+  initial begin
+
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+
+    // table at tt with no offset
+    load_corner(0);
+    load_offsets(0, 0, 0);
+    check_channels("table", 1'b1, 1'b1);
+
+    // calibrated offsets at each corner
+    for (int corner = 0; corner < CORNERS; corner++) begin
+      load_corner(corner);
+      calibrate(corner_name[corner]);
+      load_offsets(calibrated[0], calibrated[1], calibrated[2]);
+      check_channels(corner_name[corner], 1'b1, 1'b0);
+    end
+
+    // clamp at both ends
+    foreach (clamp_offsets[index]) begin
+      load_offsets(clamp_offsets[index], clamp_offsets[index], clamp_offsets[index]);
+      check_channels("clamp", 1'b0, 1'b0);
+    end
+    // unequal offsets, so that a band mix-up shows
+    load_offsets(3, -4, 7);
+    check_channels("bands", 1'b0, 1'b0);
+
+    // band 3 does not exist, so a load that names it must change nothing
+    load_offset(3, -16);
+    check_channels("band3", 1'b0, 1'b0);
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
