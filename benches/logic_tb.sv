@@ -38,44 +38,42 @@ module logic_tb;
     .code, .vtune_target, .valid, .unreachable
   );
 
-  logic [3:0] model_code = '0;
-  real        model_vtune = 0.7;
-  real        model_vdd = 1.8;
-  real        model_temp = 27.0;
-  real        model_frequency;
+  // one model for each corner, at the corner's supply and temperature,
+  // each loaded once with its own table
+  logic [3:0] probe_code = '0;
+  real        probe_vtune = 0.7;
+  real        frequency_tt;
+  real        frequency_ss_cold;
+  real        frequency_ff_hot;
 
-  rostank_model model (
-    .code(model_code), .vtune(model_vtune), .vdd(model_vdd), .temp(model_temp),
-    .frequency(model_frequency)
+  rostank_model model_tt (
+    .code(probe_code), .vtune(probe_vtune), .vdd(1.8), .temp(27.0), .frequency(frequency_tt)
+  );
+  rostank_model model_ss_cold (
+    .code(probe_code), .vtune(probe_vtune), .vdd(1.71), .temp(-40.0), .frequency(frequency_ss_cold)
+  );
+  rostank_model model_ff_hot (
+    .code(probe_code), .vtune(probe_vtune), .vdd(1.98), .temp(85.0), .frequency(frequency_ff_hot)
   );
 
   always #5 clk = ~clk;
 
   int failures = 0;
+  int corner = 0;
   int band_offsets [3];
   int calibrated [3];
 
   // ------------------------------------------------------------------
-  // Corners of the committed coefficient tables
+  // Corners, bands and clamp passes
   // ------------------------------------------------------------------
 
-  string corner_name [CORNERS];
-  real   corner_vdd  [CORNERS];
-  real   corner_temp [CORNERS];
+  string corner_name [CORNERS] = '{"tt", "ss_cold", "ff_hot"};
 
   // middle channel of each band, where calibration measures
-  int band_middle [3];
+  int band_middle [3] = '{0, 5, 18};
 
   // offsets of the clamp passes, both ends of the signed range included
-  int clamp_offsets [6];
-
-  initial begin
-    corner_name   = '{"tt", "ss_cold", "ff_hot"};
-    corner_vdd    = '{1.8, 1.71, 1.98};
-    corner_temp   = '{27.0, -40.0, 85.0};
-    band_middle   = '{0, 5, 18};
-    clamp_offsets = '{-16, -9, -1, 1, 9, 15};
-  end
+  int clamp_offsets [6] = '{-16, -9, -1, 1, 9, 15};
 
   // ------------------------------------------------------------------
   // Channel plan
@@ -103,24 +101,29 @@ module logic_tb;
   // Model probes
   // ------------------------------------------------------------------
 
-  task automatic model_at(input int probe_code, input real vtune, output real frequency);
-    model_code  = probe_code[3:0];
-    model_vtune = vtune;
+  // frequency of the model of the present corner
+  task automatic model_at(input int setting, input real vtune, output real frequency);
+    probe_code  = setting[3:0];
+    probe_vtune = vtune;
     #1;
-    frequency = model_frequency;
+    case (corner)
+      0:       frequency = frequency_tt;
+      1:       frequency = frequency_ss_cold;
+      default: frequency = frequency_ff_hot;
+    endcase
   endtask
 
-  // tuning voltage that puts probe_code on target_hz, or -1 where 0.2 to 1.2 V
-  // does not reach it; the frequency rises with vtune
-  task automatic tuning_voltage(input int probe_code, input real target_hz, output real vtune);
-    real low, high, middle, frequency;
-    model_at(probe_code, VTUNE_LOW, frequency);
-    if (frequency > target_hz) begin
-      vtune = -1.0;
-      return;
-    end
-    model_at(probe_code, VTUNE_HIGH, frequency);
-    if (frequency < target_hz) begin
+  // tuning voltage that puts setting on target_hz, or -1 where 0.2 to 1.2 V
+  // does not reach it; a model whose frequency does not rise with vtune
+  // stops the run, because bisection would then pass it
+  task automatic tuning_voltage(input int setting, input real target_hz, output real vtune);
+    real low, high, middle, low_hz, high_hz, frequency;
+    model_at(setting, VTUNE_LOW, low_hz);
+    model_at(setting, VTUNE_HIGH, high_hz);
+    if (!(low_hz > 0.0) || !(high_hz > low_hz))
+      $fatal(1, "the %s model gives %g Hz at 0.2 V and %g Hz at 1.2 V with code %0d",
+             corner_name[corner], low_hz, high_hz, setting);
+    if (target_hz < low_hz || target_hz > high_hz) begin
       vtune = -1.0;
       return;
     end
@@ -128,7 +131,7 @@ module logic_tb;
     high = VTUNE_HIGH;
     repeat (BISECTIONS) begin
       middle = 0.5 * (low + high);
-      model_at(probe_code, middle, frequency);
+      model_at(setting, middle, frequency);
       if (frequency < target_hz)
         low = middle;
       else
@@ -232,12 +235,12 @@ module logic_tb;
     for (int which = 0; which < 3; which++) begin
       best_code  = -1;
       best_vtune = 0.0;
-      for (int probe_code = 0; probe_code <= LAST_CODE; probe_code++) begin
-        tuning_voltage(probe_code, channel_hz(band_middle[which]), vtune);
+      for (int setting = 0; setting <= LAST_CODE; setting++) begin
+        tuning_voltage(setting, channel_hz(band_middle[which]), vtune);
         if (vtune < 0.0)
           continue;
         if (best_code < 0 || (vtune - VTUNE_CENTRE) ** 2 < (best_vtune - VTUNE_CENTRE) ** 2) begin
-          best_code  = probe_code;
+          best_code  = setting;
           best_vtune = vtune;
         end
       end
@@ -259,36 +262,36 @@ module logic_tb;
   // ------------------------------------------------------------------
 
   // a missing table stops the run, so that no pass is skipped in silence
-  task automatic load_corner(input int corner);
+  function automatic string table_of(input int which);
     string path;
     int    handle;
-    path   = {"model/coefficients/rostank_", corner_name[corner], ".coef"};
+    path   = {"model/coefficients/rostank_", corner_name[which], ".coef"};
     handle = $fopen(path, "r");
     if (handle == 0)
       $fatal(1, "coefficient table %s is missing", path);
     $fclose(handle);
-    model.load(path);
-    model_vdd  = corner_vdd[corner];
-    model_temp = corner_temp[corner];
-  endtask
+    return path;
+  endfunction
 
   // ------------------------------------------------------------------
   // Run
   // ------------------------------------------------------------------
 
   initial begin
+    model_tt.load(table_of(0));
+    model_ss_cold.load(table_of(1));
+    model_ff_hot.load(table_of(2));
 
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
 
     // table at tt with no offset
-    load_corner(0);
+    corner = 0;
     load_offsets(0, 0, 0);
     check_channels("table", 1'b1, 1'b1);
 
     // calibrated offsets at each corner
-    for (int corner = 0; corner < CORNERS; corner++) begin
-      load_corner(corner);
+    for (corner = 0; corner < CORNERS; corner++) begin
       calibrate(corner_name[corner]);
       load_offsets(calibrated[0], calibrated[1], calibrated[2]);
       check_channels(corner_name[corner], 1'b1, 1'b0);
@@ -299,6 +302,7 @@ module logic_tb;
       load_offsets(clamp_offsets[index], clamp_offsets[index], clamp_offsets[index]);
       check_channels("clamp", 1'b0, 1'b0);
     end
+
     // unequal offsets, so that a band mix-up shows
     load_offsets(3, -4, 7);
     check_channels("bands", 1'b0, 1'b0);

@@ -16,9 +16,9 @@ export SDC_FILE             = $(PROJECT_ROOT)/flow/rostank_band_select.sdc
 # SDC's nanoseconds and so ask for a circuit 1000 times faster
 export ABC_CLOCK_PERIOD_IN_PS = 20800
 
-# slow and fast corners, both timed and repaired; the slow one is the
-# kit's slowest at 1.60 V (cold), below the rail's 1.71 V, and the fast
-# one its fastest at 1.95 V (cold), the nearest to the rail's 1.98 V
+# The slow corner is the kit's slowest library, 1.60 V at -40 C, below
+# the rail's 1.71 V. The fast one is its fastest, 1.95 V at -40 C, the
+# nearest to the rail's 1.98 V.
 SKY130_HD_LIB        = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -2,8 +2,8 @@
 # rostank_band_select.sdc  clock, port budgets and derates
 # ----------------------------------------------------------------------
 
-# 48 MHz, the peripheral bus clock of the radio's MCU, which writes the
-# channel and the offsets from its own registers
+# 48 MHz, a usual bus clock of a wireless MCU, whose registers drive the
+# channel and the offsets
 set clk_period 20.8
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]

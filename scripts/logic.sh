@@ -14,8 +14,8 @@ iverilog -g2012 -I rtl -o "$work/logic_tb.vvp" \
 iverilog -g2012 -I rtl -o "$work/logic_reset_tb.vvp" \
     rtl/rostank_band_select.sv benches/logic_reset_tb.sv || exit 1
 
-# run each bench; Icarus reports some run-time faults and still exits 0,
-# so a log must also hold its figure once and no error
+# Icarus reports some run-time faults and still exits 0, so each log
+# must also hold its figure once and no error.
 run() {
     bench=$1
     figure=$2
