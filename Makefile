@@ -9,7 +9,7 @@ NETLIST := build/netlist
 CELLS   := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
            rostank_cml2cmos rostank_tspc_div2
 
-.PHONY: all netlist layout extract layout-png main bank-unit check test signoff clean
+.PHONY: all netlist layout extract layout-png main bank-unit model-tables check test signoff clean
 
 all: main
 
@@ -70,6 +70,15 @@ main: netlist extract
 
 bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 	signoff sim signoff/rostank.toml bank_unit --corner tt
+
+# the model bench at the three corners, then its fresh coefficient tables
+# and the typical band table copied into the committed files; the copy
+# checks the run's own outputs, so a failed row of the run does not stop it
+MODEL_RUN := build/model_tables
+
+model-tables: netlist extract
+	-signoff sim signoff/rostank.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
+	$(PYTHON) scripts/model_bench.py install $(MODEL_RUN)
 
 test:
 	$(PYTHON) -m pytest -q tests
