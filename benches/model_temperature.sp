@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------
 * model_temperature.sp  temperature point of the model bench
 * ----------------------------------------------------------------------
-* Included like model.sp, with model_temperature set. Code 8 at 0.2 V, the
-* main run's supply point, is settled from power-down release and read
-* once more after the settle.
+* Included like model.sp, with model_temperature set. Code 4 at 0.7 V, the
+* setting of the main run's supply point, is settled from power-down
+* release and read once more after the settle.
 
 .include tank_tb.inc
 .param tran_step = 10p
@@ -20,8 +20,8 @@ let tedge    = 100p
 let twindow  = 10n
 let ncycles  = 24
 let fdrift_limit_pct = 0.1
-compose point_code  values 8 8
-compose point_vtune values 0.2 0.2
+compose point_code  values 4 4
+compose point_vtune values 0.7 0.7
 compose point_time  values 200n 20n
 let npoints = 2
 .include schedule.inc

@@ -113,7 +113,7 @@ def supply_shift(log):
     """Relative frequency shift across the supply step, from the main log."""
     with open(log) as handle:
         for line in handle:
-            match = re.match(r"^supply shift (\S+) ppm\s*$", line)
+            match = re.match(r"^supply shift (\S+) ppm against point \d+\s*$", line)
             if match:
                 try:
                     return float(match.group(1))*1e-6
@@ -236,9 +236,10 @@ def bench():
     # fit
     nominal = main[:-1]
     shift = supply_shift(os.path.join(folder, "model_main.log"))
-    held = main[-2]
-    if (held["code"], held["vtune"]) != (warm[-1]["code"], warm[-1]["vtune"]):
-        raise BenchError("the temperature point is not the supply point's setting")
+    stepped = main[-1]
+    held = next((p for p in nominal if (p["code"], p["vtune"]) == (stepped["code"], stepped["vtune"])), None)
+    if held is None or (held["code"], held["vtune"]) != (warm[-1]["code"], warm[-1]["vtune"]):
+        raise BenchError("the supply and temperature points do not share a setting of the main run")
     try:
         table = model_fit.fit_model(nominal, model_fit.coil_inductance(COIL), vdd, supply_step, 1 + shift,
                                     temp, other_temperature, warm[-1]["f"]/held["f"])

@@ -20,10 +20,10 @@ import model_fit  # noqa: E402
 KNOWN = model_fit.read_table(os.path.join(CASES, "known.coef"))
 
 # the schedule of benches/model.sp, supply point last
-CODES = [0]*5 + [1]*5 + [2]*5 + [3]*2 + [4]*5 + [5, 5, 6, 6, 7, 7, 9, 9, 10, 10, 11, 11] + [8]*6
+CODES = [0]*5 + [1]*5 + [2]*5 + [3]*2 + [4]*5 + [5, 5, 6, 6, 7, 7, 9, 9, 10, 10, 11, 11] + [8]*5 + [4]
 TUNES = ([0.2, 0.45, 0.7, 0.95, 1.2, 1.2, 0.95, 0.7, 0.45, 0.2, 0.2, 0.45, 0.7, 0.95, 1.2, 0.95, 0.45]
          + [0.2, 0.45, 0.7, 0.95, 1.2, 0.95, 0.45, 0.45, 0.95, 0.95, 0.45, 0.45, 0.95, 0.95, 0.45, 0.45,
-            0.95, 1.2, 0.95, 0.7, 0.45, 0.2, 0.2])
+            0.95, 1.2, 0.95, 0.7, 0.45, 0.2, 0.7])
 SUPPLY_PPM = -5.58
 
 
@@ -37,15 +37,15 @@ def main_log(temperature=27.0):
     for index, (code, vtune) in enumerate(zip(CODES, TUNES)):
         mhz = model_fit.frequency_of(KNOWN, code, vtune, 1.8, temperature)/1e6
         lines.append(point_line(index, code, vtune, mhz, model_fit.swing_of(KNOWN, code, vtune)))
-    lines.append(f"supply shift {SUPPLY_PPM} ppm\n")
+    lines.append(f"supply shift {SUPPLY_PPM} ppm against point 19\n")
     return "".join(lines)
 
 
 def temperature_log():
     lines = ["settled swing: 1.0 V\n"]
-    mhz = model_fit.frequency_of(KNOWN, 8, 0.2, 1.8, -40.0)/1e6
+    mhz = model_fit.frequency_of(KNOWN, 4, 0.7, 1.8, -40.0)/1e6
     for index in range(2):
-        lines.append(point_line(index, 8, 0.2, mhz, model_fit.swing_of(KNOWN, 8, 0.2)))
+        lines.append(point_line(index, 4, 0.7, mhz, model_fit.swing_of(KNOWN, 4, 0.7)))
     return "".join(lines)
 
 
@@ -114,7 +114,7 @@ def test_short_log_fails(tmp_path):
 
 
 def test_missing_supply_shift_fails(tmp_path):
-    text = main_log().replace(f"supply shift {SUPPLY_PPM} ppm\n", "")
+    text = main_log().replace(f"supply shift {SUPPLY_PPM} ppm against point 19\n", "")
     result, figures, _ = run_bench(tmp_path, text, temperature_log())
     assert result.returncode != 0
     assert "no readable supply shift" in result.stdout
