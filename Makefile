@@ -72,8 +72,8 @@ bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 	signoff sim signoff/rostank.toml bank_unit --corner tt
 
 # the model bench at the three corners, then its fresh coefficient tables
-# and the typical band table copied into the committed files; the copy
-# checks the run's own outputs, so a failed row of the run does not stop it
+# and the typical band table copied into the committed files. The copy
+# checks the run's own outputs, so a failed row of the run does not stop it.
 MODEL_RUN := build/model_tables
 
 model-tables: netlist extract
