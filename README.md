@@ -68,7 +68,7 @@ The push bench held code 1 at 4817.2 MHz (tt), code 0 at 4777.2 MHz (ss_cold) an
 
 ## 3 Set-up and use
 
-The project needs the SKY130 PDK (sky130A under $PDK_ROOT), ngspice, xschem, Magic, python3 with pytest, make, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the SKY130 PDK (sky130A under $PDK_ROOT), ngspice, xschem, Magic, Icarus Verilog, the stock OpenROAD flow (OpenROAD and Yosys, with its scripts under $FLOW_HOME), python3 with pytest, numpy and matplotlib, make, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do all set-up and work on a fresh machine.
 
@@ -77,7 +77,7 @@ Two commands do all set-up and work on a fresh machine.
 | `make` | netlists every leaf schematic, draws and extracts rostank_vco, and runs the whole IP at the typical corner (code 5, vtune 0.7 V) through `signoff sim`, printing frequency, swing, vreg and supply current |
 | `make check` | runs the tests of the project's measurements, draws and extracts rostank_vco, then runs `signoff run` on both configurations in signoff/ side by side, and prints each one's log once both are done |
 
-Both take the kit from $PDK_ROOT with the sign-off's own model files, so `make` and the sign-off agree on a figure. `.ci/run` installs what is missing from Debian's packages (python3-pytest where the first python3 on PATH has no pytest, Magic where it is absent) and calls `make check`. Other targets are `make netlist`, `make layout` (the GDS of rostank_vco under build/layout), `make extract` (its extracted netlist), `make layout-png` (the picture in section 5.4, with $PYTHON_EXE's KLayout module), `make test`, `make signoff` and `make bank-unit` (the block run of one bank unit).
+Both take the kit from $PDK_ROOT with the sign-off's own model files, so `make` and the sign-off agree on a figure. `.ci/run` installs what is missing from Debian's packages (python3-pytest, python3-numpy and python3-matplotlib where the first python3 on PATH lacks one of them, Magic and Icarus Verilog where they are absent), stops if OpenROAD, Yosys or the stock flow is missing, and calls `make check`. Other targets are `make netlist`, `make layout` (the GDS of rostank_vco under build/layout), `make extract` (its extracted netlist), `make layout-png` (the picture in section 5.4, with $PYTHON_EXE's KLayout module), `make test`, `make signoff`, `make bank-unit` (the block run of one bank unit), `make model-tables` (the model's committed coefficient tables and the band table, section 5.5), `make logic` and `make flow` (the band-select benches and its stock flow, section 5.6) and `make plots RUN=FOLDER LABEL=...` (the datasheet's figures from a run's logs).
 
 ## 4 Ports
 
@@ -127,7 +127,7 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 ### 5.2 Regulator and bias
 
-rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (800 um, nf 80) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 22 MHz crossover at 0.5 mA. The output carries 5.5 pF of MIM decoupling. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels, so vreg settles in about 40 ns at tt.
+rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 22 MHz crossover at 0.5 mA. The output carries 5.5 pF of MIM decoupling. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB, while the phase margin stayed at 76 degrees (loop bench, design runs). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels, so vreg settles in about 40 ns at tt.
 
 rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 150 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's fifteen mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um.
 
@@ -156,6 +156,37 @@ The table compares the tuning edges of the schematic, with the coil's 13.4 fF le
 | ff_hot | 3537.8 MHz | 3336.4 MHz | 6445.3 MHz | 5256.8 MHz |
 
 At tt the extracted wiring adds 176.6 fF of differential tank capacitance at code 0 (343.1 against 519.8 fF, from the two frequencies and 1.78 nH) and 143.8 fF at code 11, against 65 fF for wiring in the code-0 budget of section 5.1. The tank nodes themselves extract to about 70 fF a side (54 fF to vss and vreg, 12.7 fF from tankp to tankn), less than the first cut's estimate. The rest sits in the bank and the varactor. Each bank switch node carries 14.5 fF besides its unit capacitor (6.1 fF across the switch inside the generated device, 5.0 fF to vss, 2.7 fF to the gate lines), which adds about 200 fF a side through the off units at code 0, and the varactor's gate node carries 40 fF, mostly the bottom plate of its 32 um coupling capacitor. This breakdown was read from Magic's extracted netlist at 2.0 nH, and the share of each part in the frequency is a hand estimate.
+
+### 5.5 Real-number model
+
+rostank_model (model/rostank_model.sv) gives the VCO frequency against code, vtune, vdd and temperature in Icarus Verilog. Its load task reads one coefficient table per corner from model/coefficients/, and stops on a missing file, a missing, unknown or repeated name, or a garbled line. The model is the tank's equation. The capacitance is a fixed part, one capacitance for each bank bit that is on, and the varactor's step, 0.5 S (1 - tanh((vtune - v_c)/w)), on the 1.78 nH coil, f = 1/(2 pi sqrt(L C)). A supply term and a temperature term multiply the frequency.
+
+The varactor's step is averaged over the swing on its gate, so its width w is 0.34 times the tank swing. This factor is derived and not fitted, because three tuning voltages cannot tell a width from a span. A sharp step averaged over a sine of amplitude a looks like a tanh of width pi a/4, and the gate sees about 0.87 of its tank node's half of the swing. The swing falls by a fitted ratio for each bit that is on and rises slightly with vtune, and the step's span and centre move slightly with it. Every coefficient is fitted on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V only, so that each bit is seen alone and the comparison at 0.45 and 0.95 V tests the interpolation. The supply and temperature terms come from code 4 at 0.7 V, the middle of the codes and of the tuning range.
+
+The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 15 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V), then returns to code 4 at 0.7 V while vdd steps to the far end of its range, and reads that setting again 300 ns later. A second transient of 0.22 us repeats the setting at the far end of -40 to 85 C. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. `make model-tables` rewrites those tables and the band table of section 5.6 from a three-corner run.
+
+The channel table gives each of the 27 channels the code whose tuning voltage for it lies closest to 0.7 V, among the codes that reach it between 0.2 and 1.2 V, and that voltage. Against 2 ps, a design run at tt read code 0 at 1.2 V and code 11 at 0.45 V 0.055 % high at 10 ps, small against the 0.5 % limit. The largest model error is at codes with three bits on at 0.95 V, where the bank holds 4 to 5.5 fF more than its single bits add up to, and the model reads high there.
+
+### 5.6 Band-select logic
+
+rostank_band_select (rtl/rostank_band_select.sv) turns a channel number into the bank code and a tuning target. It looks the channel up in the typical corner's channel table (rtl/rostank_band_table.svh, generated by the model bench), adds the signed offset of the channel's band and clamps the sum to codes 0 to 11. The radio's frequency calibration writes one offset for each band, because at ss_cold and ff_hot the codes move by up to two steps. unreachable is raised when the clamp acted, and valid is 0 for channels 27 to 31. vtune_target stays the typical table's and does not follow the offset. Outputs are registered and follow the channel one rising edge later, and a loaded offset reaches them two edges after load. The table lists the ports.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | bus clock, rising edge |
+| rst_n | input | 1 | asynchronous reset, active low; clears the offsets to 0 and the outputs to code 0, vtune_target 0, valid 0 and unreachable 0 |
+| channel | input | 5 | channel 0 to 26 (0 is 868.3 MHz, 1 to 10 the 915 MHz band, 11 to 26 the 2.4 GHz band) |
+| load | input | 1 | writes offset into the register of band at the rising edge |
+| band | input | 2 | band being loaded, 0 for channel 0, 1 for channels 1 to 10, 2 for channels 11 to 26; 3 is ignored |
+| offset | input | 5, signed | code offset, -16 to +15 |
+| code | output | 4 | table code plus the band's offset, clamped to 0 to 11 |
+| vtune_target | output | 8 | tuning target from the typical table, 5 mV a step |
+| valid | output | 1 | 1 for channels 0 to 26 |
+| unreachable | output | 1 | 1 when the clamp acted |
+
+The logic bench (benches/logic_tb.sv, `make logic`) holds one model for each committed table of tt, ss_cold and ff_hot. For each corner it calibrates each band's offset as the code that puts the band's middle channel nearest 0.7 V less the table's code, loads the offsets, drives channels 0 to 31 and runs clamp passes. It checks valid, the clamped code and the unreachable flag, and that the model at that corner reaches every channel with the given code between 0.2 and 1.2 V. At tt with no offset the model at vtune_target must land within 0.1 % of each channel. The reset test (benches/logic_reset_tb.sv) holds the inputs unknown through reset and counts output bits that are x or z. Both run in Icarus through scripts/logic.sh, which fails on any error in the simulator's log.
+
+The block runs through the stock OpenROAD flow on sky130hd (`make flow`, flow/run.sh with flow/config.mk). The clock is 48 MHz, a usual bus clock of a wireless MCU. Timing is repaired at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate, early and late, and the port budgets are read again once the clock tree is built. After routing, the flow's OpenROAD times the final database at both libraries and checks antennas, and scripts/flow_figures.py prints the worst setup and hold slack, the routing and antenna violations and the derate read back from the timing report.
 
 ## 6 Verification
 
@@ -200,9 +231,11 @@ The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp) and the
 
 `make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on fast and slow tails after the step in both orders, on a signal with no step, and on a missing, garbled, unequal, overlapping or too short input, each of which must fail. The bench includes that pick a point's frequency, correct it for the trapezoidal rule, take a code's range, the channels reached, the start-up time, the 1 MHz ripple, the division ratio and the settled switch voltages are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing. The finger merge of the extracted core is checked on fingers drawn in both orientations with unequal junctions, on fingers of two lengths, and on a finger without its width, a lost port and a missing file, each of which must fail.
 
+The model's fit recovers a synthetic tank with known capacitances, supply and temperature terms of both signs and a doubled bit, interpolates between its fit points, and fits a flat tank without failing. Its worst error and its table shift are picked with unequal values in both orders, and a missing point, a garbled line and a bad or missing table must fail. In Icarus the model matches the fit's equations, the channel table picks the code nearest the middle of the tuning range and prints a channel outside every code's range as unreached, and the load task stops on a missing file, a missing, unknown or repeated name and a garbled line. The model bench runs end to end on a known tank through a stand-in for ngspice, and a garbled, short or missing log, a point that did not count, a missing supply reading, a failing simulator and a missing environment must each fail. The flow's figures are read from report excerpts of a flow run: the worst setup and hold in both corner orders, a violated hold, a derate of 2.5 % at one corner and an early derate of the wrong sign, routing and antenna counts that add, and a missing or garbled section, route or file, each of which must fail. The datasheet's plot script is checked on hand-written logs, and its start-up envelope include on a known rise in ngspice, where a garbled, short, unordered or missing log must fail.
+
 ### 6.3 Planted faults
 
-Two planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch edits the regulator's schematic to place the outer Miller capacitor as one unit instead of three, and phase_margin must fail with it (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). Both were caught in the CI run of section 2. The model's fault and the logic's fault wait for the parts they test (signoff/pending).
+Four planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch edits the regulator's schematic to place the outer Miller capacitor as one unit instead of three, and phase_margin must fail with it (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). tests/faults/varactor_gate_vss.patch ties the varactor's gate bias resistors to vss instead of their divider, in the varactor's schematic and the layout script alike, and its build redraws and extracts the core, which still matches its schematic in LVS. Every code then keeps a nearly fixed frequency, and model_channels must fail at every corner. tests/faults/band_table_entry.patch gives channel 20 code 2 instead of code 0 in the band table, two bank steps away, and logic_bench must fail with it. All four were caught in the CI run of section 2.
 
 ### 6.4 Pushing
 

@@ -97,3 +97,34 @@ schematic unless an entry says otherwise.
 | tune_high and span_high missed on the extracted core, 4830.9 MHz at ss_cold and 85 C against at least 4990 (span bench, 2.0 nH) | The tank's own wiring extracted to about 70 fF a side, under the old estimate, but each bank switch node carries 14.5 fF (6.1 fF across the switch inside the generated device) and the varactor's gate node 40 fF, which no estimate held. Through the off units this adds about 200 fF a side at code 0. | The coil is 1.78 nH instead of 2.0 nH, as the plan foresees when the budget does not close, since this wiring does not scale with the inductance. Edges on the extracted core then gave 5127.3 MHz at ss_cold and 85 C and 3330.7 MHz at ff_hot and 85 C. |
 | Benches on the extracted core took about twice the schematic's time (tune 587 s against 275 s at tt, span 127 s against 60 s) | Magic writes every finger as its own device, about 190 transistors against the schematic's 50. | The project's extraction merges parallel fingers into one device with its width, junctions and finger count, as the schematic writes them. span ran in 68 s and read 4878.4 MHz against 4876.5 MHz from Magic's own netlist. |
 
+
+## 8 Power-down
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The IP drew 32.8 uA from vdd in power-down at ff_hot (powerdown bench, extracted core) | The regulator's 800 um pass device at L 0.15 leaked 31.6 uA below threshold, with its gate at vdd and vreg held at vss by the discharge switch. A single such device leaks 35 uA at ff, 85 C and 1.98 V, and 0.11 uA at L 0.18. | The pass device is 960 um at L 0.18, with the same W/L. The loop's gain margin at 0.5 mA and ff_hot fell from 5.6 to 3.6 dB, and its phase margin stayed near 76 degrees. |
+| 0.47 uA of the remaining 1.54 uA at ff_hot flowed in the regulator's pass-gate pull-down units | The switch that opens the second stage in power-down leaks 62 nA into the mirror node, and six mirror units copy it onto the pass gate, which is pulled to vdd. | A 0.5 um nfet holds the mirror node at vss in power-down. The current at ff_hot is 1.16 uA, of which about 0.8 uA is minimum-length logic in the TSPC divider, the converter and the bias block. |
+| The powerdown bench's figure at ss_cold was refused as lacking its unit's prefix | The leakage there is 0.00017 uA. | The bench lists ip_current_ua in as_printed. |
+
+## 9 Real-number model
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A tanh varactor with one width for every code missed by 0.44 % at tt and 0.55 % at ss_cold (channels bench runs of the extracted core, all 12 codes at five tuning voltages) | The varactor's step is averaged over the swing on its gate, and the swing falls by a third from code 0 to code 11. | The step's width is 0.34 times the tank swing, from a sharp step averaged over a sine at the gate's share of the swing. |
+| A fit of the width and the swing terms gave errors of 0.6 to 2 % | Three tuning voltages cannot tell the step's width from its span. | The width factor is derived, and only the span's and centre's slopes against the swing are fitted. |
+| A swing that fell by a fixed amount per bit was 0.12 V off at ss_cold, codes 7 and 11 | The swing falls by a ratio per bit on. | One fitted ratio per bit. |
+| The supply term read 0 ppm at every corner | A measured time keeps seven digits, 14 ppm of a window late in the run. | Both windows are measured again as intervals. |
+| The model bench's netlist lacked the bias block, the regulator and the divider | A command bench is handed only the cells that it lists. | The bench lists the four blocks that its deck uses. |
+| Codes with three bits on read up to 0.28 % high at 0.95 V (not fixed, below the 0.5 % limit) | The bank holds 4 to 5.5 fF more at those codes than its single bits add up to, and a fit on single-bit codes cannot see it. | A term for the swing's effect on the bank, measured with a bias step, halved the error at tt and ff_hot but raised ss_cold to 0.55 %, so it was left out. |
+
+## 10 Band-select logic and flow
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A second load of the model's coefficient table on one instance stopped with a name given twice | The load task's record of names seen keeps its values between calls in Icarus 13. | The logic bench holds one model instance for each corner, each loaded once. |
+| Unpacked-array parameters, task ports with unpacked dimensions and constant selects in always blocks did not compile in Icarus 13 | Icarus does not support them. | Variables with initialisers, module-level arrays and continuous assignments. |
+| vvp printed an error and still exited 0 | Icarus reports some run-time faults only in its log. | The logic script fails on an error in the log or a figure not printed exactly once. |
+| A model giving NaN, or a frequency that falls with vtune, would pass the bench's search for a tuning voltage | The search assumes a rising curve. | The bench stops with $fatal on such a model. |
+| abc was asked for a circuit 1000 times faster than the clock | The flow handed abc the SDC's nanoseconds as picoseconds. | ABC_CLOCK_PERIOD_IN_PS is set to 20800. |
+| The early derate read back as 4.99 % | Reports at four digits rounded the arrival ratio. | Reports at six digits, the figure printed to two decimals. |
+| A clean DRC or antenna report could not be told from a missing one | Both report files are empty when clean. | Counts are read from the router's log and from the check_antennas log, and a missing line fails. |
