@@ -345,8 +345,9 @@ Figure 1 shows the VCO frequency against vtune at tt for each of the 12
 codes. The lines are the real-number model's curves, and the markers are
 the transistor runs of the model bench. Dots are the points compared with
 the model, and squares are the points that its coefficients were fitted
-to. The figure is drawn by `make plots` from the model bench's log of the
-final CI run, and its title names that run.
+to. The figure is drawn by `make plots` from the model bench's log of
+`make model-tables` at commit 0e1bee1 (extracted core), and its title names
+that run.
 
 .. figure:: rostank_tuning_curves.png
    :alt: VCO frequency against vtune for codes 0 to 11 at tt
@@ -374,11 +375,11 @@ the three corners start-up takes 32 to 94 ns.
 
 The table lists the 27 channels with the output that carries each, the VCO
 frequency, and the code and tuning voltage that the model's channel table
-picks at tt. The channel table takes, for each channel, the code whose
-tuning voltage lies closest to 0.7 V among the codes that reach the channel
-within 0.2 to 1.2 V. The code and vtune columns read "pending" until they
-are filled from the model bench's log of the final CI run, whose rows
-`python3 scripts/datasheet_plots.py RUN --only tuning --channels` prints.
+picks at tt. The channel table takes, for each channel, the code whose tuning voltage
+lies closest to 0.7 V among the codes that reach the channel within 0.2 to
+1.2 V. The codes and tuning voltages are the model's at tt, from the tt
+table of `make model-tables` at commit 0e1bee1, which is the committed
+table that the band-select logic holds.
 
 .. list-table::
    :header-rows: 1
@@ -394,164 +395,164 @@ are filled from the model bench's log of the final CI run, whose rows
      - 868.3
      - /4
      - 3473.2
-     - pending
-     - pending
+     - 9
+     - 0.790
    * - 1
      - 906
      - /4
      - 3624
-     - pending
-     - pending
+     - 7
+     - 0.562
    * - 2
      - 908
      - /4
      - 3632
-     - pending
-     - pending
+     - 7
+     - 0.589
    * - 3
      - 910
      - /4
      - 3640
-     - pending
-     - pending
+     - 7
+     - 0.614
    * - 4
      - 912
      - /4
      - 3648
-     - pending
-     - pending
+     - 7
+     - 0.638
    * - 5
      - 914
      - /4
      - 3656
-     - pending
-     - pending
+     - 7
+     - 0.661
    * - 6
      - 916
      - /4
      - 3664
-     - pending
-     - pending
+     - 7
+     - 0.684
    * - 7
      - 918
      - /4
      - 3672
-     - pending
-     - pending
+     - 7
+     - 0.707
    * - 8
      - 920
      - /4
      - 3680
-     - pending
-     - pending
+     - 7
+     - 0.730
    * - 9
      - 922
      - /4
      - 3688
-     - pending
-     - pending
+     - 7
+     - 0.752
    * - 10
      - 924
      - /4
      - 3696
-     - pending
-     - pending
+     - 7
+     - 0.776
    * - 11
      - 2405
      - /2
      - 4810
-     - pending
-     - pending
+     - 1
+     - 0.891
    * - 12
      - 2410
      - /2
      - 4820
-     - pending
-     - pending
+     - 1
+     - 0.910
    * - 13
      - 2415
      - /2
      - 4830
-     - pending
-     - pending
+     - 0
+     - 0.492
    * - 14
      - 2420
      - /2
      - 4840
-     - pending
-     - pending
+     - 0
+     - 0.510
    * - 15
      - 2425
      - /2
      - 4850
-     - pending
-     - pending
+     - 0
+     - 0.527
    * - 16
      - 2430
      - /2
      - 4860
-     - pending
-     - pending
+     - 0
+     - 0.543
    * - 17
      - 2435
      - /2
      - 4870
-     - pending
-     - pending
+     - 0
+     - 0.560
    * - 18
      - 2440
      - /2
      - 4880
-     - pending
-     - pending
+     - 0
+     - 0.575
    * - 19
      - 2445
      - /2
      - 4890
-     - pending
-     - pending
+     - 0
+     - 0.591
    * - 20
      - 2450
      - /2
      - 4900
-     - pending
-     - pending
+     - 0
+     - 0.606
    * - 21
      - 2455
      - /2
      - 4910
-     - pending
-     - pending
+     - 0
+     - 0.621
    * - 22
      - 2460
      - /2
      - 4920
-     - pending
-     - pending
+     - 0
+     - 0.636
    * - 23
      - 2465
      - /2
      - 4930
-     - pending
-     - pending
+     - 0
+     - 0.650
    * - 24
      - 2470
      - /2
      - 4940
-     - pending
-     - pending
+     - 0
+     - 0.665
    * - 25
      - 2475
      - /2
      - 4950
-     - pending
-     - pending
+     - 0
+     - 0.679
    * - 26
      - 2480
      - /2
      - 4960
-     - pending
-     - pending
+     - 0
+     - 0.693
 
 8 Power-down
 ============
