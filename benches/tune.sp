@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------
 
 .include tank_tb.inc
-.param tran_step = 8p
+.param tran_step = 10p
 .csparam tran_step = {tran_step}
 .options klu
 
@@ -48,8 +48,9 @@ let point_time[0] = 200n
 let point_time[1] = 170n
 .include schedule.inc
 
-* 8 ps steps with the trapezoidal correction of window.inc read within
-* 0.07 % of 1 ps steps from 3.1 to 5.5 GHz
+* 10 ps steps with the trapezoidal correction of window.inc read within
+* 0.1 % of 1 ps steps from 3.1 to 5.5 GHz, which holds the CI within its
+* CPU budget; 8 ps read within 0.07 % at a quarter more CPU
 set trapezoid_step = "$&tran_step"
 tran $&tran_step $&tstop 0 $&tran_step
 .include points.inc

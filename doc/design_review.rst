@@ -233,8 +233,8 @@ costs.
        varactor's schematic and the layout script alike, and its build
        redraws and extracts the core. Every code then keeps a nearly fixed
        frequency.
-     - model_channels at every corner under the fault,
-       ``signoff run --only faults``
+     - model_channels at every corner under the fault in CI's
+       ``signoff run``
    * - R25
      - Push and the model did not fit their first CPU shares. Windows on
        both sides of a settled supply step need about 0.8 us at the fine
