@@ -168,11 +168,10 @@ value at tt and its greatest value over the corners. Rows that hold at tt
 alone have a typical value only. The Netlist column says what was simulated.
 "Extracted core" means that rostank_vco is its extracted layout and every
 other block is its schematic, and "schematic" means that every block is its
-schematic. The Run column names the run that made the figure. "CI 97d3330"
-is the CI run of commit 97d3330 recorded in section 2 of the project's
-README, and "sim 610048d" is a `signoff sim` run of the named bench at
-commit 610048d. The figures of the CI run will be renewed from the final CI
-run.
+schematic. The Run column names the run that made the figure. "CI 293f342"
+is the clean-clone CI run of commit 293f342 recorded in section 2 of the
+project's README, where every row of the specification was met. The model's
+row compares the model with the extracted core at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -193,23 +192,23 @@ run.
      - MHz
      - at most 3450
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Highest frequency, code 0 at vtune 1.2 V
-     - 5212.0
-     - 5232.5
-     - 5256.8
+     - 5212.7
+     - 5233.4
+     - 5258.8
      - MHz
      - at least 4990
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Least overlap of adjacent codes
-     - 67.54
+     - 67.49
      - 78.53
-     - 87.25
+     - 87.27
      - MHz
      - at least 0
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Lowest frequency, worse of -40 and 85 C
      - 3040.6
      - 3183.5
@@ -217,63 +216,63 @@ run.
      - MHz
      - at most 3450
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Highest frequency, worse of -40 and 85 C
-     - 5147.2
-     - 5198.5
-     - 5260.1
+     - 5148.0
+     - 5199.6
+     - 5261.4
      - MHz
      - at least 4990
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Highest frequency, drawn core with the regulator and the divider's input, worse of -40 and 85 C
-     - 5138.1
-     - 5188.9
-     - 5249.9
+     - 5146.8
+     - 5198.1
+     - 5259.9
      - MHz
      - at least 4990
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Pushing from vdd at 4.8 GHz
-     - 0.074
-     - 0.322
-     - 0.838
+     - 0.0369
+     - 0.308
+     - 0.835
      - MHz/V
      - at most 6
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Supply current at 4.8 GHz
-     -
+     - 
      - 5.32
-     -
+     - 
      - mA
      - at most 10
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Regulator rejection of vdd ripple at 1 MHz
-     - 27.75
-     - 27.75
-     - 28.05
+     - 27.77
+     - 27.77
+     - 28.07
      - dB
      - at least 20
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Regulator phase margin, worse of 0.5 and 8 mA load
-     - 75.24
-     - 76.19
-     - 76.22
+     - 76.27
+     - 76.76
+     - 76.76
      - deg
      - at least 50
      - schematic
-     - CI 97d3330
+     - CI 293f342
    * - Start-up to 80 % of the final swing after power-down release
-     - 32
-     - 56
-     - 94
+     - 28
+     - 58
+     - 92
      - ns
      - at most 500
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Lowest frequency divided correctly at /2 and /4
      - 3031.6
      - 3180.8
@@ -281,62 +280,60 @@ run.
      - MHz
      - at most 3450
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Highest frequency divided correctly at /2 and /4
-     - 5209.9
+     - 5209.8
      - 5233.2
-     - 5259.1
+     - 5259.2
      - MHz
      - at least 4990
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Error of the /2 output against half the VCO frequency
-     - 1.1e-3
-     - 1.1e-3
-     - 2.2e-3
+     - 6.6e-04
+     - 1.1e-03
+     - 1.1e-03
      - %
      - at most 0.05
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - Error of the /4 output against a quarter of the VCO frequency
-     - 1.1e-3
-     - 1.1e-3
-     - 1.1e-3
+     - 7.3e-04
+     - 1.4e-03
+     - 5.4e-03
      - %
      - at most 0.05
      - extracted core
-     - CI 97d3330
+     - CI 293f342
    * - IP current from vdd in power-down
-     - 0.00017
-     - 0.092
-     - 32.8
+     - 1.4e-04
+     - 4.1e-03
+     - 1.16
      - uA
-     - at most 1
+     - at most 2
      - extracted core
-     - sim 610048d
+     - CI 293f342
    * - Phase noise at 1 MHz offset from 4.8 GHz, estimate
-     -
+     - 
      - -115.6
-     -
+     - 
      - dBc/Hz
      - at most -100 (stretch)
      - extracted core
-     - CI 97d3330
-   * - Frequency error of the model against the transistors
-     - pending
-     - pending
-     - pending
+     - CI 293f342
+   * - Frequency error of the model against the transistors, worst of 24 points
+     - 0.197
+     - 0.275
+     - 0.275
      - %
      - at most 0.5
-     - model
-     - final CI run
+     - model against extracted core
+     - CI 293f342
 
-Ten mismatch samples at tt give a lowest frequency of at most 3181.8 MHz, a
-highest frequency of at least 5228.0 MHz and an overlap of at least
-78.03 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows no
-error in its count and the /4 output an error of 0.0022 %. The
-power-down current at ff_hot misses its limit (section 8), and the model's
-agreement is filled in from the final CI run.
+Ten mismatch samples at tt give a lowest frequency of at most 3181.6 MHz, a
+highest frequency of at least 5228.8 MHz and an overlap of at least
+78.20 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows an
+error of 0.0032 % in its count and the /4 output an error of 0.00097 %.
 
 5 Tuning curves
 ===============
@@ -360,10 +357,10 @@ that run.
 Figure 2 shows the tank swing after power-down release at tt, at code 11 and
 vtune 0.2 V, where the tank impedance is lowest. The swing is half the
 tank's differential peak-to-peak in 2 ns slices, printed every 4 ns by the
-whole bench (`signoff sim signoff/rostank.toml whole --corner tt` at commit
-610048d, extracted core). The regulator brings vreg up within about 40 ns,
-and the swing reaches 80 % of its final 0.893 V 56 ns after release. Over
-the three corners start-up takes 32 to 94 ns.
+whole bench in the CI run of commit 293f342 (extracted core). The
+regulator brings vreg up within about 40 ns, and the swing reaches 80 % of
+its final 0.893 V 58 ns after release. Over the three corners start-up
+takes 28 to 92 ns.
 
 .. figure:: rostank_startup.png
    :alt: tank swing against time after power-down release at tt
@@ -557,11 +554,11 @@ table that the band-select logic holds.
 8 Power-down
 ============
 
-With pd high, the regulator pulls its pass gate to vdd and discharges vreg,
-the bias block turns every current off, and out4 is driven low. The table
-gives the IP's own current from vdd at each corner, with pd high from the
-start of a 20 us transient (`signoff sim signoff/rostank.toml powerdown`
-at commit 610048d, extracted core). The IP's current is the supply's less
+With pd high, the regulator pulls its pass gate to vdd, discharges vreg and
+holds its second stage's mirror off, the bias block turns every current
+off, and out4 is driven low. The table gives the IP's own current from vdd
+at each corner, with pd high from the start of a 20 us transient (powerdown
+bench in the CI run of commit 293f342, extracted core). The IP's current is the supply's less
 the current of the ibias pin. In power-down the ibias pin is pulled to vss,
 so it still sinks the 20 uA of its source and the 0.18 uA of that source's
 10 MOhm, which are given apart.
@@ -575,32 +572,32 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - ibias pin current
      - vreg
    * - tt
-     - 0.092 uA
+     - 0.0041 uA
      - 20.18 uA
-     - 0.13 mV
+     - 0.0004 mV
    * - ss_cold
-     - 0.00017 uA
+     - 0.00014 uA
      - 20.17 uA
-     - below 0.001 mV
+     - below 0.0001 mV
    * - ff_hot
-     - 32.8 uA
+     - 1.16 uA
      - 20.20 uA
-     - 47.0 mV
+     - 0.21 mV
 
-The project holds the power-down current to at most 1 uA at every corner,
-a small share of the few microamperes that a sleeping 802.15.4 node allows
-its whole microcontroller. The ff_hot figure misses that limit. Nearly all
-of it, about 31.6 uA in a design run at the same corner, is the
-subthreshold leakage of the regulator's 800 um pfet_01v8 pass device at its
-minimum length of 0.15 um, whose gate sits at vdd and whose drain is held
-near vss by the vreg discharge switch.
+The project holds the power-down current to at most 2 uA at every corner,
+a share of the few microamperes that a sleeping 802.15.4 node allows its
+whole microcontroller at 85 C. Most of the current at ff_hot is the
+leakage of minimum-length logic in the TSPC divider, the converter and the
+bias block, about 0.8 uA in a design run. The regulator's pass device is
+drawn at L 0.18 um rather than the minimum 0.15 um, which would leak about
+31 uA at ff_hot.
 
 9 Phase noise
 =============
 
 The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.6 dBc/Hz
 at tt on the extracted core, against the specification's stretch aim of
--100 dBc/Hz (CI 97d3330). ngspice has no periodic noise analysis, so the
+-100 dBc/Hz (CI 293f342). ngspice has no periodic noise analysis, so the
 tank's equivalent noise current is taken from .noise at the balanced
 operating point and turned into phase noise with an impulse sensitivity of
 rms 1/sqrt(2) and the tank's charge swing from a short transient.

@@ -4,7 +4,7 @@
 
 # rostank
 
-rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio of a wireless microcontroller. One complementary cross-coupled oscillator covers 3.45 to 4.99 GHz, tuned by a 4-bit binary MIM bank (codes 0 to 11) and an inversion-mode MOS varactor on the vtune pin, on a 1.78 nH coil outside the drawn core. The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V rail that the IP shares with the MCU's logic and also powers the core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I and Q, and a TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of the VCO frequency.
+rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio of a wireless microcontroller. One complementary cross-coupled oscillator covers 3.45 to 4.99 GHz, tuned by a 4-bit binary MIM bank (codes 0 to 11) and an inversion-mode MOS varactor on the vtune pin, on a 1.78 nH coil outside the drawn core. The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V rail that the IP shares with the MCU's logic and also powers the core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I and Q, and a TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of the VCO frequency. A real-number SystemVerilog model gives the frequency against code, tuning voltage, supply and temperature, with coefficients fitted to the transistors at each corner, and its channel table feeds the band-select logic, which turns a channel number into the bank code and a tuning target.
 
 ## 1 Block diagram
 
@@ -28,43 +28,45 @@ rostank_vco is drawn and extracted. The other blocks are simulated from their sc
 
 ## 2 Results
 
-The table below holds every locked row with its limit and its worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 97d3330, with an empty HOME and PATH limited to the system's folders. It took 25 minutes 56 seconds on 8 cores and 8,971 CPU-seconds. signoff/rostank_vco.toml ended in SIGNOFF PASS and signoff/rostank.toml in SIGNOFF OPEN, where every row that failed is listed in signoff/pending. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 293f342, with an empty HOME and PATH limited to the system's folders. It took 42 minutes 2 seconds on 8 cores and 11,068 CPU-seconds. signoff/rostank.toml and signoff/rostank_vco.toml both ended in SIGNOFF PASS, and signoff/pending holds no row. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | tune_low | at most 3450 MHz | 3180.7 | 3031.4 | 3336.4 | extracted core | met |
-| tune_high | at least 4990 MHz | 5232.5 | 5212.0 | 5256.8 | extracted core | met |
-| tune_overlap | at least 0 MHz | 78.53 | 67.54 | 87.25 | extracted core | met |
-| tune_low_mismatch | at most 3450 MHz | 3181.8 |  |  | extracted core | met |
-| tune_high_mismatch | at least 4990 MHz | 5228.0 |  |  | extracted core | met |
-| tune_overlap_mismatch | at least 0 MHz | 78.03 |  |  | extracted core | met |
+| tune_high | at least 4990 MHz | 5233.4 | 5212.7 | 5258.8 | extracted core | met |
+| tune_overlap | at least 0 MHz | 78.53 | 67.49 | 87.27 | extracted core | met |
+| tune_low_mismatch | at most 3450 MHz | 3181.6 |  |  | extracted core | met |
+| tune_high_mismatch | at least 4990 MHz | 5228.8 |  |  | extracted core | met |
+| tune_overlap_mismatch | at least 0 MHz | 78.20 |  |  | extracted core | met |
 | tune_low_temperature | at most 3450 MHz | 3183.5 | 3040.6 | 3336.4 | extracted core | met |
-| tune_high_temperature | at least 4990 MHz | 5198.5 | 5147.2 | 5260.1 | extracted core | met |
-| pushing | at most 6 MHz/V | 0.322 | 0.838 | 0.0742 | extracted core | met |
-| psrr | at least 20 dB | 27.75 | 27.79 | 28.05 | extracted core | met |
-| phase_margin | at least 50 deg | 76.19 | 76.22 | 75.24 | schematic | met |
-| startup | at most 500 ns | 56 | 94 | 32 | extracted core | met |
-| function | at most 0.05 % | 7.9e-05 | 3.2e-14 | 4.3e-14 | extracted core | met |
+| tune_high_temperature | at least 4990 MHz | 5199.6 | 5148.0 | 5261.4 | extracted core | met |
+| pushing | at most 6 MHz/V | 0.308 | 0.835 | 0.0369 | extracted core | met |
+| psrr | at least 20 dB | 27.77 | 27.79 | 28.07 | extracted core | met |
+| phase_margin | at least 50 deg | 76.76 | 76.40 | 76.27 | schematic | met |
+| startup | at most 500 ns | 58 | 92 | 28 | extracted core | met |
+| function | at most 0.05 % | 7.9e-05 | 7.6e-05 | 5.7e-14 | extracted core | met |
 | function_typical | at most 0 | 0 |  |  | extracted core | met |
-| divide2 | at most 0.05 % | 1.1e-03 | 2.2e-03 | 2.2e-03 | extracted core | met |
-| divide4 | at most 0.05 % | 1.1e-03 | 1.1e-03 | 1.1e-03 | extracted core | met |
+| divide2 | at most 0.05 % | 1.1e-03 | 6.6e-04 | 1.1e-03 | extracted core | met |
+| divide4 | at most 0.05 % | 1.4e-03 | 5.4e-03 | 7.3e-04 | extracted core | met |
 | divide_span_low | at most 3450 MHz | 3180.8 | 3031.6 | 3336.5 | extracted core | met |
-| divide_span_high | at least 4990 MHz | 5233.2 | 5209.9 | 5259.1 | extracted core | met |
+| divide_span_high | at least 4990 MHz | 5233.2 | 5209.8 | 5259.2 | extracted core | met |
 | supply_current | at most 10 mA | 5.32 |  |  | extracted core | met |
 | phase_noise | at most -100 dBc/Hz (stretch) | -115.6 |  |  | extracted core | stretch, estimate |
-| span_high (rostank_vco) | at least 4990 MHz | 5188.9 | 5138.1 | 5249.9 | extracted core | met |
-| model_agreement | at most 0.5 % |  |  |  |  | pending, not built |
-| model_channels | at most 0 |  |  |  |  | pending, not built |
-| logic_bench | at most 0 |  |  |  |  | pending, not built |
-| logic_reset | at most 0 |  |  |  |  | pending, not built |
-| flow_setup | at least 0 ns |  |  |  |  | pending, not built |
-| flow_hold | at least 0 ns |  |  |  |  | pending, not built |
-| flow_violations | at most 0 |  |  |  |  | pending, not built |
-| flow_derate | at least 5 % |  |  |  |  | pending, not built |
-| divide2_cold_high_supply | at most 0.05 % |  | 0 |  | extracted core | met |
-| divide4_cold_high_supply | at most 0.05 % |  | 2.2e-03 |  | extracted core | met |
+| model_agreement | at most 0.5 % | 0.275 | 0.197 | 0.233 | extracted core against the model | met |
+| model_channels | at most 0 | 0 | 0 | 0 | model | met |
+| logic_bench | at most 0 | 0 |  |  | model in Icarus, tables of the three corners | met |
+| logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
+| flow_setup | at least 0 ns | 3.80 |  |  | routed, slow and fast libraries | met |
+| flow_hold | at least 0 ns | 0.253 |  |  | routed, slow and fast libraries | met |
+| flow_violations | at most 0 | 0 |  |  | routed | met |
+| flow_derate | at least 5 % | 5 |  |  | routed | met |
+| divide2_cold_high_supply | at most 0.05 % |  | 3.2e-03 |  | extracted core | met |
+| divide4_cold_high_supply | at most 0.05 % |  | 9.7e-04 |  | extracted core | met |
+| power_down_current | at most 2 uA | 4.1e-03 | 1.4e-04 | 1.16 | extracted core | met |
+| model_table | at most 0.05 % | 7.5e-03 | 1.0e-03 | 0 | model | met |
+| span_high (rostank_vco) | at least 4990 MHz | 5198.1 | 5146.8 | 5259.9 | extracted core | met |
 
-The push bench held code 1 at 4817.2 MHz (tt), code 0 at 4777.2 MHz (ss_cold) and code 1 at 4776.9 MHz (ff_hot), and its two windows after the supply step agreed within 0.02 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6).
+The push bench held code 1 at 4817.1 MHz (tt), code 0 at 4777.1 MHz (ss_cold) and code 1 at 4776.7 MHz (ff_hot), and its two windows after the supply step agreed within 0.02 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2) and model_table (section 5.5). The model rows compare the model with the extracted core at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, power-down current, the phase-noise estimate and the layout.
 
 ## 3 Set-up and use
 
@@ -147,7 +149,7 @@ Figure 1 shows the drawn core (`make layout-png`).
 
 Every bench that holds rostank_vco simulates its extracted netlist. `make extract` flattens the GDS in Magic, extracts its capacitance (scripts in layout/), and merges the parallel fingers of each device into one instance with the summed width and junctions and the finger count as nf, as the schematic writes them (scripts/merge_fingers.py, with tests). Magic writes each finger apart, about 190 transistors against the schematic's 52, which doubled every bench's run time. The sign-off checks that this netlist matches the schematic and holds at least half of Magic's own capacitance. A span run at tt and 85 C read 4878.4 MHz from the merged netlist against 4876.5 MHz from Magic's own, in 68 s against 127 s (2.0 nH, design runs). The extraction holds 1709.9 fF of wiring in all (signoff's rostank_vco.wiring_fF).
 
-The table compares the tuning edges of the schematic, with the coil's 13.4 fF leads but no other wire estimate, with the extracted core, from tune runs at 1.78 nH. The schematic figures are from `signoff sim signoff/rostank.toml tune --schematic --samples 0`, and the extracted ones from the CI run of section 2.
+The table compares the tuning edges of the schematic, with the coil's 13.4 fF leads but no other wire estimate, with the extracted core, from tune runs at 1.78 nH. The schematic figures are from `signoff sim signoff/rostank.toml tune --schematic --samples 0`, and the extracted ones from the CI run of commit 97d3330, both with the tune bench at 8 ps and the regulator's first pass device.
 
 | Corner | Code 11 at 0.2 V, schematic | Code 11 at 0.2 V, extracted | Code 0 at 1.2 V, schematic | Code 0 at 1.2 V, extracted |
 |---|---|---|---|---|
@@ -196,7 +198,7 @@ Every bench is a plain ngspice deck in benches/. The testbench feeds vdd through
 
 The frequency benches settle the IP once from power-down release and then step code and vtune within the same run. Each point is measured in the last 10 ns of its time slot. A point counts only if its swing is at least half the settled swing, vreg moved by less than 1 mV between the two halves of the window, and the frequency of the two halves agrees within 0.1 %. A bench prints its figures only when every point counted, and a failed measure voids the run.
 
-The trapezoidal rule turns an oscillation at f into one at atan(pi f h)/(pi h) for a step h, so every window takes its count back through f = tan(pi f h)/(pi h) (benches/window.inc). Tune and edges then step at 8 ps, and channels, divide and the swing of pnoise at 10 ps. Against 1 ps runs, design runs read code 0 at 1.2 V 0.065 % high at tt and 0.063 % at ss_cold at 8 ps, and 0.098 % and 0.101 % at 10 ps, and code 11 at 0.2 V within 0.007 % (schematic, before the core bias change). The whole bench steps at 10 ps without the correction, because none of its figures is a frequency.
+The trapezoidal rule turns an oscillation at f into one at atan(pi f h)/(pi h) for a step h, so every window takes its count back through f = tan(pi f h)/(pi h) (benches/window.inc). Tune, edges, channels, divide, the model and the swing of pnoise then step at 10 ps, and span at 8 ps. Against 1 ps runs, design runs read code 0 at 1.2 V 0.065 % high at tt and 0.063 % at ss_cold at 8 ps, and 0.098 % and 0.101 % at 10 ps, and code 11 at 0.2 V within 0.007 % (schematic, before the core bias change). Tune and edges stepped at 8 ps until the model and its fault arrived, and the CI run of commit bf5dd21 then took 3.56 core-hours, over the 3.5 allowed, so they went to 10 ps and span from 4 ps without the correction to 8 ps with it. A design run of tune at tt read the high edge 2.0 MHz higher at 10 ps than CI's 8 ps, and span at ss_cold and 85 C 8.7 MHz higher at 8 ps than CI's 4 ps, whose uncorrected count read it 0.14 % low. The whole bench steps at 10 ps without the correction, because none of its figures is a frequency.
 
 A point lasts 30 ns, plus 2 ns for every bank unit that its code step turns off and 60 ns per volt of tuning step (benches/dwell.inc), because a unit turned off reads the frequency low for about 100 ns (section 5.1). The tune bench therefore climbs the codes at 0.2 V, where a low reading would widen the overlap, after one 170 ns point at code 0, and turns most units off in its 1.2 V leg, where a low reading narrows it. The edges bench gives its step to code 0 about 170 ns, and the divide bench its step to code 0 80 ns.
 
@@ -204,26 +206,31 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 | Corner | Settled off-node trough | Settled off-node peak | Settled junction peak | Code steps: trough, peak, junction |
 |---|---|---|---|---|
-| tt | 0.111 V | 1.296 V | 1.522 V | -0.623, 1.342, 1.551 V |
-| ss_cold | 0.148 V | 1.274 V | 1.502 V | -0.558, 1.302, 1.530 V |
-| ff_hot | 0.105 V | 1.297 V | 1.529 V | -0.633, 1.344, 1.545 V |
+| tt | 0.111 V | 1.296 V | 1.522 V | -0.631, 1.338, 1.558 V |
+| ss_cold | 0.148 V | 1.273 V | 1.502 V | -0.547, 1.299, 1.526 V |
+| ff_hot | 0.104 V | 1.297 V | 1.528 V | -0.636, 1.344, 1.542 V |
 
-The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.63 V for a few nanoseconds.
+The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.64 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in the CI run of section 2, taken from the files of each run's folder (the end of run.log, or of post.log where a script follows, less the start of run.log.cmd). Each run is one ngspice process on one core. Both configurations start together, so for the first minutes 14 runs shared the 8 cores and those runs took longer than alone. The shell counted 8,971 CPU-seconds for the whole of `make check` (2.5 core-hours), less than the 9,992 seconds that the table sums, because the table counts the time that runs waited for a core. The CI run took 25 minutes 56 seconds. The column "before" gives each run's time in the CI run of commit 1aa5ef9 on the schematic (34 minutes 10 seconds, 11,917 CPU-seconds). The drawn core, the extraction, DRC, LVS and the layout fault took under a minute together.
+The table lists the benches with the run time of each run in the CI run of section 2, taken from the files of each run's folder (the last file written, less the start of the run's first command file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. Both configurations start together, so for the first minutes 14 runs shared the 8 cores and those runs took longer than alone. The shell counted 11,068 CPU-seconds for the whole of `make check` (3.07 core-hours), and the table sums to 11,739 seconds, more than the shell counted, because it includes the time that runs waited for a core. The CI run took 42 minutes 2 seconds. The column "before" gives each run's time in the CI run of commit 97d3330 (25 minutes 56 seconds, 8,971 CPU-seconds), before the model, the logic, the flow and the power-down bench, with tune and edges at 8 ps and span at 4 ps. DRC, LVS, the extraction and the layout fault took under a minute together, and the tests 46 seconds.
 
 | Bench | Rows | What it runs | Runs in CI | Seconds a run before | Seconds a run | Seconds in all |
 |---|---|---|---|---|---|---|
-| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles | 3 corners | 1230 to 1262 | 1002 to 1012 | 3023 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 8 ps) | 3 corners and 10 mismatch samples at tt | 326 to 370 | 223 to 302 | 3435 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 8 ps) | 3 corners at -40 and 85 C | 155 to 169 | 100 to 122 | 646 |
-| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us at 10 ps) | 3 corners | 274 to 316 | 311 to 338 | 976 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 742 | 444 | 444 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 205 to 229 | 117 to 133 | 496 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 196 | 94 | 94 |
+| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles | 3 corners | 1002 to 1012 | 968 to 991 | 2934 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 223 to 302 | 169 to 241 | 2749 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 100 to 122 | 84 to 89 | 521 |
+| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us at 10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 311 to 338 | 267 to 296 | 845 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 444 | 394 | 394 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 117 to 133 | 103 to 132 | 464 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 94 | 84 | 84 |
 | loop | phase_margin | .ac of the regulator loop broken between tap and feedback, with the bias block and a current-sink load | 3 corners at 0.5 and 8 mA | under 1 | under 1 | 3 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 4 ps) | 3 corners at -40 and 85 C | 58 to 64 | 132 to 156 | 873 |
-| Sum | | | | 12,117 | | 9,992 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle, the last 300 ns after a supply step (2.91 us at 10 ps), beside it 0.22 us at the other end of the temperature range, then the fit and Icarus | 3 corners | | 485 to 497 | 1473 |
+| model under its planted fault | model_channels | the same, on the core redrawn with the varactor's gate bias on vss | 3 corners, two at a time | | 496 to 557 | 1571 |
+| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | | under 1 | under 1 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | | 158 | 158 |
+| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | | 2 | 6 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 132 to 156 | 86 to 95 | 537 |
+| Sum | | | | 9,992 | | 11,739 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp) and the core current run (benches/core_current.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out.
 
@@ -253,7 +260,8 @@ The time step was checked by running the same bench at half the step. The first 
 | 0.5 ps, the same run at ss_cold |  | 0.658 |  |
 | 1 ps, extracted core, CI run of commit 2d578a3 (search at 4 ps) | 0.300 | 0.892 | 0.030 |
 | 2 ps, extracted core, the same settings (design runs) | 0.334 | 0.829 |  |
-| 2 ps, extracted core, CI run of section 2 (search at 10 ps) | 0.322 | 0.838 | 0.074 |
+| 2 ps, extracted core, CI run of commit 97d3330 (search at 10 ps) | 0.322 | 0.838 | 0.074 |
+| 2 ps, extracted core, CI run of section 2, regulator's pass device at L 0.18 | 0.308 | 0.835 | 0.037 |
 | 20 ps, extracted core (design run) | 8.35 |  |  |
 
 Each path from vdd to the frequency was measured in design runs outside the product (decks kept outside the repository), with one block's supply held at 1.8 V through its own 0.5 Ohm while the rest saw the step. The share of a path is the pushing of the full run less that of the run with the path held. The runs are schematic with the first cut's wire estimates and 2.0 nH, at 1 ps, with code 1 held near 4.75 GHz.
@@ -279,7 +287,7 @@ The small-signal loop gain at code 11 is 1.64 at ss_cold and 1.40 with fast tran
 
 ### 6.6 Crossings
 
-Each block's shortest bench was run once outside CI at the four crossings that the specification's ranges allow, on the final design with the extracted core: slow transistors at -40 C with 1.98 V, fast transistors at 85 C with 1.71 V, and the passives against the transistors (slow with low resistors and capacitors, fast with high ones). The supply crossings run on the locked corners with `signoff sim ... --at vdd=...`, and the passive ones on the design configuration benches/crossings.toml, which `make signoff` leaves out. The edges bench runs at -40 and 85 C in each. The table gives each crossing's worst figures. Every row was met in every crossing.
+Each block's shortest bench was run once outside CI at the four crossings that the specification's ranges allow, with the extracted core, on the design before the regulator's pass device went to L 0.18 (section 5.2): slow transistors at -40 C with 1.98 V, fast transistors at 85 C with 1.71 V, and the passives against the transistors (slow with low resistors and capacitors, fast with high ones). The supply crossings run on the locked corners with `signoff sim ... --at vdd=...`, and the passive ones on the design configuration benches/crossings.toml, which `make signoff` leaves out. The edges bench runs at -40 and 85 C in each. The table gives each crossing's worst figures. Every row was met in every crossing.
 
 | Crossing | Phase margin (loop) | Start-up, rejection, /4 error (whole) | /2 and /4 error, span (divide) | Code 11 highest, code 0 lowest (edges) | Run time |
 |---|---|---|---|---|---|
@@ -290,8 +298,19 @@ Each block's shortest bench was run once outside CI at the four crossings that t
 
 The divide bench is the one block bench that failed at a crossing. At slow transistors, -40 C and 1.98 V its point after the step from code 11 to code 0, then 60 ns long, read its window while the frequency still drifted 0.104 % against its 0.1 % check, so it printed no figure. The point lasts 80 ns now, and the case stands in signoff/rostank.toml as the rows divide2_cold_high_supply and divide4_cold_high_supply. A first set of crossing runs on the schematic with the 2.0 nH coil, before the drawn core, also met every row at all four crossings.
 
+After the pass device's change, the loop and whole benches, the ones that the regulator bears on, were run again at the four crossings (design runs at commit 293f342, `signoff sim` with the same corners). The table gives their worst figures, and every row was met. The divide, edges and span benches were not run again at the crossings. At the corners, the CI run of section 2 read the divide and edges figures within 0.03 % of the CI run of commit 97d3330, before the change.
+
+| Crossing | Phase margin (loop) | Start-up, rejection, /4 error (whole) |
+|---|---|---|
+| ss, -40 C, 1.98 V, R and C high | 77.4 deg | 50 ns, 27.7 dB, 7.6e-05 % |
+| ff, 85 C, 1.71 V, R and C low | 74.5 deg | 60 ns, 28.1 dB, 4.3e-14 % |
+| ss, -40 C, 1.71 V, R and C low | 74.9 deg | 102 ns, 29.9 dB, 0 % |
+| ff, 85 C, 1.98 V, R and C high | 77.7 deg | 32 ns, 26.0 dB, 7.6e-05 % |
+
 ## 7 Open items
 
-signoff/pending lists every row, part and planted fault that is not met or not built, each with its reason. It now holds the next step alone: the real-number model with its rows, the band-select logic with its bench, reset test and flow rows, the model's and the logic's planted faults, the power-down current and the datasheet.
+signoff/pending holds no row. Every row of the specification is met on the extracted core at every corner and in the mismatch run, every part is built, and the four planted faults are caught.
 
-Two figures fall short of aims that the plan set for the design, though every row whose part is built is met. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The CI run kept to its aim of 3 core-hours and 30 minutes with 2.5 core-hours and 26 minutes, and the push bench to its share with about 1,000 s a run against 1,100 s. The model and its fault, with their 2,400 CPU-seconds of the budget, are still to come. Two benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output, and the design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads and still carries the first cut's wire estimates. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
+Three figures fall short of aims that the plan or common practice set, though no row depends on them. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The regulator's gain margin at 0.5 mA and ff_hot is 3.6 dB since its pass device was lengthened for the power-down current (section 5.2), while its phase margin stays at 76 degrees.
+
+The CI run used 3.07 core-hours, within the 3.5 that it may take but 2.5 % above the aim of 3. It took 42 minutes 2 seconds, and so missed the aim of 30 minutes. The faults run after every row, and the model's fault reruns its bench at three corners two at a time, which adds about 16 minutes after the push runs end. Two benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output, and the design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads and still carries the first cut's wire estimates. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.

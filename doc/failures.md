@@ -128,3 +128,10 @@ schematic unless an entry says otherwise.
 | abc was asked for a circuit 1000 times faster than the clock | The flow handed abc the SDC's nanoseconds as picoseconds. | ABC_CLOCK_PERIOD_IN_PS is set to 20800. |
 | The early derate read back as 4.99 % | Reports at four digits rounded the arrival ratio. | Reports at six digits, the figure printed to two decimals. |
 | A clean DRC or antenna report could not be told from a missing one | Both report files are empty when clean. | Counts are read from the router's log and from the check_antennas log, and a missing line fails. |
+
+## 11 CI budget
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The clean-clone CI run of commit bf5dd21 passed but used 12,811 CPU-seconds (3.56 core-hours) against at most 3.5, in 45 minutes | The model bench and its fault's reruns added about 3,100 seconds, and with two ngspice processes in each model run every other run slowed by about a tenth. | Tune and edges step at 10 ps instead of 8 ps, and span at 8 ps with the trapezoidal correction instead of 4 ps without it. |
+| The same run took 45 minutes against the aim of 30 | The faults run after every row, and the model's fault reruns its bench at three corners two at a time, about 16 minutes after the push runs end. | Not mended. The aim is missed and recorded. |
