@@ -16,6 +16,9 @@ cycles.
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from name_value import read_pairs  # noqa: E402
+
 WINDOWS = ("before", "early", "late")
 WINDOW_KEYS = tuple(f"{window}_{edge}" for window in WINDOWS for edge in ("start", "end"))
 KEYS = WINDOW_KEYS + ("cycles", "agreement_mhz_per_v")
@@ -27,23 +30,7 @@ class MeasurementError(Exception):
 
 
 def read_windows(path):
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2 or words[0] not in KEYS:
-                raise MeasurementError(f"{path}:{number}: unreadable line {line.strip()!r}")
-            if words[0] in values:
-                raise MeasurementError(f"{path}:{number}: {words[0]} given twice")
-            try:
-                values[words[0]] = float(words[1])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: {words[1]!r} is not a number")
-    missing = [key for key in KEYS if key not in values]
-    if missing:
-        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+    values = read_pairs(path, KEYS, MeasurementError)
     if values["cycles"] < 1 or values["cycles"] != int(values["cycles"]):
         raise MeasurementError(f"{path}: cycles must be a positive whole number")
     if not values["agreement_mhz_per_v"] > 0:

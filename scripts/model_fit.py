@@ -12,9 +12,14 @@ model/rostank_model.sv, which the bench checks on every run.
 """
 
 import math
+import os
 import re
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from name_value import read_pairs  # noqa: E402
 
 FIT_CODES = (0, 1, 2, 4, 8)
 FIT_TUNES = (0.2, 0.7, 1.2)
@@ -154,24 +159,7 @@ def write_table(path, table, header):
 
 
 def read_table(path):
-    table = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            if len(words) != 2 or words[0] not in NAMES:
-                raise FitError(f"{path}:{number}: unreadable line {line.strip()!r}")
-            if words[0] in table:
-                raise FitError(f"{path}:{number}: {words[0]} given twice")
-            try:
-                table[words[0]] = float(words[1])
-            except ValueError:
-                raise FitError(f"{path}:{number}: {words[1]!r} is not a number")
-    missing = [name for name in NAMES if name not in table]
-    if missing:
-        raise FitError(f"{path}: missing {', '.join(missing)}")
-    return table
+    return read_pairs(path, NAMES, FitError)
 
 
 # ----------------------------------------------------------------------
