@@ -212,25 +212,25 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.64 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in the CI run of section 2, taken from the files of each run's folder (the last file written, less the start of the run's first command file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. Both configurations start together, so for the first minutes 14 runs shared the 8 cores and those runs took longer than alone. The shell counted 11,068 CPU-seconds for the whole of `make check` (3.07 core-hours), and the table sums to 11,739 seconds, more than the shell counted, because it includes the time that runs waited for a core. The CI run took 42 minutes 2 seconds. The column "before" gives each run's time in the CI run of commit 97d3330 (25 minutes 56 seconds, 8,971 CPU-seconds), before the model, the logic, the flow and the power-down bench, with tune and edges at 8 ps and span at 4 ps. DRC, LVS, the extraction and the layout fault took under a minute together, and the tests 46 seconds.
+The table lists the benches with the run time of each run in the last CI run, a clean-clone `.ci/run` of commit 895e45d, which changed only the scripts' reader of name-value tables after the run of section 2 and also ended in SIGNOFF PASS for both configurations with every fault caught. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. Both configurations start together, so for the first minutes 14 runs shared the 8 cores and those runs took longer than alone. The shell counted 10,430 CPU-seconds for the whole of `make check` (2.90 core-hours), and the table sums to 11,146 seconds, more than the shell counted, because it includes the time that runs waited for a core. That run took 36 minutes 2 seconds, and the run of section 2 took 42 minutes 2 seconds and 11,068 CPU-seconds. The column "before" gives each run's time in the CI run of commit 97d3330 (25 minutes 56 seconds, 8,971 CPU-seconds), before the model, the logic, the flow and the power-down bench, with tune and edges at 8 ps and span at 4 ps. DRC, LVS, the extraction and the layout fault took under a minute together, and the tests 53 seconds.
 
 | Bench | Rows | What it runs | Runs in CI | Seconds a run before | Seconds a run | Seconds in all |
 |---|---|---|---|---|---|---|
-| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles | 3 corners | 1002 to 1012 | 968 to 991 | 2934 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 223 to 302 | 169 to 241 | 2749 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 100 to 122 | 84 to 89 | 521 |
-| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us at 10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 311 to 338 | 267 to 296 | 845 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 444 | 394 | 394 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 117 to 133 | 103 to 132 | 464 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 94 | 84 | 84 |
+| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles | 3 corners | 1002 to 1012 | 867 to 887 | 2624 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 223 to 302 | 198 to 269 | 3077 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 100 to 122 | 93 to 100 | 581 |
+| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us at 10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 311 to 338 | 285 to 300 | 876 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 444 | 384 | 384 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 117 to 133 | 99 to 118 | 432 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 94 | 67 | 67 |
 | loop | phase_margin | .ac of the regulator loop broken between tap and feedback, with the bias block and a current-sink load | 3 corners at 0.5 and 8 mA | under 1 | under 1 | 3 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle, the last 300 ns after a supply step (2.91 us at 10 ps), beside it 0.22 us at the other end of the temperature range, then the fit and Icarus | 3 corners | | 485 to 497 | 1473 |
-| model under its planted fault | model_channels | the same, on the core redrawn with the varactor's gate bias on vss | 3 corners, two at a time | | 496 to 557 | 1571 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle, the last 300 ns after a supply step (2.91 us at 10 ps), beside it 0.22 us at the other end of the temperature range, then the fit and Icarus | 3 corners | | 405 to 415 | 1232 |
+| model under its planted fault | model_channels | the same, on the core redrawn with the varactor's gate bias on vss | 3 corners, two at a time | | 372 to 383 | 1135 |
 | logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | | under 1 | under 1 |
-| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | | 158 | 158 |
-| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | | 2 | 6 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 132 to 156 | 86 to 95 | 537 |
-| Sum | | | | 9,992 | | 11,739 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | | 150 | 150 |
+| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | | 1 to 2 | 5 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 132 to 156 | 91 to 102 | 580 |
+| Sum | | | | 9,992 | | 11,146 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp) and the core current run (benches/core_current.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out.
 
@@ -313,4 +313,4 @@ signoff/pending holds no row. Every row of the specification is met on the extra
 
 Three figures fall short of aims that the plan or common practice set, though no row depends on them. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The regulator's gain margin at 0.5 mA and ff_hot is 3.6 dB since its pass device was lengthened for the power-down current (section 5.2), while its phase margin stays at 76 degrees.
 
-The CI run used 3.07 core-hours, within the 3.5 that it may take but 2.5 % above the aim of 3. It took 42 minutes 2 seconds, and so missed the aim of 30 minutes. The faults run after every row, and the model's fault reruns its bench at three corners two at a time, which adds about 16 minutes after the push runs end. Two benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output, and the design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads and still carries the first cut's wire estimates. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
+The last CI run (commit 895e45d) used 2.90 core-hours, within the aim of 3 and the 3.5 that it may take, and the run of section 2 used 3.07. They took 36 and 42 minutes, and so missed the aim of 30 minutes. The faults run after every row, and the model's fault reruns its bench at three corners two at a time, which adds 13 to 18 minutes after the push runs end. Two benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output, and the design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads and still carries the first cut's wire estimates. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
