@@ -10,7 +10,7 @@ set cd_size   14
 # tank trunks, bank pitch and bank bus positions
 set trunk_x   7.2
 set trunk_w   4.0
-set unit_dy   11.8
+set unit_dy   11.6
 set unit_y0   6.0
 set gate_bus_x  {-1.2 -0.4 0.4 1.2}
 set bias_bus_x  {60.5 61.3 62.1 62.9}
@@ -18,6 +18,10 @@ set vreg_x    -64.5
 set vmid_x    -65.5
 set vss_x     -66.5
 set top_y     241.5
+set mn_y      224.0
+set mp_y      232.2
+set branch_x  21.5
+set spine_x   59.3
 
 # ----------------------------------------------------------------------
 # Drawing primitives, in microns
@@ -66,6 +70,13 @@ proc stack {x y from to} {
     }
 }
 
+# three via1 cuts down one source column (0.29 mA a cut)
+proc via_column {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.49}] [expr {$x + 0.16}] [expr {$y + 0.49}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.49}] [expr {$x + 0.16}] [expr {$y + 0.49}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.46}] [expr {$x + 0.13}] [expr {$y + 0.46}]
+}
+
 proc label_port {name layer x y} {
     box values [u $x] [u $y] [u $x] [u $y]
     label $name c $layer
@@ -94,7 +105,42 @@ proc device {name kind x y orient args} {
     move n [expr {$dy / 200.0}]um
     lassign [box values] x1 y1 x2 y2
     select clear
+    if {[string match *fet* $kind]} { lappend ::mos_devices $name }
     return [list [expr {$x1/200.0}] [expr {$y1/200.0}] [expr {$x2/200.0}] [expr {$y2/200.0}]]
+}
+
+# Each MOS device's ring is recorded here once it is wired in metal. LVS
+# ties every body to the substrate, so it cannot see a floating tap.
+set mos_devices {}
+proc tied {name} { set ::tied($name) 1 }
+
+# top of a bank switch's ring to the vss spines, on metal1 below the
+# capacitors; the ring's sides stay li, because the gate join runs there
+proc tap_to_spines {name box} {
+    lassign $box x1 y1 x2 y2
+    hwire metal1 [expr {-$::spine_x}] $::spine_x [expr {$y2 - 0.265}] 0.23
+    tied $name
+}
+
+# tied p+ ring on the centre line x1 y1 x2 y2, li and metal1 outside it
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {ax ay bx by dx dy} [list \
+            $x1 $y1 $x2 $y1 0 -1  $x1 $y2 $x2 $y2 0 1 \
+            $x1 $y1 $x1 $y2 -1 0  $x2 $y1 $x2 $y2 1 0] {
+        set mx [expr {$dx * 0.4}]
+        set my [expr {$dy * 0.4}]
+        rect psd [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+        rect li  [expr {min($ax, $ax + $mx) - 0.085 - abs($dy) * 0.4}] \
+                 [expr {min($ay, $ay + $my) - 0.085 - abs($dx) * 0.4}] \
+                 [expr {max($bx, $bx + $mx) + 0.085 + abs($dy) * 0.4}] \
+                 [expr {max($by, $by + $my) + 0.085 + abs($dx) * 0.4}]
+        rect metal1 [expr {$ax + $mx - 0.15 - abs($dy) * 0.55}] [expr {$ay + $my - 0.15 - abs($dx) * 0.55}] \
+                    [expr {$bx + $mx + 0.15 + abs($dy) * 0.55}] [expr {$by + $my + 0.15 + abs($dx) * 0.55}]
+        rect psc  [expr {$ax - 0.085 + abs($dy) * 0.5}] [expr {$ay - 0.085 + abs($dx) * 0.5}] \
+                  [expr {$bx + 0.085 - abs($dy) * 0.5}] [expr {$by + 0.085 - abs($dx) * 0.5}]
+        rect mcon [expr {$ax + $mx - 0.085 + abs($dy) * 0.5}] [expr {$ay + $my - 0.085 + abs($dx) * 0.5}] \
+                  [expr {$bx + $mx + 0.085 - abs($dy) * 0.5}] [expr {$by + $my + 0.085 - abs($dx) * 0.5}]
+    }
 }
 
 # finger pitch of the kit's generator, read from its cells at L 0.15 and 0.5
@@ -128,7 +174,8 @@ proc top_tongue {x y_edge side} {
 
 proc poly_res {name width length x y orient} {
     set kind [dict get {0.35 0p35 1.41 1p41} $width]
-    device $name sky130_fd_pr__res_high_po_$kind $x $y $orient w $width l $length
+    device $name sky130_fd_pr__res_high_po_$kind $x $y $orient w $width l $length \
+        guard 0
 }
 
 # end contacts of a poly resistor, along its length
@@ -147,7 +194,7 @@ proc res_ends {length x y orient} {
 # Device A drains to tankp and device B to tankn; gates of A leave to the
 # right and gates of B to the left on two buses each side.
 
-proc pair {name kind w pattern x y pad strap gate_a_x gate_b_x} {
+proc pair {name kind w pattern x y pad strap source_w gate_a_x gate_b_x} {
     set units [string length $pattern]
     set nf [expr {2 * $units + 2}]
     set box [device $name $kind $x $y N w $w l 0.15 nf $nf guard 1 \
@@ -155,11 +202,17 @@ proc pair {name kind w pattern x y pad strap gate_a_x gate_b_x} {
     set ring_left  [expr {[lindex $box 0] + 0.265}]
     set ring_right [expr {[lindex $box 2] - 0.265}]
     set half [expr {$w / 2.0}]
+    tied $name
 
-    # source, tankp and tankn straps
+    # source, tankp and tankn straps; the source strap carries the rail
     set y_source [expr {$y - $strap}]
     set y_tankn  [expr {$y + $strap}]
-    hwire metal2 $ring_left $ring_right $y_source [expr {$strap / 2.0}]
+    # metal3 stops two columns in, 1.34 um clear of the coupling capacitors
+    set strap_left  [column_x $x $nf 0.15 2]
+    set strap_right [column_x $x $nf 0.15 [expr {$nf - 2}]]
+    hwire metal2 $ring_left $ring_right $y_source $source_w
+    hwire metal3 [expr {$strap_left - 0.3}] [expr {$strap_right + 0.3}] $y_source $source_w
+    rect via2 $strap_left [expr {$y_source - 0.4}] $strap_right [expr {$y_source + 0.4}]
     hwire metal2 -$::trunk_x [column_x $x $nf 0.15 $nf] $y [expr {$strap / 2.0}]
     hwire metal2 [column_x $x $nf 0.15 0] $::trunk_x $y_tankn [expr {$strap / 2.0}]
     via via1 $ring_left $y_source
@@ -173,7 +226,7 @@ proc pair {name kind w pattern x y pad strap gate_a_x gate_b_x} {
             set ydrain [expr {[string index $pattern $unit] eq "A" ? $y : $y_tankn}]
             via via1 $cx $ydrain
         } else {
-            via via1 $cx $y_source
+            via_column $cx $y_source
         }
     }
 
@@ -181,7 +234,7 @@ proc pair {name kind w pattern x y pad strap gate_a_x gate_b_x} {
     set c0 [column_x $x $nf 0.15 0]
     set c1 [column_x $x $nf 0.15 1]
     rect metal1 [expr {$c0 - 0.115}] [expr {$y - $half - $pad - 0.115}] \
-        [expr {$c1 + 0.115}] [expr {$y - $half + 0.1}]
+        [expr {$c1 + 0.115}] [expr {max($y - $half + 0.1, $y_source - 0.4)}]
     set c0 [column_x $x $nf 0.15 [expr {$nf - 1}]]
     set c1 [column_x $x $nf 0.15 $nf]
     rect metal1 [expr {$c0 - 0.115}] [expr {$y + $half - 0.1}] \
@@ -244,15 +297,14 @@ proc driver_row {bit y0 gate_y} {
         lassign $dev name kind w drain source gate
         set cy [expr {$y0 + $w / 2.0}]
         set pad [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
-        if {[string match *pfet* $kind]} {
-            set box [device $name $kind $x $cy N w $w l 0.15 nf 1 viagl 100]
-            set ring_x [expr {[lindex $box 0] + 0.265}]
-            via via1 $ring_x [expr {$y0 + 0.3}]
-            vwire metal2 $ring_x [dict get $track vreg] [expr {$y0 + 0.3}] 0.2
-            via via2 $ring_x [dict get $track vreg]
-        } else {
-            device $name $kind $x $cy N w $w l 0.15 nf 1
-        }
+        # n-well rings to vreg, p-tap rings to vss
+        set box [device $name $kind $x $cy N w $w l 0.15 nf 1 viagl 100]
+        set ring_x [expr {[lindex $box 0] + 0.265}]
+        set ring_net [expr {[string match *pfet* $kind] ? "vreg" : "vss"}]
+        via via1 $ring_x [expr {$y0 + 0.3}]
+        vwire metal2 $ring_x [dict get $track $ring_net] [expr {$y0 + 0.3}] 0.2
+        via via2 $ring_x [dict get $track $ring_net]
+        tied $name
         foreach k {0 1} net [list $drain $source] {
             set net [regsub {[0-9]$} $net {}]
             set cx [column_x $x 1 0.15 $k]
@@ -343,9 +395,14 @@ for {set i 0} {$i < 15} {incr i} {
     lappend unit_y $y
 
     # switch between the two unit capacitors
-    device xms$bit$n sky130_fd_pr__nfet_01v8_lvt 0 $y N w 9 l 0.15 nf 4 ;# XMS: W 36 nf 4
-    foreach k {0 2 4} { via via1 [column_x 0 4 0.15 $k] [expr {$y + 1.5}] }
-    foreach k {1 3}   { via via1 [column_x 0 4 0.15 $k] [expr {$y - 1.5}] }
+    # Every other unit of a bit takes its three outer strips on the tankn
+    # side, so that both tank nodes carry the same switch diffusion
+    set box [device xms$bit$n sky130_fd_pr__nfet_01v8_lvt 0 $y N w 9 l 0.15 nf 4 \
+        viagt 100]   ;# XMS: W 36 nf 4
+    set outer [expr {$n % 2 ? -1.5 : 1.5}]
+    foreach k {0 2 4} { via via1 [column_x 0 4 0.15 $k] [expr {$y + $outer}] }
+    foreach k {1 3}   { via via1 [column_x 0 4 0.15 $k] [expr {$y - $outer}] }
+    tap_to_spines xms$bit$n $box
     rect metal2 -2.5 [expr {$y + 1.0}] 1.1 [expr {$y + 2.0}]
     rect metal2 -1.1 [expr {$y - 2.0}] 2.5 [expr {$y - 1.0}]
 
@@ -443,7 +500,12 @@ foreach side {-1 1} {
 set mv_y 216.2
 foreach side {-1 1} name {xmvp xmvn} {
     set mx [expr {$side * 13.0}]
-    device $name sky130_fd_pr__nfet_01v8_lvt $mx $mv_y N w 5 l 0.5 nf 24 ;# W 120 nf 24
+    set box [device $name sky130_fd_pr__nfet_01v8_lvt $mx $mv_y N w 5 l 0.5 nf 24 \
+        viagl 100 viagr 100]   ;# W 120 nf 24
+    set ring_x [expr {$side < 0 ? [lindex $box 0] + 0.265 : [lindex $box 2] - 0.265}]
+    vwire metal1 $ring_x $mv_y [expr {$mn_y - 1.3}] 0.3
+    via via1 $ring_x [expr {$mn_y - 1.3}]
+    tied $name
     for {set k 0} {$k <= 24} {incr k} { via via1 [column_x $mx 24 0.5 $k] $mv_y }
     set first [finger_x $mx 24 0.5 1]
     set last [finger_x $mx 24 0.5 24]
@@ -491,14 +553,11 @@ via via3 $vss_x 185
 # Core
 # ----------------------------------------------------------------------
 
-set mn_y 224.0
-set mp_y 232.2
-
 # XMN1 and XMN2 are W 40 nf 10 each: ten units of two 4 um fingers
-pair xmn sky130_fd_pr__nfet_01v8_lvt 4 ABBABAABBA 0 $mn_y 0.275 1.3 8.45 -8.45
+pair xmn sky130_fd_pr__nfet_01v8_lvt 4 ABBABAABBA 0 $mn_y 0.275 1.3 1.2 8.45 -8.45
 
 # XMP1 and XMP2 are W 80 nf 16 each: sixteen units of two 5 um fingers
-pair xmp sky130_fd_pr__pfet_01v8 5 ABBAABBAABBAABBA 0 $mp_y 0.32 1.6 \
+pair xmp sky130_fd_pr__pfet_01v8 5 ABBAABBAABBAABBA 0 $mp_y 0.32 1.6 1.3 \
     $trunk_x -$trunk_x
 foreach y_bus [list [expr {$mp_y - 4.1}] [expr {$mp_y + 4.1}]] {
     stack -$trunk_x $y_bus 2 5
@@ -540,16 +599,117 @@ foreach side {-1 1} name {xrbp xrbn} {
 hwire metal2 -69.1 72.0 $ibias_y 0.4
 label_port ibias metal2 71.5 $ibias_y
 
-# source straps to the supply buses
-hwire metal2 $vreg_x -8.0 [expr {$mp_y - 1.6}] 0.8
-stack $vreg_x [expr {$mp_y - 1.6}] 2 4
+# ----------------------------------------------------------------------
+# Supply rails
+# ----------------------------------------------------------------------
+# Sized for 4 mA with an electromigration margin of 2, so for 8 mA, from
+# the average current limits at Tj 90 C and the sheet and via resistances
+# in the kit's technology LEF (sky130_fd_sc_hd, nominal corner):
+#   metal2 2.8 mA/um, 0.125 Ohm/sq     via1 0.29 mA and 4.5 Ohm a cut
+#   metal3 6.8 mA/um, 0.047 Ohm/sq     via2 0.48 mA and 3.41 Ohm a cut
+#   metal4 6.8 mA/um, 0.047 Ohm/sq     via3 0.48 mA and 3.41 Ohm a cut
+# Both rails leave the top edge between the tank trunks, so the core's
+# current no longer runs down the cell to the old ports at its foot.
+#
+# vreg (to the pfet pair's sources)
+#   metal4 rail     5.6 x 13.3 um    2.4 sq    0.11 Ohm   38 mA limit
+#   via3 array      26 cuts                    0.13 Ohm   12.5 mA limit
+#   metal3 strap    1.3 um over the 9 um half pair, 6.9 sq at half the
+#                   current, so 0.16 Ohm at 4 mA    8.8 mA limit
+#   via2 array      about 80 cuts              0.04 Ohm   38 mA limit
+#   via1            3 cuts a source column, 0.25 mA a column at 4 mA,
+#                   19 columns                 0.08 Ohm   margin 3.5
+#   total           0.52 Ohm, 2.1 mV at 4 mA
+#
+# vss (from the nfet pair's sources)
+#   metal4 rail     5.6 x 21.2 um    3.8 sq    0.18 Ohm   38 mA limit
+#   via3 array      26 cuts                    0.13 Ohm   12.5 mA limit
+#   metal3 strap    1.2 um over the 6 um half pair, 5.0 sq at half the
+#                   current, so 0.12 Ohm at 4 mA    8.2 mA limit
+#   via2 array      about 60 cuts              0.06 Ohm   29 mA limit
+#   via1            3 cuts a source column, 0.4 mA a column at 4 mA,
+#                   11 columns                 0.14 Ohm   margin 2.2
+#   total           0.63 Ohm, 2.5 mV at 4 mA
+set rail_w    5.6
+set vreg_rail -3.2
+set vss_rail   3.2
+
+vwire metal4 $vreg_rail [expr {$mp_y - 2.25}] $top_y $rail_w
+rect via3 [expr {$vreg_rail - 2.6}] [expr {$mp_y - 2.05}] \
+    [expr {$vreg_rail + 2.6}] [expr {$mp_y - 1.15}]
+vwire metal4 $vss_rail [expr {$mn_y - 1.9}] $top_y $rail_w
+rect metal3 [expr {$vss_rail - 2.8}] [expr {$mn_y - 1.9}] \
+    [expr {$vss_rail + 2.8}] [expr {$mn_y - 0.7}]
+rect via3 [expr {$vss_rail - 2.6}] [expr {$mn_y - 1.7}] \
+    [expr {$vss_rail + 2.6}] [expr {$mn_y - 0.9}]
+
+# vreg to the bank's and varactor's buses and the decoupling gates
+set tie_y 239.0
+hwire metal3 $vreg_x 46.0 $tie_y 0.5
+via via3 $vreg_x $tie_y
+rect metal4 [expr {$vreg_rail - 2.8}] [expr {$tie_y - 0.25}] \
+    [expr {$vreg_rail + 2.8}] [expr {$tie_y + 0.25}]
+rect via3 [expr {$vreg_rail - 2.6}] [expr {$tie_y - 0.16}] \
+    [expr {$vreg_rail + 2.6}] [expr {$tie_y + 0.16}]
 hwire metal2 $vss_x 66.5 [expr {$mn_y - 1.3}] 0.6
 stack $vss_x [expr {$mn_y - 1.3}] 2 4
+
+# ----------------------------------------------------------------------
+# Decoupling
+# ----------------------------------------------------------------------
+# Two nfet_01v8 MOS capacitors beside the pairs, gates on vreg and
+# channels on vss, so that the core's ripple at twice the tank frequency
+# closes here and not through the regulator.
+
+set dc_y 231.5
+set dc_w 6
+set dc_l 4
+set dc_nf 7
+foreach side {-1 1} name {xmcd1 xmcd2} {
+    set dx [expr {$side * 44.0}]
+    set box [device $name sky130_fd_pr__nfet_01v8 $dx $dc_y N w $dc_w l $dc_l \
+        nf $dc_nf viagl 100 viagr 100]   ;# MCD: W 6 L 4 nf 7
+    set ring_left  [expr {[lindex $box 0] + 0.265}]
+    set ring_right [expr {[lindex $box 2] - 0.265}]
+
+    # channel ends and ring on metal3 to vss
+    hwire metal3 $ring_left $ring_right $dc_y 0.6
+    for {set k 0} {$k <= $dc_nf} {incr k} { stack [column_x $dx $dc_nf $dc_l $k] $dc_y 1 3 }
+    stack $ring_left $dc_y 1 3
+    stack $ring_right $dc_y 1 3
+    vwire metal3 $dx [expr {$mn_y - 1.55}] $dc_y 0.6
+    via via2 $dx [expr {$mn_y - 1.3}]
+    tied $name
+
+    # gate contacts of both rows joined, then up to the vreg tie
+    set first [finger_x $dx $dc_nf $dc_l 1]
+    set last  [finger_x $dx $dc_nf $dc_l $dc_nf]
+    set y_top [expr {$dc_y + $dc_w / 2.0 + 0.275}]
+    set y_bot [expr {$dc_y - $dc_w / 2.0 - 0.275}]
+    foreach y_row [list $y_top $y_bot] {
+        rect metal1 [expr {$first - 0.3}] [expr {$y_row - 0.115}] \
+            [expr {$last + 0.3}] [expr {$y_row + 0.115}]
+    }
+    for {set j 1} {$j <= $dc_nf} {incr j} {
+        set fx [finger_x $dx $dc_nf $dc_l $j]
+        via via1 $fx $y_top
+        via via1 $fx $y_bot
+        vwire metal2 $fx $y_bot $y_top 0.3
+    }
+    set fx [finger_x $dx $dc_nf $dc_l [expr {$side < 0 ? 4 : 3}]]
+    vwire metal2 $fx $y_top $tie_y 0.3
+    via via2 $fx $tie_y
+}
 
 # bias diode: even columns to ibias above, odd columns to vss below
 set mr_x 66.0
 set mr_y 232.0
-device xmr sky130_fd_pr__nfet_01v8_lvt $mr_x $mr_y N w $mr_w l 0.15 nf $mr_nf
+set box [device xmr sky130_fd_pr__nfet_01v8_lvt $mr_x $mr_y N w $mr_w l 0.15 nf $mr_nf \
+    viagl 100]
+set ring_x [expr {[lindex $box 0] + 0.265}]
+vwire metal1 $ring_x [expr {$mn_y - 1.3}] $mr_y 0.3
+via via1 $ring_x [expr {$mn_y - 1.3}]
+tied xmr
 set offset [expr {$mr_w < 1.0 ? 0.0 : $mr_w / 4.0}]
 for {set k 0} {$k <= $mr_nf} {incr k} {
     set cx [column_x $mr_x $mr_nf 0.15 $k]
@@ -589,11 +749,21 @@ via via2 40.0 [expr {$mn_y - 1.3}]
 # Tank trunks, supplies and ports
 # ----------------------------------------------------------------------
 
+# The bank hangs on trunks of its own (bankp, bankn), which leave the top
+# edge outside the core's, so that the netlist can place the trunk's
+# inductance in series with the bank alone. The coil's leads join both
+# pairs of trunks at the edge.
+set bank_top [expr {[lindex $unit_y end] + 5.4}]
 foreach side {-1 1} {
     set x [expr {$side * $trunk_x}]
-    vwire metal5 $x 1.5 $top_y $trunk_w
+    set branch [expr {$side * $branch_x}]
+    vwire metal5 $x 1.5 [expr {$bank_top + 0.8}] $trunk_w
+    rect metal5 [expr {$x - $side * 2.0}] [expr {$bank_top - 2.8}] \
+        [expr {$branch + $side * 2.0}] [expr {$bank_top + 0.8}]
+    vwire metal5 $branch [expr {$bank_top - 2.8}] $top_y $trunk_w
+    vwire metal5 $x [expr {$var_y - 17.8}] $top_y $trunk_w
 }
-vwire metal4 $vreg_x -6.0 [expr {$mp_y - 1.2}] 0.6
+vwire metal4 $vreg_x -6.0 [expr {$tie_y + 0.25}] 0.6
 vwire metal4 $vmid_x -17.3 140.0 0.6
 vwire metal4 $vss_x -9.6 [expr {$mn_y - 1.0}] 0.6
 # inner nets that the benches probe, named as in the schematic; bit 3's
@@ -608,10 +778,47 @@ foreach {name x y} [list \
     label $name c metal3
 }
 
-label_port tankp metal5 -$trunk_x [expr {$top_y - 0.8}]
-label_port tankn metal5 $trunk_x [expr {$top_y - 0.8}]
-label_port vreg metal4 $vreg_x 0.0
-label_port vss metal4 $vss_x 0.0
+# vss spines for the bank switches' rings
+foreach side {-1 1} {
+    vwire metal1 [expr {$side * $spine_x}] [expr {$bank_low - 6.0}] [expr {$mn_y - 1.3}] 0.3
+    via via1 [expr {$side * $spine_x}] [expr {$mn_y - 1.3}]
+}
+
+# ----------------------------------------------------------------------
+# Guard ring and ports
+# ----------------------------------------------------------------------
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+select clear
+set ring [list [expr {$x1 / 200.0 - 1.5}] [expr {$y1 / 200.0 - 1.5}] \
+               [expr {$x2 / 200.0 + 1.5}] [expr {$top_y + 1.0}]]
+guard_ring {*}$ring
+set edge [expr {[lindex $ring 3] + 1.0}]
+
+# the ring's metal1 meets the vss rail at the top edge
+stack $vss_rail [expr {[lindex $ring 3] + 0.4}] 1 4
+foreach x [list -$trunk_x $trunk_x -$branch_x $branch_x] {
+    vwire metal5 $x $top_y $edge $trunk_w
+}
+foreach x [list $vreg_rail $vss_rail] { vwire metal4 $x $top_y $edge $rail_w }
+
+label_port tankp metal5 -$trunk_x [expr {$edge - 0.8}]
+label_port tankn metal5 $trunk_x [expr {$edge - 0.8}]
+label_port bankp metal5 -$branch_x [expr {$edge - 0.8}]
+label_port bankn metal5 $branch_x [expr {$edge - 0.8}]
+label_port vreg metal4 $vreg_rail [expr {$edge - 0.8}]
+label_port vss metal4 $vss_rail [expr {$edge - 0.8}]
+
+# every MOS device's ring must be wired in metal
+set floating {}
+foreach name $mos_devices {
+    if {![info exists tied($name)]} { lappend floating $name }
+}
+if {[llength $floating]} {
+    puts stderr "rings not wired: $floating"
+    quit -noprompt
+}
 
 # ----------------------------------------------------------------------
 # Output

@@ -140,3 +140,40 @@ model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 450 0 1 {name=l36 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 900 510 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {14 x 14: 0.4 pF, under 120 Ohm at 3.45 GHz against the diode's 0.6 kOhm} 1030 470 0 0 0.2 0.2 {}
+T {vreg decoupling} -60 610 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MCD1
+W=42
+L=4
+nf=7
+mult=1
+ad=6.96
+pd=50.32
+as=6.96
+ps=50.32
+nrd=0.0483 nrs=0.0483
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l39 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l41 sig_type=std_logic lab=vss}
+T {W 42 L 4 nf 7: MOS capacitor beside the pairs, 1.3 pF, so that the ripple at twice the tank frequency closes locally} 130 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 720 0 0 {name=MCD2
+W=42
+L=4
+nf=7
+mult=1
+ad=6.96
+pd=50.32
+as=6.96
+ps=50.32
+nrd=0.0483 nrs=0.0483
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 690 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 720 0 0 {name=l43 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 920 750 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 720 0 1 {name=l45 sig_type=std_logic lab=vss}
+T {W 42 L 4 nf 7: the second half, mirrored on the other side of the pairs} 1030 710 0 0 0.2 0.2 {}
