@@ -49,11 +49,14 @@ layout:
 	test -s $(LAYOUT)/rostank_vco.gds
 
 # parallel fingers merged into one device each, as the schematic has them,
-# which halves the simulation time of every bench on the drawn core
+# which halves the simulation time of every bench on the drawn core; the
+# two tank sides must then agree within 1 % in extracted capacitance
 extract: layout $(NETLIST)/rostank_vco.spice
 	$(MAGIC) layout/rostank_vco_extract.tcl >$(LAYOUT)/rostank_vco_extract.log 2>&1
 	$(PYTHON) scripts/merge_fingers.py $(LAYOUT)/rostank_vco.flat.spice \
 	    $(NETLIST)/rostank_vco.spice rostank_vco $(LAYOUT)/rostank_vco.pex.spice
+	$(PYTHON) scripts/tank_balance.py $(LAYOUT)/rostank_vco.pex.spice \
+	    tankp,bankp tankn,bankn 1
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/rostank_vco.gds \
