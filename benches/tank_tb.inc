@@ -16,8 +16,9 @@
 + out2p out2n out2qp out2qn
 xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
 xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
-xinductor tankp tankn rostank_inductor
-xleads    tankp tankn vss rostank_coil_leads
+xinductor coilp coiln rostank_inductor
+xleads    coilp coiln tankp tankn vss rostank_coil_leads
+xtrunk    tankp tankn bankp bankn rostank_trunk
 xcml      vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn
 + rostank_cml_div2
 cinputp   out2p vss 7f
@@ -27,5 +28,5 @@ cinputn   out2n vss 7f
 xdut vdd vss vref ibias pd code3 code2 code1 code0 vtune
 + out2p out2n out2qp out2qn rostank_tank
 
-xvco xdut.vreg vss xdut.ibias_core xdut.tankp xdut.tankn
+xvco xdut.vreg vss xdut.ibias_core xdut.tankp xdut.tankn xdut.bankp xdut.bankn
 + code3 code2 code1 code0 vtune rostank_vco

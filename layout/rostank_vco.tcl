@@ -8,20 +8,21 @@ set mr_nf     1
 set cd_size   14
 
 # tank trunks, bank pitch and bank bus positions
-set trunk_x   7.2
-set trunk_w   4.0
-set unit_dy   11.6
-set unit_y0   6.0
-set gate_bus_x  {-1.2 -0.4 0.4 1.2}
-set bias_bus_x  {60.5 61.3 62.1 62.9}
-set vreg_x    -64.5
-set vmid_x    -65.5
-set vss_x     -66.5
-set top_y     241.5
-set mn_y      224.0
-set mp_y      232.2
-set branch_x  21.5
-set spine_x   59.3
+set trunk_x       7.2
+set trunk_w       4.0
+set bank_trunk_w  6.0
+set branch_x      21.5
+set unit_dy       11.6
+set unit_y0       6.0
+set gate_bus_x    {-1.2 -0.4 0.4 1.2}
+set bias_bus_x    {60.5 61.3 62.1 62.9}
+set spine_x       59.3
+set vreg_x        -64.5
+set vmid_x        -65.5
+set vss_x         -66.5
+set top_y         241.5
+set mn_y          224.0
+set mp_y          232.2
 
 # ----------------------------------------------------------------------
 # Drawing primitives, in microns
@@ -757,7 +758,7 @@ set bank_top [expr {[lindex $unit_y end] + 5.4}]
 foreach side {-1 1} {
     set x [expr {$side * $trunk_x}]
     set branch [expr {$side * $branch_x}]
-    vwire metal5 $x 1.5 [expr {$bank_top + 0.8}] $trunk_w
+    vwire metal5 $x 1.5 [expr {$bank_top + 0.8}] $bank_trunk_w
     rect metal5 [expr {$x - $side * 2.0}] [expr {$bank_top - 2.8}] \
         [expr {$branch + $side * 2.0}] [expr {$bank_top + 0.8}]
     vwire metal5 $branch [expr {$bank_top - 2.8}] $top_y $trunk_w
