@@ -3,14 +3,15 @@
 * ----------------------------------------------------------------------
 * The kit has no inductor model, so the tank coil is plain L and R. The
 * series loss gives Q 10 at 4.5 GHz and scales Q with frequency.
-* 1.78 nH rather than the first 2.0 nH: the drawn core's bank switch and
-* varactor gate nodes carry more capacitance than the schematic's estimate,
-* and this wiring does not scale with the inductance.
+* 1.66 nH rather than the first 2.0 nH. The drawn core's bank switch and
+* varactor gate nodes carry more capacitance than the schematic's estimate
+* (1.78 nH), and the leads and the bank trunk below add their own
+* inductance, none of which scales with the coil.
 
 .subckt rostank_inductor tankp tankn
-L1 tankp lossp 0.89n
-R1 lossp lossn 5.033
-L2 lossn tankn 0.89n
+L1 tankp lossp 0.83n
+R1 lossp lossn 4.694
+L2 lossn tankn 0.83n
 .ends rostank_inductor
 
 * ----------------------------------------------------------------------
