@@ -71,7 +71,7 @@ proc stack {x y from to} {
     }
 }
 
-# three via1 cuts down one source column (0.29 mA a cut)
+# three via1 cuts down one source or drain column (0.29 mA a cut)
 proc via_column {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.49}] [expr {$x + 0.16}] [expr {$y + 0.49}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.49}] [expr {$x + 0.16}] [expr {$y + 0.49}]
@@ -205,8 +205,10 @@ proc pair {name kind w pattern x y pad strap source_w gate_a_x gate_b_x} {
     set half [expr {$w / 2.0}]
     tied $name
 
-    # source, tankp and tankn straps; the source strap carries the rail
-    set y_source [expr {$y - $strap}]
+    # The source strap carries the rail and runs between the two drain
+    # straps, so that tankp and tankn each lie beside it once
+    set y_tankp  [expr {$y - $strap}]
+    set y_source $y
     set y_tankn  [expr {$y + $strap}]
     # metal3 stops two columns in, 1.34 um clear of the coupling capacitors
     set strap_left  [column_x $x $nf 0.15 2]
@@ -214,18 +216,18 @@ proc pair {name kind w pattern x y pad strap source_w gate_a_x gate_b_x} {
     hwire metal2 $ring_left $ring_right $y_source $source_w
     hwire metal3 [expr {$strap_left - 0.3}] [expr {$strap_right + 0.3}] $y_source $source_w
     rect via2 $strap_left [expr {$y_source - 0.4}] $strap_right [expr {$y_source + 0.4}]
-    hwire metal2 -$::trunk_x [column_x $x $nf 0.15 $nf] $y [expr {$strap / 2.0}]
-    hwire metal2 [column_x $x $nf 0.15 0] $::trunk_x $y_tankn [expr {$strap / 2.0}]
+    hwire metal2 -$::trunk_x [column_x $x $nf 0.15 $nf] $y_tankp 1.1
+    hwire metal2 [column_x $x $nf 0.15 0] $::trunk_x $y_tankn 1.1
     via via1 $ring_left $y_source
     via via1 $ring_right $y_source
-    stack -$::trunk_x $y 2 5
+    stack -$::trunk_x $y_tankp 2 5
     stack $::trunk_x $y_tankn 2 5
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [column_x $x $nf 0.15 $k]
         if {$k >= 2 && $k <= 2 * $units && $k % 2 == 0} {
             set unit [expr {($k - 2) / 2}]
-            set ydrain [expr {[string index $pattern $unit] eq "A" ? $y : $y_tankn}]
-            via via1 $cx $ydrain
+            set ydrain [expr {[string index $pattern $unit] eq "A" ? $y_tankp : $y_tankn}]
+            via_column $cx $ydrain
         } else {
             via_column $cx $y_source
         }
@@ -235,17 +237,23 @@ proc pair {name kind w pattern x y pad strap source_w gate_a_x gate_b_x} {
     set c0 [column_x $x $nf 0.15 0]
     set c1 [column_x $x $nf 0.15 1]
     rect metal1 [expr {$c0 - 0.115}] [expr {$y - $half - $pad - 0.115}] \
-        [expr {$c1 + 0.115}] [expr {max($y - $half + 0.1, $y_source - 0.4)}]
+        [expr {$c1 + 0.115}] [expr {$y - $half + 0.1}]
     set c0 [column_x $x $nf 0.15 [expr {$nf - 1}]]
     set c1 [column_x $x $nf 0.15 $nf]
     rect metal1 [expr {$c0 - 0.115}] [expr {$y + $half - 0.1}] \
         [expr {$c1 + 0.115}] [expr {$y + $half + $pad + 0.115}]
 
-    # gate buses, A nearer the device, B beyond it
+    # gate buses, A nearer the device above and B nearer below, so that
+    # each tank node sees its own gate bus as closely as the other's
     foreach side {1 -1} {
         set y_pad [expr {$y + $side * ($half + $pad)}]
-        set y_a [expr {$y + $side * ($half + 0.9)}]
-        set y_b [expr {$y + $side * ($half + 1.6)}]
+        set near [expr {$y + $side * ($half + 0.9)}]
+        set far  [expr {$y + $side * ($half + 1.6)}]
+        if {$side > 0} {
+            set y_a $near; set y_b $far
+        } else {
+            set y_a $far; set y_b $near
+        }
         set a_left 1e9
         set b_right -1e9
         for {set unit 0} {$unit < $units} {incr unit} {
@@ -504,8 +512,8 @@ foreach side {-1 1} name {xmvp xmvn} {
     set box [device $name sky130_fd_pr__nfet_01v8_lvt $mx $mv_y N w 5 l 0.5 nf 24 \
         viagl 100 viagr 100]   ;# W 120 nf 24
     set ring_x [expr {$side < 0 ? [lindex $box 0] + 0.265 : [lindex $box 2] - 0.265}]
-    vwire metal1 $ring_x $mv_y [expr {$mn_y - 1.3}] 0.3
-    via via1 $ring_x [expr {$mn_y - 1.3}]
+    vwire metal1 $ring_x $mv_y $mn_y 0.3
+    via via1 $ring_x $mn_y
     tied $name
     for {set k 0} {$k <= 24} {incr k} { via via1 [column_x $mx 24 0.5 $k] $mv_y }
     set first [finger_x $mx 24 0.5 1]
@@ -560,10 +568,10 @@ pair xmn sky130_fd_pr__nfet_01v8_lvt 4 ABBABAABBA 0 $mn_y 0.275 1.3 1.2 8.45 -8.
 # XMP1 and XMP2 are W 80 nf 16 each: sixteen units of two 5 um fingers
 pair xmp sky130_fd_pr__pfet_01v8 5 ABBAABBAABBAABBA 0 $mp_y 0.32 1.6 1.3 \
     $trunk_x -$trunk_x
-foreach y_bus [list [expr {$mp_y - 4.1}] [expr {$mp_y + 4.1}]] {
+foreach y_bus [list [expr {$mp_y - 3.4}] [expr {$mp_y + 4.1}]] {
     stack -$trunk_x $y_bus 2 5
 }
-foreach y_bus [list [expr {$mp_y - 3.4}] [expr {$mp_y + 3.4}]] {
+foreach y_bus [list [expr {$mp_y - 4.1}] [expr {$mp_y + 3.4}]] {
     stack $trunk_x $y_bus 2 5
 }
 
@@ -573,7 +581,7 @@ mim xccn  16.6 227.5 14 N
 foreach side {-1 1} {
     foreach y_bus [list [expr {$mn_y - 3.6}] [expr {$mn_y + 3.6}] \
                         [expr {$mn_y - 2.9}] [expr {$mn_y + 2.9}]] {
-        if {($side < 0) == (abs($y_bus - $mn_y) > 3.0)} {
+        if {($side < 0) == (abs($y_bus - $mn_y) > 3.0) == ($y_bus > $mn_y)} {
             via via2 [expr {$side * 8.45}] $y_bus
             rect metal3 [expr {$side * 8.2}] [expr {$y_bus - 0.25}] \
                 [expr {$side * 8.9}] [expr {$y_bus + 0.25}]
@@ -605,44 +613,48 @@ label_port ibias metal2 71.5 $ibias_y
 # ----------------------------------------------------------------------
 # Sized for 4 mA with an electromigration margin of 2, so for 8 mA, from
 # the average current limits at Tj 90 C and the sheet and via resistances
-# in the kit's technology LEF (sky130_fd_sc_hd, nominal corner):
-#   metal2 2.8 mA/um, 0.125 Ohm/sq     via1 0.29 mA and 4.5 Ohm a cut
-#   metal3 6.8 mA/um, 0.047 Ohm/sq     via2 0.48 mA and 3.41 Ohm a cut
-#   metal4 6.8 mA/um, 0.047 Ohm/sq     via3 0.48 mA and 3.41 Ohm a cut
+# in the kit's technology LEF (sky130_fd_sc_hd__nom.tlef):
+#   metal3, metal4   6.8 mA/um    0.047 Ohm/sq
+#   via1             0.29 mA      4.5 Ohm a cut
+#   via2, via3       0.48 mA      3.41 Ohm a cut
 # Both rails leave the top edge between the tank trunks, so the core's
-# current no longer runs down the cell to the old ports at its foot.
+# current no longer runs down the cell to ports at its foot. Drops are at
+# 4 mA. A strap fed at one end and loaded evenly drops I R / 2.
 #
-# vreg (to the pfet pair's sources)
-#   metal4 rail     5.6 x 13.3 um    2.4 sq    0.11 Ohm   38 mA limit
-#   via3 array      26 cuts                    0.13 Ohm   12.5 mA limit
-#   metal3 strap    1.3 um over the 9 um half pair, 6.9 sq at half the
-#                   current, so 0.16 Ohm at 4 mA    8.8 mA limit
-#   via2 array      about 80 cuts              0.04 Ohm   38 mA limit
-#   via1            3 cuts a source column, 0.25 mA a column at 4 mA,
-#                   19 columns                 0.08 Ohm   margin 3.5
-#   total           0.52 Ohm, 2.1 mV at 4 mA
+# vreg, to the pfet pair's 19 source columns
+#   metal4 rail    5.6 x 11.3 um, 2.0 sq     0.095 Ohm  0.38 mV  38 mA limit
+#   via3 array     26 cuts                   0.131 Ohm  0.52 mV  12.5 mA limit
+#   metal3 strap   1.3 x 7.9 um beyond the rail, 6.1 sq, 0.286 Ohm,
+#                  2.1 mA at its root        0.30 mV             8.8 mA limit
+#   via2 array     72 cuts                   0.047 Ohm  0.19 mV  34 mA limit
+#   via1           3 cuts a column, 0.25 mA a column    0.38 mV  0.87 mA limit
+#   total                                               1.8 mV
+#   worst margin   via1, 3.5
 #
-# vss (from the nfet pair's sources)
-#   metal4 rail     5.6 x 21.2 um    3.8 sq    0.18 Ohm   38 mA limit
-#   via3 array      26 cuts                    0.13 Ohm   12.5 mA limit
-#   metal3 strap    1.2 um over the 6 um half pair, 5.0 sq at half the
-#                   current, so 0.12 Ohm at 4 mA    8.2 mA limit
-#   via2 array      about 60 cuts              0.06 Ohm   29 mA limit
-#   via1            3 cuts a source column, 0.4 mA a column at 4 mA,
-#                   11 columns                 0.14 Ohm   margin 2.2
-#   total           0.63 Ohm, 2.5 mV at 4 mA
+# vss, from the nfet pair's 13 source columns
+#   metal4 rail    5.6 x 19.5 um, 3.5 sq     0.164 Ohm  0.65 mV  38 mA limit
+#   via3 array     26 cuts                   0.131 Ohm  0.52 mV  12.5 mA limit
+#   metal3 strap   1.2 x 5.0 um beyond the rail, 4.2 sq, 0.196 Ohm,
+#                  2.2 mA at its root        0.22 mV             8.2 mA limit
+#   via2 array     42 cuts                   0.081 Ohm  0.32 mV  20 mA limit
+#   via1           3 cuts a column, 0.4 mA a column     0.60 mV  0.87 mA limit
+#   total                                               2.3 mV
+#   worst margin   via1, 2.2
+# The drain columns carry the same current through three cuts each.
 set rail_w    5.6
 set vreg_rail -3.2
 set vss_rail   3.2
 
-vwire metal4 $vreg_rail [expr {$mp_y - 2.25}] $top_y $rail_w
-rect via3 [expr {$vreg_rail - 2.6}] [expr {$mp_y - 2.05}] \
-    [expr {$vreg_rail + 2.6}] [expr {$mp_y - 1.15}]
-vwire metal4 $vss_rail [expr {$mn_y - 1.9}] $top_y $rail_w
-rect metal3 [expr {$vss_rail - 2.8}] [expr {$mn_y - 1.9}] \
-    [expr {$vss_rail + 2.8}] [expr {$mn_y - 0.7}]
-rect via3 [expr {$vss_rail - 2.6}] [expr {$mn_y - 1.7}] \
-    [expr {$vss_rail + 2.6}] [expr {$mn_y - 0.9}]
+# Both rails run down over both pairs, so that each pair's drain straps
+# see the same metal4 above them
+vwire metal4 $vreg_rail [expr {$mn_y - 2.0}] $top_y $rail_w
+rect via3 [expr {$vreg_rail - 2.6}] [expr {$mp_y - 0.45}] \
+    [expr {$vreg_rail + 2.6}] [expr {$mp_y + 0.45}]
+vwire metal4 $vss_rail [expr {$mn_y - 2.0}] $top_y $rail_w
+rect metal3 [expr {$vss_rail - 2.8}] [expr {$mn_y - 0.6}] \
+    [expr {$vss_rail + 2.8}] [expr {$mn_y + 0.6}]
+rect via3 [expr {$vss_rail - 2.6}] [expr {$mn_y - 0.4}] \
+    [expr {$vss_rail + 2.6}] [expr {$mn_y + 0.4}]
 
 # vreg to the bank's and varactor's buses and the decoupling gates
 set tie_y 239.0
@@ -652,8 +664,8 @@ rect metal4 [expr {$vreg_rail - 2.8}] [expr {$tie_y - 0.25}] \
     [expr {$vreg_rail + 2.8}] [expr {$tie_y + 0.25}]
 rect via3 [expr {$vreg_rail - 2.6}] [expr {$tie_y - 0.16}] \
     [expr {$vreg_rail + 2.6}] [expr {$tie_y + 0.16}]
-hwire metal2 $vss_x 66.5 [expr {$mn_y - 1.3}] 0.6
-stack $vss_x [expr {$mn_y - 1.3}] 2 4
+hwire metal2 $vss_x 66.5 $mn_y 0.6
+stack $vss_x $mn_y 2 4
 
 # ----------------------------------------------------------------------
 # Decoupling
@@ -678,8 +690,8 @@ foreach side {-1 1} name {xmcd1 xmcd2} {
     for {set k 0} {$k <= $dc_nf} {incr k} { stack [column_x $dx $dc_nf $dc_l $k] $dc_y 1 3 }
     stack $ring_left $dc_y 1 3
     stack $ring_right $dc_y 1 3
-    vwire metal3 $dx [expr {$mn_y - 1.55}] $dc_y 0.6
-    via via2 $dx [expr {$mn_y - 1.3}]
+    vwire metal3 $dx [expr {$mn_y - 0.25}] $dc_y 0.6
+    via via2 $dx $mn_y
     tied $name
 
     # gate contacts of both rows joined, then up to the vreg tie
@@ -708,8 +720,8 @@ set mr_y 232.0
 set box [device xmr sky130_fd_pr__nfet_01v8_lvt $mr_x $mr_y N w $mr_w l 0.15 nf $mr_nf \
     viagl 100]
 set ring_x [expr {[lindex $box 0] + 0.265}]
-vwire metal1 $ring_x [expr {$mn_y - 1.3}] $mr_y 0.3
-via via1 $ring_x [expr {$mn_y - 1.3}]
+vwire metal1 $ring_x $mn_y $mr_y 0.3
+via via1 $ring_x $mn_y
 tied xmr
 set offset [expr {$mr_w < 1.0 ? 0.0 : $mr_w / 4.0}]
 for {set k 0} {$k <= $mr_nf} {incr k} {
@@ -721,7 +733,7 @@ for {set k 0} {$k <= $mr_nf} {incr k} {
     } else {
         set yv [expr {$mr_y - $offset}]
         via via1 $cx $yv
-        vwire metal2 $cx [expr {$mn_y - 1.3}] $yv 0.2
+        vwire metal2 $cx $mn_y $yv 0.2
     }
 }
 
@@ -743,8 +755,8 @@ mim xcd $cd_x 196.0 $cd_size N
 set cd_top [mim_top_x $cd_x N]
 vwire metal4 $cd_top 196.0 $ibias_y 0.6
 stack $cd_top $ibias_y 2 4
-vwire metal3 40.0 196.0 [expr {$mn_y - 1.3}] 0.4
-via via2 40.0 [expr {$mn_y - 1.3}]
+vwire metal3 40.0 196.0 $mn_y 0.4
+via via2 40.0 $mn_y
 
 # ----------------------------------------------------------------------
 # Tank trunks, supplies and ports
@@ -766,7 +778,7 @@ foreach side {-1 1} {
 }
 vwire metal4 $vreg_x -6.0 [expr {$tie_y + 0.25}] 0.6
 vwire metal4 $vmid_x -17.3 140.0 0.6
-vwire metal4 $vss_x -9.6 [expr {$mn_y - 1.0}] 0.6
+vwire metal4 $vss_x -9.6 [expr {$mn_y + 0.3}] 0.6
 # inner nets that the benches probe, named as in the schematic; bit 3's
 # units are alike, so only a label tells the match which one is 3_0
 set centre [lindex $unit_y 7]
@@ -781,8 +793,8 @@ foreach {name x y} [list \
 
 # vss spines for the bank switches' rings
 foreach side {-1 1} {
-    vwire metal1 [expr {$side * $spine_x}] [expr {$bank_low - 6.0}] [expr {$mn_y - 1.3}] 0.3
-    via via1 [expr {$side * $spine_x}] [expr {$mn_y - 1.3}]
+    vwire metal1 [expr {$side * $spine_x}] [expr {$bank_low - 6.0}] $mn_y 0.3
+    via via1 [expr {$side * $spine_x}] $mn_y
 }
 
 # ----------------------------------------------------------------------
