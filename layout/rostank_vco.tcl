@@ -10,8 +10,9 @@ set cd_size   14
 # tank trunks, bank pitch and bank bus positions
 set trunk_x       7.2
 set trunk_w       4.0
-set bank_trunk_w  6.0
-set branch_x      21.5
+set bank_trunk_w  8.0
+set branch_x      22.5
+set branch_w      6.0
 set unit_dy       11.6
 set unit_y0       6.0
 set gate_bus_x    {-1.2 -0.4 0.4 1.2}
@@ -771,9 +772,9 @@ foreach side {-1 1} {
     set x [expr {$side * $trunk_x}]
     set branch [expr {$side * $branch_x}]
     vwire metal5 $x 1.5 [expr {$bank_top + 0.8}] $bank_trunk_w
-    rect metal5 [expr {$x - $side * 2.0}] [expr {$bank_top - 2.8}] \
-        [expr {$branch + $side * 2.0}] [expr {$bank_top + 0.8}]
-    vwire metal5 $branch [expr {$bank_top - 2.8}] $top_y $trunk_w
+    rect metal5 [expr {$x - $side * 2.0}] [expr {$bank_top - 5.2}] \
+        [expr {$branch + $side * $branch_w / 2.0}] [expr {$bank_top + 0.8}]
+    vwire metal5 $branch [expr {$bank_top - 5.2}] $top_y $branch_w
     vwire metal5 $x [expr {$var_y - 17.8}] $top_y $trunk_w
 }
 vwire metal4 $vreg_x -6.0 [expr {$tie_y + 0.25}] 0.6
@@ -811,9 +812,8 @@ set edge [expr {[lindex $ring 3] + 1.0}]
 
 # the ring's metal1 meets the vss rail at the top edge
 stack $vss_rail [expr {[lindex $ring 3] + 0.4}] 1 4
-foreach x [list -$trunk_x $trunk_x -$branch_x $branch_x] {
-    vwire metal5 $x $top_y $edge $trunk_w
-}
+foreach x [list -$trunk_x $trunk_x] { vwire metal5 $x $top_y $edge $trunk_w }
+foreach x [list -$branch_x $branch_x] { vwire metal5 $x $top_y $edge $branch_w }
 foreach x [list $vreg_rail $vss_rail] { vwire metal4 $x $top_y $edge $rail_w }
 
 label_port tankp metal5 -$trunk_x [expr {$edge - 0.8}]

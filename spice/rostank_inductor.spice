@@ -30,31 +30,35 @@ L2 lossn tankn 0.83n
 * Its skin depth at 4.5 GHz is 1.39 um, and the series resistance takes
 * R = rho l / (w delta (1 - exp(-t/delta))), 1.49 times its DC value.
 
-* Coil leads outside the cell, 50 um of 4 um metal5 at a 14.4 um pitch
-*   Ls 34.80 pH, M 12.05 pH, loop 45.5 pH
-*   R  0.356 Ohm DC, 0.532 Ohm at 4.5 GHz each side
-*   C  0.269 fF/um each side, as the core's trunks extract, half at each end
+* Coil leads outside the cell, 50 um of 12 um metal5 with 10.4 um between
+* them (a 22.4 um pitch), each forking at the cell's edge onto its tank and
+* bank pins. Leads as narrow as the trunks (4 um) would give 45.5 pH and
+* 0.53 Ohm a side, and that loss stopped the core at code 11, ss and 85 C.
+*   Ls 25.84 pH, M 8.95 pH, loop 33.8 pH
+*   R  0.119 Ohm DC, 0.177 Ohm at 4.5 GHz each side
+*   C  7.7 fF each side over field, from the kit's metal5 figures in
+*      Magic (6.32 aF/um2, 38.85 aF/um of edge), half at each end
 .subckt rostank_coil_leads coilp coiln tankp tankn vss
-llead_p   coilp  leadp   22.75p
-rlead_p   leadp  tankp   0.532
-llead_n   coiln  leadn   22.75p
-rlead_n   leadn  tankn   0.532
-ccoil_p   coilp  vss     6.7f
-ccoil_n   coiln  vss     6.7f
-cedge_p   tankp  vss     6.7f
-cedge_n   tankn  vss     6.7f
+llead_p   coilp  leadp   16.89p
+rlead_p   leadp  tankp   0.177
+llead_n   coiln  leadn   16.89p
+rlead_n   leadn  tankn   0.177
+ccoil_p   coilp  vss     3.85f
+ccoil_n   coiln  vss     3.85f
+cedge_p   tankp  vss     3.85f
+cedge_n   tankn  vss     3.85f
 .ends rostank_coil_leads
 
 * Bank trunk inside the cell, from the coil tap at the top edge to the
 * bank's middle (the unit of bit 0), whose capacitance the extraction holds
-*   branch   70.7 um of 4 um metal5 at 43 um     Ls 54.01  M 10.04  loop 87.9 pH
-*   jog      14.3 um of 3.6 um metal5            Ls  6.75           loop 13.5 pH
-*   trunk    85.6 um of 6 um metal5 at 14.4 um   Ls 63.13  M 28.02  loop 70.2 pH
-*   sum      loop 171.6 pH, 85.8 pH each side
-*   R        1.023 Ohm DC, 1.529 Ohm at 4.5 GHz each side
+*   branch   70.7 um of 6 um metal5 at 45 um     Ls 49.49  M  9.68  loop 79.6 pH
+*   jog      15.3 um of 6 um metal5              Ls  6.28           loop 12.6 pH
+*   trunk    85.6 um of 8 um metal5 at 14.4 um   Ls 59.02  M 28.02  loop 62.0 pH
+*   sum      loop 154.2 pH, 77.1 pH each side
+*   R        0.713 Ohm DC, 1.066 Ohm at 4.5 GHz each side
 .subckt rostank_trunk tankp tankn bankp bankn
-ltrunk_p  tankp  trunkp  85.8p
-rtrunk_p  trunkp bankp   1.529
-ltrunk_n  tankn  trunkn  85.8p
-rtrunk_n  trunkn bankn   1.529
+ltrunk_p  tankp  trunkp  77.1p
+rtrunk_p  trunkp bankp   1.066
+ltrunk_n  tankn  trunkn  77.1p
+rtrunk_n  trunkn bankn   1.066
 .ends rostank_trunk
