@@ -618,9 +618,9 @@ label_port ibias metal2 71.5 $ibias_y
 #   metal3, metal4   6.8 mA/um    0.047 Ohm/sq
 #   via1             0.29 mA      4.5 Ohm a cut
 #   via2, via3       0.48 mA      3.41 Ohm a cut
-# Both rails leave the top edge between the tank trunks, so the core's
-# current no longer runs down the cell to ports at its foot. Drops are at
-# 4 mA. A strap fed at one end and loaded evenly drops I R / 2.
+# Both rails leave the top edge between the tank trunks, a few microns
+# from the pairs. Drops are at 4 mA. A strap fed at one end and loaded
+# evenly drops I R / 2.
 #
 # vreg, to the pfet pair's 19 source columns
 #   metal4 rail    5.6 x 11.3 um, 2.0 sq     0.095 Ohm  0.38 mV  38 mA limit
@@ -672,8 +672,9 @@ stack $vss_x $mn_y 2 4
 # Decoupling
 # ----------------------------------------------------------------------
 # Two nfet_01v8 MOS capacitors beside the pairs, gates on vreg and
-# channels on vss, so that the core's ripple at twice the tank frequency
-# closes here and not through the regulator.
+# channels on vss, 2.64 pF together at tt and 1.45 V, so that the core's
+# ripple at twice the tank frequency closes here and not through the
+# regulator.
 
 set dc_y 231.5
 set dc_w 6
@@ -682,7 +683,7 @@ set dc_nf 7
 foreach side {-1 1} name {xmcd1 xmcd2} {
     set dx [expr {$side * 44.0}]
     set box [device $name sky130_fd_pr__nfet_01v8 $dx $dc_y N w $dc_w l $dc_l \
-        nf $dc_nf viagl 100 viagr 100]   ;# MCD: W 6 L 4 nf 7
+        nf $dc_nf viagl 100 viagr 100]   ;# MCD1, MCD2: W 42 L 4 nf 7
     set ring_left  [expr {[lindex $box 0] + 0.265}]
     set ring_right [expr {[lindex $box 2] - 0.265}]
 

@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 20 690 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l39 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {W 42 L 4 nf 7: MOS capacitor beside the pairs, 1.3 pF, so that the ripple at twice the tank frequency closes locally} 130 710 0 0 0.2 0.2 {}
+T {W 42 L 4 nf 7: MOS capacitor beside the pairs, 1.32 pF at 1.45 V, so that the ripple at twice the tank frequency closes locally} 130 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 720 0 0 {name=MCD2
 W=42
 L=4
@@ -176,4 +176,4 @@ C {devices/lab_pin.sym} 920 690 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 720 0 0 {name=l43 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {W 42 L 4 nf 7: the second half, mirrored on the other side of the pairs} 1030 710 0 0 0.2 0.2 {}
+T {W 42 L 4 nf 7: the other 1.32 pF, mirrored on the other side of the pairs} 1030 710 0 0 0.2 0.2 {}

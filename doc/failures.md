@@ -135,3 +135,16 @@ schematic unless an entry says otherwise.
 |---|---|---|
 | The clean-clone CI run of commit bf5dd21 passed but used 12,811 CPU-seconds (3.56 core-hours) against at most 3.5, in 45 minutes | The model bench and its fault's reruns added about 3,100 seconds, and with two ngspice processes in each model run every other run slowed by about a tenth. | Tune and edges step at 10 ps instead of 8 ps, and span at 8 ps with the trapezoidal correction instead of 4 ps without it. |
 | The same run took 45 minutes against the aim of 30 | The faults run after every row, and the model's fault reruns its bench at three corners two at a time, about 16 minutes after the push runs end. | Not mended. The aim is missed and recorded. |
+
+## 12 Drawn core made robust
+
+| What failed | Cause | Fix |
+|---|---|---|
+| LVS shorted the bank switches' gates to vss | The switch rings were first given metal1 on their sides, and the gate join runs over the right side. | Each switch ring is contacted on its top side only, where a metal1 line runs out to the vss spines. |
+| LVS shorted vreg to the nfet pair's gates, and DRC flagged capm.11 and capm.2b beside the pfet pair | The metal3 strap over the pfet sources reached the coupling capacitors' bottom plates. | The metal3 strap stops two columns in, 1.34 um clear of the capacitors. |
+| LVS read the decoupling as 84 um against 12 um | The schematic gave the finger width as W, where this project's schematics give the total width. | W 42 with nf 7 on each of the two devices. |
+| Metal1 spacing between the nfet pair's dummy tie and its first source via column | The three-cut via column reached to 0.11 um of the tie. | The source strap moved between the drain straps, away from the tie. |
+| `make extract` stopped in the tank balance script | Magic ends substrate capacitors with an inline comment ($ **FLOATING). | The script drops inline comments, and a test case carries one. |
+| Tank balance at 0.90 %, and 1.17 % with the layout fault applied, so the fault's build failed before LVS | The source strap ran beside tankp only, each pair's A gate bus lay nearer the device on both sides, and the vss rail alone ran down over the nfet pair. | Source strap between the drain straps, gate buses alternated top and bottom, both rails over both pairs. The balance is -0.15 %, and 0.08 % with the fault. |
+| span_high fell to 4994.2 MHz at ss_cold and 85 C (at least 4990), and the low edge to 3210.8 MHz at ff_hot and 85 C, once the leads and the bank trunk were in the netlist (1.78 nH, 4 um leads) | The leads added 45.5 pH and 1.06 Ohm in series with the coil, and the trunk 171.6 pH and 3.06 Ohm in series with the bank. The edges fell by 3.0 and 3.8 %. | The coil is 1.66 nH at Q 10. |
+| At 1.66 nH the core did not start at code 11 and 0.2 V at ss and 85 C (50 uV after 200 ns), and the edges bench printed 4677.0 MHz as the low edge | The series loss of the 4 um leads and of the trunk lowered the tank's parallel resistance at code 11 by about a quarter, below what the core's gain covers there. The bench took the silent first point as its reference swing, so every point counted. | The leads are specified 12 um wide (0.18 Ohm a side), the bank trunk is 8 um and its branch 6 um wide (1.07 Ohm a side). The core starts, but its code 11 swing at ss and 85 C is 0.38 V peak to peak at 200 ns, against 1.36 V in the same run of the design before the leads and trunk were modelled. Not mended further. The bench's reference swing is not mended either. |
