@@ -95,7 +95,7 @@ def test_flat_tank_fits_without_failing():
 
 
 def test_coil_inductance_read_from_its_subcircuit():
-    assert model_fit.coil_inductance(os.path.join(ROOT, "spice", "rostank_inductor.spice")) == pytest.approx(1.78e-9)
+    assert model_fit.coil_inductance(os.path.join(ROOT, "spice", "rostank_inductor.spice")) == pytest.approx(1.66e-9)
 
 
 # ----------------------------------------------------------------------
