@@ -767,7 +767,9 @@ via via2 40.0 $mn_y
 # The bank hangs on trunks of its own (bankp, bankn), which leave the top
 # edge outside the core's, so that the netlist can place the trunk's
 # inductance in series with the bank alone. The coil's leads join both
-# pairs of trunks at the edge.
+# pairs of trunks at the edge. The tap stays at the top, beside the core
+# and the varactor, because they hold most of the tank's capacitance at
+# code 0, where the high edge has the smaller margin.
 set bank_top [expr {[lindex $unit_y end] + 5.4}]
 foreach side {-1 1} {
     set x [expr {$side * $trunk_x}]
