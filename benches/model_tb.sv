@@ -87,7 +87,8 @@ module model_tb;
             $fatal(1, "model_tb: no +temp= given");
         model.load(table_path);
 
-        // requested points, one "code vtune" pair a line
+        // requested points, one "code vtune" pair a line, to the hertz
+        // because a pushing of 0.1 MHz/V over a 50 mV step is 5 kHz
         if ($value$plusargs("points=%s", points_path)) begin
             handle = $fopen(points_path, "r");
             if (handle == 0)
@@ -98,10 +99,13 @@ module model_tb;
                 if ($sscanf(line, "%d %f", setting, tuning) != 2)
                     $fatal(1, "model_tb: %s:%0d: expected a code and a tuning voltage", points_path, number);
                 evaluate(setting, tuning, result);
-                $display("model %0d %.4f %.4f", setting, tuning, result / 1e6);
+                $display("model %0d %.4f %.6f", setting, tuning, result / 1e6);
             end
             $fclose(handle);
         end
+
+        if ($test$plusargs("points_only"))
+            $finish;
 
         // curves
         steps = $rtoi((TUNE_HIGH - TUNE_LOW) / CURVE_STEP + 0.5);
@@ -111,6 +115,9 @@ module model_tb;
                 evaluate(setting, tuning, result);
                 $display("curve %0d %.2f %.4f", setting, tuning, result / 1e6);
             end
+
+        if ($test$plusargs("no_channels"))
+            $finish;
 
         // channel table: every crossing of the target on a 5 mV scan, the
         // one nearest the middle of the tuning range wins

@@ -158,6 +158,8 @@ if best_code >= 0
     echo "late_end $&late_end" >> push_windows.txt
     echo "cycles 500" >> push_windows.txt
     echo "agreement_mhz_per_v $&agreement_mhz_per_v" >> push_windows.txt
+    echo "code $&best_code" >> push_windows.txt
+    echo "vtune $&best_vtune" >> push_windows.txt
   else
     echo "the held setting swung $&held_swing V only, so nothing is printed"
   end

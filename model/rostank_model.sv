@@ -33,7 +33,11 @@ module rostank_model (
     real supply_nominal;
     real supply_coefficient;
     real temperature_nominal;
-    real temperature_coefficient;
+    real fixed_capacitance_per_kelvin;
+    real bank_capacitance_per_kelvin;
+    real varactor_span_per_kelvin;
+    real varactor_center_per_kelvin;
+    real swing_per_kelvin;
 
     // bumped by every load, so that the output follows a new table
     int generation = 0;
@@ -43,8 +47,10 @@ module rostank_model (
     // ------------------------------------------------------------------
 
     // each bit that is on loads the tank and scales its swing by a ratio
-    function automatic real swing_of(input logic [3:0] setting, input real tuning);
-        swing_of = tank_swing * $exp(tune_swing_slope * (tuning - TUNE_MIDDLE));
+    function automatic real swing_of(input logic [3:0] setting, input real tuning,
+                                     input real warming);
+        swing_of = tank_swing * $exp(tune_swing_slope * (tuning - TUNE_MIDDLE)
+                                     + swing_per_kelvin * warming);
         for (int bit_index = 0; bit_index < 4; bit_index++)
             if (setting[bit_index])
                 swing_of *= bit_swing_ratio[bit_index];
@@ -53,28 +59,36 @@ module rostank_model (
     // The varactor's step is averaged over the swing on its gate, so its
     // width follows the tank swing. Its span and centre move slightly with
     // the swing as well.
-    function automatic real varactor_of(input real tuning, input real swing);
+    function automatic real varactor_of(input real tuning, input real swing, input real warming);
         real width, span, center;
         width  = varactor_width_per_swing * swing;
-        span   = varactor_span * (1.0 + varactor_span_per_swing * (swing - tank_swing));
-        center = varactor_center + varactor_center_per_swing * (swing - tank_swing);
+        span   = varactor_span * (1.0 + varactor_span_per_swing * (swing - tank_swing))
+                               * (1.0 + varactor_span_per_kelvin * warming);
+        center = varactor_center + varactor_center_per_swing * (swing - tank_swing)
+                                 + varactor_center_per_kelvin * warming;
         varactor_of = 0.5 * span * (1.0 - $tanh((tuning - center) / width));
     endfunction
 
-    function automatic real capacitance_of(input logic [3:0] setting, input real tuning);
-        capacitance_of = fixed_capacitance + varactor_of(tuning, swing_of(setting, tuning));
+    // temperature moves the capacitances, not the frequency
+    function automatic real capacitance_of(input logic [3:0] setting, input real tuning,
+                                           input real warming);
+        real bank;
+        bank = 0.0;
         for (int bit_index = 0; bit_index < 4; bit_index++)
             if (setting[bit_index])
-                capacitance_of += bit_capacitance[bit_index];
+                bank += bit_capacitance[bit_index];
+        capacitance_of = fixed_capacitance + fixed_capacitance_per_kelvin * warming
+                       + bank * (1.0 + bank_capacitance_per_kelvin * warming)
+                       + varactor_of(tuning, swing_of(setting, tuning, warming), warming);
     endfunction
 
     function automatic real frequency_of(input logic [3:0] setting, input real tuning,
                                          input real supply, input real temperature,
                                          input int loaded);
-        real tank;
-        tank = 1.0 / (2.0 * PI * $sqrt(tank_inductance * capacitance_of(setting, tuning)));
-        frequency_of = tank * (1.0 + supply_coefficient * (supply - supply_nominal))
-                            * (1.0 + temperature_coefficient * (temperature - temperature_nominal));
+        real warming, tank;
+        warming = temperature - temperature_nominal;
+        tank = 1.0 / (2.0 * PI * $sqrt(tank_inductance * capacitance_of(setting, tuning, warming)));
+        frequency_of = tank * (1.0 + supply_coefficient * (supply - supply_nominal));
     endfunction
 
     assign frequency = frequency_of(code, vtune, vdd, temp, generation);
@@ -83,7 +97,7 @@ module rostank_model (
     // Coefficient table
     // ------------------------------------------------------------------
 
-    localparam int NAMES = 21;
+    localparam int NAMES = 25;
 
     function automatic string name_of(input int index);
         case (index)
@@ -107,34 +121,42 @@ module rostank_model (
             17: name_of = "supply_nominal";
             18: name_of = "supply_coefficient";
             19: name_of = "temperature_nominal";
-            20: name_of = "temperature_coefficient";
+            20: name_of = "fixed_capacitance_per_kelvin";
+            21: name_of = "bank_capacitance_per_kelvin";
+            22: name_of = "varactor_span_per_kelvin";
+            23: name_of = "varactor_center_per_kelvin";
+            24: name_of = "swing_per_kelvin";
             default: name_of = "";
         endcase
     endfunction
 
     task automatic set_value(input int index, input real value);
         case (index)
-            0:  tank_inductance           = value;
-            1:  fixed_capacitance         = value;
-            2:  bit_capacitance[0]        = value;
-            3:  bit_capacitance[1]        = value;
-            4:  bit_capacitance[2]        = value;
-            5:  bit_capacitance[3]        = value;
-            6:  varactor_span             = value;
-            7:  varactor_center           = value;
-            8:  varactor_width_per_swing  = value;
-            9:  varactor_span_per_swing   = value;
-            10: varactor_center_per_swing = value;
-            11: tank_swing                = value;
-            12: bit_swing_ratio[0]        = value;
-            13: bit_swing_ratio[1]        = value;
-            14: bit_swing_ratio[2]        = value;
-            15: bit_swing_ratio[3]        = value;
-            16: tune_swing_slope          = value;
-            17: supply_nominal            = value;
-            18: supply_coefficient        = value;
-            19: temperature_nominal       = value;
-            20: temperature_coefficient   = value;
+            0:  tank_inductance              = value;
+            1:  fixed_capacitance            = value;
+            2:  bit_capacitance[0]           = value;
+            3:  bit_capacitance[1]           = value;
+            4:  bit_capacitance[2]           = value;
+            5:  bit_capacitance[3]           = value;
+            6:  varactor_span                = value;
+            7:  varactor_center              = value;
+            8:  varactor_width_per_swing     = value;
+            9:  varactor_span_per_swing      = value;
+            10: varactor_center_per_swing    = value;
+            11: tank_swing                   = value;
+            12: bit_swing_ratio[0]           = value;
+            13: bit_swing_ratio[1]           = value;
+            14: bit_swing_ratio[2]           = value;
+            15: bit_swing_ratio[3]           = value;
+            16: tune_swing_slope             = value;
+            17: supply_nominal               = value;
+            18: supply_coefficient           = value;
+            19: temperature_nominal          = value;
+            20: fixed_capacitance_per_kelvin = value;
+            21: bank_capacitance_per_kelvin  = value;
+            22: varactor_span_per_kelvin     = value;
+            23: varactor_center_per_kelvin   = value;
+            24: swing_per_kelvin             = value;
         endcase
     endtask
 

@@ -3,25 +3,33 @@
 # frequency_step.py  settled pushing from three tank windows
 # ----------------------------------------------------------------------
 """Frequency of the tank in one window before a supply step and two after
-it, and the pushing that follows once the two after the step agree.
+it, the pushing that follows once the two after the step agree, and the
+model's pushing at the same setting.
+
+usage: frequency_step.py [FOLDER [TABLE TEMP]]
 
 The push bench writes push_wave.txt (ngspice wrdata of the differential
 tank voltage and the supply at the IP's pin) and push_windows.txt (the
-window bounds, the cycle count and the agreement limit). Every window's
-frequency is taken from its first rising zero crossing and the one a
-fixed number of cycles later, so all windows span the same number of
-cycles.
+window bounds, the cycle count, the agreement limit and the held code and
+tuning voltage). Every window's frequency is taken from its first rising
+zero crossing and the one a fixed number of cycles later, so all windows
+span the same number of cycles. Under the sign-off the model's table is
+the committed one of $SIGNOFF_CORNER at $SIGNOFF_TEMP.
 """
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_bench  # noqa: E402
 from name_value import read_pairs  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COMMITTED = os.path.join(ROOT, "model", "coefficients")
 
 WINDOWS = ("before", "early", "late")
 WINDOW_KEYS = tuple(f"{window}_{edge}" for window in WINDOWS for edge in ("start", "end"))
-KEYS = WINDOW_KEYS + ("cycles", "agreement_mhz_per_v")
+KEYS = WINDOW_KEYS + ("cycles", "agreement_mhz_per_v", "code", "vtune")
 SMALLEST_STEP_V = 0.01
 
 
@@ -35,6 +43,8 @@ def read_windows(path):
         raise MeasurementError(f"{path}: cycles must be a positive whole number")
     if not values["agreement_mhz_per_v"] > 0:
         raise MeasurementError(f"{path}: the agreement limit must be above zero")
+    if values["code"] != int(values["code"]) or not 0 <= values["code"] <= 15:
+        raise MeasurementError(f"{path}: the code must be a whole number from 0 to 15")
 
     lengths = [values[f"{window}_end"] - values[f"{window}_start"] for window in WINDOWS]
     if min(lengths) <= 0:
@@ -130,6 +140,10 @@ def measure(folder):
 
     disagreement = abs(pushing["late"] - pushing["early"])
     return {
+        "code": int(windows["code"]),
+        "vtune": windows["vtune"],
+        "vdd_before_v": level["before"],
+        "vdd_late_v": level["late"],
         "f_mhz": frequency["before"]/1e6,
         "f_early_mhz": frequency["early"]/1e6,
         "f_late_mhz": frequency["late"]/1e6,
@@ -140,6 +154,37 @@ def measure(folder):
         "agreement_mhz_per_v": windows["agreement_mhz_per_v"],
         "settled": disagreement <= windows["agreement_mhz_per_v"],
     }
+
+
+def model_pushing(table, temp, code, vtune, vdd_before, vdd_after, folder):
+    """Pushing of rostank_model in Icarus at the held setting, between the
+    supply levels that the bench measured, in MHz/V."""
+    points = os.path.join(folder, "push_model_points.txt")
+    model_bench.write_points(points, [(code, vtune)])
+    binary = model_bench.compile_model(folder)
+    frequency = []
+    for name, vdd in (("push_model_before", vdd_before), ("push_model_after", vdd_after)):
+        values, _, _ = model_bench.run_model(binary, folder, name, table, vdd, temp, points, curves=False)
+        if len(values) != 1 or values[0][0] != code:
+            raise MeasurementError(f"the model gave {values} for code {code}")
+        frequency.append(values[0][2])
+    return (frequency[1] - frequency[0])/(vdd_after - vdd_before)
+
+
+def model_setting(arguments):
+    """Table and temperature of the model's comparison."""
+    if len(arguments) == 4:
+        try:
+            return arguments[2], float(arguments[3])
+        except ValueError:
+            raise MeasurementError(f"{arguments[3]!r} is not a temperature")
+    corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+    if len(arguments) > 2 or not corner or temp is None:
+        raise MeasurementError("give a table and a temperature, or run under the sign-off")
+    try:
+        return os.path.join(COMMITTED, f"rostank_{corner}.coef"), float(temp)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP {temp!r} is not a temperature")
 
 
 def main(arguments):
@@ -162,8 +207,21 @@ def main(arguments):
         return 1
 
     # the figure comes from the later of the two windows
-    print(f"pushing_signed_mhz_per_v = {figures['pushing_late_mhz_per_v']:.6g}")
-    print(f"pushing_mhz_per_v = {abs(figures['pushing_late_mhz_per_v']):.6g}")
+    measured = figures["pushing_late_mhz_per_v"]
+    print(f"pushing_signed_mhz_per_v = {measured:.6g}")
+    print(f"pushing_mhz_per_v = {abs(measured):.6g}")
+
+    try:
+        table, temp = model_setting(arguments)
+        if not os.path.exists(table):
+            raise MeasurementError(f"no coefficient table {table}")
+        model = model_pushing(table, temp, figures["code"], figures["vtune"], figures["vdd_before_v"],
+                              figures["vdd_late_v"], folder)
+    except (OSError, MeasurementError, model_bench.BenchError) as error:
+        print(f"frequency_step: no model pushing: {error}", file=sys.stderr)
+        return 1
+    print(f"model_pushing_mhz_per_v = {model:.6g}")
+    print(f"model_supply_error_mhz_per_v = {abs(model - measured):.6g}")
     return 0
 
 

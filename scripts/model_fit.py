@@ -40,8 +40,13 @@ NAMES = (
     "varactor_span_per_swing", "varactor_center_per_swing",
     "tank_swing", "bit0_swing_ratio", "bit1_swing_ratio", "bit2_swing_ratio", "bit3_swing_ratio",
     "tune_swing_slope",
-    "supply_nominal", "supply_coefficient", "temperature_nominal", "temperature_coefficient",
+    "supply_nominal", "supply_coefficient",
+    "temperature_nominal", "fixed_capacitance_per_kelvin", "bank_capacitance_per_kelvin",
+    "varactor_span_per_kelvin", "varactor_center_per_kelvin", "swing_per_kelvin",
 )
+SUPPLY_NAMES = ("supply_nominal", "supply_coefficient")
+TEMPERATURE_NAMES = ("fixed_capacitance_per_kelvin", "bank_capacitance_per_kelvin",
+                     "varactor_span_per_kelvin", "varactor_center_per_kelvin", "swing_per_kelvin")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -59,33 +64,35 @@ def bits_of(code):
     return [(int(code) >> bit) & 1 for bit in range(4)]
 
 
-def swing_of(table, code, vtune):
-    swing = table["tank_swing"]*math.exp(table["tune_swing_slope"]*(vtune - TUNE_MIDDLE))
+def swing_of(table, code, vtune, warming=0.0):
+    swing = table["tank_swing"]*math.exp(table["tune_swing_slope"]*(vtune - TUNE_MIDDLE)
+                                         + table["swing_per_kelvin"]*warming)
     for bit, on in enumerate(bits_of(code)):
         if on:
             swing *= table[f"bit{bit}_swing_ratio"]
     return swing
 
 
-def varactor_of(table, vtune, swing):
+def varactor_of(table, vtune, swing, warming=0.0):
     width = table["varactor_width_per_swing"]*swing
-    span = table["varactor_span"]*(1 + table["varactor_span_per_swing"]*(swing - table["tank_swing"]))
-    center = table["varactor_center"] + table["varactor_center_per_swing"]*(swing - table["tank_swing"])
+    span = (table["varactor_span"]*(1 + table["varactor_span_per_swing"]*(swing - table["tank_swing"]))
+            * (1 + table["varactor_span_per_kelvin"]*warming))
+    center = (table["varactor_center"] + table["varactor_center_per_swing"]*(swing - table["tank_swing"])
+              + table["varactor_center_per_kelvin"]*warming)
     return 0.5*span*(1 - math.tanh((vtune - center)/width))
 
 
-def capacitance_of(table, code, vtune):
-    capacitance = table["fixed_capacitance"] + varactor_of(table, vtune, swing_of(table, code, vtune))
-    for bit, on in enumerate(bits_of(code)):
-        if on:
-            capacitance += table[f"bit{bit}_capacitance"]
-    return capacitance
+def capacitance_of(table, code, vtune, warming=0.0):
+    bank = sum(table[f"bit{bit}_capacitance"] for bit, on in enumerate(bits_of(code)) if on)
+    return (table["fixed_capacitance"] + table["fixed_capacitance_per_kelvin"]*warming
+            + bank*(1 + table["bank_capacitance_per_kelvin"]*warming)
+            + varactor_of(table, vtune, swing_of(table, code, vtune, warming), warming))
 
 
 def frequency_of(table, code, vtune, vdd, temp):
-    tank = 1/(2*math.pi*math.sqrt(table["tank_inductance"]*capacitance_of(table, code, vtune)))
-    return (tank*(1 + table["supply_coefficient"]*(vdd - table["supply_nominal"]))
-            * (1 + table["temperature_coefficient"]*(temp - table["temperature_nominal"])))
+    warming = temp - table["temperature_nominal"]
+    tank = 1/(2*math.pi*math.sqrt(table["tank_inductance"]*capacitance_of(table, code, vtune, warming)))
+    return tank*(1 + table["supply_coefficient"]*(vdd - table["supply_nominal"]))
 
 
 # ----------------------------------------------------------------------
@@ -119,29 +126,151 @@ def read_points(text):
 
 
 def spice_value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
     if not match:
         raise FitError(f"{text!r} is not a SPICE number")
     return float(match.group(1))*SUFFIXES.get(match.group(2), 1.0)
 
 
-def coil_inductance(path):
-    """Series inductance of rostank_inductor, from its subcircuit."""
-    total = 0.0
-    inside = False
+# ----------------------------------------------------------------------
+# Coil
+# ----------------------------------------------------------------------
+
+COIL = "rostank_inductor"
+LEADS = "rostank_coil_leads"
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with comments dropped and continuations joined."""
+    lines = []
     with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
+        for number, raw in enumerate(handle, 1):
+            line = re.split(r"\s[;$]|^[;$]", raw.rstrip("\n"), maxsplit=1)[0].strip()
+            if not line or line.startswith("*"):
                 continue
-            if words[0].lower() == ".subckt":
-                inside = len(words) > 1 and words[1] == "rostank_inductor"
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0][0].lower() == "l":
-                total += spice_value(words[3])
-    if total <= 0:
-        raise FitError(f"{path}: no inductor in rostank_inductor")
+            if line.startswith("+"):
+                if not lines:
+                    raise FitError(f"{path}:{number}: continuation with no line before it")
+                lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            else:
+                lines.append((number, line))
+    return lines
+
+
+def subcircuits(path):
+    """Ports and element lines of every subcircuit in a SPICE file."""
+    found, name = {}, None
+    for number, line in spice_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if name is not None or len(words) < 3:
+                raise FitError(f"{path}:{number}: unreadable .subckt line")
+            name = words[1]
+            if name in found:
+                raise FitError(f"{path}:{number}: {name} defined twice")
+            found[name] = {"ports": [word for word in words[2:] if "=" not in word], "elements": []}
+        elif words[0] == ".ends":
+            if name is None:
+                raise FitError(f"{path}:{number}: .ends outside a subcircuit")
+            name = None
+        elif name is not None:
+            found[name]["elements"].append((number, words))
+    if name is not None:
+        raise FitError(f"{path}: {name} has no .ends")
+    return found
+
+
+def inductor_network(path, name, elements):
+    """Inductor branches with series resistors merged into their nodes."""
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    branches = []
+    for number, words in elements:
+        kind = words[0][0]
+        where = f"{path}:{number}"
+        if kind in "ck":
+            if kind == "k":
+                raise FitError(f"{where}: mutual inductance in {name} cannot be read")
+            continue
+        if kind == "r":
+            if len(words) < 4:
+                raise FitError(f"{where}: unreadable resistor")
+            parent[root(words[1])] = root(words[2])
+        elif kind == "l":
+            values = [word[2:] for word in words[3:] if word.startswith("l=")]
+            text = values[0] if values else (words[3] if len(words) > 3 else "")
+            if "{" in text or "'" in text:
+                raise FitError(f"{where}: inductance {text} is an expression")
+            value = spice_value(text)
+            if value <= 0:
+                raise FitError(f"{where}: inductance {text} is not positive")
+            branches.append((words[1], words[2], value))
+        else:
+            raise FitError(f"{where}: element {words[0]} in {name} cannot be read")
+    return [(root(first), root(second), value) for first, second, value in branches], root
+
+
+def inductance_between(branches, first, second):
+    """Inductance between two nodes, solved like a resistor network."""
+    nodes = sorted({node for branch in branches for node in branch[:2]} | {first, second})
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for one, other, value in branches:
+        if one == other:
+            continue
+        for a, b in ((one, other), (other, one)):
+            matrix[index[a], index[a]] += 1/value
+            matrix[index[a], index[b]] -= 1/value
+    keep = [index[node] for node in nodes if node != second]
+    injected = np.zeros(len(nodes))
+    injected[index[first]] = 1.0
+    try:
+        voltage = np.linalg.solve(matrix[np.ix_(keep, keep)], injected[keep])
+    except np.linalg.LinAlgError:
+        raise FitError(f"no inductive path between {first} and {second}")
+    return float(voltage[keep.index(index[first])])
+
+
+def components(branches):
+    groups = []
+    for one, other, _ in branches:
+        joined = [group for group in groups if one in group or other in group]
+        merged = {one, other}.union(*joined)
+        groups = [group for group in groups if group not in joined] + [merged]
+    return groups
+
+
+def coil_inductance(path):
+    """Series inductance of the tank loop: the coil between its two ports,
+    plus every lead inductance that joins two ports of the leads' subcircuit."""
+    circuits = subcircuits(path)
+    if COIL not in circuits:
+        raise FitError(f"{path}: no subcircuit {COIL}")
+    coil = circuits[COIL]
+    if len(coil["ports"]) != 2:
+        raise FitError(f"{path}: {COIL} must have two ports, not {len(coil['ports'])}")
+    branches, root = inductor_network(path, COIL, coil["elements"])
+    first, second = (root(port) for port in coil["ports"])
+    if not any({first, second} <= group for group in components(branches)):
+        raise FitError(f"{path}: no inductor path between the ports of {COIL}")
+    total = inductance_between(branches, first, second)
+
+    if LEADS in circuits:
+        leads = circuits[LEADS]
+        branches, root = inductor_network(path, LEADS, leads["elements"])
+        ports = {root(port) for port in leads["ports"]}
+        for group in components(branches):
+            ends = sorted(group & ports)
+            if len(ends) == 2:
+                total += inductance_between([b for b in branches if b[0] in group], *ends)
+            elif len(ends) > 2:
+                raise FitError(f"{path}: an inductor path of {LEADS} joins {len(ends)} ports, "
+                               "so its series inductance is not defined")
     return total
 
 
@@ -160,6 +289,31 @@ def write_table(path, table, header):
 
 def read_table(path):
     return read_pairs(path, NAMES, FitError)
+
+
+def read_terms(path, names):
+    """Some names of a table whose other names may be of another format;
+    every line must still be a name and a number."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            try:
+                if len(words) != 2:
+                    raise ValueError
+                value = float(words[1])
+            except ValueError:
+                raise FitError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            if words[0] in names:
+                if words[0] in values:
+                    raise FitError(f"{path}:{number}: {words[0]} given twice")
+                values[words[0]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"{path}: missing {', '.join(missing)}")
+    return values
 
 
 # ----------------------------------------------------------------------
@@ -242,8 +396,8 @@ def fit_tank(fit_points, inductance, swing_table):
     table = dict(swing_table)
     table.update({"tank_inductance": inductance,
                   "varactor_width_per_swing": VARACTOR_WIDTH_PER_SWING,
-                  "supply_nominal": 0.0, "supply_coefficient": 0.0,
-                  "temperature_nominal": 0.0, "temperature_coefficient": 0.0})
+                  "supply_nominal": 0.0, "supply_coefficient": 0.0, "temperature_nominal": 0.0})
+    table.update({name: 0.0 for name in TEMPERATURE_NAMES})
     measured = np.array([p["f"] for p in fit_points])
 
     def unpack(parameters):
@@ -279,21 +433,61 @@ def fit_tank(fit_points, inductance, swing_table):
     return unpack(best[0])
 
 
-def fit_model(points, inductance, supply_nominal, supply_step, supply_ratio,
-              temperature_nominal, temperature_other, temperature_ratio):
-    """The whole table: swing, tank, then the supply and temperature terms.
+# shifts at the far temperature, each of order one in these units: fF,
+# relative bank change in percent, relative span change in percent, volts
+TEMPERATURE_SCALES = (1e-15, 1e-2, 1e-2, 1.0)
 
-    supply_ratio and temperature_ratio are the frequency of one fit setting
-    at the stepped supply and at the other temperature over its nominal
-    frequency."""
-    if abs(supply_step) < 1e-3 or abs(temperature_other - temperature_nominal) < 1.0:
-        raise FitError("the supply step or the temperature step is too small to read")
+
+def fit_temperature(table, far_points, far_temperature):
+    """Temperature terms of a nominal table from points at the far end of the
+    temperature range; they are linear in the temperature."""
+    warming = far_temperature - table["temperature_nominal"]
+    if abs(warming) < 1.0:
+        raise FitError("the far temperature is too close to the nominal one")
+    if len(far_points) < len(TEMPERATURE_SCALES) + 1:
+        raise FitError(f"{len(far_points)} far-temperature points are too few to fit")
+    if min(p["swing"] for p in far_points) <= 0:
+        raise FitError("a far-temperature point has no swing")
+    fitted = dict(table)
+    for name in TEMPERATURE_NAMES:
+        fitted[name] = 0.0
+
+    # swing ratio against the nominal model at the same settings
+    logs = [math.log(p["swing"]/swing_of(table, p["code"], p["vtune"])) for p in far_points]
+    fitted["swing_per_kelvin"] = sum(logs)/len(logs)/warming
+
+    measured = np.array([p["f"] for p in far_points])
+    vdd = table["supply_nominal"]
+
+    def unpack(parameters):
+        trial = dict(fitted)
+        for name, value, scale in zip(TEMPERATURE_NAMES, parameters, TEMPERATURE_SCALES):
+            trial[name] = value*scale/warming
+        return trial
+
+    def residual(parameters):
+        trial = unpack(parameters)
+        try:
+            model = np.array([frequency_of(trial, p["code"], p["vtune"], vdd, far_temperature)
+                              for p in far_points])
+        except (ValueError, ZeroDivisionError, OverflowError):
+            return np.full(len(far_points), np.inf)
+        return model/measured - 1
+
+    parameters, cost = levenberg_marquardt(residual, [0.0]*len(TEMPERATURE_SCALES))
+    if not np.isfinite(cost) or not np.all(np.isfinite(parameters)):
+        raise FitError("the temperature fit did not converge")
+    return unpack(parameters)
+
+
+def fit_model(points, inductance, supply, temperature_nominal, far_points, far_temperature):
+    """The whole table: swing and tank at the nominal temperature, the given
+    supply term, then the temperature terms from the far points."""
     fit_points = fit_settings(points)
     table = fit_tank(fit_points, inductance, fit_swing(fit_points))
-    table["supply_nominal"] = supply_nominal
-    table["supply_coefficient"] = (supply_ratio - 1)/supply_step
+    table.update({name: supply[name] for name in SUPPLY_NAMES})
     table["temperature_nominal"] = temperature_nominal
-    table["temperature_coefficient"] = (temperature_ratio - 1)/(temperature_other - temperature_nominal)
+    table = fit_temperature(table, far_points, far_temperature)
     for name in NAMES:
         if not math.isfinite(table[name]):
             raise FitError(f"{name} is not finite")

@@ -14,9 +14,11 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "frequency_step.py")
 CASES = os.path.join(ROOT, "tests", "cases", "frequency_step")
+KNOWN_TABLE = os.path.join(ROOT, "tests", "cases", "model", "known.coef")
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import frequency_step  # noqa: E402
+import model_fit  # noqa: E402
 
 F_BASE = 4.8e9
 STEP_PPM = 62.0
@@ -24,7 +26,7 @@ T_STEP = 400e-9
 WINDOWS = {"before_start": 285e-9, "before_end": 395e-9,
            "early_start": 500e-9, "early_end": 610e-9,
            "late_start": 615e-9, "late_end": 725e-9,
-           "cycles": 500, "agreement_mhz_per_v": 0.5}
+           "cycles": 500, "agreement_mhz_per_v": 0.5, "code": 1, "vtune": 0.72}
 
 
 def write_case(folder, ppm, supply_step, tail_ppm=0.0, tail_ns=10.0, windows=WINDOWS):
@@ -63,8 +65,10 @@ def expected_pushing(ppm, supply_step):
     return F_BASE*ppm*1e-6/supply_step/1e6
 
 
-def run_command(folder):
-    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+def run_command(folder, table=KNOWN_TABLE, temp="27", environment=None):
+    arguments = [folder] + ([table, temp] if table else [])
+    result = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True,
+                            env=environment, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -102,6 +106,70 @@ def test_command_prints_settled_figure(tmp_path):
     target = expected_pushing(-STEP_PPM, 0.05)
     assert figures["pushing_signed_mhz_per_v"] == pytest.approx(target, rel=0.05)
     assert figures["pushing_mhz_per_v"] == pytest.approx(abs(target), rel=0.05)
+
+
+# ----------------------------------------------------------------------
+# the model's pushing at the bench's setting
+# ----------------------------------------------------------------------
+
+def table_pushing(table, vdd_before, vdd_after):
+    return (model_fit.frequency_of(table, 1, 0.72, vdd_after, 27.0)
+            - model_fit.frequency_of(table, 1, 0.72, vdd_before, 27.0))/(vdd_after - vdd_before)/1e6
+
+
+@pytest.mark.parametrize("ppm,supply_step", [(STEP_PPM, 0.05), (-STEP_PPM, 0.05), (STEP_PPM, -0.05)])
+def test_model_pushing_beside_the_measured_one(tmp_path, ppm, supply_step):
+    write_case(str(tmp_path), ppm, supply_step)
+    result, figures = run_command(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    table = model_fit.read_table(KNOWN_TABLE)
+    model = table_pushing(table, 1.8, 1.8 + supply_step)
+    assert model < -0.1
+    assert figures["model_pushing_mhz_per_v"] == pytest.approx(model, rel=1e-3)
+    measured = figures["pushing_signed_mhz_per_v"]
+    assert figures["model_supply_error_mhz_per_v"] == pytest.approx(abs(model - measured), rel=1e-3)
+
+
+def test_matching_model_has_no_supply_error(tmp_path):
+    write_case(str(tmp_path), STEP_PPM, 0.05)
+    table = model_fit.read_table(KNOWN_TABLE)
+    table["supply_coefficient"] = 0.0
+    tank = model_fit.frequency_of(table, 1, 0.72, 1.8, 27.0)
+    table["supply_coefficient"] = expected_pushing(STEP_PPM, 0.05)*1e6/tank
+    path = os.path.join(str(tmp_path), "matching.coef")
+    model_fit.write_table(path, table, ["matching.coef"])
+    result, figures = run_command(str(tmp_path), table=path)
+    assert result.returncode == 0, result.stderr
+    assert figures["model_supply_error_mhz_per_v"] < 0.02*expected_pushing(STEP_PPM, 0.05)
+
+
+@pytest.mark.parametrize("table", [os.path.join(ROOT, "tests", "cases", "model", "absent.coef"),
+                                   os.path.join(ROOT, "tests", "cases", "model", "garbled.coef"),
+                                   os.path.join(ROOT, "tests", "cases", "model", "missing_name.coef")])
+def test_bad_table_gives_no_model_pushing(tmp_path, table):
+    write_case(str(tmp_path), STEP_PPM, 0.05)
+    result, figures = run_command(str(tmp_path), table=table)
+    assert result.returncode != 0
+    assert "pushing_mhz_per_v" in figures
+    assert "model_supply_error_mhz_per_v" not in figures
+    assert "no model pushing" in result.stderr
+
+
+def test_no_table_outside_the_signoff_fails(tmp_path):
+    write_case(str(tmp_path), STEP_PPM, 0.05)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result, figures = run_command(str(tmp_path), table=None, environment=environment)
+    assert result.returncode != 0
+    assert "model_supply_error_mhz_per_v" not in figures
+
+
+def test_corner_without_a_committed_table_fails(tmp_path):
+    write_case(str(tmp_path), STEP_PPM, 0.05)
+    environment = dict(os.environ, SIGNOFF_CORNER="nocorner", SIGNOFF_TEMP="27")
+    result, figures = run_command(str(tmp_path), table=None, environment=environment)
+    assert result.returncode != 0
+    assert "no coefficient table" in result.stderr
+    assert "model_supply_error_mhz_per_v" not in figures
 
 
 # ----------------------------------------------------------------------
@@ -162,6 +230,12 @@ def test_missing_key_fails(tmp_path, key):
 def test_bad_window_file_fails(tmp_path, case):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     shutil.copy(os.path.join(CASES, case), os.path.join(str(tmp_path), "push_windows.txt"))
+    assert_fails(str(tmp_path))
+
+
+@pytest.mark.parametrize("code", [1.5, 16])
+def test_bad_code_fails(tmp_path, code):
+    write_case(str(tmp_path), STEP_PPM, 0.05, windows=dict(WINDOWS, code=code))
     assert_fails(str(tmp_path))
 
 

@@ -64,6 +64,44 @@ def test_supply_and_temperature_terms(binary, tmp_path):
     assert values[0][2] < model_fit.frequency_of(table, 4, 0.7, 1.8, 27.0)/1e6
 
 
+@pytest.mark.parametrize("name", model_fit.TEMPERATURE_NAMES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_temperature_term(binary, tmp_path, name, sign):
+    # one term alone, at both ends of the temperature range
+    table = model_fit.read_table(os.path.join(CASES, "known.coef"))
+    for other in model_fit.TEMPERATURE_NAMES:
+        table[other] = 0.0
+    table[name] = sign*model_fit.read_table(os.path.join(CASES, "known.coef"))[name]
+    table_path = tmp_path/"one_term.coef"
+    model_fit.write_table(str(table_path), table, ["one_term.coef"])
+    points_file = tmp_path/"points.txt"
+    points_file.write_text("8 1.2\n11 0.45\n")
+    for temp in (-40.0, 85.0):
+        result = subprocess.run(["vvp", "-n", binary, f"+coefficients={table_path}", "+vdd=1.8",
+                                 f"+temp={temp}", f"+points={points_file}", "+points_only"],
+                                capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, result.stdout + result.stderr
+        log = tmp_path/"model.log"
+        log.write_text(result.stdout)
+        values, _, _ = model_bench.read_model_log(str(log), 0, 0)
+        for code, vtune, mhz in values:
+            nominal = model_fit.frequency_of(table, code, vtune, 1.8, 27.0)/1e6
+            expected = model_fit.frequency_of(table, code, vtune, 1.8, temp)/1e6
+            assert mhz == pytest.approx(expected, rel=1e-7)
+            assert abs(expected/nominal - 1) > 1e-4
+
+
+def test_curves_without_channels(binary, tmp_path):
+    result = subprocess.run(["vvp", "-n", binary, f"+coefficients={os.path.join(CASES, 'known.coef')}",
+                             "+vdd=1.8", "+temp=27", "+no_channels"], capture_output=True, text=True, timeout=120)
+    log = tmp_path/"model.log"
+    log.write_text(result.stdout)
+    _, curves, channels = model_bench.read_model_log(str(log), 12*21, 0)
+    assert len(curves) == 12*21 and not channels
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_model_log(str(log))
+
+
 # ----------------------------------------------------------------------
 # channel table
 # ----------------------------------------------------------------------
