@@ -83,13 +83,15 @@ main: netlist extract
 bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 	signoff sim signoff/rostank.toml bank_unit --corner tt
 
-# the model bench at the three corners, then its fresh coefficient tables
-# and the typical band table copied into the committed files. The copy
-# checks the run's own outputs, so a failed row of the run does not stop it.
+# the model and push benches at the three corners, then the fresh
+# coefficient tables with the push bench's supply terms and the typical
+# band table copied into the committed files. The copy checks the runs'
+# own outputs, so a failed row of the run does not stop it, and the rows
+# that compare the committed tables only hold once it is done.
 MODEL_RUN := build/model_tables
 
 model-tables: netlist extract
-	-signoff sim signoff/rostank.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_RUN)
+	-signoff sim signoff/rostank.toml model push --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RUN)
 	$(PYTHON) scripts/model_bench.py install $(MODEL_RUN)
 
 test:

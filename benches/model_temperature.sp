@@ -39,6 +39,12 @@ let npoints = length(point_code)
 let point_time = vector(npoints)
 let point_time[0] = 200n
 .include dwell.inc
+
+* Code 8 turning on at 0.2 V still moved vreg by 2.4 mV 30 ns after the
+* step at ss_cold and 85 C, so that point lasts 100 ns.
+if point_set = 0
+  let point_time[3] = 100n
+end
 .include schedule.inc
 echo "temperature $&model_temperature C, point set $&point_set, run $&tstop s"
 

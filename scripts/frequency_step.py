@@ -217,9 +217,11 @@ def main(arguments):
             raise MeasurementError(f"no coefficient table {table}")
         model = model_pushing(table, temp, figures["code"], figures["vtune"], figures["vdd_before_v"],
                               figures["vdd_late_v"], folder)
+    # The exit stays 0 here, so that the transistors' pushing and current
+    # still count, while the model's row fails for want of its figure.
     except (OSError, MeasurementError, model_bench.BenchError) as error:
         print(f"frequency_step: no model pushing: {error}", file=sys.stderr)
-        return 1
+        return 0
     print(f"model_pushing_mhz_per_v = {model:.6g}")
     print(f"model_supply_error_mhz_per_v = {abs(model - measured):.6g}")
     return 0

@@ -149,7 +149,7 @@ def test_matching_model_has_no_supply_error(tmp_path):
 def test_bad_table_gives_no_model_pushing(tmp_path, table):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     result, figures = run_command(str(tmp_path), table=table)
-    assert result.returncode != 0
+    assert result.returncode == 0
     assert "pushing_mhz_per_v" in figures
     assert "model_supply_error_mhz_per_v" not in figures
     assert "no model pushing" in result.stderr
@@ -159,15 +159,16 @@ def test_no_table_outside_the_signoff_fails(tmp_path):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result, figures = run_command(str(tmp_path), table=None, environment=environment)
-    assert result.returncode != 0
+    assert "pushing_mhz_per_v" in figures
     assert "model_supply_error_mhz_per_v" not in figures
+    assert "no model pushing" in result.stderr
 
 
 def test_corner_without_a_committed_table_fails(tmp_path):
     write_case(str(tmp_path), STEP_PPM, 0.05)
     environment = dict(os.environ, SIGNOFF_CORNER="nocorner", SIGNOFF_TEMP="27")
     result, figures = run_command(str(tmp_path), table=None, environment=environment)
-    assert result.returncode != 0
+    assert "pushing_mhz_per_v" in figures
     assert "no coefficient table" in result.stderr
     assert "model_supply_error_mhz_per_v" not in figures
 
