@@ -7,8 +7,10 @@
 The tank capacitance is the fixed capacitance, one capacitance per bank
 bit that is on, and the varactor's tanh step against vtune. The step's
 width follows the tank swing, which falls by a ratio for each bit that is
-on and rises exponentially with the tuning voltage. frequency_of() must stay equal to
-model/rostank_model.sv, which the bench checks on every run.
+on and rises exponentially with the tuning voltage. Temperature moves the
+fixed and bank capacitance, the step's span and centre and the swing,
+each linearly. The supply term scales the frequency. frequency_of() must
+stay equal to model/rostank_model.sv, which the bench checks on every run.
 """
 
 import math

@@ -157,18 +157,17 @@ def test_table_shift_of_a_changed_table(tmp_path, changes):
     assert figures["table_shift_pct"] == pytest.approx(expected, rel=0.05, abs=0.005)
 
 
-def test_no_committed_table_fails(tmp_path):
+def test_no_committed_table_gives_no_table_shift(tmp_path):
     result, figures, run = run_bench(tmp_path, model_logs(), committed=None)
-    assert result.returncode != 0
     assert "no supply term" in result.stdout
+    assert figures["error_pct"] < 0.01
     assert "table_shift_pct" not in figures
     assert (run/"rostank_tt.coef").exists()
 
 
-def test_committed_table_of_the_old_format_fails_but_gives_its_supply_term(tmp_path):
+def test_committed_table_of_the_old_format_gives_its_supply_term_only(tmp_path):
     old = committed_known().replace("swing_per_kelvin", "temperature_coefficient")
     result, figures, run = run_bench(tmp_path, model_logs(), committed=old)
-    assert result.returncode != 0
     assert "no table shift" in result.stdout
     assert "table_shift_pct" not in figures
     assert model_fit.read_table(str(run/"rostank_tt.coef"))["supply_coefficient"] == COMMITTED_SUPPLY
