@@ -135,3 +135,11 @@ schematic unless an entry says otherwise.
 |---|---|---|
 | The clean-clone CI run of commit bf5dd21 passed but used 12,811 CPU-seconds (3.56 core-hours) against at most 3.5, in 45 minutes | The model bench and its fault's reruns added about 3,100 seconds, and with two ngspice processes in each model run every other run slowed by about a tenth. | Tune and edges step at 10 ps instead of 8 ps, and span at 8 ps with the trapezoidal correction instead of 4 ps without it. |
 | The same run took 45 minutes against the aim of 30 | The faults run after every row, and the model's fault reruns its bench at three corners two at a time, about 16 minutes after the push runs end. | Not mended. The aim is missed and recorded. |
+
+## 12 Model temperature and supply terms
+
+| What failed | Cause | Fix |
+|---|---|---|
+| In a design run of 14 points at 85 C and ss_cold, code 11 at 0.2 V did not count | A point counts only with half the settled swing, and the run settled on code 0 at 1.2 V, which swings twice as much as code 11 at 0.2 V at 85 C (0.68 against 1.37 V). | The comparison points of the model_temperature bench settle on code 1 at 0.7 V. |
+| The model bench's far-temperature point at code 8 and 0.2 V did not count at ss_cold (85 C) | The step from code 0 turns eight units on at once, and vreg still moved by 2.4 mV in the window 30 ns after it, against the 1 mV allowed. | That point lasts 100 ns. |
+| The push bench gave no pushing and no supply current while the committed tables were of the first format | The post script exited with an error when the model's table could not be loaded, and the sign-off then drops every figure of the run. | The post script exits normally once the transistors' figures are printed, and only model_supply lacks its figure. The model bench does the same for model_table. |
