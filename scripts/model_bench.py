@@ -32,7 +32,6 @@ COMMITTED = os.path.join(ROOT, "model", "coefficients")
 BAND_TABLE = os.path.join(ROOT, "rtl", "rostank_band_table.svh")
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-SUPPLY_RANGE = (1.71, 1.98)
 TEMPERATURE_RANGE = (-40.0, 85.0)
 MAIN_POINTS = 39
 FAR_FIT_POINTS = 5
