@@ -148,3 +148,11 @@ schematic unless an entry says otherwise.
 | Tank balance at 0.90 %, and 1.17 % with the layout fault applied, so the fault's build failed before LVS | The source strap ran beside tankp only, each pair's A gate bus lay nearer the device on both sides, and the vss rail alone ran down over the nfet pair. | Source strap between the drain straps, gate buses alternated top and bottom, both rails over both pairs. The balance is -0.15 %, and 0.08 % with the fault. |
 | span_high fell to 4994.2 MHz at ss_cold and 85 C (at least 4990), and the low edge to 3210.8 MHz at ff_hot and 85 C, once the leads and the bank trunk were in the netlist (1.78 nH, 4 um leads) | The leads added 45.5 pH and 1.06 Ohm in series with the coil, and the trunk 171.6 pH and 3.06 Ohm in series with the bank. The edges fell by 3.0 and 3.8 %. | The coil is 1.66 nH at Q 10. |
 | At 1.66 nH the core did not start at code 11 and 0.2 V at ss and 85 C (50 uV after 200 ns), and the edges bench printed 4677.0 MHz as the low edge | The series loss of the 4 um leads and of the trunk lowered the tank's parallel resistance at code 11 by about a quarter, below what the core's gain covers there. The bench took the silent first point as its reference swing, so every point counted. | The leads are specified 12 um wide (0.18 Ohm a side), the bank trunk is 8 um and its branch 6 um wide (1.07 Ohm a side). The core starts, but its code 11 swing at ss and 85 C is 0.38 V peak to peak at 200 ns, against 1.36 V in the same run of the design before the leads and trunk were modelled. Not mended further. The bench's reference swing is not mended either. |
+
+## 13 Model temperature and supply terms
+
+| What failed | Cause | Fix |
+|---|---|---|
+| In a design run of 14 points at 85 C and ss_cold, code 11 at 0.2 V did not count | A point counts only with half the settled swing, and the run settled on code 0 at 1.2 V, which swings twice as much as code 11 at 0.2 V at 85 C (0.68 against 1.37 V). | The comparison points of the model_temperature bench settle on code 1 at 0.7 V. |
+| The model bench's far-temperature point at code 8 and 0.2 V did not count at ss_cold (85 C) | The step from code 0 turns eight units on at once, and vreg still moved by 2.4 mV in the window 30 ns after it, against the 1 mV allowed. | That point lasts 100 ns. |
+| The push bench gave no pushing and no supply current while the committed tables were of the first format | The post script exited with an error when the model's table could not be loaded, and the sign-off then drops every figure of the run. | The post script exits normally once the transistors' figures are printed, and only model_supply lacks its figure. The model bench does the same for model_table. |
