@@ -128,8 +128,9 @@ def test_flat_tank_fits_without_failing():
         assert abs(high/low - 1) < 1e-3
 
 
+# the coil with both leads in series
 def test_coil_inductance_read_from_its_subcircuit():
-    assert model_fit.coil_inductance(os.path.join(ROOT, "spice", "rostank_inductor.spice")) == pytest.approx(1.66e-9)
+    assert model_fit.coil_inductance(os.path.join(ROOT, "spice", "rostank_inductor.spice")) == pytest.approx(1.66e-9 + 2*16.89e-12)
 
 
 @pytest.mark.parametrize("case,inductance", [("coil_leads_series.spice", 1.87e-9),
