@@ -223,19 +223,39 @@ def test_startup_never_reached(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# ripple.inc: 1 MHz content of supply and vreg
+# ripple.inc: content of supply and vreg at one frequency
 # ----------------------------------------------------------------------
+
+def ripple_case(tmp_path, circuit, freq, cycles, stop, step):
+    control = ("let vpin = v(pin)\nlet vregulated = v(reg)\n"
+               f"let t_ripple = 100n\nlet ripple_freq = {freq}\n"
+               f"let ripple_cycles = {cycles}\nINCLUDE ripple.inc\n"
+               + echo("supply_ripple", "vreg_ripple"))
+    return run_deck(tmp_path, circuit, control, stop=stop, step=step)
+
 
 def test_ripple_amplitudes(tmp_path):
     circuit = ("bpin pin 0 v = 1.8 + 0.02*sin(2*pi*1e6*(time - 100n))\n"
                "breg reg 0 v = 1.45 + 0.002*sin(2*pi*1e6*(time - 100n) + 1)"
                " + 0.005*sin(2*pi*4e9*time)")
-    control = ("let vpin = v(pin)\nlet vregulated = v(reg)\n"
-               "let t_ripple = 100n\nlet ripple_freq = 1meg\nINCLUDE ripple.inc\n"
-               + echo("supply_ripple", "vreg_ripple"))
-    figures = run_deck(tmp_path, circuit, control, stop="1.1u", step="20p")
+    figures = ripple_case(tmp_path, circuit, "1meg", 1, "1.1u", "20p")
     assert figures["supply_ripple"] == pytest.approx(0.02, rel=0.01)
     assert figures["vreg_ripple"] == pytest.approx(0.002, rel=0.02)
+
+
+# two tones on both nodes, with the larger tone on vreg swapped between
+# the cases, so that each frequency must pick its own amplitude
+@pytest.mark.parametrize("reg_10,reg_30", [(0.004, 0.001), (0.001, 0.004)])
+@pytest.mark.parametrize("freq,cycles", [("10meg", 2), ("30meg", 6)])
+def test_ripple_two_tones(tmp_path, reg_10, reg_30, freq, cycles):
+    circuit = ("bpin pin 0 v = 1.8 + 0.01*sin(2*pi*10e6*(time - 100n))"
+               " + 0.01*sin(2*pi*30e6*(time - 100n) + 0.5)\n"
+               f"breg reg 0 v = 1.45 + {reg_10}*sin(2*pi*10e6*(time - 100n) + 1)"
+               f" + {reg_30}*cos(2*pi*30e6*(time - 100n))")
+    figures = ripple_case(tmp_path, circuit, freq, cycles, "320n", "10p")
+    expected = reg_10 if freq == "10meg" else reg_30
+    assert figures["supply_ripple"] == pytest.approx(0.01, rel=0.01)
+    assert figures["vreg_ripple"] == pytest.approx(expected, rel=0.02)
 
 
 # ----------------------------------------------------------------------
