@@ -1,6 +1,6 @@
 * rostank whole bench: start-up, division and rejection from power-down release
 * ----------------------------------------------------------------------
-* whole.sp  start-up, /4 output and rejection
+* whole.sp  start-up, /4 output and rejection at 1, 10 and 30 MHz
 * ----------------------------------------------------------------------
 
 .include rostank_tb.inc
@@ -18,13 +18,20 @@ compose point_vtune values 0.2 0.2
 compose point_time  values 10n 10n
 .include schedule.inc
 
-* one period of 1 MHz ripple on the source, after the swing is flat
+* one period of 1 MHz ripple on the source, after the swing is flat, then
+* 10 and 30 MHz together, each 10 mV
 let t_release    = 2.1n
 let t_ripple     = 400n
 let ripple_amp   = 20m
 let ripple_freq  = 1meg
 let nripple      = 400
-let supply_pwl   = vector(2*(nripple + 3))
+let t_fast       = t_ripple + 1/ripple_freq + 20n
+let fast_amp     = 10m
+let fast_settle  = 100n
+let fast_window  = 100n
+let nfast        = 240
+let t_fast_end   = t_fast + fast_settle + 2*fast_window
+let supply_pwl   = vector(2*(nripple + nfast + 5))
 let supply_pwl[0] = 0
 let supply_pwl[1] = supply_level
 let k = 0
@@ -36,11 +43,19 @@ while k <= nripple
 end
 let supply_pwl[2*nripple + 4] = t_ripple + 1/ripple_freq + 10n
 let supply_pwl[2*nripple + 5] = supply_level
+let k = 0
+while k <= nfast
+  let offset = k*(t_fast_end - t_fast)/nfast
+  let index = 2*(nripple + k) + 6
+  let supply_pwl[index] = t_fast + offset
+  let supply_pwl[index + 1] = supply_level + fast_amp*(sin(2*pi*10e6*offset) + sin(2*pi*30e6*offset))
+  let k = k + 1
+end
 alter @vsupply[pwl] = supply_pwl
 
 * none of these figures is a frequency, and 10 ps still gives 30 points a
 * cycle at 3.1 GHz
-let tstop = t_ripple + 1/ripple_freq
+let tstop = t_fast_end
 tran 10p $&tstop 0 10p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 
@@ -68,13 +83,44 @@ let f_tank_mhz = f_tank/1e6
 let f_divided_mhz = f_divided/1e6
 echo "tank $&f_tank_mhz MHz, /4 output $&f_divided_mhz MHz"
 
-* rejection over the ripple period
+* rejection over the 1 MHz period
 let vpin = v(vdd)
 let vregulated = v(xdut.vreg)
+let ripple_cycles = 1
 .include ripple.inc
+let supply_ripple_1 = supply_ripple
+let vreg_ripple_1 = vreg_ripple
 let supply_ripple_mv = 1000*supply_ripple
 let vreg_ripple_mv = 1000*vreg_ripple
 echo "1 MHz ripple: $&supply_ripple_mv mV at vdd, $&vreg_ripple_mv mV on vreg"
+
+* 10 and 30 MHz, each in two windows after the settle; a window holds one
+* period of 10 MHz and three of 30 MHz
+let fast_db = vector(4)
+let window = 0
+while window < 2
+  let t_ripple = t_fast + fast_settle + window*fast_window
+  let ripple_freq = 10meg
+  let ripple_cycles = 1
+  .include ripple.inc
+  let fast_db[2*window] = -1000
+  if vreg_ripple > 0
+    let fast_db[2*window] = db(supply_ripple/vreg_ripple)
+  end
+  let ripple_freq = 30meg
+  let ripple_cycles = 3
+  .include ripple.inc
+  let fast_db[2*window + 1] = -1000
+  if vreg_ripple > 0
+    let fast_db[2*window + 1] = db(supply_ripple/vreg_ripple)
+  end
+  let window = window + 1
+end
+let psrr_10_first = fast_db[0]
+let psrr_30_first = fast_db[1]
+let psrr_10_second = fast_db[2]
+let psrr_30_second = fast_db[3]
+echo "10 MHz rejection $&psrr_10_first then $&psrr_10_second dB, 30 MHz $&psrr_30_first then $&psrr_30_second dB"
 
 * figures, each only when its measurement held
 if (flatness_pct < 2) & (t80 > 0)
@@ -90,11 +136,26 @@ else
   echo "the /4 output did not toggle through the count, so no error is printed"
 end
 * rejection counts only with the core oscillating and settled
-if (vreg_ripple > 0) & (flatness_pct < 2) & (t80 > 0)
-  let psrr = db(supply_ripple/vreg_ripple)
+let running = (flatness_pct lt 2) & (t80 gt 0)
+if (vreg_ripple_1 > 0) & running
+  let psrr = db(supply_ripple_1/vreg_ripple_1)
   echo "psrr_db = $&psrr"
 else
   echo "the core was not oscillating and settled, so no rejection is printed"
+end
+
+* the two windows must agree within 1 dB, or vreg was still settling
+if running & (abs(psrr_10_first - psrr_10_second) < 1) & (psrr_10_first > -100)
+  let psrr_10mhz = (psrr_10_first + psrr_10_second)/2
+  echo "psrr_10mhz_db = $&psrr_10mhz"
+else
+  echo "no settled 10 MHz rejection, so none is printed"
+end
+if running & (abs(psrr_30_first - psrr_30_second) < 1) & (psrr_30_first > -100)
+  let psrr_30mhz = (psrr_30_first + psrr_30_second)/2
+  echo "psrr_30mhz_db = $&psrr_30mhz"
+else
+  echo "no settled 30 MHz rejection, so none is printed"
 end
 .endc
 
