@@ -411,12 +411,12 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l92 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l93 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l94 sig_type=std_logic lab=pdl}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {W 0.5: pd inverter} 1030 1190 0 0 0.2 0.2 {}
+T {W 0.5: pd inverter, its pull-down limited by MINL} 1030 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MSI
 W=1
-L=0.15
+L=1
 nf=1
 mult=1
 ad=0.29
@@ -431,7 +431,7 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=l96 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l97 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {W 1: takes the input current off the mirrors} 1930 1190 0 0 0.2 0.2 {}
+T {W 1 L 1: takes the input current off the mirrors, slowly enough for MSM1 and MSM2 to hold m1 and m2} 1930 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1200 0 0 {name=MSP
 W=1
 L=0.15
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 2720 1230 0 1 {name=l101 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l102 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 2720 1200 0 1 {name=l103 sig_type=std_logic lab=vdd}
 T {W 1: turns the mirror units off} 2830 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MSC
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=MSM1
 W=1
 L=0.15
 nf=1
@@ -461,24 +461,24 @@ as=0.29
 ps=2.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1170 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3620 1230 0 1 {name=l105 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 3580 1200 0 0 {name=l106 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 3620 1200 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {W 1: turns the cascodes off} 3730 1190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 1170 0 1 {name=l124 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l125 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3620 1230 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 1200 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {W 1: holds m1 at vss, or MN1C's gate falling at entry drives it below vss} 3730 1190 0 0 0.2 0.2 {}
 T {start-up kicks from the power-down edges} -60 1330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MIP2
-W=4
-L=0.15
+W=0.42
+L=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69 nrs=0.69
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -486,7 +486,7 @@ C {devices/lab_pin.sym} 20 1410 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l109 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l110 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l111 sig_type=std_logic lab=vdd}
-T {W 4: second pd inverter, falls after MSP and MSC open and drives CKP and CKV} 130 1430 0 0 0.2 0.2 {}
+T {W 0.42 L 8: weak, so pdd rises over microseconds at entry and MSP holds pb at vdd against CKP} 130 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1440 0 0 {name=MIN2
 W=2
 L=0.15
@@ -525,3 +525,57 @@ model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1650 0 1 {name=l122 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 0 1710 0 1 {name=l123 sig_type=std_logic lab=ibias_core}
 T {8 x 8: pdb rising lifts the core bias to about 0.4 V, under its level, ahead of the mirror} 130 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1680 0 0 {name=MSM2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 1650 0 1 {name=l128 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 880 1680 0 0 {name=l129 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 920 1710 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1680 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {W 1: holds m2 at vss for the same reason} 1030 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1680 0 0 {name=MINL
+W=0.42
+L=8
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69 nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1650 0 1 {name=l132 sig_type=std_logic lab=pdl}
+C {devices/lab_pin.sym} 1780 1680 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 1710 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1680 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {W 0.42 L 8: always on, so pdb falls over about 100 ns at entry and CKI pulls ibias below vss by only millivolts. A long MIN would couple pd into pdb at release.} 1930 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1680 0 0 {name=CPL
+W=2
+L=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1650 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 1680 0 0 {name=l137 sig_type=std_logic lab=pdl}
+C {devices/lab_pin.sym} 2720 1710 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 1680 0 1 {name=l139 sig_type=std_logic lab=vss}
+T {W 2 L 2, about 35 fF: keeps pdl from being pulled below vss through MIN's gate when pd falls} 2830 1670 0 0 0.2 0.2 {}
