@@ -780,3 +780,21 @@ C {devices/lab_pin.sym} 3580 2400 0 0 {name=l180 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 3620 2430 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 2400 0 1 {name=l182 sig_type=std_logic lab=vss}
 T {W 0.5: holds x at vss in power-down, or the leak of MS5 is mirrored six times onto the pass gate} 3730 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=CB
+W=10
+L=5
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l184 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {W 10 L 5, about 0.4 pF: holds ibias above vss when the bias block's cascode gate is kicked down at release} 130 2630 0 0 0.2 0.2 {}
