@@ -135,3 +135,39 @@ schematic unless an entry says otherwise.
 |---|---|---|
 | The clean-clone CI run of commit bf5dd21 passed but used 12,811 CPU-seconds (3.56 core-hours) against at most 3.5, in 45 minutes | The model bench and its fault's reruns added about 3,100 seconds, and with two ngspice processes in each model run every other run slowed by about a tenth. | Tune and edges step at 10 ps instead of 8 ps, and span at 8 ps with the trapezoidal correction instead of 4 ps without it. |
 | The same run took 45 minutes against the aim of 30 | The faults run after every row, and the model's fault reruns its bench at three corners two at a time, about 16 minutes after the push runs end. | Not mended. The aim is missed and recorded. |
+
+## 12 Power-down entry and the regulator's rejection
+
+Figures in this section come from design runs of the benches named in each entry, on the schematic regulator and bias block with the drawn core extracted.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Power-down entry at 400 ns after release drove MN1C of the bias block 462 mV beyond the pins' supply at ff_hot (pdentry bench, first regulator redesign in place) | pdd rose in a nanosecond and CKP (44 x 44 um) lifted pb above vdd against a 1 um switch | MIP2 at W 0.42 L 8, so pdd rises over microseconds and MSP holds pb at vdd. The stress fell to 249 mV. |
+| The cascode sources a0 to a3 rose to 2.23 V at entry (ff_hot, 249 mV over) | MSC lifted vcas by 1.3 V after the mirror units had turned off, and the cascodes' gate capacitance carried their floating sources with it | MSC removed. The cascodes stay on while pb turns the mirrors off, and vcas drifts up on its own in power-down. The stress fell to 174 mV. |
+| m1 and m2 fell to -0.27 V at entry (ff_hot) | MSI pulled ibias to vss, and the gates of MN1C and MN2C carried the nodes below them along | MSM1 and MSM2 hold m1 and m2 at vss in power-down, and MSI went to L 1 so that it is slower than they are. The stress fell to 104 mV. |
+| ibias_ldo fell 104 mV below vss at release (ff_hot) | CKV kicks vcas down by about 1 V, and the regulator cascode's gate-drain capacitance pulls the small diode node with it | CB, a 0.4 pF MOS capacitor on the regulator's ibias |
+| A long weak MIN coupled pd into pdb at release, 59 mV beyond the supply (ff_hot) | Its gate area, 3.4 um2, sat between pd and pdb | MIN is short again, and a separate always-on MINL (W 0.42 L 8) limits its pull-down. CPL (35 fF) keeps the node between them above vss. |
+| With the first regulator back in place, vreg fell to -0.10 V at every release (ss_cold), 103 mV beyond the supply across the pass device | The core's bias turns on within about 2 ns of release, before the pass gate has left vdd, and the core draws its current from the 7.5 pF on vreg | Open (see the attempts below). A 0.5 pF kick capacitor from pd to the pass gate made it worse (184 mV), because the falling gate pulled the pd pin below vss through its 1 kOhm. |
+| Rejection 15.1 dB at 10 MHz and 0.6 dB at 30 MHz (.ac, tt, 2.5 mA), unchanged by 200 pF of decoupling | The inner Miller capacitor holds the pass gate to vreg, so the gate does not follow vdd, and the nested Miller loop cannot take a large output capacitor | Open. Three redesigns were tried (below), and none kept every locked row, so the regulator stays as it was with CB added. |
+| Two-path regulator, first cut: 19 dB of rejection gain at 10 MHz (.ac, tt) | The bias line from the bias block carries vdd ripple above 1 MHz (3.7 dB below vdd at 10 MHz), because its kick capacitors hold the pfet gate line to vss, and the fast pair's tails took their current from it | Resistor tails, switched by pdb, and a pfet mirror on the fast pair so that the tails' common current cancels at the pass gate |
+| A start-up pull-down on the pass gate (W 4) drew about 100 mA at release and left its own gate 100 mV above the sagging pin (pdentry, ss_cold at 1.98 V) | The pass device opened fully into 330 pF | W 1 L 1 |
+
+The rows psrr_10mhz and psrr_30mhz are not met. Three redesigns of the regulator were tried, each with the pass device kept, 330 pF of MOS decoupling on vreg (four nfet_01v8 of W 1000 L 10), a fast degenerated pair driving the pass gate against 2 kOhm to vdd, and a slow integrating pair that sets the pass gate's DC level. The table gives each attempt and its figures. The whole-bench figures are at tt, ss_cold and ff_hot, and the .ac figures are from a design deck at 2.5 mA with the core's bias off.
+
+| Attempt | Rejection at 1, 10 and 30 MHz | Other figures | Why it was not kept |
+|---|---|---|---|
+| 1: slow pair into an nfet sink whose gate integrates on 1.7 pF to vss | whole bench: 25.1, 25.7 and 23.9 dB (tt), 25.3, 22.9 and 21.1 dB (ss_cold), 24.8, 26.6 and 25.3 dB (ff_hot) | start-up 156, 200 and 12 ns; phase margin 56 to 87 deg and gain margin at least 24 dB (.ac) | A 50 mV supply step moved vreg by 2.25 mV (tt), because the sink's gate sat at a level set from vss while the pair's mirror followed vdd. At about -300 MHz per volt of vreg this alone is about 14 MHz/V of pushing. |
+| 2: as 1, with the slow pair at W 4 L 4, its mirror at L 4 and 4 pF | .ac: 24.7 to 29.3, 16.7 to 22.6 and 17.6 to 24.8 dB | line regulation 0.94 mV for 50 mV | The push bench's search found no code at ss_cold: vreg still drifted 4.0 and 1.4 mV within its first points, 200 ns after release, against the benches' 1 mV check, because the slow path settles over hundreds of nanoseconds |
+| 3: slow pair into a pfet and an nfet mirror, integrating on 13 pF to vdd | .ac at tt and ss_cold: 18.4 to 20.5, 13.0 to 16.5 and 15.9 to 19.3 dB | line regulation 0.04 mV for 50 mV | Rejection fell short at 10 and 30 MHz through the mirror node's coupling, and n1, parked at n0 in power-down, held vreg near 0.44 V for 200 ns after release in the push bench |
+
+The best figures are attempt 1's, which met both rows at every corner but not the line regulation that pushing needs. A design that keeps both needs a slow path that settles within the frequency benches' first 200 ns, or a reference point for the slow path that follows vdd as the pair's mirror does.
+
+The rows device_stress and device_stress_cold_high_supply are not met. The table gives the attempts, each with the bias block's reworked kick network, and the worst device at ss_cold and at ss_cold with 1.98 V (pdentry bench).
+
+| Attempt | ss_cold | ss_cold at 1.98 V | Worst device |
+|---|---|---|---|
+| 1: two-path regulator of the rejection attempt 1, with its start-up detector | 40.6 mV | 45.9 mV | the detector's MUP2 and the bias block's MCCMLA, ibias_cml below vss at release |
+| 2: first regulator with CB | 103.3 mV | 108.4 mV | the pass device, vreg below vss at release |
+| 3: as 2, with a 0.5 pF kick capacitor from pd to the pass gate | 184.5 mV | 165.8 mV | the pd inverters, pd pulled below vss at release |
+
+Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 2, so that every locked row stays met.
