@@ -147,7 +147,7 @@ Figures in this section come from design runs of the benches named in each entry
 | m1 and m2 fell to -0.27 V at entry (ff_hot) | MSI pulled ibias to vss, and the gates of MN1C and MN2C carried the nodes below them along | MSM1 and MSM2 hold m1 and m2 at vss in power-down, and MSI went to L 1 so that it is slower than they are. The stress fell to 104 mV. |
 | ibias_ldo fell 104 mV below vss at release (ff_hot) | CKV kicks vcas down by about 1 V, and the regulator cascode's gate-drain capacitance pulls the small diode node with it | CB, a 0.4 pF MOS capacitor on the regulator's ibias |
 | A long weak MIN coupled pd into pdb at release, 59 mV beyond the supply (ff_hot) | Its gate area, 3.4 um2, sat between pd and pdb | MIN is short again, and a separate always-on MINL (W 0.42 L 8) limits its pull-down. CPL (35 fF) keeps the node between them above vss. |
-| With the first regulator back in place, vreg fell to -0.10 V at every release (ss_cold), 103 mV beyond the supply across the pass device | The core's bias turns on within about 2 ns of release, before the pass gate has left vdd, and the core draws its current from the 7.5 pF on vreg | Open (see the attempts below). A 0.5 pF kick capacitor from pd to the pass gate made it worse (184 mV), because the falling gate pulled the pd pin below vss through its 1 kOhm. |
+| With the first regulator back in place, vreg fell to -0.10 V at every release (ss_cold), 103 mV beyond the supply across the pass device | n1, parked at vss, turns M5 fully on at release, so x jumps to 1.2 V and M7 drops the pass gate by 0.9 V within 2 ns. The inner Miller capacitor and the pass device's gate-drain capacitance carry vreg below vss before the pass current arrives. | Open (see the attempts below). A 0.5 pF kick capacitor from pd to the pass gate made it worse (184 mV), because the falling gate pulled the pd pin below vss through its 1 kOhm. |
 | Rejection 15.1 dB at 10 MHz and 0.6 dB at 30 MHz (.ac, tt, 2.5 mA), unchanged by 200 pF of decoupling | The inner Miller capacitor holds the pass gate to vreg, so the gate does not follow vdd, and the nested Miller loop cannot take a large output capacitor | Open. Three redesigns were tried (below), and none kept every locked row, so the regulator stays as it was with CB added. |
 | Two-path regulator, first cut: 19 dB of rejection gain at 10 MHz (.ac, tt) | The bias line from the bias block carries vdd ripple above 1 MHz (3.7 dB below vdd at 10 MHz), because its kick capacitors hold the pfet gate line to vss, and the fast pair's tails took their current from it | Resistor tails, switched by pdb, and a pfet mirror on the fast pair so that the tails' common current cancels at the pass gate |
 | A start-up pull-down on the pass gate (W 4) drew about 100 mA at release and left its own gate 100 mV above the sagging pin (pdentry, ss_cold at 1.98 V) | The pass device opened fully into 330 pF | W 1 L 1 |
@@ -169,5 +169,7 @@ The rows device_stress and device_stress_cold_high_supply are not met. The table
 | 1: two-path regulator of the rejection attempt 1, with its start-up detector | 40.6 mV | 45.9 mV | the detector's MUP2 and the bias block's MCCMLA, ibias_cml below vss at release |
 | 2: first regulator with CB | 103.3 mV | 108.4 mV | the pass device, vreg below vss at release |
 | 3: as 2, with a 0.5 pF kick capacitor from pd to the pass gate | 184.5 mV | 165.8 mV | the pd inverters, pd pulled below vss at release |
+| 4: as 2, without the core bias kick CKC | 105.0 mV | 110.2 mV | the pass device, vreg below vss at release |
+| 5: as 2, with MS5 at W 0.42 L 1 to slow x at release | not run | not run | the loop bench found no crossing at ss_cold, so the regulator left regulation |
 
 Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 2, so that every locked row stays met.
