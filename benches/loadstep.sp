@@ -28,8 +28,9 @@ xcml_diode  ibias_cml  ibias_cml  0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
 * Load: the drawn core with its bias pin at vss, as in the loop bench, and
 * a sink at the bench level that steps with 10 ns edges.
-xvco     vreg 0 0 tankp tankn 0 0 0 0 vtune rostank_vco
+xvco     vreg 0 0 tankp tankn bankp bankn 0 0 0 0 vtune rostank_vco
 xcoil    tankp tankn rostank_inductor
+xtrunk   tankp tankn bankp bankn rostank_trunk
 iload    vreg 0 pwl(0 0.5m 100n 0.5m 110n 8m 3u 8m 3.01u 0.5m)
 
 .control

@@ -29,8 +29,9 @@ xcml_diode  ibias_cml  ibias_cml  0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
 * Load: the drawn core with its decoupling on vreg, and the sink. The core's
 * bias pin is held at vss, so that the sink alone sets the load current.
-xvco     vreg 0 0 tankp tankn 0 0 0 0 vtune rostank_vco
+xvco     vreg 0 0 tankp tankn bankp bankn 0 0 0 0 vtune rostank_vco
 xcoil    tankp tankn rostank_inductor
+xtrunk   tankp tankn bankp bankn rostank_trunk
 iload    vreg         0            {iload}
 
 * probe at the break: the gate stays on the tap through a 0 V source

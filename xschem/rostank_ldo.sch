@@ -578,10 +578,10 @@ C {devices/lab_pin.sym} -20 1680 0 0 {name=l131 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 20 1680 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {W 960 nf 96: 8 mA with margin to dropout at ss, 1.71 V, -40 C. L 0.18, because at L 0.15 it leaks 35 uA in power-down at ff, 85 C} 130 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1680 0 0 {name=CM1
-model=cap_mim_m3_1 W=10 L=10 MF=3 spiceprefix=X}
+model=cap_mim_m3_1 W=10 L=10 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1650 0 1 {name=l133 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 900 1710 0 1 {name=l134 sig_type=std_logic lab=n1}
-T {outer Miller capacitor, sets the 22 MHz crossover with M1} 1030 1670 0 0 0.2 0.2 {}
+T {outer Miller capacitor, sets the 13 MHz crossover with M1. Five units, because with the core's decoupling on vreg three left 9 dB of gain margin at ff_hot and 0.5 mA} 1030 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1680 0 0 {name=CM2
 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1650 0 1 {name=l135 sig_type=std_logic lab=vreg}
