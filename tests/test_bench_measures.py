@@ -118,6 +118,84 @@ def test_window_trapezoid_correction(tmp_path, f_true):
 
 
 # ----------------------------------------------------------------------
+# points.inc: the reference swing and which points count
+# ----------------------------------------------------------------------
+
+# Three 20 ns points at 4.321, 4.5 and 4.8 GHz, each window the last 10 ns
+# of its point. The tank's inner nodes stand in for xdut's.
+def run_points(tmp_path, amplitudes, negative_node="tankn"):
+    levels = " ".join(f"{a!r}" for a in amplitudes)
+    amplitude = (f"(time < 20n ? {amplitudes[0]!r} : "
+                 f"(time < 40n ? {amplitudes[1]!r} : {amplitudes[2]!r}))")
+    frequency = "(time < 20n ? 4.321e9 : (time < 40n ? 4.5e9 : 4.8e9))"
+    circuit = f"""
+.subckt tank ground
+bp tankp ground v = 0.75 + 0.5*{amplitude}*sin(2*pi*{frequency}*time)
+bn {negative_node} ground v = 0.75 - 0.5*{amplitude}*sin(2*pi*{frequency}*time)
+breg vreg ground v = 1.45
+.ends tank
+xdut 0 tank
+* amplitudes {levels}
+"""
+    control = """
+let npoints = 3
+compose point_code values 11 4 0
+compose point_vtune values 0.2 0.7 1.2
+compose point_end values 20n 40n 60n
+let twindow = 10n
+let ncycles = 24
+let fdrift_limit_pct = 0.1
+INCLUDE points.inc
+let f0 = f_mhz[0]
+let f1 = f_mhz[1]
+let f2 = f_mhz[2]
+""" + echo("ncounted", "swing_settled", "f0", "f1", "f2")
+    return run_deck(tmp_path, circuit, control, stop="60n")
+
+
+def test_points_all_strong(tmp_path):
+    figures = run_points(tmp_path, [0.8, 0.8, 0.8])
+    assert figures["ncounted"] == 3
+    assert figures["swing_settled"] == pytest.approx(0.8, rel=0.01)
+    assert figures["f0"] == pytest.approx(4321, rel=1e-4)
+    assert figures["f2"] == pytest.approx(4800, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", ["collapsed_first", "collapsed_last"])
+def test_points_collapsed_swing_does_not_count(tmp_path, order):
+    # a tank at a quarter of the strong swing, as a barely started code 11
+    amplitudes = [0.2, 0.8, 0.8] if order == "collapsed_first" else [0.8, 0.8, 0.2]
+    collapsed = "f0" if order == "collapsed_first" else "f2"
+    figures = run_points(tmp_path, amplitudes)
+    assert figures["swing_settled"] == pytest.approx(0.8, rel=0.01)
+    assert figures["ncounted"] == 2
+    assert figures[collapsed] < 0
+    assert figures["f1"] == pytest.approx(4500, rel=1e-4)
+
+
+def test_points_reference_is_the_largest(tmp_path):
+    # 0.5 against 0.9: a 0.45 reference would pass the first point
+    figures = run_points(tmp_path, [0.43, 0.5, 0.9])
+    assert figures["swing_settled"] == pytest.approx(0.9, rel=0.01)
+    assert figures["ncounted"] == 2
+    assert figures["f0"] < 0
+
+
+def test_points_missing_tank_node(tmp_path):
+    # v(xdut.tankn) does not exist
+    figures = run_points(tmp_path, [0.8, 0.8, 0.8], negative_node="tankm")
+    assert figures["ncounted"] == 0
+    assert figures["f0"] < 0
+
+
+def test_points_equal_small_swings_under_the_floor(tmp_path):
+    # every point alike, so each meets half the reference, but none the floor
+    figures = run_points(tmp_path, [0.05, 0.05, 0.05])
+    assert figures["ncounted"] == 0
+    assert figures["f1"] < 0
+
+
+# ----------------------------------------------------------------------
 # range.inc: per-code range, edges and overlap
 # ----------------------------------------------------------------------
 
