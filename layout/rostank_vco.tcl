@@ -10,9 +10,12 @@ set cd_size   14
 # tank trunks, bank pitch and bank bus positions
 set trunk_x       7.2
 set trunk_w       4.0
-set bank_trunk_w  8.0
-set branch_x      22.5
-set branch_w      6.0
+set bank_trunk_x  9.2
+set bank_trunk_w  12.0
+set strap_outer_x 12.2
+set branch_x      25.5
+set branch_w      12.0
+set jog_h         10.0
 set unit_dy       11.6
 set unit_y0       6.0
 set gate_bus_x    {-1.2 -0.4 0.4 1.2}
@@ -770,15 +773,36 @@ via via2 40.0 $mn_y
 # pairs of trunks at the edge. The tap stays at the top, beside the core
 # and the varactor, because they hold most of the tank's capacitance at
 # code 0, where the high edge has the smaller margin.
+#
+# The bank trunk is metal5 strapped by metal4 along the whole bank, with
+# a via4 bar in every gap between units. Metal4 there is free apart from
+# the units' own top plates, which are the same net, and each unit's
+# bottom-plate strip at 12.76 um. The strap stops short of that strip,
+# because metal4 over it shorts the unit capacitor. Resistance to the
+# bank's middle, from the kit's sheet resistances (metal5 0.0285 and
+# metal4 0.047 Ohm/sq), with the inductance in rostank_trunk:
+#   branch  73.1 um of 12 um metal5                   0.174 Ohm DC
+#   jog     16.3 um of 10 um metal5                   0.046 Ohm DC
+#   trunk   82.4 um of 12 um metal5 and 9 um metal4   0.135 Ohm DC
+# The via4 bars hold several 0.38 Ohm cuts each and add little.
 set bank_top [expr {[lindex $unit_y end] + 5.4}]
+set bank_bottom 1.5
 foreach side {-1 1} {
-    set x [expr {$side * $trunk_x}]
+    set x [expr {$side * $bank_trunk_x}]
+    set inner [expr {$x - $side * $bank_trunk_w / 2.0}]
     set branch [expr {$side * $branch_x}]
-    vwire metal5 $x 1.5 [expr {$bank_top + 0.8}] $bank_trunk_w
-    rect metal5 [expr {$x - $side * 2.0}] [expr {$bank_top - 5.2}] \
+    vwire metal5 $x $bank_bottom [expr {$bank_top + 0.8}] $bank_trunk_w
+    set strap_end [expr {$side * $strap_outer_x}]
+    rect metal4 $inner $bank_bottom $strap_end [expr {$bank_top + 0.6}]
+    foreach y $unit_y {
+        set y_via [expr {$y + 5.4}]
+        rect via4 [expr {$inner + $side * 0.45}] [expr {$y_via - 0.59}] \
+            [expr {$strap_end - $side * 0.45}] [expr {$y_via + 0.59}]
+    }
+    rect metal5 $inner [expr {$bank_top + 0.8 - $jog_h}] \
         [expr {$branch + $side * $branch_w / 2.0}] [expr {$bank_top + 0.8}]
-    vwire metal5 $branch [expr {$bank_top - 5.2}] $top_y $branch_w
-    vwire metal5 $x [expr {$var_y - 17.8}] $top_y $trunk_w
+    vwire metal5 $branch [expr {$bank_top + 0.8 - $jog_h}] $top_y $branch_w
+    vwire metal5 [expr {$side * $trunk_x}] [expr {$var_y - 17.8}] $top_y $trunk_w
 }
 vwire metal4 $vreg_x -6.0 [expr {$tie_y + 0.25}] 0.6
 vwire metal4 $vmid_x -17.3 140.0 0.6

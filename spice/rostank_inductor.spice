@@ -50,15 +50,24 @@ cedge_n   tankn  vss     3.85f
 .ends rostank_coil_leads
 
 * Bank trunk inside the cell, from the coil tap at the top edge to the
-* bank's middle (the unit of bit 0), whose capacitance the extraction holds
-*   branch   70.7 um of 6 um metal5 at 45 um     Ls 49.49  M  9.68  loop 79.6 pH
-*   jog      15.3 um of 6 um metal5              Ls  6.28           loop 12.6 pH
-*   trunk    85.6 um of 8 um metal5 at 14.4 um   Ls 59.02  M 28.02  loop 62.0 pH
-*   sum      loop 154.2 pH, 77.1 pH each side
-*   R        0.713 Ohm DC, 1.066 Ohm at 4.5 GHz each side
+* bank's middle (the unit of bit 0), whose capacitance the extraction
+* holds. Along the bank the trunk is 12 um of metal5 over 9 um of metal4
+* (0.047 Ohm/sq, 0.8 um thick, skin factor 1.30 at 4.5 GHz), joined by a
+* via4 bar in every gap between units. The pair counts as one bar 2.61 um
+* thick, from the bottom of metal4 to the top of metal5 in the kit's Magic
+* technology file, and its resistance as the two layers in parallel.
+*   branch   73.1 um of 12 um metal5 at 51 um    Ls 43.06  M  9.29  loop 67.5 pH
+*   jog      16.3 um of 10 um metal5             Ls  5.61           loop 11.2 pH
+*   trunk    82.4 um of 12 um metal5 and 9 um
+*            metal4 at 18.4 um                   Ls 48.82  M 23.13  loop 51.4 pH
+*   sum      loop 130.1 pH, 65.1 pH each side
+*   R        branch 0.259, jog 0.069, trunk 0.192 Ohm at 4.5 GHz,
+*            0.355 Ohm DC and 0.521 Ohm at 4.5 GHz each side
+* The first trunk, 8 um of metal5 alone with a 6 um branch, gave 77.1 pH
+* and 1.066 Ohm a side, and its loss nearly stopped the core at code 11.
 .subckt rostank_trunk tankp tankn bankp bankn
-ltrunk_p  tankp  trunkp  77.1p
-rtrunk_p  trunkp bankp   1.066
-ltrunk_n  tankn  trunkn  77.1p
-rtrunk_n  trunkn bankn   1.066
+ltrunk_p  tankp  trunkp  65.1p
+rtrunk_p  trunkp bankp   0.521
+ltrunk_n  tankn  trunkn  65.1p
+rtrunk_n  trunkn bankn   0.521
 .ends rostank_trunk
