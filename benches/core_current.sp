@@ -15,7 +15,8 @@
 * The VCO is assembled here from its three children's schematics as in
 * rostank_vco, so that 0 V meters can sit in the core's own leads. The vreg
 * meter carries the core's current alone, not the bank's and varactor's
-* dividers, and the tank meters give the core's admittance.
+* dividers, and the tank meters give the core's admittance. The bank hangs
+* on the trunk estimate and the coil on its leads, as in the drawn core.
 .subckt rostank_metered vdd vss vref ibias pd code3 code2 code1 code0 vtune
 + out2p out2n out2qp out2qn
 xbias     vdd vss ibias pd ibias_ldo ibias_core ibias_cml rostank_bias
@@ -24,12 +25,14 @@ vmeter    vreg vreg_core 0
 vcorep    tankp tankp_core 0
 vcoren    tankn tankn_core 0
 xcore     vreg_core vss ibias_core tankp_core tankn_core rostank_core
-xbank     vreg vss tankp tankn code3 code2 code1 code0 rostank_bank
+xbank     vreg vss bankp bankn code3 code2 code1 code0 rostank_bank
 xvaractor vreg vss tankp tankn vtune rostank_varactor
 cwirep    tankp vss   130f
 cwiren    tankn vss   130f
 cwirepn   tankp tankn 5f
-xinductor tankp tankn rostank_inductor
+xinductor coilp coiln rostank_inductor
+xleads    coilp coiln tankp tankn vss rostank_coil_leads
+xtrunk    tankp tankn bankp bankn rostank_trunk
 xcml      vdd vss vreg ibias_cml pd tankp tankn out2p out2n out2qp out2qn
 + rostank_cml_div2
 cinputp   out2p vss 7f
