@@ -10,8 +10,11 @@ let vregulated = v(xdut.vreg)
 * The reference swing is the largest of the settled points, never the
 * first point's, because the first point of several benches is code 11 at
 * 0.2 V, where a tank that barely starts would set a reference it meets
-* itself. The floor, 0.1 V of differential amplitude, lies far above the
-* 1 mV that the start-up noise leaves in a dead tank.
+* itself. A point counts from a quarter of it. A working code 11 swings
+* 0.4 times code 0 at ss and 85 C, where the bank's loss limits it, and the
+* tank that nearly stopped there swung 0.16 times. The floor, 0.1 V of
+* differential amplitude, lies far above the 1 mV that the start-up noise
+* leaves in a dead tank.
 let swing_floor = 0.1
 
 * frequency, swing and drift of each point, judged on drift alone
@@ -45,13 +48,13 @@ end
 let swing_settled = swing_reference
 echo "settled swing: $&swing_settled V"
 
-* a point counts at half the reference swing and above the floor
+* a point counts from a quarter of the reference and above the floor
 let ncounted = 0
 let kpoint = 0
 while kpoint < npoints
   let counted = 0
   let sk = swing_v[kpoint]
-  if (held_v[kpoint] = 1) & (sk >= swing_settled/2) & (sk >= swing_floor)
+  if (held_v[kpoint] = 1) & (sk >= swing_settled/4) & (sk >= swing_floor)
     let counted = 1
   else
     let f_mhz[kpoint] = -1e-6

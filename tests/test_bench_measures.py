@@ -163,8 +163,8 @@ def test_points_all_strong(tmp_path):
 
 @pytest.mark.parametrize("order", ["collapsed_first", "collapsed_last"])
 def test_points_collapsed_swing_does_not_count(tmp_path, order):
-    # a tank at a quarter of the strong swing, as a barely started code 11
-    amplitudes = [0.2, 0.8, 0.8] if order == "collapsed_first" else [0.8, 0.8, 0.2]
+    # a tank at 0.19 of the strong swing, as a barely started code 11
+    amplitudes = [0.15, 0.8, 0.8] if order == "collapsed_first" else [0.8, 0.8, 0.15]
     collapsed = "f0" if order == "collapsed_first" else "f2"
     figures = run_points(tmp_path, amplitudes)
     assert figures["swing_settled"] == pytest.approx(0.8, rel=0.01)
@@ -174,8 +174,9 @@ def test_points_collapsed_swing_does_not_count(tmp_path, order):
 
 
 def test_points_reference_is_the_largest(tmp_path):
-    # 0.5 against 0.9: a 0.45 reference would pass the first point
-    figures = run_points(tmp_path, [0.43, 0.5, 0.9])
+    # a quarter of 0.9 is 0.225: half of it would drop both weak points,
+    # and the first point as reference would keep both
+    figures = run_points(tmp_path, [0.21, 0.24, 0.9])
     assert figures["swing_settled"] == pytest.approx(0.9, rel=0.01)
     assert figures["ncounted"] == 2
     assert figures["f0"] < 0

@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 3620 510 0 1 {name=l53 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3580 480 0 0 {name=l54 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 3620 480 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {W 20 L 0.5: cascode unit} 3730 470 0 0 0.2 0.2 {}
-T {outputs, one unit to the regulator, fifteen to the core, two to the divider} -60 610 0 0 0.3 0.3 {}
+T {outputs, one unit to the regulator, twenty-one to the core, two to the divider} -60 610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MPLDOA
 W=40
 L=1
@@ -270,15 +270,15 @@ C {devices/lab_pin.sym} 880 720 0 0 {name=l62 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {W 20 L 0.5: cascode, keeps the current flat with vdd} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPCOREA
-W=600
+W=840
 L=1
-nf=15
+nf=21
 mult=1
-ad=92.8
-pd=644.64
-as=92.8
-ps=644.64
-nrd=0.000483 nrs=0.000483
+ad=127.6
+pd=886.38
+as=127.6
+ps=886.38
+nrd=0.000345 nrs=0.000345
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -286,17 +286,17 @@ C {devices/lab_pin.sym} 1820 690 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l65 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1780 720 0 0 {name=l66 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 720 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {W 600 L 1: fifteen mirror units, 150 uA keeps the core's balanced 2.3 mA} 1930 710 0 0 0.2 0.2 {}
+T {W 840 L 1: twenty-one mirror units, 210 uA, so the core's loop gain at code 11 covers the bank trunk's loss} 1930 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 720 0 0 {name=MCCOREA
-W=300
+W=420
 L=0.5
-nf=15
+nf=21
 mult=1
-ad=46.4
-pd=324.64
-as=46.4
-ps=324.64
-nrd=0.000967 nrs=0.000967
+ad=63.8
+pd=446.38
+as=63.8
+ps=446.38
+nrd=0.00069 nrs=0.00069
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 2720 690 0 1 {name=l68 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 2720 750 0 1 {name=l69 sig_type=std_logic lab=ibias_core}
 C {devices/lab_pin.sym} 2680 720 0 0 {name=l70 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 2720 720 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {W 300 L 0.5: fifteen cascode units, keeps the current flat with vdd} 2830 710 0 0 0.2 0.2 {}
+T {W 420 L 0.5: twenty-one cascode units, keeps the current flat with vdd} 2830 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 720 0 0 {name=MPCMLA
 W=40
 L=1
@@ -514,7 +514,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1440 0 0 {name=CKP
 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1410 0 1 {name=l118 sig_type=std_logic lab=pdd}
 C {devices/lab_pin.sym} 2700 1470 0 1 {name=l119 sig_type=std_logic lab=pb}
-T {44 x 44: pdd falling pulls pb most of the way to its level past twenty mirror units of gate, 20 uA alone takes 130 ns} 2830 1430 0 0 0.2 0.2 {}
+T {44 x 44: pdd falling pulls pb most of the way to its level past twenty-six mirror units of gate, 20 uA alone takes about 170 ns} 2830 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1440 0 0 {name=CKV
 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 1410 0 1 {name=l120 sig_type=std_logic lab=pdd}

@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l32 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l33 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {W 4 L 0.15: one finger of the pair's, 150 uA, pair devices ten times it, sized for matching} 130 470 0 0 0.2 0.2 {}
+T {W 4 L 0.15: one finger of the pair's, 210 uA, pair devices ten times it, sized for matching} 130 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 480 0 0 {name=CD
 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 450 0 1 {name=l36 sig_type=std_logic lab=ibias}
