@@ -11,10 +11,9 @@ let vregulated = v(xdut.vreg)
 * first point's, because the first point of several benches is code 11 at
 * 0.2 V, where a tank that barely starts would set a reference it meets
 * itself. A point counts from a quarter of it. A working code 11 swings
-* 0.4 times code 0 at ss and 85 C, where the bank's loss limits it, and the
-* tank that nearly stopped there swung 0.16 times. The floor, 0.1 V of
-* differential amplitude, lies far above the 1 mV that the start-up noise
-* leaves in a dead tank.
+* 0.4 times code 0 at ss and 85 C, and a tank that nearly stopped there
+* swung 0.16 times. The floor, 0.1 V of differential amplitude, lies far
+* above the 1 mV that the start-up noise leaves in a dead tank.
 let swing_floor = 0.1
 
 * frequency, swing and drift of each point, judged on drift alone
