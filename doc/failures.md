@@ -148,3 +148,33 @@ schematic unless an entry says otherwise.
 | Tank balance at 0.90 %, and 1.17 % with the layout fault applied, so the fault's build failed before LVS | The source strap ran beside tankp only, each pair's A gate bus lay nearer the device on both sides, and the vss rail alone ran down over the nfet pair. | Source strap between the drain straps, gate buses alternated top and bottom, both rails over both pairs. The balance is -0.15 %, and 0.08 % with the fault. |
 | span_high fell to 4994.2 MHz at ss_cold and 85 C (at least 4990), and the low edge to 3210.8 MHz at ff_hot and 85 C, once the leads and the bank trunk were in the netlist (1.78 nH, 4 um leads) | The leads added 45.5 pH and 1.06 Ohm in series with the coil, and the trunk 171.6 pH and 3.06 Ohm in series with the bank. The edges fell by 3.0 and 3.8 %. | The coil is 1.66 nH at Q 10. |
 | At 1.66 nH the core did not start at code 11 and 0.2 V at ss and 85 C (50 uV after 200 ns), and the edges bench printed 4677.0 MHz as the low edge | The series loss of the 4 um leads and of the trunk lowered the tank's parallel resistance at code 11 by about a quarter, below what the core's gain covers there. The bench took the silent first point as its reference swing, so every point counted. | The leads are specified 12 um wide (0.18 Ohm a side), the bank trunk is 8 um and its branch 6 um wide (1.07 Ohm a side). The core starts, but its code 11 swing at ss and 85 C is 0.38 V peak to peak at 200 ns, against 1.36 V in the same run of the design before the leads and trunk were modelled. Not mended further. The bench's reference swing is not mended either. |
+
+## 13 Start-up margin at code 11
+
+With the 1.66 nH coil and the first bank trunk (8 um of metal5 alone, 1.066 Ohm a side), the tank at code 11 and 0.2 V, ss and 85 C settled to 0.38 V peak to peak. The frequency benches did not notice, because they took the first point's swing, code 11 at 0.2 V, as the reference that every point had to reach by half.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The edges bench printed both edges at ss and 85 C with code 11 at 0.38 V peak to peak against 2.62 V at code 0 | The reference swing came from the first point, the weakest of the run. | The reference is the largest swing of any settled point, and a point counts from a quarter of it and from 0.1 V of differential amplitude. The same run then counts 2 of 4 points and prints no edge. |
+| The code 11 loop gain at ss and 85 C was 1.03, and 1.06 with fast transistors and high capacitors | The trunk's series resistance sits in series with the whole bank, which holds most of the tank's capacitance at code 11. | The trunk is strapped and widened, and the core current raised, as recorded below. |
+
+Each attempt was run with the edges bench at ss_cold and 85 C on the extracted core, and the loop gain with the core current bench (schematic with the trunk and lead estimates) at ss_cold and 85 C. The table gives the figures at code 11 and 0.2 V.
+
+| Attempt | Trunk, each side | Core bias | Swing, peak to peak | Loop gain | Code 0 at 1.2 V |
+|---|---|---|---|---|---|
+| 0, as found | 77.1 pH, 1.066 Ohm | 150 uA | 0.38 V | 1.03 | 5179.4 MHz |
+| 1, metal4 under the trunk, trunk and branch 12 um wide | 65.1 pH, 0.521 Ohm | 150 uA | 0.84 V | 1.12 | 5159.7 MHz |
+| 2, attempt 1 with 21 mirror units to the core | 65.1 pH, 0.521 Ohm | 210 uA | 1.05 V | 1.25 | 5150.0 MHz |
+| 3, attempt 1 with 25 mirror units to the core | 65.1 pH, 0.521 Ohm | 250 uA | 1.09 V | not run | 5144.3 MHz |
+
+Attempt 2 was kept. Attempt 3 raised the swing by only 4 % for another 19 % of current and lowered the high edge. A feed into the bank's middle was not drawn, because the path from the coil tap to the middle stays as long, and the estimate lumps the bank there.
+
+The table gives the code 11 loop gain at each corner before and after.
+
+| Corner | Attempt 0 | Attempt 2 |
+|---|---|---|
+| tt | 1.27 | 1.55 |
+| ss_cold, -40 C | 1.25 | 1.51 |
+| ss_cold, 85 C | 1.03 | 1.25 |
+| ff_hot | 1.30 | 1.58 |
+| Fast transistors, high resistors and capacitors, 85 C, 1.98 V | 1.06 | 1.30 |
