@@ -52,8 +52,8 @@ cedge_n   tankn  vss     3.85f
 * Bank trunk inside the cell, from the coil tap at the top edge to the
 * bank's middle (the unit of bit 0), whose capacitance the extraction
 * holds. Along the bank the trunk is 12 um of metal5 over 9 um of metal4
-* (0.047 Ohm/sq, 0.8 um thick, skin factor 1.30 at 4.5 GHz), joined by a
-* via4 bar in every gap between units. The pair counts as one bar 2.61 um
+* (0.047 Ohm/sq and 0.8 um thick in the kit's technology LEF, skin factor
+* 1.30 at 4.5 GHz), joined by a via4 bar in every gap between units. The pair counts as one bar 2.61 um
 * thick, from the bottom of metal4 to the top of metal5 in the kit's Magic
 * technology file, and its resistance as the two layers in parallel.
 *   branch   73.1 um of 12 um metal5 at 51 um    Ls 43.06  M  9.29  loop 67.5 pH
