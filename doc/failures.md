@@ -194,3 +194,33 @@ The rows device_stress and device_stress_cold_high_supply are not met. The table
 | 5: as 2, with MS5 at W 0.42 L 1 to slow x at release | not run | not run | the loop bench found no crossing at ss_cold, so the regulator left regulation |
 
 Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 2, so that every locked row stays met.
+
+## 15 Start-up margin at code 11
+
+With the 1.66 nH coil and the first bank trunk (8 um of metal5 alone, 1.066 Ohm a side), the tank at code 11 and 0.2 V, ss and 85 C settled to 0.38 V peak to peak. The frequency benches did not notice, because they took the first point's swing, code 11 at 0.2 V, as the reference that every point had to reach by half.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The edges bench printed both edges at ss and 85 C with code 11 at 0.38 V peak to peak against 2.62 V at code 0 | The reference swing came from the first point, the weakest of the run. | The reference is the largest swing of any settled point, and a point counts from a quarter of it and from 0.1 V of differential amplitude. The same run then counts 2 of 4 points and prints no edge. |
+| The code 11 loop gain at ss and 85 C was 1.03, and 1.06 with fast transistors and high capacitors | The trunk's series resistance sits in series with the whole bank, which holds most of the tank's capacitance at code 11. | The trunk is strapped and widened, and the core current raised, as recorded below. |
+
+Each attempt was run with the edges bench at ss_cold and 85 C on the extracted core, and the loop gain with the core current bench (schematic with the trunk and lead estimates) at ss_cold and 85 C. The table gives the figures at code 11 and 0.2 V.
+
+| Attempt | Trunk, each side | Core bias | Swing, peak to peak | Loop gain | Code 0 at 1.2 V |
+|---|---|---|---|---|---|
+| 0, as found | 77.1 pH, 1.066 Ohm | 150 uA | 0.38 V | 1.03 | 5179.4 MHz |
+| 1, metal4 under the trunk, trunk and branch 12 um wide | 65.1 pH, 0.521 Ohm | 150 uA | 0.84 V | 1.12 | 5159.7 MHz |
+| 2, attempt 1 with 21 mirror units to the core | 65.1 pH, 0.521 Ohm | 210 uA | 1.05 V | 1.25 | 5150.0 MHz |
+| 3, attempt 1 with 25 mirror units to the core | 65.1 pH, 0.521 Ohm | 250 uA | 1.09 V | not run | 5144.3 MHz |
+
+Attempt 2 was kept. Attempt 3 raised the swing by only 4 % for another 19 % of current and lowered the high edge. A feed into the bank's middle was not drawn, because the path from the coil tap to the middle stays as long, and the estimate lumps the bank there.
+
+The table gives the code 11 loop gain at each corner before and after.
+
+| Corner | Attempt 0 | Attempt 2 |
+|---|---|---|
+| tt | 1.27 | 1.55 |
+| ss_cold, -40 C | 1.25 | 1.51 |
+| ss_cold, 85 C | 1.03 | 1.25 |
+| ff_hot | 1.30 | 1.58 |
+| Fast transistors, high resistors and capacitors, 85 C, 1.98 V | 1.06 | 1.30 |
