@@ -91,10 +91,11 @@ bank-unit: netlist $(NETLIST)/rostank_bank.leaf.spice
 # band table copied into the committed files. The copy checks the runs'
 # own outputs, so a failed row of the run does not stop it, and the rows
 # that compare the committed tables only hold once it is done.
-MODEL_RUN := build/model_tables
+MODEL_RUN  := build/model_tables
+MODEL_JOBS ?= 2
 
 model-tables: netlist extract
-	-signoff sim signoff/rostank.toml model push --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RUN)
+	-signoff sim signoff/rostank.toml model push --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) --out $(MODEL_RUN)
 	$(PYTHON) scripts/model_bench.py install $(MODEL_RUN)
 
 test:

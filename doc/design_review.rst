@@ -259,3 +259,156 @@ costs.
      - medium
      - span_high runs at -40 and 85 C at every corner.
      - span in signoff/rostank_vco.toml
+
+2 Review of the built IP
+========================
+
+Once every row of the specification was met, the built IP was reviewed
+again: its schematics, layout script, extraction, model, logic and benches
+were read, and short runs outside CI made each failing case below. R28 to
+R36 are faults that no row read, and R37 to R41 came from a reading of the
+plan for fixing them against the measured costs. The table keeps each
+finding as for section 1. Figures in the Fix column come from design runs
+of the named benches with the drawn core extracted, unless they name a CI
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The core's 2.3 mA reached the pairs through about 290 um of 0.6 um
+       metal4 and 0.6 to 0.8 um metal2 with single via stacks, about 34 Ohm
+       out and 37 Ohm back by hand, with no local vreg decoupling.
+     - high
+     - vreg and vss leave the top edge as 5.6 um metal4 rails with via
+       arrays (26 via3 and 42 to 72 via2 cuts), sized for 4 mA with an
+       electromigration margin of at least 2 from the kit's technology LEF,
+       for 1.8 and 2.3 mV of drop. Two MOS capacitors of 2.64 pF decouple
+       vreg beside the pairs.
+     - the arithmetic beside each rail in layout/rostank_vco.tcl; DRC and
+       LVS of rostank_vco
+   * - R29
+     - Only the nfet pair's ring reached vss. The switches, drivers, bias
+       diode and resistor wells floated in metal about 200 um from a tied
+       tap.
+     - high
+     - Every device's ring is wired to vss or vreg, and the script writes
+       no GDS while a MOS device lacks its tie. A tied p+ guard ring runs
+       round the cell. The poly resistors are drawn without rings, which
+       res_high_po does not need.
+     - DRC and LVS of rostank_vco; the tie check in the layout script
+   * - R30
+     - Every bank unit was drawn the same way round, so tankp carried about
+       50 fF more than tankn at code 0.
+     - medium
+     - The switches alternate in orientation within each bit, and the
+       pairs' straps and gate buses were rearranged. `make extract` prints
+       the capacitance of each tank side and of the nodes behind its MIM
+       capacitors, and fails above 1 %. The sides differ by 0.03 %, the
+       nodes behind them by 0.20 %.
+     - scripts/tank_balance.py in `make extract`, with its tests
+   * - R31
+     - No netlist held the leads' and trunk's inductance, about 50 pH in
+       series with the coil and up to 165 um of trunk behind the bank.
+     - high
+     - Grover's bar formulas give 33.8 pH of loop and 0.18 Ohm a side for
+       12 um leads, and 130 pH with 0.52 Ohm a side for the bank's own
+       trunk, strapped in metal4 under metal5 (rostank_coil_leads and
+       rostank_trunk). The estimate first stopped the core at code 11, ss
+       and 85 C, so the trunk was widened and strapped and the core's bias
+       went from 150 to 210 uA, which brought the swing there from 0.38 to
+       1.05 V peak to peak. The coil went to 1.66 nH, and the tightest
+       tuning margin is 3.1 %. The frequency benches now judge each point
+       against the largest settled swing.
+     - tune, edges, span and the core current bench with the estimate in
+       place
+   * - R32
+     - Power-down entry drove pb of the bias block to 2.18 V at ff_hot, and
+       no bench entered power-down from oscillation.
+     - high
+     - The bias block's power-down edges into power-down are slow, its
+       cascode switch is removed, and its mirror nodes are held at vss in
+       power-down. The pdentry bench enters and leaves power-down from
+       oscillation and prints the worst device's excess over the pins'
+       supply. STRESS_RESULT
+     - device_stress and device_stress_cold_high_supply
+   * - R33
+     - The loop bench left the input device's gate off its break point, so
+       it overstated the phase margin by about 10 degrees.
+     - medium
+     - Middlebrook's double injection with the gate on the tap. With the
+       drawn core's decoupling the gain margin at ff_hot and 0.5 mA fell to
+       9.2 dB, so the outer Miller capacitor went from three units to five:
+       phase margin 74.5 to 76.3 degrees, gain margin 13.6 to 19.1 dB.
+       The datasheet gives a load step of 0.5 to 8 mA.
+     - loop (phase_margin, gain_margin); loadstep
+   * - R34
+     - Rejection was read at 1 MHz only, and vreg follows vdd at -0.8 dB at
+       30 MHz.
+     - high
+     - The whole bench reads 10 and 30 MHz ripple with the core
+       oscillating. The rows psrr_10mhz and psrr_30mhz are not met
+       (PSRR_RESULT). Three regulator redesigns with 330 pF of MOS
+       decoupling were tried, and the first met both rows but moved vreg
+       2.25 mV for a 50 mV supply step, about 14 MHz/V of pushing, so none
+       was kept (doc/failures.md section 14). The vregsens bench gives
+       -305.6 MHz/V at tt.
+     - whole (psrr_10mhz, psrr_30mhz), pending with the attempts
+   * - R35
+     - The model's supply term was read 50 ns after a tuning step, and its
+       temperature term was one ratio for every code.
+     - medium
+     - The temperature term moves the fixed, bank and varactor
+       capacitances and the swing, fitted on five points at the far
+       temperature. The supply term is the push bench's settled pushing,
+       installed by `make model-tables`.
+     - model_temperature and model_supply at every corner
+   * - R36
+     - The band-select logic's offsets come from a calibration that the IP
+       does not hold.
+     - medium
+     - Not built yet. A calibration mode that counts a divided VCO clock
+       against the 6 MHz reference and writes the offsets is planned.
+     - not yet covered
+   * - R37
+     - The fixes as first written would take CI to about 4.6 core-hours.
+     - high
+     - The model's fault moved to the model_temperature bench (five
+       points, about 70 s a run instead of about 380), and the supply term
+       to the push bench.
+     - README bench table from the final CI run
+   * - R38
+     - A 0.5 % row cannot see the model's supply term, because the whole
+       supply range moves the frequency by under 0.02 %.
+     - medium
+     - The push bench runs the committed table's model at its own setting
+       in Icarus and prints both pushings. model_supply holds them within
+       0.5 MHz/V.
+     - push (model_supply) at every corner
+   * - R39
+     - An absolute stress limit of 1.98 V would pass or fail on the
+       solver's tolerance at ff_hot.
+     - medium
+     - device_stress is the excess over the pins' vdd less vss at each
+       instant, at most 50 mV.
+     - device_stress at every corner
+   * - R40
+     - The loop bench's vreg load would stay at 2 pF as decoupling grew.
+     - medium
+     - The loop bench loads vreg with the extracted rostank_vco, its
+       decoupling included, and a current sink.
+     - loop at every corner
+   * - R41
+     - Rails sized for 3 mA would be redrawn for the highest current
+       setting.
+     - medium
+     - The rails are sized for 4 mA. With the core at 210 uA of bias the
+       balanced core current is at most 3.46 mA (fast transistors, high R
+       and C).
+     - the layout script's arithmetic

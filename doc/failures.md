@@ -171,6 +171,7 @@ Figures in this section come from design runs of the benches named in each entry
 | With the first regulator back in place, vreg fell to -0.10 V at every release (ss_cold), 103 mV beyond the supply across the pass device | n1, parked at vss, turns M5 fully on at release, so x jumps to 1.2 V and M7 drops the pass gate by 0.9 V within 2 ns. The inner Miller capacitor and the pass device's gate-drain capacitance carry vreg below vss before the pass current arrives. | Open (see the attempts below). A 0.5 pF kick capacitor from pd to the pass gate made it worse (184 mV), because the falling gate pulled the pd pin below vss through its 1 kOhm. |
 | Rejection 15.1 dB at 10 MHz and 0.6 dB at 30 MHz (.ac, tt, 2.5 mA), unchanged by 200 pF of decoupling | The inner Miller capacitor holds the pass gate to vreg, so the gate does not follow vdd, and the nested Miller loop cannot take a large output capacitor | Open. Three redesigns were tried (below), and none kept every locked row, so the regulator stays as it was with CB added. |
 | Two-path regulator, first cut: 19 dB of rejection gain at 10 MHz (.ac, tt) | The bias line from the bias block carries vdd ripple above 1 MHz (3.7 dB below vdd at 10 MHz), because its kick capacitors hold the pfet gate line to vss, and the fast pair's tails took their current from it | Resistor tails, switched by pdb, and a pfet mirror on the fast pair so that the tails' common current cancels at the pass gate |
+| gain_margin 9.2 dB at ff_hot and 0.5 mA (at least 10), once the loop bench carried the redrawn core's 2.64 pF of decoupling (loop bench) | The decoupling lowered the output pole onto the phase crossover near 81 MHz, as expected when the core's decoupling grows | The outer Miller capacitor went from three to five 10 x 10 units. The crossover fell from 23 to 13.7 MHz, the gain margin rose to 13.6 dB at ff_hot, and rejection at 1 MHz fell from 27.8 to 23.3 dB at tt. |
 | A start-up pull-down on the pass gate (W 4) drew about 100 mA at release and left its own gate 100 mV above the sagging pin (pdentry, ss_cold at 1.98 V) | The pass device opened fully into 330 pF | W 1 L 1 |
 
 The rows psrr_10mhz and psrr_30mhz are not met. Three redesigns of the regulator were tried, each with the pass device kept, 330 pF of MOS decoupling on vreg (four nfet_01v8 of W 1000 L 10), a fast degenerated pair driving the pass gate against 2 kOhm to vdd, and a slow integrating pair that sets the pass gate's DC level. The table gives each attempt and its figures. The whole-bench figures are at tt, ss_cold and ff_hot, and the .ac figures are from a design deck at 2.5 mA with the core's bias off.
@@ -192,8 +193,13 @@ The rows device_stress and device_stress_cold_high_supply are not met. The table
 | 3: as 2, with a 0.5 pF kick capacitor from pd to the pass gate | 184.5 mV | 165.8 mV | the pd inverters, pd pulled below vss at release |
 | 4: as 2, without the core bias kick CKC | 105.0 mV | 110.2 mV | the pass device, vreg below vss at release |
 | 5: as 2, with MS5 at W 0.42 L 1 to slow x at release | not run | not run | the loop bench found no crossing at ss_cold, so the regulator left regulation |
+| 6: as 2, with the drawn core's 2.64 pF of decoupling on vreg and the outer Miller capacitor at five units | 94.2 mV | 99.3 mV | the pass device, vreg 94 mV below vss at release |
+| 7: as 6, with a 0.65 pF MIM capacitor from a pd inverter (W 2 pfet) to vreg | 66.9 mV | not read | the inverter's output, lifted above vdd as vreg rises through the capacitor; vreg itself fell only 44 mV below vss |
+| 8: as 7, with the inverter's pfet at W 6 | 187.9 mV | not read | the same node, 188 mV above vdd, because the earlier kick left it at vdd as vreg rose 0.45 V in a nanosecond |
+| 9: as 7, with 0.3 pF and the inverter's pfet at W 12 | 66.1 mV (tt 82.3, ff_hot 100.2 mV) | 74.3 mV | the same node against pd |
+| 10: as 6, with 7.5 pF of MOS decoupling in the regulator instead of the kick | not run | not run | the loop bench's gain margin at ff_hot and 0.5 mA fell to 9.97 dB (at least 10) |
 
-Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 2, so that every locked row stays met.
+Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 6, so that every locked row stays met. Attempts 6 to 10 ran on the redrawn core at ss_cold unless the table names another corner.
 
 ## 15 Start-up margin at code 11
 
