@@ -227,33 +227,51 @@ module logic_tb;
   // Frequency calibration
   // ------------------------------------------------------------------
 
-  // per band, the code that places the middle channel closest to 0.7 V,
-  // less the table's code for that channel
+  // Per band, the offset with which every channel of the band is reached,
+  // and of those the one that places the middle channel closest to 0.7 V.
+  // A calibration of the middle channel alone left the lowest channels of
+  // the 2.4 GHz band a code too low at ff_hot.
   task automatic calibrate(input string corner);
-    int  best_code, table_code;
+    int  best_offset, table_code, setting;
     real vtune, best_vtune;
+    bit  found, covers;
     for (int which = 0; which < 3; which++) begin
-      best_code  = -1;
-      best_vtune = 0.0;
-      for (int setting = 0; setting <= LAST_CODE; setting++) begin
-        tuning_voltage(setting, channel_hz(band_middle[which]), vtune);
-        if (vtune < 0.0)
+      found       = 1'b0;
+      best_offset = 0;
+      best_vtune  = 0.0;
+      table_code  = band_entry(band_middle[which][4:0]) >> 8;
+      for (int trial = -LAST_CODE; trial <= LAST_CODE; trial++) begin
+        covers = 1'b1;
+        for (int k = 0; k < CHANNELS; k++) begin
+          if (band_of(k) != which || !covers)
+            continue;
+          setting = (band_entry(k[4:0]) >> 8) + trial;
+          if (setting < 0 || setting > LAST_CODE) begin
+            covers = 1'b0;
+            continue;
+          end
+          tuning_voltage(setting, channel_hz(k), vtune);
+          if (vtune < 0.0)
+            covers = 1'b0;
+        end
+        if (!covers)
           continue;
-        if (best_code < 0 || (vtune - VTUNE_CENTRE) ** 2 < (best_vtune - VTUNE_CENTRE) ** 2) begin
-          best_code  = setting;
-          best_vtune = vtune;
+        tuning_voltage(table_code + trial, channel_hz(band_middle[which]), vtune);
+        if (!found || (vtune - VTUNE_CENTRE) ** 2 < (best_vtune - VTUNE_CENTRE) ** 2) begin
+          found       = 1'b1;
+          best_offset = trial;
+          best_vtune  = vtune;
         end
       end
-      table_code = band_entry(band_middle[which][4:0]) >> 8;
-      if (best_code < 0) begin
+      if (!found) begin
         failures++;
-        $display("FAIL %s band %0d: no code reaches channel %0d", corner, which, band_middle[which]);
+        $display("FAIL %s band %0d: no offset reaches every channel of the band", corner, which);
         calibrated[which] = 0;
       end else begin
-        calibrated[which] = best_code - table_code;
+        calibrated[which] = best_offset;
       end
       $display("calibration %s band %0d code %0d vtune %.3f offset %0d",
-               corner, which, best_code, best_vtune, calibrated[which]);
+               corner, which, table_code + calibrated[which], best_vtune, calibrated[which]);
     end
   endtask
 

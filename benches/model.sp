@@ -30,8 +30,8 @@ let dwell       = 40n
 let unit_dwell  = 8n
 let vtune_dwell = 80n
 
-compose point_code values 0 0 0 0 0 1 1 1 1 1 2 2 2 2 2 3 3 4 4 4 4 4 5 5 6 6 7 7 9 9 10 10 11 11 8 8 8 8 8
-compose point_vtune values 0.2 0.45 0.7 0.95 1.2 1.2 0.95 0.7 0.45 0.2 0.2 0.45 0.7 0.95 1.2 0.95 0.45 0.2 0.45 0.7 0.95 1.2 0.95 0.45 0.45 0.95 0.95 0.45 0.45 0.95 0.95 0.45 0.45 0.95 1.2 0.95 0.7 0.45 0.2
+compose point_code values 0 0 0 0 0 1 1 1 1 1 2 2 2 2 2 3 3 4 4 4 4 4 5 5 6 6 7 7 9 9 10 10 11 11 11 8 8 8 8 8
+compose point_vtune values 0.2 0.45 0.7 0.95 1.2 1.2 0.95 0.7 0.45 0.2 0.2 0.45 0.7 0.95 1.2 0.95 0.45 0.2 0.45 0.7 0.95 1.2 0.95 0.45 0.45 0.95 0.95 0.45 0.45 0.95 0.95 0.45 0.45 0.2 0.95 1.2 0.95 0.7 0.45 0.2
 let npoints = length(point_code)
 let point_time = vector(npoints)
 let point_time[0] = 200n

@@ -25,12 +25,12 @@ let dwell       = 40n
 let unit_dwell  = 8n
 let vtune_dwell = 80n
 
-* The comparison set settles on code 1, because a point counts only with
-* half the settled swing, and code 11 at 0.2 V swings half as much as
-* code 0 at 1.2 V at 85 C.
+* The comparison set settles on code 1 at 0.7 V, a middle setting, and
+* holds code 11 at 0.2 V, which swings 0.4 times code 0 at 1.2 V at 85 C,
+* among its points.
 if point_set = 0
-  compose point_code  values 0   0   0   8   8
-  compose point_vtune values 1.2 0.7 0.2 0.2 0.7
+  compose point_code  values 0   0   0   8   8   11
+  compose point_vtune values 1.2 0.7 0.2 0.2 0.7 0.7
 else
   compose point_code  values 1   3    6    11  10
   compose point_vtune values 0.7 0.45 0.95 0.2 0.45

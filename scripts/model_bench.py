@@ -33,8 +33,8 @@ BAND_TABLE = os.path.join(ROOT, "rtl", "rostank_band_table.svh")
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURE_RANGE = (-40.0, 85.0)
-MAIN_POINTS = 39
-FAR_FIT_POINTS = 5
+MAIN_POINTS = 40
+FAR_FIT_POINTS = 6
 FAR_CHECK_POINTS = 5
 CODES = 12
 CURVE_POINTS = 21

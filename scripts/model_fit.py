@@ -25,6 +25,9 @@ from name_value import read_pairs  # noqa: E402
 
 FIT_CODES = (0, 1, 2, 4, 8)
 FIT_TUNES = (0.2, 0.7, 1.2)
+# the heaviest bank at the low tuning end, where the varactor's tail meets
+# the smallest swing, which the single bits alone left 0.65 % high at ss_cold
+FIT_EXTRA = ((11, 0.2),)
 COMPARE_TUNES = (0.45, 0.95)
 TUNE_MIDDLE = 0.7
 
@@ -324,15 +327,16 @@ def read_terms(path, names):
 
 def fit_settings(points):
     """The fit points by (code, vtune); each must be there exactly once."""
+    wanted = [(code, tune) for code in FIT_CODES for tune in FIT_TUNES] + list(FIT_EXTRA)
     found = {}
     for point in points:
         key = (point["code"], round(point["vtune"], 3))
-        if key[0] in FIT_CODES and key[1] in FIT_TUNES and key not in found:
+        if key in wanted and key not in found:
             found[key] = point
-    missing = [(code, tune) for code in FIT_CODES for tune in FIT_TUNES if (code, tune) not in found]
+    missing = [key for key in wanted if key not in found]
     if missing:
         raise FitError(f"fit points missing: {missing}")
-    return [found[(code, tune)] for code in FIT_CODES for tune in FIT_TUNES]
+    return [found[key] for key in wanted]
 
 
 def fit_swing(fit_points):

@@ -23,11 +23,11 @@ KNOWN = model_fit.read_table(os.path.join(CASES, "known.coef"))
 COMMITTED_SUPPLY = 2.5e-05
 
 # the schedules of benches/model.sp and benches/model_temperature.sp
-CODES = [0]*5 + [1]*5 + [2]*5 + [3]*2 + [4]*5 + [5, 5, 6, 6, 7, 7, 9, 9, 10, 10, 11, 11] + [8]*5
+CODES = [0]*5 + [1]*5 + [2]*5 + [3]*2 + [4]*5 + [5, 5, 6, 6, 7, 7, 9, 9, 10, 10, 11, 11, 11] + [8]*5
 TUNES = ([0.2, 0.45, 0.7, 0.95, 1.2, 1.2, 0.95, 0.7, 0.45, 0.2, 0.2, 0.45, 0.7, 0.95, 1.2, 0.95, 0.45]
          + [0.2, 0.45, 0.7, 0.95, 1.2, 0.95, 0.45, 0.45, 0.95, 0.95, 0.45, 0.45, 0.95, 0.95, 0.45, 0.45,
-            0.95, 1.2, 0.95, 0.7, 0.45, 0.2])
-FAR_FIT = [(0, 1.2), (0, 0.7), (0, 0.2), (8, 0.2), (8, 0.7)]
+            0.2, 0.95, 1.2, 0.95, 0.7, 0.45, 0.2])
+FAR_FIT = [(0, 1.2), (0, 0.7), (0, 0.2), (8, 0.2), (8, 0.7), (11, 0.7)]
 FAR_CHECK = [(1, 0.7), (3, 0.45), (6, 0.95), (11, 0.2), (10, 0.45)]
 
 
@@ -135,8 +135,8 @@ def test_bench_on_known_tank(tmp_path):
     assert figures["unreached"] == 0
     assert figures["table_shift_pct"] < 0.01
     lines = result.stdout.splitlines()
-    assert len([line for line in lines if line.startswith("point fit ")]) == 15
-    assert len([line for line in lines if line.startswith("far_point fit ")]) == 5
+    assert len([line for line in lines if line.startswith("point fit ")]) == 16
+    assert len([line for line in lines if line.startswith("far_point fit ")]) == 6
     assert len([line for line in lines if line.startswith("point ") and line.split()[1] != "fit"]) == 24
     assert "far temperature -40 C" in lines
     assert len([line for line in lines if line.startswith("curve ")]) == 12*21
@@ -193,13 +193,13 @@ def test_short_log_fails(tmp_path):
     text = "".join(main_log().splitlines(keepends=True)[:20])
     result, _, _ = run_bench(tmp_path, model_logs(model_main=text))
     assert result.returncode != 0
-    assert "points where 39 were run" in result.stdout
+    assert "points where 40 were run" in result.stdout
 
 
 def test_short_far_log_fails(tmp_path):
     result, figures, _ = run_bench(tmp_path, model_logs(model_temperature=log_of(FAR_FIT[:4], -40.0)))
     assert result.returncode != 0
-    assert "points where 5 were run" in result.stdout
+    assert "points where 6 were run" in result.stdout
     assert "error_pct" not in figures
 
 
@@ -211,7 +211,7 @@ def test_failing_ngspice_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_log(str(tmp_path/"absent.log"), 39)
+        model_bench.read_log(str(tmp_path/"absent.log"), 40)
 
 
 @pytest.mark.parametrize("arguments", [(), ("temperature",)])

@@ -30,7 +30,7 @@ def synthetic_points(table, settings, temp=27.0):
 
 
 def fit_settings():
-    return [(code, vtune) for code in model_fit.FIT_CODES for vtune in model_fit.FIT_TUNES]
+    return [(code, vtune) for code in model_fit.FIT_CODES for vtune in model_fit.FIT_TUNES] + list(model_fit.FIT_EXTRA)
 
 
 def fit_known(table=KNOWN, far_temperature=FAR_TEMPERATURE):

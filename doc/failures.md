@@ -198,8 +198,9 @@ The rows device_stress and device_stress_cold_high_supply are not met. The table
 | 8: as 7, with the inverter's pfet at W 6 | 187.9 mV | not read | the same node, 188 mV above vdd, because the earlier kick left it at vdd as vreg rose 0.45 V in a nanosecond |
 | 9: as 7, with 0.3 pF and the inverter's pfet at W 12 | 66.1 mV (tt 82.3, ff_hot 100.2 mV) | 74.3 mV | the same node against pd |
 | 10: as 6, with 7.5 pF of MOS decoupling in the regulator instead of the kick | not run | not run | the loop bench's gain margin at ff_hot and 0.5 mA fell to 9.97 dB (at least 10) |
+| 11: as 6, with n1 parked at vdd through a pfet in power-down instead of at vss, so that M5 stays off at release and the loop lowers the pass gate at its own pace | 175.6 mV | 191.9 mV | MS5, p5 against x at entry, 560 ns |
 
-Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 6, so that every locked row stays met. Attempts 6 to 10 ran on the redrawn core at ss_cold unless the table names another corner.
+Attempt 1 met both rows, because 330 pF on vreg carries the core's first current at release. The committed design is attempt 6, so that every locked row stays met. Attempts 6 to 11 ran on the redrawn core at ss_cold unless the table names another corner.
 
 ## 15 Start-up margin at code 11
 
@@ -230,3 +231,12 @@ The table gives the code 11 loop gain at each corner before and after.
 | ss_cold, 85 C | 1.03 | 1.25 |
 | ff_hot | 1.30 | 1.58 |
 | Fast transistors, high resistors and capacitors, 85 C, 1.98 V | 1.06 | 1.30 |
+
+## 16 Model and logic after the redrawn core
+
+Figures in this section come from the model and model_temperature benches (extracted core) and the logic bench, at the commits named.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| model_temperature read 0.517 % at ss_cold (at most 0.5), at code 11 and 0.2 V at 85 C, in the clean-clone CI run of commit 378d953 | The model was 0.655 % high at that setting at the corner's own temperature already, a point that neither the fit nor the comparison read. The varactor's tail at 0.2 V meets the smallest swing at code 11, and the single bits' fit does not carry it there. | First attempt: a sixth temperature fit point, code 11 at 0.7 V, which left 0.513 %. Second: code 11 at 0.2 V joined the nominal fit (16 points), which gave 0.388 % at ss_cold and a worst comparison of 0.31 % against 0.34 % before. |
+| The logic bench failed channels 11 to 13 at ff_hot with the renewed tables | Its calibration put the middle channel of the 2.4 GHz band nearest 0.7 V, which moved the whole band a code up, and code 2 ends at 4746.9 MHz at ff_hot | The calibration takes, among the offsets with which every channel of the band is reached, the one that puts the middle channel nearest 0.7 V. At ff_hot the 2.4 GHz band's offset is now 0. |
