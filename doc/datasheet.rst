@@ -13,8 +13,8 @@ rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio
 of a wireless microcontroller. One complementary cross-coupled oscillator
 covers 3.45 to 4.99 GHz. It is tuned by a 4-bit binary MIM bank, of which
 codes 0 to 11 are used, and by an inversion-mode MOS varactor on the vtune
-pin. The tank coil is a 1.78 nH differential inductor with a Q of 10 at
-4.5 GHz, placed outside the drawn core.
+pin. The tank coil is a 1.66 nH differential inductor with a Q of 10 at
+4.5 GHz, placed outside the drawn core on 12 um metal5 leads.
 
 The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V
 rail that the IP shares with the microcontroller's logic and also powers the
@@ -30,11 +30,11 @@ The block diagram below shows the signal path and the supplies.
                          |                         |                           |
     ibias 20 uA --> rostank_bias ---10 uA---> rostank_ldo (vref 0.8 V, pd)     |
                          |                         | vreg 1.45 V               |
-                         +---150 uA----------> rostank_vco                     |
+                         +---210 uA----------> rostank_vco                     |
                          |                     core, bank (code3 to code0),    |
                          |                     varactor (vtune)                |
                          |                         | tankp, tankn              |
-                         |                     coil 1.78 nH, Q 10, off-core    |
+                         |                     coil 1.66 nH, Q 10, off-core    |
                          |                         |                           |
                          +---20 uA-----------> rostank_cml_div2 ---------------+
                                                    |-- out2p, out2n (I)
@@ -168,10 +168,12 @@ value at tt and its greatest value over the corners. Rows that hold at tt
 alone have a typical value only. The Netlist column says what was simulated.
 "Extracted core" means that rostank_vco is its extracted layout and every
 other block is its schematic, and "schematic" means that every block is its
-schematic. The Run column names the run that made the figure. "CI 293f342"
-is the clean-clone CI run of commit 293f342 recorded in section 2 of the
-project's README, where every row of the specification was met. The model's
-row compares the model with the extracted core at each corner.
+schematic. The Run column names the run that made the figure. "CI 244c8f7"
+is the clean-clone CI run of commit 244c8f7 recorded in section 2 of the
+project's README, where every row of the specification was met. Rows marked
+"project" are the project's own limits beyond the specification, and two of
+them are not met. The model's rows compare the model with the extracted core
+at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -186,154 +188,202 @@ row compares the model with the extracted core at each corner.
      - Netlist
      - Run
    * - Lowest frequency, code 11 at vtune 0.2 V
-     - 3031.4
-     - 3180.7
-     - 3336.4
+     - 3007.9
+     - 3162.0
+     - 3320.0
      - MHz
      - at most 3450
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Highest frequency, code 0 at vtune 1.2 V
-     - 5212.7
-     - 5233.4
-     - 5258.8
+     - 5209.3
+     - 5236.8
+     - 5266.9
      - MHz
      - at least 4990
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Least overlap of adjacent codes
-     - 67.49
-     - 78.53
-     - 87.27
+     - 50.99
+     - 62.42
+     - 71.36
      - MHz
      - at least 0
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Lowest frequency, worse of -40 and 85 C
-     - 3040.6
-     - 3183.5
-     - 3336.4
+     - 3023.5
+     - 3166.0
+     - 3320.0
      - MHz
      - at most 3450
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Highest frequency, worse of -40 and 85 C
-     - 5148.0
-     - 5199.6
-     - 5261.4
+     - 5149.9
+     - 5204.8
+     - 5269.4
      - MHz
      - at least 4990
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Highest frequency, drawn core with the regulator and the divider's input, worse of -40 and 85 C
-     - 5146.8
-     - 5198.1
-     - 5259.9
+     - 5146.1
+     - 5200.1
+     - 5264.2
      - MHz
      - at least 4990
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Pushing from vdd at 4.8 GHz
-     - 0.0369
-     - 0.308
-     - 0.835
+     - 0.053
+     - 0.189
+     - 0.484
      - MHz/V
      - at most 6
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Supply current at 4.8 GHz
      - 
-     - 5.32
+     - 5.67
      - 
      - mA
      - at most 10
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Regulator rejection of vdd ripple at 1 MHz
-     - 27.77
-     - 27.77
-     - 28.07
+     - 23.35
+     - 23.36
+     - 23.68
      - dB
      - at least 20
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
+   * - Regulator rejection of vdd ripple at 10 MHz
+     - 9.19
+     - 9.77
+     - 11.24
+     - dB
+     - at least 20 (project, not met)
+     - extracted core
+     - CI 244c8f7
+   * - Regulator rejection of vdd ripple at 30 MHz
+     - -0.0251
+     - -7.6e-03
+     - 0.0483
+     - dB
+     - at least 20 (project, not met)
+     - extracted core
+     - CI 244c8f7
    * - Regulator phase margin, worse of 0.5 and 8 mA load
-     - 76.27
-     - 76.76
-     - 76.76
+     - 74.51
+     - 75.68
+     - 75.94
      - deg
      - at least 50
-     - schematic
-     - CI 293f342
+     - schematic, extracted core as load
+     - CI 244c8f7
+   * - Regulator gain margin, worse of 0.5 and 8 mA load
+     - 13.60
+     - 14.53
+     - 15.60
+     - dB
+     - at least 10 (project)
+     - schematic, extracted core as load
+     - CI 244c8f7
    * - Start-up to 80 % of the final swing after power-down release
-     - 28
-     - 58
-     - 92
+     - 44.00
+     - 98.00
+     - 176.0
      - ns
      - at most 500
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Lowest frequency divided correctly at /2 and /4
-     - 3031.6
-     - 3180.8
-     - 3336.5
+     - 3011.4
+     - 3162.1
+     - 3320.1
      - MHz
      - at most 3450
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Highest frequency divided correctly at /2 and /4
-     - 5209.8
-     - 5233.2
-     - 5259.2
+     - 5206.0
+     - 5237.1
+     - 5267.4
      - MHz
      - at least 4990
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Error of the /2 output against half the VCO frequency
-     - 6.6e-04
-     - 1.1e-03
+     - 6.9e-04
+     - 9.8e-04
      - 1.1e-03
      - %
      - at most 0.05
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Error of the /4 output against a quarter of the VCO frequency
-     - 7.3e-04
-     - 1.4e-03
-     - 5.4e-03
+     - 6.6e-04
+     - 6.6e-04
+     - 3.2e-03
      - %
      - at most 0.05
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - IP current from vdd in power-down
      - 1.4e-04
-     - 4.1e-03
+     - 4.2e-03
      - 1.16
      - uA
-     - at most 2
+     - at most 2 (project)
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
+   * - Largest excess of a device's terminal voltage over the supply at power-down entry and release
+     - 54.19
+     - 72.90
+     - 93.76
+     - mV
+     - at most 50 (project, not met)
+     - extracted core
+     - CI 244c8f7
    * - Phase noise at 1 MHz offset from 4.8 GHz, estimate
      - 
-     - -115.6
+     - -115.5
      - 
      - dBc/Hz
      - at most -100 (stretch)
      - extracted core
-     - CI 293f342
+     - CI 244c8f7
    * - Frequency error of the model against the transistors, worst of 24 points
-     - 0.197
-     - 0.275
-     - 0.275
+     - 0.273
+     - 0.309
+     - 0.309
      - %
      - at most 0.5
      - model against extracted core
-     - CI 293f342
+     - CI 244c8f7
+   * - Frequency error of the model at the far temperature, worst of 5 points
+     - 0.0952
+     - 0.0952
+     - 0.388
+     - %
+     - at most 0.5 (project)
+     - model against extracted core
+     - CI 244c8f7
+   * - Model's pushing against the measured pushing
+     - 5.7e-03
+     - 0.0402
+     - 0.0402
+     - MHz/V
+     - at most 0.5 (project)
+     - model against extracted core
+     - CI 244c8f7
 
-Ten mismatch samples at tt give a lowest frequency of at most 3181.6 MHz, a
-highest frequency of at least 5228.8 MHz and an overlap of at least
-78.20 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows an
-error of 0.0032 % in its count and the /4 output an error of 0.00097 %.
+Ten mismatch samples at tt give a lowest frequency of at most 3163.1 MHz, a
+highest frequency of at least 5233.4 MHz and an overlap of at least
+62.23 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows an
+error of 0.0022 % in its count and the /4 output an error of 0.0032 %.
 
 5 Tuning curves
 ===============
@@ -343,7 +393,7 @@ codes. The lines are the real-number model's curves, and the markers are
 the transistor runs of the model bench. Dots are the points compared with
 the model, and squares are the points that its coefficients were fitted
 to. The figure is drawn by `make plots` from the model bench's log of
-`make model-tables` at commit 0e1bee1 (extracted core), and its title names
+the CI run of commit 244c8f7 (extracted core), and its title names
 that run.
 
 .. figure:: rostank_tuning_curves.png
@@ -357,10 +407,10 @@ that run.
 Figure 2 shows the tank swing after power-down release at tt, at code 11 and
 vtune 0.2 V, where the tank impedance is lowest. The swing is half the
 tank's differential peak-to-peak in 2 ns slices, printed every 4 ns by the
-whole bench in the CI run of commit 293f342 (extracted core). The
-regulator brings vreg up within about 40 ns, and the swing reaches 80 % of
-its final 0.893 V 58 ns after release. Over the three corners start-up
-takes 28 to 92 ns.
+whole bench in the CI run of commit 244c8f7 (extracted core). The swing
+reaches 80 % of its final 0.754 V 98 ns after release. Over the three
+corners start-up takes 44 to 176 ns, and at the crossings of the supply
+and passive ranges 44 to 190 ns.
 
 .. figure:: rostank_startup.png
    :alt: tank swing against time after power-down release at tt
@@ -374,9 +424,9 @@ The table lists the 27 channels with the output that carries each, the VCO
 frequency, and the code and tuning voltage that the model's channel table
 picks at tt. The channel table takes, for each channel, the code whose tuning voltage
 lies closest to 0.7 V among the codes that reach the channel within 0.2 to
-1.2 V. The codes and tuning voltages are the model's at tt, from the tt
-table of `make model-tables` at commit 0e1bee1, which is the committed
-table that the band-select logic holds.
+1.2 V. The codes and tuning voltages are the model's at tt, from the model
+bench's fit in the CI run of commit 244c8f7, which agrees with the
+committed table that the band-select logic holds within 0.009 %.
 
 .. list-table::
    :header-rows: 1
@@ -392,173 +442,274 @@ table that the band-select logic holds.
      - 868.3
      - /4
      - 3473.2
-     - 9
-     - 0.790
+     - 8
+     - 0.524
    * - 1
      - 906
      - /4
      - 3624
      - 7
-     - 0.562
+     - 0.627
    * - 2
      - 908
      - /4
      - 3632
      - 7
-     - 0.589
+     - 0.650
    * - 3
      - 910
      - /4
      - 3640
      - 7
-     - 0.614
+     - 0.673
    * - 4
      - 912
      - /4
      - 3648
      - 7
-     - 0.638
+     - 0.696
    * - 5
      - 914
      - /4
      - 3656
      - 7
-     - 0.661
+     - 0.719
    * - 6
      - 916
      - /4
      - 3664
      - 7
-     - 0.684
+     - 0.741
    * - 7
      - 918
      - /4
      - 3672
      - 7
-     - 0.707
+     - 0.764
    * - 8
      - 920
      - /4
      - 3680
      - 7
-     - 0.730
+     - 0.788
    * - 9
      - 922
      - /4
      - 3688
      - 7
-     - 0.752
+     - 0.812
    * - 10
      - 924
      - /4
      - 3696
      - 7
-     - 0.776
+     - 0.838
    * - 11
      - 2405
      - /2
      - 4810
      - 1
-     - 0.891
+     - 0.889
    * - 12
      - 2410
      - /2
      - 4820
      - 1
-     - 0.910
+     - 0.909
    * - 13
      - 2415
      - /2
      - 4830
-     - 0
-     - 0.492
+     - 1
+     - 0.929
    * - 14
      - 2420
      - /2
      - 4840
      - 0
-     - 0.510
+     - 0.470
    * - 15
      - 2425
      - /2
      - 4850
      - 0
-     - 0.527
+     - 0.489
    * - 16
      - 2430
      - /2
      - 4860
      - 0
-     - 0.543
+     - 0.508
    * - 17
      - 2435
      - /2
      - 4870
      - 0
-     - 0.560
+     - 0.526
    * - 18
      - 2440
      - /2
      - 4880
      - 0
-     - 0.575
+     - 0.543
    * - 19
      - 2445
      - /2
      - 4890
      - 0
-     - 0.591
+     - 0.560
    * - 20
      - 2450
      - /2
      - 4900
      - 0
-     - 0.606
+     - 0.576
    * - 21
      - 2455
      - /2
      - 4910
      - 0
-     - 0.621
+     - 0.592
    * - 22
      - 2460
      - /2
      - 4920
      - 0
-     - 0.636
+     - 0.608
    * - 23
      - 2465
      - /2
      - 4930
      - 0
-     - 0.650
+     - 0.623
    * - 24
      - 2470
      - /2
      - 4940
      - 0
-     - 0.665
+     - 0.638
    * - 25
      - 2475
      - /2
      - 4950
      - 0
-     - 0.679
+     - 0.653
    * - 26
      - 2480
      - /2
      - 4960
      - 0
-     - 0.693
+     - 0.668
 
-8 Power-down
+8 Regulator
+===========
+
+rostank_ldo regulates vreg at 1.45 V from the 0.8 V reference. Its loop is
+a two-stage Miller error amplifier with the pfet pass device inside a nested
+Miller loop, and vreg carries 5.5 pF of MIM decoupling in the regulator and
+2.64 pF of MOS decoupling in the drawn core. The table gives the loop's
+margins, measured through Middlebrook's double injection at the divider tap
+with the input device's gate in place and the extracted core on vreg, at
+the two load currents of the specification (loop bench, CI run of commit 244c8f7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Phase margin, 0.5 / 8 mA
+     - Gain margin, 0.5 / 8 mA
+     - Unity-gain frequency, 0.5 / 8 mA
+   * - tt
+     - 75.7 / 75.7 deg
+     - 14.5 / 19.1 dB
+     - 13.1 / 13.0 MHz
+   * - ss_cold
+     - 74.9 / 74.5 deg
+     - 15.6 / 19.1 dB
+     - 13.0 / 12.8 MHz
+   * - ff_hot
+     - 75.9 / 76.3 deg
+     - 13.6 / 18.8 dB
+     - 13.7 / 13.5 MHz
+
+The rejection of vdd ripple is read with the core oscillating at code 11
+and vtune 0.2 V, with the ripple applied at the source through the rail's
+0.5 Ohm (whole bench, CI run of commit 244c8f7). Above the loop's 13 MHz crossover vreg
+follows vdd, so the IP relies on the rail's own filtering against logic
+clocks of tens of megahertz. The project's aim of 20 dB at 10 and 30 MHz
+is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - 1 MHz
+     - 10 MHz
+     - 30 MHz
+   * - tt
+     - 23.4 dB
+     - 9.8 dB
+     - 0.0 dB
+   * - ss_cold
+     - 23.3 dB
+     - 11.2 dB
+     - 0.0 dB
+   * - ff_hot
+     - 23.7 dB
+     - 9.2 dB
+     - 0.0 dB
+
+The VCO frequency moves by -268.0 MHz per volt of vreg at tt, code 4 and
+vtune 0.7 V (vregsens bench, design run at commit 378d953, extracted core).
+Most of it comes through the varactor's gate bias, which a vreg divider
+sets, so 1 mV of vreg ripple gives about 0.27 MHz of frequency deviation.
+
+A load step of the regulator from 0.5 to 8 mA and back with 10 ns edges,
+with the extracted core on vreg, gives the excursions below (loadstep
+bench, design runs at commit 378d953).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Undershoot, step up
+     - Overshoot, step down
+     - Settling to 2 mV, up / down
+     - Load regulation
+   * - tt
+     - 81.0 mV
+     - 71.3 mV
+     - 35.2 / 37.3 ns
+     - 0.079 mV
+   * - ss_cold
+     - 68.5 mV
+     - 59.6 mV
+     - 34.0 / 36.3 ns
+     - 0.089 mV
+   * - ff_hot
+     - 92.9 mV
+     - 79.1 mV
+     - 35.1 / 37.4 ns
+     - 0.081 mV
+
+At each power-down release vreg falls briefly below vss, by 54 to 99 mV
+over the corners (pdentry bench, CI run of commit 244c8f7), because the falling pass gate
+pulls it through the inner Miller capacitor before the pass current
+arrives. The pass device then sees that much more than the supply across
+it for about 2 ns. The project holds this excess to 50 mV, and it is not
+met.
+
+9 Power-down
 ============
 
 With pd high, the regulator pulls its pass gate to vdd, discharges vreg and
 holds its second stage's mirror off, the bias block turns every current
 off, and out4 is driven low. The table gives the IP's own current from vdd
 at each corner, with pd high from the start of a 20 us transient (powerdown
-bench in the CI run of commit 293f342, extracted core). The IP's current is the supply's less
+bench in the CI run of commit 244c8f7, extracted core). The IP's current is the supply's less
 the current of the ibias pin. In power-down the ibias pin is pulled to vss,
 so it still sinks the 20 uA of its source and the 0.18 uA of that source's
 10 MOhm, which are given apart.
@@ -572,16 +723,16 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - ibias pin current
      - vreg
    * - tt
-     - 0.0041 uA
-     - 20.18 uA
+     - 0.0042 uA
+     - 20.17 uA
      - 0.0004 mV
    * - ss_cold
      - 0.00014 uA
-     - 20.17 uA
+     - 20.16 uA
      - below 0.0001 mV
    * - ff_hot
      - 1.16 uA
-     - 20.20 uA
+     - 20.19 uA
      - 0.21 mV
 
 The project holds the power-down current to at most 2 uA at every corner,
@@ -592,27 +743,30 @@ bias block, about 0.8 uA in a design run. The regulator's pass device is
 drawn at L 0.18 um rather than the minimum 0.15 um, which would leak about
 31 uA at ff_hot.
 
-9 Phase noise
-=============
+10 Phase noise
+==============
 
-The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.6 dBc/Hz
+The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.5 dBc/Hz
 at tt on the extracted core, against the specification's stretch aim of
--100 dBc/Hz (CI 293f342). ngspice has no periodic noise analysis, so the
+-100 dBc/Hz (CI 244c8f7). ngspice has no periodic noise analysis, so the
 tank's equivalent noise current is taken from .noise at the balanced
 operating point and turned into phase noise with an impulse sensitivity of
 rms 1/sqrt(2) and the tank's charge swing from a short transient.
 
-10 Layout
+11 Layout
 =========
 
 rostank_vco, which holds the core, the bank and the varactor, is drawn in
-Magic with the kit's device generators. The cell measures 163.3 by 263.7 um,
-an area of 43,062 um2 (signoff's rostank_vco.area_um2 figure). It has no DRC
-error and matches its schematic in LVS. The tank's axis runs vertically
-through the cell, with tankp on its left and tankn on its right, and both
-tank nodes leave the top edge on metal5 for the coil. The coil, the
-regulator, the bias block and the prescaler are not drawn. Figure 3 shows
-the drawn cell.
+Magic with the kit's device generators. The cell measures 167.7 by 267.9 um,
+an area of 44,927 um2 (signoff's rostank_vco.area_um2 figure, CI run of commit 244c8f7). It
+has no DRC error and matches its schematic in LVS. The tank's axis runs
+vertically through the cell, with tankp on its left and tankn on its right.
+The tank nodes and the bank's own trunks (bankp, bankn) leave the top edge
+on metal5, where 12 um leads join them to the coil, and the vreg and vss
+rails leave the same edge on metal4 between them. Every device's tap is
+wired, and a tied p+ guard ring surrounds the cell. The coil, the
+regulator, the bias block and the prescaler are not drawn, so the IP's
+total area is not known yet. Figure 3 shows the drawn cell.
 
 .. figure:: rostank_vco_layout.png
    :alt: layout of rostank_vco

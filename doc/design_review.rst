@@ -289,10 +289,10 @@ run.
      - vreg and vss leave the top edge as 5.6 um metal4 rails with via
        arrays (26 via3 and 42 to 72 via2 cuts), sized for 4 mA with an
        electromigration margin of at least 2 from the kit's technology LEF,
-       for 1.8 and 2.3 mV of drop. Two MOS capacitors of 2.64 pF decouple
+       for 1.8 and 2.3 mV of drop. Two MOS capacitors, 2.64 pF together, decouple
        vreg beside the pairs.
-     - the arithmetic beside each rail in layout/rostank_vco.tcl; DRC and
-       LVS of rostank_vco
+     - the arithmetic beside each rail in layout/rostank_vco.tcl and its
+       sum in the README's section 5.4; DRC and LVS of rostank_vco
    * - R29
      - Only the nfet pair's ring reached vss. The switches, drivers, bias
        diode and resistor wells floated in metal about 200 um from a tied
@@ -336,7 +336,10 @@ run.
        cascode switch is removed, and its mirror nodes are held at vss in
        power-down. The pdentry bench enters and leaves power-down from
        oscillation and prints the worst device's excess over the pins'
-       supply. STRESS_RESULT
+       supply. The rows are not met: at release the pass device sees 54 to
+       99 mV beyond the supply for about 2 ns, as the falling pass gate
+       pulls vreg below vss through the inner Miller capacitor. Eleven
+       attempts are recorded in doc/failures.md, section 14.
      - device_stress and device_stress_cold_high_supply
    * - R33
      - The loop bench left the input device's gate off its break point, so
@@ -354,7 +357,8 @@ run.
      - high
      - The whole bench reads 10 and 30 MHz ripple with the core
        oscillating. The rows psrr_10mhz and psrr_30mhz are not met
-       (PSRR_RESULT). Three regulator redesigns with 330 pF of MOS
+       (9.2 to 11.2 dB at 10 MHz and about 0 dB at 30 MHz in the CI run
+       of commit 378d953). Three regulator redesigns with 330 pF of MOS
        decoupling were tried, and the first met both rows but moved vreg
        2.25 mV for a 50 mV supply step, about 14 MHz/V of pushing, so none
        was kept (doc/failures.md section 14). The vregsens bench gives
@@ -365,8 +369,8 @@ run.
        temperature term was one ratio for every code.
      - medium
      - The temperature term moves the fixed, bank and varactor
-       capacitances and the swing, fitted on five points at the far
-       temperature. The supply term is the push bench's settled pushing,
+       capacitances and the swing, fitted on six points at the far
+       temperature, and the nominal fit holds code 11 at 0.2 V. The supply term is the push bench's settled pushing,
        installed by `make model-tables`.
      - model_temperature and model_supply at every corner
    * - R36

@@ -4,7 +4,7 @@
 
 # rostank
 
-rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio of a wireless microcontroller. One complementary cross-coupled oscillator covers 3.45 to 4.99 GHz, tuned by a 4-bit binary MIM bank (codes 0 to 11) and an inversion-mode MOS varactor on the vtune pin, on a 1.78 nH coil outside the drawn core. The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V rail that the IP shares with the MCU's logic and also powers the core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I and Q, and a TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of the VCO frequency. A real-number SystemVerilog model gives the frequency against code, tuning voltage, supply and temperature, with coefficients fitted to the transistors at each corner, and its channel table feeds the band-select logic, which turns a channel number into the bank code and a tuning target.
+rostank is a wideband LC VCO hard IP on SKY130 for the IEEE 802.15.4 radio of a wireless microcontroller. One complementary cross-coupled oscillator covers 3.45 to 4.99 GHz, tuned by a 4-bit binary MIM bank (codes 0 to 11) and an inversion-mode MOS varactor on the vtune pin, on a 1.66 nH coil outside the drawn core. The core runs from its own 1.45 V regulator, which rejects the noisy 1.8 V rail that the IP shares with the MCU's logic and also powers the core down. A CML divide-by-2 loads the tank and gives the 2.4 GHz band in I and Q, and a TSPC divide-by-2 after it gives the sub-GHz bands at a quarter of the VCO frequency. A real-number SystemVerilog model gives the frequency against code, tuning voltage, supply and temperature, with coefficients fitted to the transistors at each corner, and its channel table feeds the band-select logic, which turns a channel number into the bank code and a tuning target.
 
 ## 1 Block diagram
 
@@ -15,8 +15,8 @@ The diagram shows the signal path and the supplies.
                       |                      |                          |
  ibias 20 uA --> rostank_bias --10 uA-->  rostank_ldo (vref 0.8 V, pd)  |
                       |  \                   | vreg 1.45 V              |
-                      |   \--150 uA--> rostank_vco  core | bank (code[3:0]) | varactor (vtune)
-                      |                      | tankp / tankn <==> rostank_inductor (1.78 nH, Q 10)
+                      |   \--210 uA--> rostank_vco  core | bank (code[3:0]) | varactor (vtune)
+                      |                      | tankp / tankn <==> rostank_inductor (1.66 nH, Q 10), leads and bank trunk
                       +------20 uA------> rostank_cml_div2 (AC coupled, bias from vreg)
                                              |-- out2p, out2n (I), out2qp, out2qn (Q)
                                          rostank_cml2cmos
@@ -28,45 +28,52 @@ rostank_vco is drawn and extracted. The other blocks are simulated from their sc
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 293f342, with an empty HOME and PATH limited to the system's folders. It took 42 minutes 2 seconds on 8 cores and 11,068 CPU-seconds. signoff/rostank.toml and signoff/rostank_vco.toml both ended in SIGNOFF PASS, and signoff/pending holds no row. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 244c8f7, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 37 seconds on 8 cores and 8,538 CPU-seconds (2.37 core-hours). signoff/rostank_vco.toml ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| tune_low | at most 3450 MHz | 3180.7 | 3031.4 | 3336.4 | extracted core | met |
-| tune_high | at least 4990 MHz | 5233.4 | 5212.7 | 5258.8 | extracted core | met |
-| tune_overlap | at least 0 MHz | 78.53 | 67.49 | 87.27 | extracted core | met |
-| tune_low_mismatch | at most 3450 MHz | 3181.6 |  |  | extracted core | met |
-| tune_high_mismatch | at least 4990 MHz | 5228.8 |  |  | extracted core | met |
-| tune_overlap_mismatch | at least 0 MHz | 78.20 |  |  | extracted core | met |
-| tune_low_temperature | at most 3450 MHz | 3183.5 | 3040.6 | 3336.4 | extracted core | met |
-| tune_high_temperature | at least 4990 MHz | 5199.6 | 5148.0 | 5261.4 | extracted core | met |
-| pushing | at most 6 MHz/V | 0.308 | 0.835 | 0.0369 | extracted core | met |
-| psrr | at least 20 dB | 27.77 | 27.79 | 28.07 | extracted core | met |
-| phase_margin | at least 50 deg | 76.76 | 76.40 | 76.27 | schematic | met |
-| startup | at most 500 ns | 58 | 92 | 28 | extracted core | met |
-| function | at most 0.05 % | 7.9e-05 | 7.6e-05 | 5.7e-14 | extracted core | met |
+| tune_low | at most 3450 MHz | 3162.0 | 3007.9 | 3320.0 | extracted core | met |
+| tune_high | at least 4990 MHz | 5236.8 | 5209.3 | 5266.9 | extracted core | met |
+| tune_overlap | at least 0 MHz | 62.42 | 50.99 | 71.36 | extracted core | met |
+| tune_low_mismatch | at most 3450 MHz | 3163.0 |  |  | extracted core | met |
+| tune_high_mismatch | at least 4990 MHz | 5233.4 |  |  | extracted core | met |
+| tune_overlap_mismatch | at least 0 MHz | 62.23 |  |  | extracted core | met |
+| tune_low_temperature | at most 3450 MHz | 3166.0 | 3023.5 | 3320.0 | extracted core | met |
+| tune_high_temperature | at least 4990 MHz | 5204.8 | 5149.9 | 5269.4 | extracted core | met |
+| pushing | at most 6 MHz/V | 0.189 | 0.484 | 0.053 | extracted core | met |
+| psrr | at least 20 dB | 23.36 | 23.35 | 23.68 | extracted core | met |
+| phase_margin | at least 50 deg | 75.68 | 74.51 | 75.94 | schematic regulator, extracted core as load | met |
+| startup | at most 500 ns | 98 | 176 | 44 | extracted core | met |
+| function | at most 0.05 % | 3.0e-14 | 3.0e-04 | 8.3e-05 | extracted core | met |
 | function_typical | at most 0 | 0 |  |  | extracted core | met |
-| divide2 | at most 0.05 % | 1.1e-03 | 6.6e-04 | 1.1e-03 | extracted core | met |
-| divide4 | at most 0.05 % | 1.4e-03 | 5.4e-03 | 7.3e-04 | extracted core | met |
-| divide_span_low | at most 3450 MHz | 3180.8 | 3031.6 | 3336.5 | extracted core | met |
-| divide_span_high | at least 4990 MHz | 5233.2 | 5209.8 | 5259.2 | extracted core | met |
-| supply_current | at most 10 mA | 5.32 |  |  | extracted core | met |
-| phase_noise | at most -100 dBc/Hz (stretch) | -115.6 |  |  | extracted core | stretch, estimate |
-| model_agreement | at most 0.5 % | 0.275 | 0.197 | 0.233 | extracted core against the model | met |
+| divide2 | at most 0.05 % | 9.8e-04 | 1.1e-03 | 6.9e-04 | extracted core | met |
+| divide4 | at most 0.05 % | 6.6e-04 | 3.2e-03 | 3.0e-03 | extracted core | met |
+| divide_span_low | at most 3450 MHz | 3162.1 | 3011.4 | 3320.1 | extracted core | met |
+| divide_span_high | at least 4990 MHz | 5237.1 | 5206.0 | 5267.4 | extracted core | met |
+| supply_current | at most 10 mA | 5.67 |  |  | extracted core | met |
+| phase_noise | at most -100 dBc/Hz (stretch) | -115.5 |  |  | extracted core | stretch, estimate |
+| model_agreement | at most 0.5 % | 0.309 | 0.273 | 0.309 | extracted core against the model | met |
 | model_channels | at most 0 | 0 | 0 | 0 | model | met |
 | logic_bench | at most 0 | 0 |  |  | model in Icarus, tables of the three corners | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 3.80 |  |  | routed, slow and fast libraries | met |
+| flow_setup | at least 0 ns | 4.43 |  |  | routed, slow and fast libraries | met |
 | flow_hold | at least 0 ns | 0.253 |  |  | routed, slow and fast libraries | met |
 | flow_violations | at most 0 | 0 |  |  | routed | met |
 | flow_derate | at least 5 % | 5 |  |  | routed | met |
 | divide2_cold_high_supply | at most 0.05 % |  | 3.2e-03 |  | extracted core | met |
-| divide4_cold_high_supply | at most 0.05 % |  | 9.7e-04 |  | extracted core | met |
-| power_down_current | at most 2 uA | 4.1e-03 | 1.4e-04 | 1.16 | extracted core | met |
-| model_table | at most 0.05 % | 7.5e-03 | 1.0e-03 | 0 | model | met |
-| span_high (rostank_vco) | at least 4990 MHz | 5198.1 | 5146.8 | 5259.9 | extracted core | met |
+| divide4_cold_high_supply | at most 0.05 % |  | 2.2e-03 |  | extracted core | met |
+| power_down_current | at most 2 uA | 4.2e-03 | 1.4e-04 | 1.16 | extracted core | met |
+| model_table | at most 0.05 % | 8.8e-03 | 2.3e-03 | 9.9e-03 | model | met |
+| model_temperature | at most 0.5 % | 0.0952 | 0.388 | 0.111 | extracted core against the model | met |
+| model_supply | at most 0.5 MHz/V | 0.0402 | 0.0203 | 5.7e-03 | extracted core against the model | met |
+| device_stress | at most 50 mV | 72.90 | 93.76 | 54.19 | extracted core | not met, pending |
+| device_stress_cold_high_supply | at most 50 mV |  | 98.89 |  | extracted core | not met, pending |
+| gain_margin | at least 10 dB | 14.53 | 15.60 | 13.60 | schematic regulator, extracted core as load | met |
+| psrr_10mhz | at least 20 dB | 9.77 | 11.24 | 9.19 | extracted core | not met, pending |
+| psrr_30mhz | at least 20 dB | -7.6e-03 | 0.0483 | -0.0251 | extracted core | not met, pending |
+| span_high (rostank_vco) | at least 4990 MHz | 5200.1 | 5146.1 | 5264.2 | extracted core | met |
 
-The push bench held code 1 at 4817.1 MHz (tt), code 0 at 4777.1 MHz (ss_cold) and code 1 at 4776.7 MHz (ff_hot), and its two windows after the supply step agreed within 0.02 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2) and model_table (section 5.5). The model rows compare the model with the extracted core at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, power-down current, the phase-noise estimate and the layout.
+The push bench held code 1 at 4816.8 MHz (tt), code 0 at 4797.5 MHz (ss_cold) and code 1 at 4774.5 MHz (ff_hot), and its two windows after the supply step agreed within 0.051 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7). The model rows compare the model with the extracted core at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
 
 ## 3 Set-up and use
 
@@ -102,13 +109,13 @@ The IP is instantiated as `rostank` from spice/rostank.spice. Its ports are list
 
 ### 5.1 Oscillator
 
-The core is a pfet_01v8 pair (80 um, L 0.15) cross-coupled at DC with its sources on vreg, and an nfet_01v8_lvt pair (40 um) cross-coupled through 0.4 pF MIM capacitors with its gates biased through res_high_po from a 150 uA diode. The diode is one 4 um finger of the pair's, so each pair device is ten times it. The core current is therefore set by ibias and not by vreg, and the tank's common mode settles at vreg less the pfet's source-gate voltage. The tank coil is a lumped 1.78 nH differential inductor with a series loss for Q 10 at 4.5 GHz (spice/rostank_inductor.spice). It is kept outside the drawn core, and the kit has no inductor model, so it is a plain L and R. The first cut used 2.0 nH. The drawn core carries more capacitance than the schematic's estimate (section 5.4), and this wiring does not scale with the inductance, so the coil was lowered to center the tuning range between its two limits.
+The core is a pfet_01v8 pair (80 um, L 0.15) cross-coupled at DC with its sources on vreg, and an nfet_01v8_lvt pair (40 um) cross-coupled through 0.4 pF MIM capacitors with its gates biased through res_high_po from a 210 uA diode. The diode is one 4 um finger of the pair's, so each pair device is ten times it. The core current is therefore set by ibias and not by vreg, and the tank's common mode settles at vreg less the pfet's source-gate voltage. The tank coil is a lumped 1.66 nH differential inductor with a series loss for Q 10 at 4.5 GHz (spice/rostank_inductor.spice). It is kept outside the drawn core, and the kit has no inductor model, so it is a plain L and R. The first cut used 2.0 nH, and the first drawn core 1.78 nH. The drawn core carries more capacitance than the schematic's estimate (section 5.4), and the leads and the bank's trunk add inductance (section 5.4), none of which scales with the coil, so the coil was lowered twice to center the tuning range between its two limits. The core's bias went from 150 to 210 uA once the trunk's series loss was in the netlist, because that loss sits in series with the whole bank and lowered the code-11 loop gain at ss and 85 C from 1.25 to 1.03 (section 6.5).
 
 The bank holds 15 binary-weighted units in four bits. Each unit is a pair of 8.8 x 8.8 um cap_mim_m3_1 capacitors with one nfet_01v8_lvt switch (36 um) between them, and every unit is its own instance so that mismatch is drawn per unit. Switch gates are driven from vreg. An off unit's nodes are biased at 0.70 V from a vreg divider through res_high_po, and a transmission gate per bit connects the bias line to that divider or to ground.
 
 The varactor is a pair of inversion-mode nfet_01v8_lvt devices (120 um, L 0.5) with source and drain on vtune, coupled to the tank through 2.1 pF MIM capacitors. Their gates sit at 1.2 V from a 1.4 kOhm vreg divider through 2.95 kOhm res_high_po resistors, so the C-V step lies inside 0.2 to 1.2 V of vtune whatever the tank's common mode. Higher vtune gives a higher frequency.
 
-The first cut carried estimated wire loads of 130 fF from each tank node to ground and 5 fF across it (70 fF differential). The drawn core replaced them with its extracted wiring, and only the coil's leads outside the cell stay as an estimate (13.4 fF from each tank node to ground, the subcircuit rostank_coil_leads beside the coil in spice/rostank_inductor.spice), which rostank and the frequency testbench both place.
+The first cut carried estimated wire loads of 130 fF from each tank node to ground and 5 fF across it (70 fF differential). The drawn core replaced them with its extracted capacitance. What the extraction leaves out is estimated by hand and placed beside the coil in spice/rostank_inductor.spice, which rostank and the frequency testbench both place: the coil's leads outside the cell (rostank_coil_leads) and the bank's own trunk inside it (rostank_trunk), section 5.4.
 
 The code-0 tank capacitance was itemized on the first cut (2.0 nH, estimated wire loads) at tt, code 0 and vtune 1.2 V, from the AC admittance of each block through a 0 V source at 5.4 GHz. That run was a design run outside the committed benches. The table compares it with the budget.
 
@@ -129,9 +136,9 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 ### 5.2 Regulator and bias
 
-rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 22 MHz crossover at 0.5 mA. The output carries 5.5 pF of MIM decoupling. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB, while the phase margin stayed at 76 degrees (loop bench, design runs). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels, so vreg settles in about 40 ns at tt.
+rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 13 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels, so vreg settles in about 40 ns at tt.
 
-rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 150 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's fifteen mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um.
+rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 210 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's twenty-one mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um. The inverters that drive the block into power-down have slow edges (W 0.42, L 8) and its mirror nodes are held at vss there, because fast edges through the kick capacitors drove the mirror devices up to 0.46 V beyond the supply at entry (section 6.7). The regulator's bias node carries a 0.4 pF MOS capacitor, which holds it above vss when the bias block's cascode gate is kicked down at release.
 
 ### 5.3 Prescaler
 
@@ -139,17 +146,37 @@ rostank_cml_div2 is an AC-coupled CML master-slave divider on the 1.8 V rail wit
 
 ### 5.4 Drawn core
 
-rostank_vco (core, bank and varactor) is drawn by one Magic script, layout/rostank_vco.tcl, which places the kit's device generators and draws every wire as plain boxes and vias. `make layout` writes build/layout/rostank_vco.gds. The cell measures 163.3 by 263.7 um (43,062 um2, signoff's rostank_vco.area_um2). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and it matches its schematic in LVS.
+rostank_vco (core, bank and varactor) is drawn by one Magic script, layout/rostank_vco.tcl, which places the kit's device generators and draws every wire as plain boxes and vias. `make layout` writes build/layout/rostank_vco.gds. The cell measures 167.7 by 267.9 um (44,927 um2, signoff's rostank_vco.area_um2, against 43,062 um2 before the rails, the decoupling and the guard ring). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and it matches its schematic in LVS.
 
-The tank's axis runs vertically through the cell. tankp lies to its left and tankn to its right, each on a 4 um metal5 trunk that leaves the top edge for the off-core coil. The fifteen bank units sit along the axis, each with its switch on the axis between its two unit capacitors, whose top plates land on the trunks. Position p from 1 to 15 holds a unit of bit 3 less the number of trailing zeros of p, so each bit's units lie symmetrically about the centre unit. The units' bias resistors run outwards to their bit's bias lines at both edges, and each bit's code inverters and bias switches sit at the left edge beside one of its units. The varactor is mirrored about the axis above the bank, and the core sits at the top. Each cross-coupled pair is one interdigitated row of two-finger units with a dummy finger at each end, and the nfet pair's coupling capacitors and bias resistors are mirrored on either side.
+The tank's axis runs vertically through the cell. tankp lies to its left and tankn to its right, each on a 4 um metal5 trunk that leaves the top edge for the off-core coil. The bank sits on trunks of its own (bankp and bankn, 12 um of metal5 over 9 um of metal4, joined by a via4 bar between every two units), which leave the top edge beside the tank's and meet the coil's leads outside the cell. The fifteen bank units sit along the axis, each with its switch on the axis between its two unit capacitors, whose top plates land on the bank trunks. The switches alternate in orientation within each bit, so that each tank side carries the same switch diffusion. Position p from 1 to 15 holds a unit of bit 3 less the number of trailing zeros of p, so each bit's units lie symmetrically about the centre unit. The units' bias resistors run outwards to their bit's bias lines at both edges, and each bit's code inverters and bias switches sit at the left edge beside one of its units. The varactor is mirrored about the axis above the bank, and the core sits at the top. Each cross-coupled pair is one interdigitated row of two-finger units with a dummy finger at each end, and the nfet pair's coupling capacitors and bias resistors are mirrored on either side. Each pair's source strap runs between its two drain straps, its gate buses alternate above and below, and both supply rails run down over both pairs, so that the two tank sides see the same metal.
+
+Every MOS device's ring is wired in metal, the p-taps to vss and the n-wells to vreg, and the script writes no GDS while a device lacks its tie, because LVS ties every body to the substrate and cannot see a floating tap. A tied p+ guard ring runs round the cell. The poly resistors have no ring, which res_high_po does not need. Two nfet_01v8 MOS capacitors (W 42, L 4, nf 7 each) beside the pairs give 2.64 pF from vreg to vss at tt and 1.45 V, so that the core's ripple at twice the tank frequency closes inside the cell.
+
+The vreg and vss rails leave the top edge between the tank trunks, as 5.6 um metal4 with via arrays, and every source and drain column has three via1 cuts. They are sized for 4 mA, the core's highest planned current in the worst mismatch sample, with an electromigration margin of 2, from the average current limits at 90 C and the sheet and via resistances of the kit's technology LEF. The layout script gives the arithmetic beside each rail, and the table sums it. With the core bias at 210 uA the balanced core current is at most 3.46 mA (fast transistors with high resistors and capacitors, core current bench).
+
+| Rail | Metal4 | Via3 cuts | Via2 cuts | Drop at 4 mA | Least electromigration margin at 4 mA |
+|---|---|---|---|---|---|
+| vreg | 5.6 x 11.3 um | 26 | 72 | 1.8 mV | 3.5 (via1) |
+| vss | 5.6 x 19.5 um | 26 | 42 | 2.3 mV | 2.2 (via1) |
+
+`make extract` prints the capacitance of each tank side to the rest of the cell and of the nodes behind its MIM capacitors (scripts/tank_balance.py, with tests), and fails when either pair differs by more than 1 %. The tank sides (tankp with bankp against tankn with bankn) extract to 370.6 and 370.5 fF, 0.03 % apart, and the nodes behind the capacitors to 523.6 and 522.6 fF, 0.20 % apart. Before the switches alternated, the nodes behind the capacitors differed by 7.9 %.
+
+Magic extracts no inductance or wire resistance, so the leads and the bank's trunk are estimated by hand with Grover's formulas for straight rectangular bars and parallel bars (Grover, Inductance Calculations), and placed as series L and R in spice/rostank_inductor.spice with the derivation in its comments. The loop inductance of a pair of bars is 2 (Ls - M), and each side carries Ls - M. The resistance takes the metal's skin depth at 4.5 GHz (1.39 um in metal5, a factor of 1.49 over DC). The coil's tap stays at the top edge beside the core and the varactor, which hold most of the tank's capacitance at code 0, where the high edge has the smaller margin.
+
+| Estimate | Geometry | Loop inductance | Resistance a side at 4.5 GHz |
+|---|---|---|---|
+| Coil leads (rostank_coil_leads) | 50 um of 12 um metal5 at a 22.4 um pitch, outside the cell | 33.8 pH | 0.177 Ohm |
+| Bank trunk (rostank_trunk) | 73.1 um branch, 16.3 um jog and 82.4 um of metal5 on metal4, from the coil tap to the bank's middle | 130.1 pH | 0.521 Ohm |
+
+The leads must be drawn 12 um wide in the assembled IP for this estimate to hold. With 4 um leads and a 6 to 8 um unstrapped trunk (0.53 and 1.07 Ohm a side) the core stopped at code 11, 0.2 V, ss and 85 C.
 
 Figure 1 shows the drawn core (`make layout-png`).
 
 ![Figure 1: drawn rostank_vco](doc/rostank_vco_layout.png)
 
-Every bench that holds rostank_vco simulates its extracted netlist. `make extract` flattens the GDS in Magic, extracts its capacitance (scripts in layout/), and merges the parallel fingers of each device into one instance with the summed width and junctions and the finger count as nf, as the schematic writes them (scripts/merge_fingers.py, with tests). Magic writes each finger apart, about 190 transistors against the schematic's 52, which doubled every bench's run time. The sign-off checks that this netlist matches the schematic and holds at least half of Magic's own capacitance. A span run at tt and 85 C read 4878.4 MHz from the merged netlist against 4876.5 MHz from Magic's own, in 68 s against 127 s (2.0 nH, design runs). The extraction holds 1709.9 fF of wiring in all (signoff's rostank_vco.wiring_fF).
+Every bench that holds rostank_vco simulates its extracted netlist. `make extract` flattens the GDS in Magic, extracts its capacitance (scripts in layout/), and merges the parallel fingers of each device into one instance with the summed width and junctions and the finger count as nf, as the schematic writes them (scripts/merge_fingers.py, with tests). Magic writes each finger apart, about 190 transistors against the schematic's 52, which doubled every bench's run time. The sign-off checks that this netlist matches the schematic and holds at least half of Magic's own capacitance. A span run at tt and 85 C read 4878.4 MHz from the merged netlist against 4876.5 MHz from Magic's own, in 68 s against 127 s (2.0 nH, design runs). The extraction holds 2000.1 fF of wiring in all (signoff's rostank_vco.wiring_fF, CI run of section 2), against 1709.9 fF before the rails, the decoupling, the guard ring and the bank's own trunks.
 
-The table compares the tuning edges of the schematic, with the coil's 13.4 fF leads but no other wire estimate, with the extracted core, from tune runs at 1.78 nH. The schematic figures are from `signoff sim signoff/rostank.toml tune --schematic --samples 0`, and the extracted ones from the CI run of commit 97d3330, both with the tune bench at 8 ps and the regulator's first pass device.
+The next table and paragraph describe the first drawn core, before the rails, the decoupling and the bank's own trunks, at 1.78 nH. The table compares the tuning edges of the schematic, with the coil's 13.4 fF leads but no other wire estimate, with the extracted core, from tune runs at 1.78 nH. The schematic figures are from `signoff sim signoff/rostank.toml tune --schematic --samples 0`, and the extracted ones from the CI run of commit 97d3330, both with the tune bench at 8 ps and the regulator's first pass device.
 
 | Corner | Code 11 at 0.2 V, schematic | Code 11 at 0.2 V, extracted | Code 0 at 1.2 V, schematic | Code 0 at 1.2 V, extracted |
 |---|---|---|---|---|
@@ -161,11 +188,13 @@ At tt the extracted wiring adds 176.6 fF of differential tank capacitance at cod
 
 ### 5.5 Real-number model
 
-rostank_model (model/rostank_model.sv) gives the VCO frequency against code, vtune, vdd and temperature in Icarus Verilog. Its load task reads one coefficient table per corner from model/coefficients/, and stops on a missing file, a missing, unknown or repeated name, or a garbled line. The model is the tank's equation. The capacitance is a fixed part, one capacitance for each bank bit that is on, and the varactor's step, 0.5 S (1 - tanh((vtune - v_c)/w)), on the 1.78 nH coil, f = 1/(2 pi sqrt(L C)). A supply term and a temperature term multiply the frequency.
+rostank_model (model/rostank_model.sv) gives the VCO frequency against code, vtune, vdd and temperature in Icarus Verilog. Its load task reads one coefficient table per corner from model/coefficients/, and stops on a missing file, a missing, unknown or repeated name, or a garbled line. The model is the tank's equation. The capacitance is a fixed part, one capacitance for each bank bit that is on, and the varactor's step, 0.5 S (1 - tanh((vtune - v_c)/w)), on the coil with its leads (1.694 nH), f = 1/(2 pi sqrt(L C)). A supply term multiplies the frequency. Temperature moves the capacitances: the fixed part by a capacitance per kelvin, the bank and the varactor's span by a share per kelvin, the varactor's centre by a voltage per kelvin, and the swing by a log slope per kelvin, each linear in the difference from 27 C.
 
-The varactor's step is averaged over the swing on its gate, so its width w is 0.34 times the tank swing. This factor is derived and not fitted, because three tuning voltages cannot tell a width from a span. A sharp step averaged over a sine of amplitude a looks like a tanh of width pi a/4, and the gate sees about 0.87 of its tank node's half of the swing. The swing falls by a fitted ratio for each bit that is on and rises slightly with vtune, and the step's span and centre move slightly with it. Every coefficient is fitted on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V only, so that each bit is seen alone and the comparison at 0.45 and 0.95 V tests the interpolation. The supply and temperature terms come from code 4 at 0.7 V, the middle of the codes and of the tuning range.
+The varactor's step is averaged over the swing on its gate, so its width w is 0.34 times the tank swing. This factor is derived and not fitted, because three tuning voltages cannot tell a width from a span. A sharp step averaged over a sine of amplitude a looks like a tanh of width pi a/4, and the gate sees about 0.87 of its tank node's half of the swing. The swing falls by a fitted ratio for each bit that is on and rises slightly with vtune, and the step's span and centre move slightly with it. Every coefficient is fitted on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V and on code 11 at 0.2 V only, so that each bit is seen alone and the comparison at 0.45 and 0.95 V tests the interpolation. Code 11 at 0.2 V, the heaviest bank at the varactor's low end with the smallest swing, joined the fit because the single bits alone left the model 0.65 % high there at ss_cold, a point that no comparison reads. The temperature terms are fitted on six points at the far end of the temperature range from the corner (85 C for tt and ss_cold, -40 C for ff_hot): code 0 at 1.2, 0.7 and 0.2 V, code 8 at 0.2 and 0.7 V and code 11 at 0.7 V. The supply term is the push bench's settled pushing at its own corner (section 6.4), which `make model-tables` writes into the table. The model bench fits every other coefficient with the committed table's supply term.
 
-The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 15 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V), then returns to code 4 at 0.7 V while vdd steps to the far end of its range, and reads that setting again 300 ns later. A second transient of 0.22 us repeats the setting at the far end of -40 to 85 C. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. `make model-tables` rewrites those tables and the band table of section 5.6 from a three-corner run.
+The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 16 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V). A second transient holds the six temperature fit points at the far temperature. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. It compares the curves at the far temperature too. `make model-tables` runs the model and push benches at the three corners (MODEL_JOBS at a time, 2 by default) and rewrites those tables, with each corner's supply term from its push run, and the band table of section 5.6.
+
+Two more benches judge the terms that the fit points do not. The model_temperature bench (`model_bench.py temperature`) runs five points at the far temperature that no fit uses (code 1 at 0.7 V, 3 at 0.45 V, 6 at 0.95 V, 11 at 0.2 V and 10 at 0.45 V) and compares them with the committed table's model in Icarus, and the project's row model_temperature holds the worst error to 0.5 %. A 0.5 % row cannot see the supply term, because the whole supply range moves the frequency by under 0.02 %, so the push bench's post script runs the committed table's model in Icarus at the bench's code, tuning voltage and measured supply levels, and prints its pushing beside the measured one. The project's row model_supply holds the two within 0.5 MHz/V. The committed tables take their supply term from the push runs of `make model-tables`, so model_supply reads near zero until the design moves away from its tables. Before, the supply term was read 50 ns after a tuning step and gave 2.1, 3.5 and -0.5 MHz/V against pushing of 0.3, 0.8 and 0.04 MHz/V, and one temperature ratio served every code.
 
 The channel table gives each of the 27 channels the code whose tuning voltage for it lies closest to 0.7 V, among the codes that reach it between 0.2 and 1.2 V, and that voltage. Against 2 ps, a design run at tt read code 0 at 1.2 V and code 11 at 0.45 V 0.055 % high at 10 ps, small against the 0.5 % limit. The largest model error is at codes with three bits on at 0.95 V, where the bank holds 4 to 5.5 fF more than its single bits add up to, and the model reads high there.
 
@@ -186,7 +215,7 @@ rostank_band_select (rtl/rostank_band_select.sv) turns a channel number into the
 | valid | output | 1 | 1 for channels 0 to 26 |
 | unreachable | output | 1 | 1 when the clamp acted |
 
-The logic bench (benches/logic_tb.sv, `make logic`) holds one model for each committed table of tt, ss_cold and ff_hot. For each corner it calibrates each band's offset as the code that puts the band's middle channel nearest 0.7 V less the table's code, loads the offsets, drives channels 0 to 31 and runs clamp passes. It checks valid, the clamped code and the unreachable flag, and that the model at that corner reaches every channel with the given code between 0.2 and 1.2 V. At tt with no offset the model at vtune_target must land within 0.1 % of each channel. The reset test (benches/logic_reset_tb.sv) holds the inputs unknown through reset and counts output bits that are x or z. Both run in Icarus through scripts/logic.sh, which fails on any error in the simulator's log.
+The logic bench (benches/logic_tb.sv, `make logic`) holds one model for each committed table of tt, ss_cold and ff_hot. For each corner it calibrates each band's offset as the one with which the model reaches every channel of the band, and of those the one that puts the band's middle channel nearest 0.7 V, loads the offsets, drives channels 0 to 31 and runs clamp passes. It checks valid, the clamped code and the unreachable flag, and that the model at that corner reaches every channel with the given code between 0.2 and 1.2 V. At tt with no offset the model at vtune_target must land within 0.1 % of each channel. The reset test (benches/logic_reset_tb.sv) holds the inputs unknown through reset and counts output bits that are x or z. Both run in Icarus through scripts/logic.sh, which fails on any error in the simulator's log.
 
 The block runs through the stock OpenROAD flow on sky130hd (`make flow`, flow/run.sh with flow/config.mk). The clock is 48 MHz, a usual bus clock of a wireless MCU. Timing is repaired at the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5 % derate, early and late, and the port budgets are read again once the clock tree is built. After routing, the flow's OpenROAD times the final database at both libraries and checks antennas, and scripts/flow_figures.py prints the worst setup and hold slack, the routing and antenna violations and the derate read back from the timing report.
 
@@ -196,7 +225,7 @@ The block runs through the stock OpenROAD flow on sky130hd (`make flow`, flow/ru
 
 Every bench is a plain ngspice deck in benches/. The testbench feeds vdd through 0.5 Ohm, vref through 1 kOhm, ibias from a 20 uA source with 10 MOhm in parallel, and pd, the code pins and vtune from PWL sources through 1 kOhm with 100 ps edges (benches/stimulus.inc). It loads out2p, out2n, out2qp and out2qn with 20 fF each and out4 with 50 fF. A seeded random current of 2 uA rms, stepped every nanosecond, starts the tank at about 1 mV. The push, whole, divide and pnoise benches instantiate the whole IP (benches/rostank_tb.inc). The tune, edges, channels and span benches leave out the converter and the TSPC divider, which do not load the tank, and keep the converter's input on the /2 outputs as 7 fF each (benches/tank_tb.inc). They place rostank_vco at the deck's top level on the other blocks' nets, because the sign-off maps a probe such as xvco.xbank.sp0_0 onto the extracted core's net only where it starts at the drawn cell's own instance.
 
-The frequency benches settle the IP once from power-down release and then step code and vtune within the same run. Each point is measured in the last 10 ns of its time slot. A point counts only if its swing is at least half the settled swing, vreg moved by less than 1 mV between the two halves of the window, and the frequency of the two halves agrees within 0.1 %. A bench prints its figures only when every point counted, and a failed measure voids the run.
+The frequency benches settle the IP once from power-down release and then step code and vtune within the same run. Each point is measured in the last 10 ns of its time slot. A point counts only if its swing is at least a quarter of the largest swing of any settled point and at least 0.1 V of differential amplitude, vreg moved by less than 1 mV between the two halves of the window, and the frequency of the two halves agrees within 0.1 %. The reference was first the swing of the first point, which in several benches is code 11 at 0.2 V, the weakest setting, so a tank that barely started there set a reference that it met itself. A working code 11 swings 0.4 times code 0 at ss and 85 C, and the tank that nearly stopped there swung 0.16 times. A bench prints its figures only when every point counted, and a failed measure voids the run.
 
 The trapezoidal rule turns an oscillation at f into one at atan(pi f h)/(pi h) for a step h, so every window takes its count back through f = tan(pi f h)/(pi h) (benches/window.inc). Tune, edges, channels, divide, the model and the swing of pnoise then step at 10 ps, and span at 8 ps. Against 1 ps runs, design runs read code 0 at 1.2 V 0.065 % high at tt and 0.063 % at ss_cold at 8 ps, and 0.098 % and 0.101 % at 10 ps, and code 11 at 0.2 V within 0.007 % (schematic, before the core bias change). Tune and edges stepped at 8 ps until the model and its fault arrived, and the CI run of commit bf5dd21 then took 3.56 core-hours, over the 3.5 allowed, so they went to 10 ps and span from 4 ps without the correction to 8 ps with it. A design run of tune at tt read the high edge 2.0 MHz higher at 10 ps than CI's 8 ps, and span at ss_cold and 85 C 8.7 MHz higher at 8 ps than CI's 4 ps, whose uncorrected count read it 0.14 % low. The whole bench steps at 10 ps without the correction, because none of its figures is a frequency.
 
@@ -206,33 +235,35 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 | Corner | Settled off-node trough | Settled off-node peak | Settled junction peak | Code steps: trough, peak, junction |
 |---|---|---|---|---|
-| tt | 0.111 V | 1.296 V | 1.522 V | -0.631, 1.338, 1.558 V |
-| ss_cold | 0.148 V | 1.273 V | 1.502 V | -0.547, 1.299, 1.526 V |
-| ff_hot | 0.104 V | 1.297 V | 1.528 V | -0.636, 1.344, 1.542 V |
+| tt | 0.113 V | 1.289 V | 1.516 V | -0.632, 1.330, 1.537 V |
+| ss_cold | 0.160 V | 1.259 V | 1.493 V | -0.571, 1.282, 1.529 V |
+| ff_hot | 0.103 V | 1.295 V | 1.524 V | -0.651, 1.334, 1.559 V |
 
-The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.64 V for a few nanoseconds.
+The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in the last CI run, a clean-clone `.ci/run` of commit 895e45d, which changed only the scripts' reader of name-value tables after the run of section 2 and also ended in SIGNOFF PASS for both configurations with every fault caught. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. Both configurations start together, so for the first minutes 14 runs shared the 8 cores and those runs took longer than alone. The shell counted 10,430 CPU-seconds for the whole of `make check` (2.90 core-hours), and the table sums to 11,146 seconds, more than the shell counted, because it includes the time that runs waited for a core. That run took 36 minutes 2 seconds, and the run of section 2 took 42 minutes 2 seconds and 11,068 CPU-seconds. The column "before" gives each run's time in the CI run of commit 97d3330 (25 minutes 56 seconds, 8,971 CPU-seconds), before the model, the logic, the flow and the power-down bench, with tune and edges at 8 ps and span at 4 ps. DRC, LVS, the extraction and the layout fault took under a minute together, and the tests 53 seconds.
+The table lists the benches with the run time of each run in the CI run of section 2 (commit 244c8f7). The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. Both configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. The shell counted 8,538 CPU-seconds for the whole of `make check` (2.37 core-hours) and the table sums to 8,853 seconds, which includes the time that runs waited for a core. The column "before" gives each run's time in the clean-clone CI run of commit 895e45d, before the work of sections 5.4, 5.5 and 6.7, which counted 10,430 CPU-seconds and took 36 minutes. An earlier clean-clone CI run of this step (commit 378d953), during which design runs shared the machine, counted 11,960 CPU-seconds and took 32 minutes, with every bench 20 to 45 % slower than in the table, so the figures of the table vary with the machine's load by about that much. DRC, LVS, the extraction and the layout fault took under a minute together, and the tests 105 seconds.
 
 | Bench | Rows | What it runs | Runs in CI | Seconds a run before | Seconds a run | Seconds in all |
 |---|---|---|---|---|---|---|
-| push | pushing, supply_current | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles | 3 corners | 1002 to 1012 | 867 to 887 | 2624 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 223 to 302 | 198 to 269 | 3077 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 100 to 122 | 93 to 100 | 581 |
-| whole | startup, function, psrr | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, then one period of 20 mV, 1 MHz ripple on the source (1.4 us at 10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 311 to 338 | 285 to 300 | 876 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 444 | 384 | 384 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 117 to 133 | 99 to 118 | 432 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 94 | 67 | 67 |
-| loop | phase_margin | .ac of the regulator loop broken between tap and feedback, with the bias block and a current-sink load | 3 corners at 0.5 and 8 mA | under 1 | under 1 | 3 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle, the last 300 ns after a supply step (2.91 us at 10 ps), beside it 0.22 us at the other end of the temperature range, then the fit and Icarus | 3 corners | | 405 to 415 | 1232 |
-| model under its planted fault | model_channels | the same, on the core redrawn with the varactor's gate bias on vss | 3 corners, two at a time | | 372 to 383 | 1135 |
-| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | | under 1 | under 1 |
-| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | | 150 | 150 |
-| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | | 1 to 2 | 5 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 132 to 156 | 91 to 102 | 580 |
-| Sum | | | | 9,992 | | 11,146 |
+| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 867 to 887 | 692 to 712 | 2114 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 198 to 269 | 149 to 201 | 2340 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 93 to 100 | 68 to 87 | 453 |
+| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 285 to 300 | 253 to 289 | 828 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 384 | 312 | 312 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 99 to 118 | 81 to 102 | 371 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 67 | 63 | 63 |
+| loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | under 1 | 1 | 6 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 405 to 415 | 344 to 377 | 1076 |
+| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | | 53 to 58 | 164 |
+| model_temperature under the varactor fault | model_temperature | the same, on the core redrawn with the varactor's gate bias on vss | 3 corners | 372 to 383 (the model bench) | | 118 in all |
+| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | | 23 to 152 | 403 |
+| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | under 1 | 1 | 1 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 150 | 104 | 104 |
+| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 to 2 | 1 | 4 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 91 to 102 | 76 to 91 | 497 |
+| Sum | | | | | | 8,853 |
 
-The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp) and the core current run (benches/core_current.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out.
+The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp), the core current run (benches/core_current.sp), the load step (benches/loadstep.sp) and the vreg sensitivity run (benches/vregsens.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out. They take about 8 s (loadstep, a run) and 170 s (vregsens) in design runs.
 
 ### 6.2 Tests
 
@@ -242,7 +273,7 @@ The model's fit recovers a synthetic tank with known capacitances, supply and te
 
 ### 6.3 Planted faults
 
-Four planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch edits the regulator's schematic to place the outer Miller capacitor as one unit instead of three, and phase_margin must fail with it (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). tests/faults/varactor_gate_vss.patch ties the varactor's gate bias resistors to vss instead of their divider, in the varactor's schematic and the layout script alike, and its build redraws and extracts the core, which still matches its schematic in LVS. Every code then keeps a nearly fixed frequency, and model_channels must fail at every corner. tests/faults/band_table_entry.patch gives channel 20 code 2 instead of code 0 in the band table, two bank steps away, and logic_bench must fail with it. All four were caught in the CI run of section 2.
+Four planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch edits the regulator's schematic to place the outer Miller capacitor as one unit instead of five, and phase_margin must fail with it (a design run at tt read 7.7 and 28.1 degrees at 0.5 and 8 mA) (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). tests/faults/varactor_gate_vss.patch ties the varactor's gate bias resistors to vss instead of their divider, in the varactor's schematic and the layout script alike, and its build redraws and extracts the core, which still matches its schematic in LVS. Every code then keeps a nearly fixed frequency, and model_temperature must fail at every corner, because the committed tables no longer describe the transistors. Design runs of that bench under the patch read 5.45, 5.76 and 5.65 % at tt, ss_cold and ff_hot. The fault first reran the whole model bench and failed model_channels, at about 380 CPU-seconds a run against about 70 now. tests/faults/band_table_entry.patch gives channel 20 code 2 instead of code 0 in the band table, two bank steps away, and logic_bench must fail with it. All four were caught in the CI run of section 2.
 
 ### 6.4 Pushing
 
@@ -261,7 +292,8 @@ The time step was checked by running the same bench at half the step. The first 
 | 1 ps, extracted core, CI run of commit 2d578a3 (search at 4 ps) | 0.300 | 0.892 | 0.030 |
 | 2 ps, extracted core, the same settings (design runs) | 0.334 | 0.829 |  |
 | 2 ps, extracted core, CI run of commit 97d3330 (search at 10 ps) | 0.322 | 0.838 | 0.074 |
-| 2 ps, extracted core, CI run of section 2, regulator's pass device at L 0.18 | 0.308 | 0.835 | 0.037 |
+| 2 ps, extracted core, CI run of commit 293f342, regulator's pass device at L 0.18 | 0.308 | 0.835 | 0.037 |
+| 2 ps, extracted core, CI run of section 2, redrawn core, 210 uA core bias, five-unit outer Miller capacitor | 0.189 | 0.484 | 0.053 |
 | 20 ps, extracted core (design run) | 8.35 |  |  |
 
 Each path from vdd to the frequency was measured in design runs outside the product (decks kept outside the repository), with one block's supply held at 1.8 V through its own 0.5 Ohm while the rest saw the step. The share of a path is the pushing of the full run less that of the run with the path held. The runs are schematic with the first cut's wire estimates and 2.0 nH, at 1 ps, with code 1 held near 4.75 GHz.
@@ -275,7 +307,7 @@ At ss_cold after both changes only the full run was repeated, and it read +0.70 
 
 ### 6.5 Core current matching
 
-The core's bias diode was first a 0.42 x 0.15 um device, about 95 times smaller than each pair device. It is now one 4 um finger of the pair's at 150 uA. The design bench benches/core_current.sp, which no row uses, prints the core's balanced current, its small-signal loop gain at code 11 and 0.2 V, and its settled current at code 0. The table gives 30 mismatch samples at tt (`signoff sim signoff/rostank.toml core_current --corner tt --samples 30`, schematic with the first cut's wire estimates and 2.0 nH), before and after the change.
+The core's bias diode was first a 0.42 x 0.15 um device, about 95 times smaller than each pair device. It is now one 4 um finger of the pair's, at 150 uA then and 210 uA since the bank trunk's estimate (below). The design bench benches/core_current.sp, which no row uses, prints the core's balanced current, its small-signal loop gain at code 11 and 0.2 V, and its settled current at code 0. The table gives 30 mismatch samples at tt (`signoff sim signoff/rostank.toml core_current --corner tt --samples 30`, schematic with the first cut's wire estimates and 2.0 nH), before and after the change.
 
 | Figure | Before: mean, sigma, range | After: mean, sigma, range |
 |---|---|---|
@@ -283,7 +315,17 @@ The core's bias diode was first a 0.42 x 0.15 um device, about 95 times smaller 
 | Settled current, code 0 at 0.7 V | 2.102 mA, 3.4 %, 1.938 to 2.248 mA | 2.105 mA, 1.5 %, 2.046 to 2.164 mA |
 | Loop gain, code 11 at 0.2 V | 1.617, 0.143, 1.191 to 1.865 | 1.634, 0.048, 1.491 to 1.711 |
 
-The small-signal loop gain at code 11 is 1.64 at ss_cold and 1.40 with fast transistors and high capacitors, below the 2 that the plan aimed for. It rises only weakly with current (1.83 at 3.0 mA balanced). Start-up is met at every corner and crossing, in 32 to 102 ns against at most 500 ns.
+The small-signal loop gain at code 11 was 1.64 at ss_cold and 1.40 with fast transistors and high capacitors, below the 2 that the plan aimed for. Once the bank's trunk and the coil's leads were in the netlist (section 5.4), their series loss lowered it further, and at ss and 85 C the core settled to 0.38 V peak to peak at code 11 and 0.2 V, against 1.36 V without them. The trunk was then widened and strapped in metal4 (1.066 to 0.521 Ohm a side), and the core's bias raised from 150 to 210 uA. The table gives the loop gain at code 11 and 0.2 V from the core current bench with the bank behind the trunk's estimate and the coil on its leads, and the swing there from the edges bench (design runs, extracted core for the swing, schematic for the loop gain).
+
+| Case | Loop gain before | Loop gain after | Swing after |
+|---|---|---|---|
+| tt | 1.27 | 1.55 | 1.51 V (least of any tune point) |
+| ss_cold, -40 C | 1.25 | 1.51 | 1.04 V |
+| ss_cold, 85 C | 1.03 | 1.25 | 1.05 V |
+| ff_hot | 1.30 | 1.58 | 1.85 to 1.89 V |
+| fast transistors with high resistors and capacitors | 1.06 | 1.30 | 1.53 to 1.57 V |
+
+The loop gain stays below 2, and the swing at ss and 85 C below the 1.36 V that the core had without the wire estimates. A higher current would raise them, at the cost of the rails' margin, which is sized for 4 mA.
 
 ### 6.6 Crossings
 
@@ -307,10 +349,69 @@ After the pass device's change, the loop and whole benches, the ones that the re
 | ss, -40 C, 1.71 V, R and C low | 74.9 deg | 102 ns, 29.9 dB, 0 % |
 | ff, 85 C, 1.98 V, R and C high | 77.7 deg | 32 ns, 26.0 dB, 7.6e-05 % |
 
+After the redrawn core, the 210 uA core bias and the five-unit outer Miller capacitor, the loop and whole benches were run once more at the four crossings (design runs at commit 378d953, extracted core, `signoff sim` with the same corners). The table gives their worst figures. Every locked row and gain_margin was met, and the rejection at 10 and 30 MHz stayed as far from its project rows as at the corners (7.96 to 12.0 dB and -0.18 to 0.27 dB). The divide, edges and span benches were not run again at the supply crossings, and edges ran at fast transistors with high passives only (3019.6 and 5178.2 MHz at -40 and 85 C, section 6.5's design runs).
+
+| Crossing | Phase margin, gain margin (loop) | Start-up, rejection at 1 MHz, /4 error (whole) |
+|---|---|---|
+| ss, -40 C, 1.98 V, R and C high | 75.4 deg, 15.8 dB | 86 ns, 23.3 dB, 1.5e-04 % |
+| ff, 85 C, 1.71 V, R and C low | 74.5 deg, 13.5 dB | 94 ns, 23.7 dB, 0 % |
+| ss, -40 C, 1.71 V, R and C low | 73.8 deg, 14.3 dB | 190 ns, 25.4 dB, 8.2e-05 % |
+| ff, 85 C, 1.98 V, R and C high | 76.5 deg, 14.9 dB | 44 ns, 21.6 dB, 0 % |
+
+### 6.7 Regulator loop, rejection and power-down entry
+
+The loop bench breaks the regulator's loop at the divider tap and measures it through Middlebrook's double injection. One .ac run injects a voltage in series at the break and one injects a current into it, with the input device's gate kept on the tap through a 0 V source, and the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). vreg is loaded with the extracted rostank_vco, its decoupling included, with the core's bias pin at vss so that a current sink alone sets the load of 0.5 or 8 mA. The bench prints the phase margin at the last 0 dB crossing and the gain margin where the unwrapped lag first reaches 180 degrees, and the project's row gain_margin holds the latter to at least 10 dB at every corner and both loads. The first loop bench left the input device's 35 fF gate off the break and loaded vreg with 2 pF, and so read 76 to 77 degrees of phase margin where the circuit had 65.6 to 67.3, and 3.6 to 6.7 dB of gain margin at 0.5 mA where it had 6.5 to 9.4. The table gives the margins of the CI run of section 2.
+
+| Corner | Phase margin, 0.5 / 8 mA | Gain margin, 0.5 / 8 mA | Crossover, 0.5 / 8 mA |
+|---|---|---|---|
+| tt | 75.7 / 75.7 deg | 14.5 / 19.1 dB | 13.1 / 13.0 MHz |
+| ss_cold | 74.9 / 74.5 deg | 15.6 / 19.1 dB | 13.0 / 12.8 MHz |
+| ff_hot | 75.9 / 76.3 deg | 13.6 / 18.8 dB | 13.7 / 13.5 MHz |
+
+The whole bench reads rejection at 1 MHz from one period of 20 mV ripple, and then at 10 and 30 MHz from 10 mV of ripple at each, applied at the source through the rail's 0.5 Ohm with the core oscillating at code 11 and 0.2 V. Each of the two higher frequencies is read over whole periods in two windows, which must agree within 1 dB. The project's rows psrr_10mhz and psrr_30mhz hold rejection to at least 20 dB there, because an MCU's logic clocks lie at tens of megahertz, and they are not met. The nested Miller loop holds the pass gate to vreg through the inner capacitor, so the gate does not follow vdd above the loop's bandwidth, and the loop cannot take the large output capacitor that would hold vreg there. Three redesigns with a fast pair on the pass gate, a slow pair for its DC level and 330 pF of MOS decoupling were tried (doc/failures.md, section 14). The first met both rows at every corner (21.1 dB worst) but moved vreg 2.25 mV for a 50 mV supply step, which at the sensitivity below is about 14 MHz/V of pushing against the specification's 6 MHz/V, so none was kept.
+
+The table gives the rejection of the CI run of section 2, with the core oscillating.
+
+| Corner | 1 MHz | 10 MHz | 30 MHz |
+|---|---|---|---|
+| tt | 23.4 dB | 9.8 dB | 0.0 dB |
+| ss_cold | 23.3 dB | 11.2 dB | 0.0 dB |
+| ff_hot | 23.7 dB | 9.2 dB | 0.0 dB |
+
+Rejection at 1 MHz was 27.8 dB before the outer Miller capacitor went from three to five units, which lowered the loop's gain there.
+
+The vregsens bench steps the reference by 10 mV through its 1 kOhm in one settled run at code 4 and 0.7 V and reads the frequency in two windows after the step, as the push bench does. A design run at tt (commit 378d953) read -268.0 MHz/V at 4075.8 MHz, with vreg stepped by 18.2 mV, and the two windows after the step agreed within 1.7 MHz/V. Review runs on the first drawn core had read about -300 MHz/V. By hand estimate most of it comes through the varactor's gate bias, which a vreg divider sets.
+
+The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 10 ns edges, with the extracted core on vreg and its bias pin at vss (design runs at commit 378d953, schematic regulator, extracted core).
+
+| Corner | Undershoot at the step up | Overshoot at the step down | Settling within 2 mV, up and down | Load regulation, 0.5 to 8 mA |
+|---|---|---|---|---|
+| tt | 81.0 mV | 71.3 mV | 35.2 and 37.3 ns | 0.079 mV |
+| ss_cold | 68.5 mV | 59.6 mV | 34.0 and 36.3 ns | 0.089 mV |
+| ff_hot | 92.9 mV | 79.1 mV | 35.1 and 37.4 ns | 0.081 mV |
+
+The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. The pass device still sees vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns, and the inner Miller capacitor and the pass device's gate-drain capacitance pull vreg below vss before the pass current arrives. Eleven attempts are recorded in doc/failures.md, section 14, and the rows stay in signoff/pending.
+
+| Corner | Worst excess over the supply | Worst device and terminals | IP current after entry |
+|---|---|---|---|
+| tt | 72.9 mV | the pass device, vdd against vreg, 1.7 ns after the second release | 0.0048 uA |
+| ss_cold | 93.8 mV | the same, 4.5 ns after release | not printed, still drifting |
+| ss_cold at 1.98 V | 98.9 mV | the same, 1.7 ns after the second release | not read |
+| ff_hot | 54.2 mV | the same, 3.1 ns after release | 1.16 uA |
+
+At every corner the worst device is the pass device at a release, so no device of the bias block exceeds the supply by more than that.
+
 ## 7 Open items
 
-signoff/pending holds no row. Every row of the specification is met on the extracted core at every corner and in the mismatch run, every part is built, and the four planted faults are caught.
+Every row of the specification is met on the extracted core at every corner and in the mismatch run, and the four planted faults are caught. signoff/pending holds four rows of the project's own that are not met, each with its best figure and its recorded attempts, so signoff/rostank.toml ends in SIGNOFF OPEN and signoff/rostank_vco.toml in SIGNOFF PASS.
 
-Three figures fall short of aims that the plan or common practice set, though no row depends on them. The settled off-node trough of the bank switches is 0.10 to 0.15 V against the 0.2 V that the off bias was meant to keep (section 6.1). The core's small-signal loop gain at code 11 is 1.40 to 1.64 against the aimed 2 (section 6.5). The regulator's gain margin at 0.5 mA and ff_hot is 3.6 dB since its pass device was lengthened for the power-down current (section 5.2), while its phase margin stays at 76 degrees.
+| Row | Limit | Worst figure | Why it is open |
+|---|---|---|---|
+| psrr_10mhz | at least 20 dB | 9.19 dB (ff_hot) | vreg follows vdd above the loop's 13 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
+| psrr_30mhz | at least 20 dB | -0.03 dB (ff_hot) | the same |
+| device_stress | at most 50 mV | 93.8 mV (ss_cold) | vreg falls below vss for about 2 ns at each release (section 6.7). |
+| device_stress_cold_high_supply | at most 50 mV | 98.9 mV | the same |
 
-The last CI run (commit 895e45d) used 2.90 core-hours, within the aim of 3 and the 3.5 that it may take, and the run of section 2 used 3.07. They took 36 and 42 minutes, and so missed the aim of 30 minutes. The faults run after every row, and the model's fault reruns its bench at three corners two at a time, which adds 13 to 18 minutes after the push runs end. Two benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output, and the design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads and still carries the first cut's wire estimates. Design failures met on the way are kept in doc/failures.md, and the review of the plan in doc/design_review.rst.
+Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The assembled IP and the other five blocks are not drawn yet, so only rostank_vco is extracted.
+
+The CI run of section 2 used 2.37 core-hours and took 21.6 minutes, within the aims of 3 core-hours and 30 minutes. The earlier run of this step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Three benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
