@@ -136,7 +136,7 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 ### 5.2 Regulator and bias
 
-rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 13 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels, so vreg settles in about 40 ns at tt.
+rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 13 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels.
 
 rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 210 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's twenty-one mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um. The inverters that drive the block into power-down have slow edges (W 0.42, L 8) and its mirror nodes are held at vss there, because fast edges through the kick capacitors drove the mirror devices up to 0.46 V beyond the supply at entry (section 6.7). The regulator's bias node carries a 0.4 pF MOS capacitor, which holds it above vss when the bias block's cascode gate is kicked down at release.
 
@@ -192,7 +192,7 @@ rostank_model (model/rostank_model.sv) gives the VCO frequency against code, vtu
 
 The varactor's step is averaged over the swing on its gate, so its width w is 0.34 times the tank swing. This factor is derived and not fitted, because three tuning voltages cannot tell a width from a span. A sharp step averaged over a sine of amplitude a looks like a tanh of width pi a/4, and the gate sees about 0.87 of its tank node's half of the swing. The swing falls by a fitted ratio for each bit that is on and rises slightly with vtune, and the step's span and centre move slightly with it. Every coefficient is fitted on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V and on code 11 at 0.2 V only, so that each bit is seen alone and the comparison at 0.45 and 0.95 V tests the interpolation. Code 11 at 0.2 V, the heaviest bank at the varactor's low end with the smallest swing, joined the fit because the single bits alone left the model 0.65 % high there at ss_cold, a point that no comparison reads. The temperature terms are fitted on six points at the far end of the temperature range from the corner (85 C for tt and ss_cold, -40 C for ff_hot): code 0 at 1.2, 0.7 and 0.2 V, code 8 at 0.2 and 0.7 V and code 11 at 0.7 V. The supply term is the push bench's settled pushing at its own corner (section 6.4), which `make model-tables` writes into the table. The model bench fits every other coefficient with the committed table's supply term.
 
-The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 16 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V). A second transient holds the six temperature fit points at the far temperature. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. It compares the curves at the far temperature too. `make model-tables` runs the model and push benches at the three corners (MODEL_JOBS at a time, 2 by default) and rewrites those tables, with each corner's supply term from its push run, and the band table of section 5.6.
+The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 16 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V). A second transient holds the six temperature fit points at the far temperature. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. It compares the curves at the far temperature too. `make model-tables` runs the model and push benches at the three corners (MODEL_JOBS at a time, 2 by default) and rewrites those tables, with each corner's supply term from its push run, and the band table of section 5.6. The committed tables were installed by `scripts/model_bench.py install` from a folder that joined the model bench's runs of the final fit (design runs on the circuit of commit 244c8f7) with the push runs of a `make model-tables` at commit d858470, whose circuit is the same, so their headers name that folder and say make model-tables. The CI run of section 2 read them within 0.01 % of its fresh fit (model_table).
 
 Two more benches judge the terms that the fit points do not. The model_temperature bench (`model_bench.py temperature`) runs five points at the far temperature that no fit uses (code 1 at 0.7 V, 3 at 0.45 V, 6 at 0.95 V, 11 at 0.2 V and 10 at 0.45 V) and compares them with the committed table's model in Icarus, and the project's row model_temperature holds the worst error to 0.5 %. A 0.5 % row cannot see the supply term, because the whole supply range moves the frequency by under 0.02 %, so the push bench's post script runs the committed table's model in Icarus at the bench's code, tuning voltage and measured supply levels, and prints its pushing beside the measured one. The project's row model_supply holds the two within 0.5 MHz/V. The committed tables take their supply term from the push runs of `make model-tables`, so model_supply reads near zero until the design moves away from its tables. Before, the supply term was read 50 ns after a tuning step and gave 2.1, 3.5 and -0.5 MHz/V against pushing of 0.3, 0.8 and 0.04 MHz/V, and one temperature ratio served every code.
 
