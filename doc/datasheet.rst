@@ -380,10 +380,10 @@ at each corner.
      - model against extracted core
      - CI 244c8f7
 
-Ten mismatch samples at tt give a lowest frequency of at most 3163.1 MHz, a
+Ten mismatch samples at tt give a lowest frequency of at most 3163.0 MHz, a
 highest frequency of at least 5233.4 MHz and an overlap of at least
 62.23 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows an
-error of 0.0022 % in its count and the /4 output an error of 0.0032 %.
+error of 0.0032 % in its count and the /4 output an error of 0.0022 %.
 
 5 Tuning curves
 ===============

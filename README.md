@@ -28,7 +28,7 @@ rostank_vco is drawn and extracted. The other blocks are simulated from their sc
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 244c8f7, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 37 seconds on 8 cores and 8,538 CPU-seconds (2.37 core-hours). signoff/rostank_vco.toml ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 244c8f7, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 37 seconds on 8 cores and 8,538 CPU-seconds (2.37 core-hours). signoff/rostank_vco.toml ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. A second clean-clone run, of commit d686c94, which changes only the README, the datasheet, the review record and two figures after 244c8f7, exited 0 in 18 minutes 18 seconds and 7,110 CPU-seconds with the same verdicts. Its figures differ from the table's by up to 0.022 % in frequency and by small amounts elsewhere (pushing 0.175, 0.467 and 0.054 MHz/V), although both runs simulated the same circuits and decks, so the two runs were not bit for bit repeatable. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
