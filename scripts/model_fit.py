@@ -299,26 +299,7 @@ def read_table(path):
 def read_terms(path, names):
     """Some names of a table whose other names may be of another format;
     every line must still be a name and a number."""
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            try:
-                if len(words) != 2:
-                    raise ValueError
-                value = float(words[1])
-            except ValueError:
-                raise FitError(f"{path}:{number}: unreadable line {line.strip()!r}")
-            if words[0] in names:
-                if words[0] in values:
-                    raise FitError(f"{path}:{number}: {words[0]} given twice")
-                values[words[0]] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise FitError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return read_pairs(path, names, FitError, others=True)
 
 
 # ----------------------------------------------------------------------
