@@ -34,33 +34,51 @@ $(NETLIST)/%.spice: $(NETLIST)/%.leaf.spice
 .SECONDARY:
 
 # ----------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ----------------------------------------------------------------------
 
 LAYOUT := build/layout
 MAGIC  := magic -dnull -noconsole \
           -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# always redrawn: the script takes seconds and a fault patches it in place
-layout:
-	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/rostank_vco.gds
-	$(MAGIC) layout/rostank_vco.tcl >$(LAYOUT)/rostank_vco.log 2>&1
-	test -s $(LAYOUT)/rostank_vco.gds
+# every block is drawn by one Magic script, layout/NAME.tcl
+DRAWN := rostank_vco rostank_ldo rostank_bias rostank_cml_div2 \
+         rostank_cml2cmos rostank_tspc_div2
 
-# parallel fingers merged into one device each, as the schematic has them,
-# which halves the simulation time of every bench on the drawn core; the
-# two tank sides must then agree within 1 % in extracted capacitance
-extract: layout $(NETLIST)/rostank_vco.spice
-	$(MAGIC) layout/rostank_vco_extract.tcl >$(LAYOUT)/rostank_vco_extract.log 2>&1
+.PHONY: $(addprefix layout-,$(DRAWN)) $(addprefix extract-,$(DRAWN)) \
+        $(addprefix png-,$(DRAWN))
+
+layout: $(addprefix layout-,$(DRAWN))
+extract: $(addprefix extract-,$(DRAWN))
+layout-png: $(addprefix png-,$(DRAWN))
+
+# static pattern rules, since make looks up no implicit rule for a phony
+# target; always redrawn: a script takes seconds and a fault patches it in place
+$(addprefix layout-,$(DRAWN)): layout-%:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/$*.gds
+	$(MAGIC) layout/$*.tcl >$(LAYOUT)/$*.log 2>&1
+	test -s $(LAYOUT)/$*.gds
+
+# flat capacitance extraction, then the parallel fingers merged into one
+# device each, as the schematic has them, which halves the simulation
+# time of every bench on the drawn blocks
+$(addprefix extract-,$(filter-out rostank_vco,$(DRAWN))): extract-%: layout-% $(NETLIST)/%.spice
+	CELL=$* $(MAGIC) layout/extract.tcl >$(LAYOUT)/$*_extract.log 2>&1
+	$(PYTHON) scripts/merge_fingers.py $(LAYOUT)/$*.flat.spice \
+	    $(NETLIST)/$*.spice $* $(LAYOUT)/$*.pex.spice
+
+# the two tank sides of the core must agree within 1 % in extracted
+# capacitance
+extract-rostank_vco: layout-rostank_vco $(NETLIST)/rostank_vco.spice
+	CELL=rostank_vco $(MAGIC) layout/extract.tcl >$(LAYOUT)/rostank_vco_extract.log 2>&1
 	$(PYTHON) scripts/merge_fingers.py $(LAYOUT)/rostank_vco.flat.spice \
 	    $(NETLIST)/rostank_vco.spice rostank_vco $(LAYOUT)/rostank_vco.pex.spice
 	$(PYTHON) scripts/tank_balance.py $(LAYOUT)/rostank_vco.pex.spice \
 	    tankp,bankp tankn,bankn 1
 
-layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/rostank_vco.gds \
-	    doc/rostank_vco_layout.png
+$(addprefix png-,$(DRAWN)): png-%: layout-%
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT)/$*.gds doc/$*_layout.png
 
 # ----------------------------------------------------------------------
 # Band select
