@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------
+# draw.tcl  drawing primitives shared by the block scripts
+# ----------------------------------------------------------------------
+
+# ----------------------------------------------------------------------
+# Drawing primitives, in microns
+# ----------------------------------------------------------------------
+
+proc u {x} { expr {int(round($x * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] \
+               [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y w} {
+    rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# cut, lower pad and upper pad of each via
+array set via_rule {
+    via1 {metal1 0.32 metal2 0.32 0.26}
+    via2 {metal2 0.37 metal3 0.50 0.28}
+    via3 {metal3 0.50 metal4 0.33 0.32}
+    via4 {metal4 1.18 metal5 1.60 1.18}
+}
+
+proc via {name x y} {
+    lassign $::via_rule($name) lower lower_size upper upper_size cut
+    square $lower $x $y $lower_size
+    square $upper $x $y $upper_size
+    square $name $x $y $cut
+}
+
+# vias from metal FROM up to metal TO at one point
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+# three via1 cuts down one source or drain column (0.29 mA a cut)
+proc via_column {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.49}] [expr {$x + 0.16}] [expr {$y + 0.49}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.49}] [expr {$x + 0.16}] [expr {$y + 0.49}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.46}] [expr {$x + 0.13}] [expr {$y + 0.46}]
+}
+
+proc label_port {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------
+# Kit device generators
+# ----------------------------------------------------------------------
+
+# generate a device and centre it on (x, y); returns its bounding box
+proc device {name kind x y orient args} {
+    set params [sky130::${kind}_defaults]
+    foreach {key value} $args { dict set params $key $value }
+    box values 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$params
+    select cell $name
+    switch $orient {
+        R90    { rotate 90 }
+        FLIP   { sideways }
+    }
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[u $x] - ($x1 + $x2) / 2}]
+    set dy [expr {[u $y] - ($y1 + $y2) / 2}]
+    move e [expr {$dx / 200.0}]um
+    move n [expr {$dy / 200.0}]um
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    if {[string match *fet* $kind]} { lappend ::mos_devices $name }
+    return [list [expr {$x1/200.0}] [expr {$y1/200.0}] [expr {$x2/200.0}] [expr {$y2/200.0}]]
+}
+
+# Each MOS device's ring is recorded here once it is wired in metal. LVS
+# ties every body to the substrate, so it cannot see a floating tap.
+set mos_devices {}
+proc tied {name} { set ::tied($name) 1 }
+
+# tied p+ ring on the centre line x1 y1 x2 y2, li and metal1 outside it
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {ax ay bx by dx dy} [list \
+            $x1 $y1 $x2 $y1 0 -1  $x1 $y2 $x2 $y2 0 1 \
+            $x1 $y1 $x1 $y2 -1 0  $x2 $y1 $x2 $y2 1 0] {
+        set mx [expr {$dx * 0.4}]
+        set my [expr {$dy * 0.4}]
+        rect psd [expr {$ax - 0.205}] [expr {$ay - 0.205}] [expr {$bx + 0.205}] [expr {$by + 0.205}]
+        rect li  [expr {min($ax, $ax + $mx) - 0.085 - abs($dy) * 0.4}] \
+                 [expr {min($ay, $ay + $my) - 0.085 - abs($dx) * 0.4}] \
+                 [expr {max($bx, $bx + $mx) + 0.085 + abs($dy) * 0.4}] \
+                 [expr {max($by, $by + $my) + 0.085 + abs($dx) * 0.4}]
+        rect metal1 [expr {$ax + $mx - 0.15 - abs($dy) * 0.55}] [expr {$ay + $my - 0.15 - abs($dx) * 0.55}] \
+                    [expr {$bx + $mx + 0.15 + abs($dy) * 0.55}] [expr {$by + $my + 0.15 + abs($dx) * 0.55}]
+        rect psc  [expr {$ax - 0.085 + abs($dy) * 0.5}] [expr {$ay - 0.085 + abs($dx) * 0.5}] \
+                  [expr {$bx + 0.085 - abs($dy) * 0.5}] [expr {$by + 0.085 - abs($dx) * 0.5}]
+        rect mcon [expr {$ax + $mx - 0.085 + abs($dy) * 0.5}] [expr {$ay + $my - 0.085 + abs($dx) * 0.5}] \
+                  [expr {$bx + $mx + 0.085 - abs($dy) * 0.5}] [expr {$by + $my + 0.085 - abs($dx) * 0.5}]
+    }
+}
+
+# finger pitch of the kit's generator, read from its cells at L 0.15 and 0.5
+proc pitch {l} { expr {$l < 0.26 ? 0.48 : $l + 0.29} }
+
+proc column_x {x nf l k} { expr {$x + ($k - $nf / 2.0) * [pitch $l]} }
+
+proc finger_x {x nf l j} { expr {$x + ($j - 0.5 - $nf / 2.0) * [pitch $l]} }
+
+# the generator stops at 30 um unless told otherwise, and XCVP is 32 um
+proc mim {name x y size orient} {
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $y $orient w $size l $size \
+        wmax 32 lmax 32
+}
+
+# top plate centre: the bottom-plate strip sits on the unflipped right
+proc mim_top_x {x orient} {
+    expr {$orient eq "FLIP" ? $x + 0.73 : $x - 0.73}
+}
+
+# the top plate takes no via4 over its contact, so metal4 leaves it past
+# the plate's edge at y_edge and two via4 land there
+proc top_tongue {x y_edge side} {
+    set y_via [expr {$y_edge + $side * 1.0}]
+    rect metal4 [expr {$x - 1.5}] [expr {$y_edge - $side * 0.4}] \
+        [expr {$x + 1.5}] [expr {$y_via + $side * 0.7}]
+    via via4 [expr {$x - 0.85}] $y_via
+    via via4 [expr {$x + 0.85}] $y_via
+    return $y_via
+}
+
+proc poly_res {name width length x y orient} {
+    set kind [dict get {0.35 0p35 1.41 1p41} $width]
+    device $name sky130_fd_pr__res_high_po_$kind $x $y $orient w $width l $length \
+        guard 0
+}
+
+# end contacts of a poly resistor, along its length
+proc res_ends {length x y orient} {
+    set d [expr {$length / 2.0 + 1.0}]
+    if {$orient eq "R90"} {
+        return [list [expr {$x - $d}] $y [expr {$x + $d}] $y]
+    }
+    return [list $x [expr {$y - $d}] $x [expr {$y + $d}]]
+}
+
+# ----------------------------------------------------------------------
+# Tap check and output
+# ----------------------------------------------------------------------
+
+# every MOS device's ring must be wired in metal before the GDS is written
+proc check_taps {} {
+    set floating {}
+    foreach name $::mos_devices {
+        if {![info exists ::tied($name)]} { lappend floating $name }
+    }
+    if {[llength $floating]} {
+        puts stderr "rings not wired: $floating"
+        quit -noprompt
+    }
+}
+
+# Magic's own rules, on request, after the GDS is out: the DRC run leaves
+# its own CIF style behind, which writes the poly resistors wrongly
+proc write_cell {cell} {
+    check_taps
+    select top cell
+    set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+    file mkdir $out
+    gds write $out/$cell.gds
+    if {[info exists ::env(LAYOUT_DRC)]} {
+        drc style drc(full)
+        drc check
+        drc catchup
+        puts "drc_count = [drc listall count total]"
+        foreach {why boxes} [drc listall why] {
+            puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"
+        }
+    }
+    quit -noprompt
+}
