@@ -8,6 +8,7 @@ import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
+PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|res_\w+)", re.I)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
@@ -69,12 +70,35 @@ def parse_mos(fields):
     return fields[1:5], fields[5], params
 
 
+def parse_passive(fields):
+    """Terminals, model and sizes of a MIM capacitor or a poly resistor. A
+    MIM's plates are kept in order, because its top plate comes first."""
+    model_at = next(k for k, field in enumerate(fields) if PASSIVE.fullmatch(field))
+    if model_at < 3:
+        raise NetlistError(f"passive device without two terminals: {' '.join(fields)}")
+    sizes = []
+    for field in fields[model_at + 1:]:
+        key, _, value = field.partition("=")
+        if not value:
+            raise NetlistError(f"parameter without a value: {field}")
+        if key.lower() in ("m", "mult"):
+            raise NetlistError(f"multiplied unit, which this merge does not expect: {' '.join(fields)}")
+        sizes.append((key.lower(), round(number(value), 4)))
+    nets = fields[1:model_at]
+    model = fields[model_at]
+    ends = tuple(nets[:2]) if "cap_mim" in model.lower() else frozenset(nets[:2])
+    key = (model.lower(), ends, tuple(nets[2:]), tuple(sorted(sizes)))
+    return nets, model, fields[model_at + 1:], key
+
+
 def merge(extracted, ports):
     """Fingers on the same gate, body, length and drain-source pair become one
     device with the summed width and junctions and the finger count as nf,
     as the schematic writes them. Magic writes each finger apart, which costs
-    ngspice about twice the schematic's time."""
+    ngspice about twice the schematic's time. Equal MIM or resistor units in
+    parallel become one instance with their count as m."""
     groups, order, others, fingers = {}, [], [], 0
+    units, unit_order = {}, []
     for line in logical_lines(extracted):
         fields = line.split()
         head = fields[0].lower()
@@ -95,6 +119,12 @@ def merge(extracted, ports):
             group["nf"] += 1
             for name in SUMMED:
                 group[name] += params[name]
+        elif head.startswith("x") and any(PASSIVE.fullmatch(field) for field in fields):
+            nets, model, sizes, key = parse_passive(fields)
+            if key not in units:
+                units[key] = {"line": [fields[0], *map(clean_net, nets), model, *sizes], "count": 0}
+                unit_order.append(key)
+            units[key]["count"] += 1
         elif head[0] in "xc":
             others.append(fields)
         else:
@@ -108,6 +138,10 @@ def merge(extracted, ports):
         nets = [clean_net(net) for net in (group["drain"], key[1], group["source"], key[2])]
         sizes = " ".join(f"{name}={group[name]:.6g}" for name in ("w", "l", "ad", "as", "pd", "ps"))
         body.append(f"XM{index} {' '.join(nets)} {group['model']} {sizes} nf={group['nf']}")
+    for key in unit_order:
+        unit = units[key]
+        count = f" m={unit['count']}" if unit["count"] > 1 else ""
+        body.append(" ".join(unit["line"]) + count)
     for fields in others:
         value_at = 3 if fields[0][0].lower() == "c" else None
         nets = []
@@ -121,7 +155,8 @@ def merge(extracted, ports):
     missing = sorted(names - used)
     if missing:
         raise NetlistError(f"ports with no net in the extraction: {' '.join(missing)}")
-    return body, fingers, len(order)
+    passives = sum(unit["count"] for unit in units.values())
+    return body, (fingers, len(order)), (passives, len(units))
 
 
 def main(argv):
@@ -132,14 +167,16 @@ def main(argv):
         extracted = handle.read()
     with open(schematic_path) as handle:
         ports = schematic_ports(handle.read(), cell)
-    body, fingers, devices = merge(extracted, ports)
+    body, (fingers, devices), (passives, instances) = merge(extracted, ports)
     with open(output, "w") as handle:
         handle.write(f"* {cell}: written by scripts/merge_fingers.py from Magic's flat extraction\n")
-        handle.write(f"* {fingers} MOS fingers merged into {devices} devices\n")
+        handle.write(f"* {fingers} MOS fingers merged into {devices} devices, "
+                     f"{passives} MIM and resistor units into {instances} instances\n")
         handle.write(f".subckt {cell} {' '.join(clean_net(port) for port in ports)}\n")
         handle.write("\n".join(body) + "\n")
         handle.write(f".ends {cell}\n")
-    print(f"{cell}: {fingers} MOS fingers merged into {devices} devices")
+    print(f"{cell}: {fingers} MOS fingers merged into {devices} devices, "
+          f"{passives} MIM and resistor units into {instances} instances")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_merge_fingers.py  finger merge of the extracted core
+# test_merge_fingers.py  finger and unit merge of extracted blocks
 # ----------------------------------------------------------------------
 
 import os
@@ -64,7 +64,41 @@ def test_lengths_stay_apart(tmp_path):
     assert all(sizes["nf"] == 1 for _, sizes in found)
 
 
+def passives(output):
+    found = {}
+    for line in output.read_text().splitlines():
+        fields = line.split()
+        if fields and "sky130_fd_pr__" in line and not fields[0].startswith("XM"):
+            model_at = next(k for k, field in enumerate(fields) if field.startswith("sky130_fd_pr__"))
+            sizes = dict(field.split("=") for field in fields[model_at + 1:])
+            found[fields[0]] = (fields[1:model_at], sizes)
+    return found
+
+
+def test_parallel_units_become_one_instance(tmp_path):
+    result, output = run("units.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = passives(output)
+    # three 30 um units share both plates in order; the one turned round
+    # has its top plate on vss and stays apart
+    assert found["X1"] == (["drain", "vss"], {"l": "30", "w": "30", "m": "3"})
+    assert found["X3"] == (["vss", "drain"], {"l": "30", "w": "30"})
+    assert found["X5"] == (["drain", "vss"], {"l": "10", "w": "10"})
+    # a resistor's ends may come either way round; its length may not differ
+    assert found["X6"] == (["gate", "source", "vss"], {"l": "40", "m": "2"})
+    assert found["X8"] == (["gate", "source", "vss"], {"l": "20"})
+    assert set(found) == {"X1", "X3", "X5", "X6", "X8"}
+    assert "8 MIM and resistor units into 5 instances" in result.stdout
+
+
 # broken input
+
+def test_multiplied_unit_fails(tmp_path):
+    result, output = run("multiplied_unit.spice", tmp_path)
+    assert result.returncode != 0
+    assert "multiplied unit" in result.stderr
+    assert not output.exists()
+
 
 def test_missing_width_fails(tmp_path):
     result, output = run("no_width.spice", tmp_path)
