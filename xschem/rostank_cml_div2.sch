@@ -145,45 +145,45 @@ C {devices/lab_pin.sym} 2720 480 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {W 40 L 0.5: 0.8 mA, 40 times M1} 2830 470 0 0 0.2 0.2 {}
 T {loads} -60 610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R5
-W=1
-L=1
+W=1.41
+L=1.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {W 1 L 1: 0.7 k, 0.56 V swing at 0.8 mA} 130 710 0 0 0.2 0.2 {}
+T {W 1.41 L 1.7: 0.69 k, 0.56 V swing at 0.8 mA; 1.41 um is a width that the kit draws} 130 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 720 0 0 {name=R6
-W=1
-L=1
+W=1.41
+L=1.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 690 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 750 0 1 {name=l48 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 880 720 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {W 1 L 1: 0.7 k, 0.56 V swing at 0.8 mA} 1030 710 0 0 0.2 0.2 {}
+T {W 1.41 L 1.7: 0.69 k, 0.56 V swing at 0.8 mA; 1.41 um is a width that the kit draws} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 720 0 0 {name=R7
-W=1
-L=1
+W=1.41
+L=1.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 690 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 750 0 1 {name=l51 sig_type=std_logic lab=outqp}
 C {devices/lab_pin.sym} 1780 720 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {W 1 L 1: 0.7 k, matched} 1930 710 0 0 0.2 0.2 {}
+T {W 1.41 L 1.7: 0.69 k, matched} 1930 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 720 0 0 {name=R8
-W=1
-L=1
+W=1.41
+L=1.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 690 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2700 750 0 1 {name=l54 sig_type=std_logic lab=outqn}
 C {devices/lab_pin.sym} 2680 720 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {W 1 L 1: 0.7 k, matched} 2830 710 0 0 0.2 0.2 {}
+T {W 1.41 L 1.7: 0.69 k, matched} 2830 710 0 0 0.2 0.2 {}
 T {master latch} -60 850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=M5
 W=12
@@ -402,34 +402,3 @@ C {devices/lab_pin.sym} -20 1680 0 0 {name=l101 sig_type=std_logic lab=outqn}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l102 sig_type=std_logic lab=shold}
 C {devices/lab_pin.sym} 20 1680 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {W 10: matched to the master pair} 130 1670 0 0 0.2 0.2 {}
-T {wire-load estimates} -60 1810 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1920 0 0 {name=C3
-m=1 value=2f}
-C {devices/lab_pin.sym} 0 1890 0 1 {name=l104 sig_type=std_logic lab=ckp}
-C {devices/lab_pin.sym} 0 1950 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {wire-load estimate 2f} 130 1910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1920 0 0 {name=C4
-m=1 value=2f}
-C {devices/lab_pin.sym} 900 1890 0 1 {name=l106 sig_type=std_logic lab=ckn}
-C {devices/lab_pin.sym} 900 1950 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {wire-load estimate 2f} 1030 1910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1920 0 0 {name=C5
-m=1 value=4f}
-C {devices/lab_pin.sym} 1800 1890 0 1 {name=l108 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1800 1950 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {wire-load estimate 4f} 1930 1910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 1920 0 0 {name=C6
-m=1 value=4f}
-C {devices/lab_pin.sym} 2700 1890 0 1 {name=l110 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2700 1950 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {wire-load estimate 4f} 2830 1910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1920 0 0 {name=C7
-m=1 value=4f}
-C {devices/lab_pin.sym} 3600 1890 0 1 {name=l112 sig_type=std_logic lab=outqp}
-C {devices/lab_pin.sym} 3600 1950 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {wire-load estimate 4f} 3730 1910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2160 0 0 {name=C8
-m=1 value=4f}
-C {devices/lab_pin.sym} 0 2130 0 1 {name=l114 sig_type=std_logic lab=outqn}
-C {devices/lab_pin.sym} 0 2190 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {wire-load estimate 4f} 130 2150 0 0 0.2 0.2 {}
