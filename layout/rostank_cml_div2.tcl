@@ -10,9 +10,9 @@ set clock_y  15.5
 set ckp_y    20.6
 set ckn_y    21.4
 set latch_y  26.9
-set bus_y    {31.8 32.8 33.8 34.8}
-set load_y   38.3
-set vdd_y    41.8
+set bus_y    {31.9 33.2 34.5 35.8}
+set load_y   39.5
+set vdd_y    43.6
 
 # device columns of the master latch; the slave takes the same at +x
 set latch_x  {-3.0 -7.6 -12.2 -16.8}
@@ -29,7 +29,7 @@ set r2a_y    -4.5
 set r2b_y    -6.5
 set ring_x   28.5
 set ring_low -8.5
-set ring_top 44.0
+set ring_top 46.5
 
 source layout/draw.tcl
 
@@ -174,7 +174,7 @@ foreach side {-1 1} {
 }
 
 # output buses, the same length for all four
-foreach y $bus_y { hwire metal3 -19.0 19.0 $y 0.5 }
+foreach y $bus_y { hwire metal3 -19.0 19.0 $y 0.8 }
 
 # ----------------------------------------------------------------------
 # Tails and their mirror
@@ -315,39 +315,51 @@ label_port vreg metal2 -26.0 $r1_y
 # Rails
 # ----------------------------------------------------------------------
 # The divider draws 1.63 mA: two 0.8 mA tails, the 20 uA reference and
-# 10 uA through the clock bias. Both rails are sized for it with an
-# electromigration margin of 2 from the average current limits at Tj 90 C
-# and the sheet and via resistances in the kit's technology LEF
+# 10 uA through the clock bias. Both rails are sized for it with at least
+# the electromigration margin of 2, from the average current limits at
+# Tj 90 C and the sheet and via resistances in the kit's technology LEF
 # (sky130_fd_sc_hd__nom.tlef):
 #   metal1, metal2  2.8 mA/um   0.125 Ohm/sq
 #   metal3          6.8 mA/um   0.047 Ohm/sq
 #   via1            0.29 mA     4.5 Ohm a cut
 #   via2            0.48 mA     3.41 Ohm a cut
 #
-# vss, metal1 and metal2 in parallel, 1.2 um each, 57 um long
-#   limit           6.7 mA, margin 4.1
-#   drop            fed at both ends through the ring, the tails' sources
-#                   within 12 um of the middle: 47.5 sq in parallel on two
-#                   layers, 3.0 Ohm a layer, 1.5 Ohm, 1.2 mV at 1.63 mA
-# vdd, metal2 and metal3 in parallel, 1.2 um each, 52 um long
-#   limit           11.5 mA, margin 7
-#   drop            loads within 10 um of the middle, fed at the middle by
-#                   the level above: 8.3 sq, 1.0 and 0.4 Ohm in parallel,
-#                   0.29 Ohm, 0.2 mV at 0.8 mA a side
-# Each load's 0.8 mA crosses six via1 cuts (1.74 mA, margin 2.2) at
-# both heads and four via2 cuts (1.9 mA) at its bus. The output buses
-# (0.5 um metal3, 3.4 mA) and the drain and strap wires (0.6 um metal2,
-# 1.7 mA) carry 0.8 mA at most.
+# vss, metal1 and metal2 in parallel, 2.4 um each, fed at both ends
+# through the guard ring
+#   limit           13.4 mA, margin 8.2
+#   drop            each tail's sources lie 15 to 22 um in from the ring:
+#                   7.7 sq, 0.96 Ohm a layer, 0.48 Ohm, 0.4 mV at 0.8 mA
+#   via1            eight bars of 15 cuts
+# vdd, metal2 and metal3 in parallel, 2.4 um each, fed at its ends
+#   limit           23 mA, margin 14
+#   drop            the inner loads lie 21.5 um in: 9.0 sq, 1.12 and
+#                   0.42 Ohm, 0.31 Ohm, 0.5 mV with both latches' 1.6 mA
+#                   through one end
+#   via2            seven bars of 12 cuts
+# Each load's 0.8 mA crosses six via1 cuts (1.74 mA, margin 2.2) at both
+# heads and four via2 cuts (1.9 mA) at its bus. Magic extracts no
+# resistance, so the signal wires that carry the tail current are
+# estimated here. None lies in a path that the netlist can take beside
+# the block's instance, and none moves the ratio:
+#   output bus      0.8 um metal3, 5.4 mA; a load to its far drain is
+#                   7.7 um, 9.6 sq, 0.45 Ohm against the 0.69 k load
+#   drain wires     0.6 um metal2, 1.7 mA; a latch drain to its bus 5 to
+#                   9 um, 0.8 to 1.9 Ohm; a clock drain to its pair 9 um,
+#                   1.9 Ohm against the pair's 1/gm of about 125 Ohm
+#   tail drains     four 0.3 um metal2 wires in parallel, 8 um, 0.8 Ohm
+#                   in series with the tail's output resistance
+# The tank enters on metal5 over each coupling capacitor, so the cell
+# adds no lead of its own to inp and inn.
 
-hwire metal1 [expr {-$ring_x - 0.4}] [expr {$ring_x + 0.4}] $vss_y 1.2
-hwire metal2 -27.0 27.0 $vss_y 1.2
+hwire metal1 [expr {-$ring_x - 0.4}] [expr {$ring_x + 0.4}] $vss_y 2.4
+hwire metal2 -27.0 27.0 $vss_y 2.4
 foreach x {-26.0 -18.0 -10.0 -1.5 1.5 10.0 18.0 26.0} {
-    via_bar via1 [expr {$x - 0.5}] -0.4 [expr {$x + 0.5}] 0.4
+    via_bar via1 [expr {$x - 0.5}] -0.9 [expr {$x + 0.5}] 0.9
 }
-hwire metal2 -26.0 26.0 $vdd_y 1.2
-hwire metal3 -26.0 26.0 $vdd_y 1.2
+hwire metal2 -26.0 26.0 $vdd_y 2.4
+hwire metal3 -26.0 26.0 $vdd_y 2.4
 foreach x {-24.0 -14.0 -7.0 0.0 7.0 14.0 24.0} {
-    via_bar via2 [expr {$x - 0.7}] [expr {$vdd_y - 0.3}] [expr {$x + 0.7}] [expr {$vdd_y + 0.3}]
+    via_bar via2 [expr {$x - 0.7}] [expr {$vdd_y - 0.9}] [expr {$x + 0.7}] [expr {$vdd_y + 0.9}]
 }
 
 # vss straps under the clock and latch rows, joined on the axis to the rail
