@@ -240,3 +240,14 @@ Figures in this section come from the model and model_temperature benches (extra
 |---|---|---|
 | model_temperature read 0.517 % at ss_cold (at most 0.5), at code 11 and 0.2 V at 85 C, in the clean-clone CI run of commit 378d953 | The model was 0.655 % high at that setting at the corner's own temperature already, a point that neither the fit nor the comparison read. The varactor's tail at 0.2 V meets the smallest swing at code 11, and the single bits' fit does not carry it there. | First attempt: a sixth temperature fit point, code 11 at 0.7 V, which left 0.513 %. Second: code 11 at 0.2 V joined the nominal fit (16 points), which gave 0.388 % at ss_cold and a worst comparison of 0.31 % against 0.34 % before. |
 | The logic bench failed channels 11 to 13 at ff_hot with the renewed tables | Its calibration put the middle channel of the 2.4 GHz band nearest 0.7 V, which moved the whole band a code up, and code 2 ends at 4746.9 MHz at ff_hot | The calibration takes, among the offsets with which every channel of the band is reached, the one that puts the middle channel nearest 0.7 V. At ff_hot the 2.4 GHz band's offset is now 0. |
+
+## 17 Drawn CML divider
+
+The divider was drawn by its layout script and checked with Magic's full rules, the sign-off's LVS match and its own configuration's row.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The load resistors of the schematic (res_high_po W 1, L 1) could not be drawn | The kit's generators draw res_high_po in fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) only | The loads are W 1.41, L 1.7, which gives 693 Ohm in the kit's 1.41 um model against 695 Ohm of the old size in the generic one |
+| Magic's full rules found 12 errors in the first drawing | The two via4 pads over each coupling capacitor's tongue were 0.1 um apart (metal5 spacing and area), the clock bias wire's corner left a metal3 notch, and the power-down switch's unused lower gate contact was below metal1's minimum area | A metal5 plate over both via4 pads, the corner wires overlapped, metal1 added to the unused contact; zero errors since |
+| The first rails, 1.2 um, and output buses, 0.5 um, had about 0.95 Ohm of vss and 0.72 Ohm from a load to its far drain, above the 0.5 Ohm at which an estimate would have to be placed in the netlist | Widths set from the electromigration margin alone | Rails 2.4 um on two layers (0.48 Ohm vss, 0.31 Ohm vdd) and buses 0.8 um (0.45 Ohm); the bench figures were taken again on the wider layout |
+| The extracted clock nodes behind the coupling capacitors differ by 1.06 % (ckp 12.38 fF, ckn 12.51 fF), while inp and inn agree exactly (2.851 fF each) | The ckn bus runs 0.8 um above the ckp bus and nearer the latch row's vss strap | Not changed. The tank sees these nodes through 35 fF coupling capacitors, so the difference at the tank is below 0.03 fF |
