@@ -250,4 +250,4 @@ The divider was drawn by its layout script and checked with Magic's full rules, 
 | The load resistors of the schematic (res_high_po W 1, L 1) could not be drawn | The kit's generators draw res_high_po in fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) only | The loads are W 1.41, L 1.7, which gives 693 Ohm in the kit's 1.41 um model against 695 Ohm of the old size in the generic one |
 | Magic's full rules found 12 errors in the first drawing | The two via4 pads over each coupling capacitor's tongue were 0.1 um apart (metal5 spacing and area), the clock bias wire's corner left a metal3 notch, and the power-down switch's unused lower gate contact was below metal1's minimum area | A metal5 plate over both via4 pads, the corner wires overlapped, metal1 added to the unused contact; zero errors since |
 | The first rails, 1.2 um, and output buses, 0.5 um, had about 0.95 Ohm of vss and 0.72 Ohm from a load to its far drain, above the 0.5 Ohm at which an estimate would have to be placed in the netlist | Widths set from the electromigration margin alone | Rails 2.4 um on two layers (0.48 Ohm vss, 0.31 Ohm vdd) and buses 0.8 um (0.45 Ohm); the bench figures were taken again on the wider layout |
-| The extracted clock nodes behind the coupling capacitors differ by 1.06 % (ckp 12.38 fF, ckn 12.51 fF), while inp and inn agree exactly (2.851 fF each) | The ckn bus runs 0.8 um above the ckp bus and nearer the latch row's vss strap | Not changed. The tank sees these nodes through 35 fF coupling capacitors, so the difference at the tank is below 0.03 fF |
+| The extracted clock nodes behind the coupling capacitors differ by 1.06 % (ckp 12.38 fF, ckn 12.51 fF), while inp and inn agree exactly (2.851 fF each) | The ckn bus runs 0.8 um above the ckp bus and nearer the latch row's vss strap | Not changed. The tank sees these nodes through the 35 fF coupling capacitors, which scale a difference by at most (35 / 47.4) squared, so the tank sides differ by under 0.08 fF of about 530 fF at the top of the range |
