@@ -9,10 +9,12 @@
 * ----------------------------------------------------------------------
 * Tank drive
 * ----------------------------------------------------------------------
-* 5.3 GHz lies above the highest tank frequency of every corner (code 0
-* at 1.2 V: 5266.9 MHz at ff_hot, 5236.8 at tt, 5209.3 at ss_cold). The
-* swing is the smallest of the three corners' at that setting, 1.235 V
-* differential peak at ss_cold, and every corner is driven with it.
+* 5.3 GHz lies above the highest tank frequency of every corner in the
+* tune bench's sign-off run of commit 244c8f7 (code 0 at 1.2 V: 5266.9 MHz
+* at ff_hot, 5236.8 at tt, 5209.3 at ss_cold), and the drawn divider only
+* lowers them. The swing is the smallest of that run's three at the same
+* setting, 1.235 V differential peak at ss_cold (1.357 at tt, 1.415 at
+* ff_hot), and every corner is driven with it.
 * Each side's source resistance is half the tank's parallel resistance,
 * Rp = Q / (2 pi f C): the coil's Q of 10 at 4.5 GHz is 11.8 at 5.3 GHz,
 * and 1.69 nH of coil and leads resonate there with 0.532 pF, so Rp is

@@ -153,7 +153,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {W 1.41 L 1.7: 0.69 k, 0.56 V swing at 0.8 mA; 1.41 um is a width that the kit draws} 130 710 0 0 0.2 0.2 {}
+T {W 1.41 L 1.7: 0.69 k, 0.56 V swing at 0.8 mA, at a width that the kit draws} 130 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 720 0 0 {name=R6
 W=1.41
 L=1.7
@@ -163,7 +163,7 @@ mult=1}
 C {devices/lab_pin.sym} 900 690 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 750 0 1 {name=l48 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 880 720 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {W 1.41 L 1.7: 0.69 k, 0.56 V swing at 0.8 mA; 1.41 um is a width that the kit draws} 1030 710 0 0 0.2 0.2 {}
+T {W 1.41 L 1.7: 0.69 k, 0.56 V swing at 0.8 mA, at a width that the kit draws} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 720 0 0 {name=R7
 W=1.41
 L=1.7
