@@ -3,10 +3,10 @@
 * span.sp  highest frequency of the drawn core
 * ----------------------------------------------------------------------
 
-* the drawn cell's neighbours, from their schematics
+* the drawn cell's neighbours, from their schematics until drawn
 .include ../build/netlist/rostank_bias.spice
 .include ../build/netlist/rostank_ldo.spice
-.include ../build/netlist/rostank_cml_div2.spice
+.include ../build/layout/rostank_cml_div2.pex.spice
 .include tank_tb.inc
 .param tran_step = 8p
 .csparam tran_step = {tran_step}
