@@ -51,7 +51,7 @@ proc via2_quad {x y} {
     via_bar via2 [expr {$x - 0.34}] [expr {$y - 0.34}] [expr {$x + 0.34}] [expr {$y + 0.34}]
 }
 
-# A two-finger pair device of the latches. Side -1 is the master, drawn
+# A two-finger device of the latches and clock pairs. Side -1 is the master, drawn
 # as the generator gives it; side 1 is the slave, flipped, so that every
 # offset below mirrors. The centre column is the drain, the outer two the
 # source; both gate rows are joined inside the ring on the inner side.
@@ -81,7 +81,7 @@ proc latch_fet {name kind w x y side} {
     set ring [expr {$x - $inner * ([lindex $box 2] - [lindex $box 0]) / 2.0 + $inner * 0.265}]
     vwire metal1 $ring [expr {$y - 4.55}] $y 0.23
     tied $name
-    return [list $join $y_top [expr {$y - $half - 0.5}]]
+    return [list $join $y_top]
 }
 
 # ----------------------------------------------------------------------
@@ -185,8 +185,7 @@ foreach y $bus_y { hwire metal3 -19.0 19.0 $y 0.8 }
 foreach side {-1 1} name {xm3 xm4} {
     set dx [expr {-$side * $tail_x}]
     set orient [expr {$side > 0 ? "FLIP" : "N"}]
-    set box [device $name sky130_fd_pr__nfet_01v8 $dx $tail_y $orient w 5 l 0.5 nf 8 \
-        viagl 100]
+    device $name sky130_fd_pr__nfet_01v8 $dx $tail_y $orient w 5 l 0.5 nf 8 viagl 100
     set inner [expr {-$side}]
     for {set k 0} {$k <= 8} {incr k} {
         set cx [expr {$dx + ($k - 4) * 0.79}]
