@@ -193,3 +193,217 @@ proc write_cell {cell} {
     }
     quit -noprompt
 }
+
+# ----------------------------------------------------------------------
+# Device rows, channels and spines
+# ----------------------------------------------------------------------
+# Each terminal drops on metal2 (metal4 from a capacitor plate) to a
+# metal3 track of its net in a channel, and each track runs right to a
+# metal4 spine of its net. The regulator and the bias block are wired
+# this way.
+
+set track_pitch 0.85
+set drops {}
+
+# a channel's first track, and the side its further tracks grow to
+proc channel {name y side} {
+    set ::channel_y($name) $y
+    set ::channel_side($name) $side
+}
+
+proc drop {channel net x y {layer metal2}} {
+    lappend ::drops [list $channel $net $x $y $layer]
+}
+
+# nets of a finger list: a b a b ...
+proc alternate {a b count} {
+    set nets {}
+    for {set k 0} {$k < $count} {incr k} { lappend nets [expr {$k % 2 ? $b : $a}] }
+    return $nets
+}
+
+proc repeat {net count} { lrepeat $count $net }
+
+# Generated MOS device with its left edge at x_left and its diffusion's
+# bottom at y0. columns holds the net of every source or drain column
+# from the left and gates the gate net of every finger. A finger whose
+# gate and both columns are one net is a dummy: its lower gate contact is
+# tied to its columns. Columns and ring drop to the channel below, the
+# joined gate to the channel above. Returns the device's box.
+proc mos {name kind x_left y0 w l columns gates body below above} {
+    set nf [llength $gates]
+    set yc [expr {$y0 + $w / 2.0}]
+    set box [device $name $kind 0 $yc N w $w l $l nf $nf viagl 100]
+    set x [expr {$x_left - [lindex $box 0]}]
+    select cell $name
+    move e ${x}um
+    select clear
+    lassign $box x1 y1 x2 y2
+    set box [list [expr {$x1 + $x}] $y1 [expr {$x2 + $x}] $y2]
+
+    set pad [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    set y_via [expr {$w < 1.0 ? $yc : $y0 + 0.21}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        drop $below [lindex $columns $k] [column_x $x $nf $l $k] $y_via
+    }
+
+    set first {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set gate [lindex $gates $j]
+        set left [lindex $columns $j]
+        set right [lindex $columns [expr {$j + 1}]]
+        set fx [finger_x $x $nf $l [expr {$j + 1}]]
+        if {$gate eq $left && $gate eq $right} {
+            # tied to the outer column, clear of the next finger's contact
+            set k [expr {$j < $nf / 2.0 ? $j : $j + 1}]
+            set cx [column_x $x $nf $l $k]
+            rect metal1 [expr {min($cx - 0.115, $fx)}] [expr {$y0 - $pad - 0.115}] \
+                [expr {max($cx + 0.115, $fx)}] [expr {$y0 + 0.1}]
+            continue
+        }
+        # a short finger's unused lower contact needs metal1 area
+        if {$l < 0.4} {
+            rect metal1 [expr {$fx - 0.145}] [expr {$y0 - $pad - 0.4}] \
+                [expr {$fx + 0.145}] [expr {$y0 - $pad + 0.115}]
+        }
+        if {$first eq ""} { set first $fx; set net $gate }
+        set last $fx
+    }
+    if {$first ne ""} {
+        set y_pad [expr {$y0 + $w + $pad}]
+        rect metal1 [expr {$first - 0.145}] [expr {$y_pad - 0.115}] \
+            [expr {$last + 0.145}] [expr {$y_pad + 0.115}]
+        vwire metal1 $first $y_pad [expr {$y_pad + 0.55}] 0.23
+        drop $above $net $first [expr {$y_pad + 0.55}]
+    }
+
+    drop $below $body [expr {[lindex $box 0] + 0.265}] $y_via
+    tied $name
+    return $box
+}
+
+# spine of each net, at x, with its width and via count at each track
+proc spine {net x w {cuts 1}} {
+    set ::spine_x($net) $x
+    set ::spine_w($net) $w
+    set ::spine_cuts($net) $cuts
+    set ::spine_low($net) 1e9
+    set ::spine_high($net) -1e9
+}
+
+proc spine_reach {net y} {
+    set ::spine_low($net) [expr {min($::spine_low($net), $y)}]
+    set ::spine_high($net) [expr {max($::spine_high($net), $y)}]
+}
+
+# tracks of every channel, the drops to them, and the spines
+proc route {} {
+    set order {}
+    foreach item $::drops {
+        lassign $item channel net x y layer
+        if {![dict exists $order $channel $net]} {
+            set count [expr {[dict exists $order $channel] ? [dict size [dict get $order $channel]] : 0}]
+            dict set order $channel $net $count
+            dict set reach $channel $net $x
+        }
+        set k [dict get $order $channel $net]
+        set y_track [expr {$::channel_y($channel) + $::channel_side($channel) * $::track_pitch * $k}]
+        dict set reach $channel $net [expr {min([dict get $reach $channel $net], $x)}]
+        if {$layer eq "metal2"} {
+            via via1 $x $y
+            vwire metal2 $x $y $y_track 0.2
+            via via2 $x $y_track
+        } else {
+            vwire metal4 $x $y $y_track 0.6
+            via via3 $x $y_track
+        }
+    }
+    dict for {channel nets} $order {
+        dict for {net k} $nets {
+            set y_track [expr {$::channel_y($channel) + $::channel_side($channel) * $::track_pitch * $k}]
+            set x_spine $::spine_x($net)
+            hwire metal3 [expr {[dict get $reach $channel $net] - 0.25}] \
+                [expr {$x_spine + 0.4 * ($::spine_cuts($net) - 1)}] $y_track 0.5
+            for {set c 0} {$c < $::spine_cuts($net)} {incr c} {
+                via via3 [expr {$x_spine + ($c - ($::spine_cuts($net) - 1) / 2.0) * 0.8}] $y_track
+            }
+            spine_reach $net $y_track
+        }
+    }
+    foreach net [array names ::spine_x] {
+        if {$::spine_low($net) > $::spine_high($net)} { continue }
+        vwire metal4 $::spine_x($net) [expr {$::spine_low($net) - 0.5}] \
+            [expr {$::spine_high($net) + 0.5}] $::spine_w($net)
+    }
+}
+
+# A row of MOS devices from x_left, packed with gap between boxes, above
+# a channel of its columns' nets and below one of its gates. Each spec is
+# {name kind w l columns gates body}. Returns the y where the next row's
+# channel may start; the row's right edge is left in row_right.
+proc row {name x_left y_start gap specs} {
+    set low {}
+    set high {}
+    set w_max 0
+    foreach spec $specs {
+        lassign $spec device kind w l columns gates body
+        foreach net [concat $columns [list $body]] {
+            if {$net ni $low} { lappend low $net }
+        }
+        foreach net $gates { if {$net ni $high} { lappend high $net } }
+        set w_max [expr {max($w_max, $w)}]
+    }
+    set y_low [expr {$y_start + $::track_pitch * ([llength $low] - 1)}]
+    channel ${name}_low $y_low -1
+    set y0 [expr {$y_low + 2.0}]
+    set y_high [expr {$y0 + $w_max + 0.32 + 0.55 + 1.2}]
+    channel ${name}_high $y_high 1
+
+    set x $x_left
+    foreach spec $specs {
+        lassign $spec device kind w l columns gates body
+        set box [mos $device $kind $x $y0 $w $l $columns $gates $body ${name}_low ${name}_high]
+        set x [expr {[lindex $box 2] + $gap}]
+    }
+    set ::row_right($name) [expr {$x - $gap}]
+    return [expr {$y_high + $::track_pitch * ([llength $high] - 1) + 1.2}]
+}
+
+# A row of square MIM capacitors from x_left, plates dropping on metal4 to
+# a channel below (side -1) or above (side 1). Each spec is {name size
+# top bottom}. Returns the y beyond the row and its channel.
+proc mim_row {name x_left y_start side specs} {
+    set nets {}
+    set size_max 0
+    foreach spec $specs {
+        lassign $spec device size top bottom
+        foreach net [list $top $bottom] { if {$net ni $nets} { lappend nets $net } }
+        set size_max [expr {max($size_max, $size)}]
+    }
+    set span [expr {$::track_pitch * ([llength $nets] - 1)}]
+    if {$side < 0} {
+        channel $name [expr {$y_start + $span}] -1
+        set y_edge [expr {$y_start + $span + 1.5}]
+    } else {
+        set y_edge [expr {$y_start + $size_max + 0.4}]
+        channel $name [expr {$y_edge + 1.5}] 1
+    }
+
+    set x $x_left
+    foreach spec $specs {
+        lassign $spec device size top bottom
+        set half [expr {$size / 2.0}]
+        set cx [expr {$x + $half + 0.93}]
+        set cy [expr {$y_edge - $side * ($half + 0.2)}]
+        device $device sky130_fd_pr__cap_mim_m3_1 $cx $cy N w $size l $size \
+            wmax 50 lmax 50
+        drop $name $top [mim_top_x $cx N] [expr {$cy + $side * ($half - 0.195)}] metal4
+        drop $name $bottom [expr {$cx + $half + 0.67}] [expr {$cy + $side * ($half + 0.06)}] metal4
+        set x [expr {$cx + $half + 0.93 + 2.0}]
+    }
+    set ::row_right($name) [expr {$x - 2.0}]
+    if {$side < 0} {
+        return [expr {$y_edge + $size_max + 0.4 + 1.5}]
+    }
+    return [expr {$y_edge + 1.5 + $span + 1.2}]
+}

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------
+# rostank_bias.tcl  drawn bias block, mirrors and kick capacitors
+# ----------------------------------------------------------------------
+
+set row_gap   1.4
+set spine_gap 1.5
+
+source layout/draw.tcl
+
+load rostank_bias -silent
+units internal
+snap internal
+box values 0 0 0 0
+
+# ----------------------------------------------------------------------
+# Nfet mirror and cascodes
+# ----------------------------------------------------------------------
+# W 2 L 4 units in the order D MN1A MN0A MN2 MN0B MN1B D, so that the
+# input diode, the pmos reference feed and the cascode feed share one
+# centroid. The dummies are off and tied to vss.
+
+set y [row nmirror 0 0 $row_gap [list \
+    [list xdn0  sky130_fd_pr__nfet_01v8 2 4 {vss vss}   vss   vss] \
+    [list xmn1a sky130_fd_pr__nfet_01v8 2 4 {m1 vss}    ibias vss] \
+    [list xmn0a sky130_fd_pr__nfet_01v8 2 4 {ibias vss} ibias vss] \
+    [list xmn2  sky130_fd_pr__nfet_01v8 2 4 {m2 vss}    ibias vss] \
+    [list xmn0b sky130_fd_pr__nfet_01v8 2 4 {ibias vss} ibias vss] \
+    [list xmn1b sky130_fd_pr__nfet_01v8 2 4 {m1 vss}    ibias vss] \
+    [list xdn1  sky130_fd_pr__nfet_01v8 2 4 {vss vss}   vss   vss] \
+    [list xmn1c sky130_fd_pr__nfet_01v8 10 1 [alternate pb m1 9]   [repeat ibias 8] vss] \
+    [list xmn2c sky130_fd_pr__nfet_01v8 10 1 [alternate vcas m2 5] [repeat ibias 4] vss]]]
+
+# ----------------------------------------------------------------------
+# Power-down switches and inverters
+# ----------------------------------------------------------------------
+
+set y [row nswitch 0 $y $row_gap [list \
+    [list xmin   sky130_fd_pr__nfet_01v8 0.5  0.15 {pdb pdl}   pd   vss] \
+    [list xmsi   sky130_fd_pr__nfet_01v8 1    1    {ibias vss} pd   vss] \
+    [list xmsm1  sky130_fd_pr__nfet_01v8 1    0.15 {m1 vss}    pd   vss] \
+    [list xmsm2  sky130_fd_pr__nfet_01v8 1    0.15 {m2 vss}    pd   vss] \
+    [list xmin2  sky130_fd_pr__nfet_01v8 2    0.15 {pdd vss}   pdb  vss] \
+    [list xminl  sky130_fd_pr__nfet_01v8 0.42 8    {pdl vss}   vdd  vss] \
+    [list xcpl   sky130_fd_pr__nfet_01v8 2    2    {vss vss}   pdl  vss]]]
+
+# ----------------------------------------------------------------------
+# Pfet mirror, one diffusion
+# ----------------------------------------------------------------------
+# Twenty-six W 40 units of two 20 um fingers about a shared drain, with a
+# dummy finger at each end. The core's twenty-one units lie ten and
+# eleven about the others, which sit in the middle about the regulator's
+# unit, so that every output shares the input's centroid.
+
+set units [concat [repeat a2 10] {a3 a0 a1 a0 a3} [repeat a2 11]]
+set columns {vdd vdd}
+foreach drain $units { lappend columns $drain vdd }
+lappend columns vdd
+set gates [concat vdd [repeat pb 52] vdd]
+set y [row pmirror 0 $y $row_gap [list \
+    [list xmp sky130_fd_pr__pfet_01v8 20 1 $columns $gates vdd]]]
+
+# ----------------------------------------------------------------------
+# Pfet cascodes, reference diode and power-down switches
+# ----------------------------------------------------------------------
+# Cascode units are two 10 um fingers, in the mirror's order
+
+set y [row pcascode 0 $y $row_gap [list \
+    [list xmccore1 sky130_fd_pr__pfet_01v8 10 0.5 [alternate a2 ibias_core 21] [repeat vcas 20] vdd] \
+    [list xmccmla  sky130_fd_pr__pfet_01v8 10 0.5 {a3 ibias_cml a3}            {vcas vcas}     vdd] \
+    [list xmc0     sky130_fd_pr__pfet_01v8 10 0.5 {a0 pb a0 pb a0}             [repeat vcas 4] vdd] \
+    [list xmcldo   sky130_fd_pr__pfet_01v8 10 0.5 {a1 ibias_ldo a1}            {vcas vcas}     vdd] \
+    [list xmccmlb  sky130_fd_pr__pfet_01v8 10 0.5 {a3 ibias_cml a3}            {vcas vcas}     vdd] \
+    [list xmccore2 sky130_fd_pr__pfet_01v8 10 0.5 [alternate a2 ibias_core 23] [repeat vcas 22] vdd] \
+    [list xmpv     sky130_fd_pr__pfet_01v8 4    2    {vcas vdd}  vcas vdd] \
+    [list xmip     sky130_fd_pr__pfet_01v8 4    0.15 {pdb vdd}   pd   vdd] \
+    [list xmsp     sky130_fd_pr__pfet_01v8 1    0.15 {pb vdd}    pdb  vdd] \
+    [list xmip2    sky130_fd_pr__pfet_01v8 0.42 8    {pdd vdd}   pdb  vdd]]]
+
+# ----------------------------------------------------------------------
+# Kick capacitors
+# ----------------------------------------------------------------------
+
+set y [mim_row kick_low 0 $y -1 {
+    {xckp 44 pdd pb}
+    {xckc 8  pdb ibias_core}}]
+set y [mim_row kick_high 0 $y 1 {
+    {xckv 18 pdd vcas}
+    {xcki 16 pdb ibias}}]
+
+# ----------------------------------------------------------------------
+# Spines and ports
+# ----------------------------------------------------------------------
+# The block's largest current is the core's 210 uA from vdd. Rails are
+# 2 um of metal4 (13.6 mA at the kit's 6.8 mA/um, a margin of 65 at
+# twice 210 uA) with two via3 cuts at each track (0.96 mA). The vdd
+# spine's 80 um at 0.047 Ohm/sq is 1.9 Ohm, 0.4 mV at 210 uA.
+
+set right 0
+foreach name [array names row_right] { set right [expr {max($right, $row_right($name))}] }
+set x [expr {$right + 3.0}]
+foreach net {vss vdd} {
+    spine $net [expr {$x + 1.0}] 2.0 2
+    set x [expr {$x + 2.0 + $spine_gap}]
+}
+foreach net {ibias pd ibias_ldo ibias_core ibias_cml pb vcas m1 m2 a0 a1 a2 a3 pdb pdl pdd} {
+    spine $net [expr {$x + 0.3}] 0.6
+    set x [expr {$x + $spine_gap}]
+}
+route
+
+foreach net {vdd vss ibias pd ibias_ldo ibias_core ibias_cml} {
+    label_port $net metal4 $spine_x($net) $spine_high($net)
+}
+
+# ----------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+select clear
+set ring [list [expr {$x1 / 200.0 - 1.5}] [expr {$y1 / 200.0 - 1.5}] \
+               [expr {$x2 / 200.0 + 1.5}] [expr {$y2 / 200.0 + 1.5}]]
+guard_ring {*}$ring
+set y_ring [expr {[lindex $ring 1] - 0.4}]
+vwire metal4 $spine_x(vss) $y_ring $spine_low(vss) 2.0
+stack $spine_x(vss) $y_ring 1 4
+
+write_cell rostank_bias
