@@ -112,6 +112,12 @@ foreach net {vdd vss ibias pd ibias_ldo ibias_core ibias_cml} {
     label_port $net metal4 $spine_x($net) $spine_high($net)
 }
 
+# inner nets named as in the schematic, for the benches' probes
+foreach net {pb vcas m1 m2 a0 a1 a2 a3 pdb pdl pdd} {
+    box values [u $spine_x($net)] [u $spine_high($net)] [u $spine_x($net)] [u $spine_high($net)]
+    label $net c metal4
+}
+
 # ----------------------------------------------------------------------
 # Guard ring
 # ----------------------------------------------------------------------

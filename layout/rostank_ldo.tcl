@@ -213,6 +213,12 @@ foreach net {vdd vss vref ibias pd vreg tap feedback} {
     label_port $net metal4 $spine_x($net) $spine_high($net)
 }
 
+# inner nets named as in the schematic, for the benches' probes
+foreach net {tail n0 n1 pbias p5 x ng pdb} {
+    box values [u $spine_x($net)] [u $spine_high($net)] [u $spine_x($net)] [u $spine_high($net)]
+    label $net c metal4
+}
+
 # ----------------------------------------------------------------------
 # Guard ring
 # ----------------------------------------------------------------------
