@@ -240,3 +240,13 @@ Figures in this section come from the model and model_temperature benches (extra
 |---|---|---|
 | model_temperature read 0.517 % at ss_cold (at most 0.5), at code 11 and 0.2 V at 85 C, in the clean-clone CI run of commit 378d953 | The model was 0.655 % high at that setting at the corner's own temperature already, a point that neither the fit nor the comparison read. The varactor's tail at 0.2 V meets the smallest swing at code 11, and the single bits' fit does not carry it there. | First attempt: a sixth temperature fit point, code 11 at 0.7 V, which left 0.513 %. Second: code 11 at 0.2 V joined the nominal fit (16 points), which gave 0.388 % at ss_cold and a worst comparison of 0.31 % against 0.34 % before. |
 | The logic bench failed channels 11 to 13 at ff_hot with the renewed tables | Its calibration put the middle channel of the 2.4 GHz band nearest 0.7 V, which moved the whole band a code up, and code 2 ends at 4746.9 MHz at ff_hot | The calibration takes, among the offsets with which every channel of the band is reached, the one that puts the middle channel nearest 0.7 V. At ff_hot the 2.4 GHz band's offset is now 0. |
+
+## 17 Drawn regulator and bias block
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The bias script stopped before writing its GDS | A device of dummy fingers only, such as the mirror's end units, has no gate to join or drop. | Such a device gets no gate strip. |
+| Metal1 spacing of 0.005 um beside the pfet mirror's end dummies (Magic's full rules) | Each dummy's gate was tied across both of its columns at the height of the lower gate contacts, which reached the next finger's contact. | The dummy's gate is tied to its outer column only. |
+| Metal1 area too small at the short switches (L 0.15) | The generator's unused lower gate contact is 0.29 x 0.23 um. | A metal1 patch on each short finger's lower contact. |
+| Metal3 notches between via2 pads on one track, and beside the second via3 cut of the rails | Tracks 0.3 um wide joined 0.5 um pads 0.07 um apart, and a track ended at the spine's centre with a second cut beyond it. | Tracks as wide as the pads, and each track reaches its last cut. |
+| The benches' probes of the inner nets (pdentry, loop) found no node on the extracted blocks | Magic names an unlabelled net by its position (a_1542_7114_). | Every inner net carries its schematic name as a label on its spine. |
