@@ -249,4 +249,4 @@ Figures in this section come from the model and model_temperature benches (extra
 | Metal1 spacing of 0.005 um beside the pfet mirror's end dummies (Magic's full rules) | Each dummy's gate was tied across both of its columns at the height of the lower gate contacts, which reached the next finger's contact. | The dummy's gate is tied to its outer column only. |
 | Metal1 area too small at the short switches (L 0.15) | The generator's unused lower gate contact is 0.29 x 0.23 um. | A metal1 patch on each short finger's lower contact. |
 | Metal3 notches between via2 pads on one track, and beside the second via3 cut of the rails | Tracks 0.3 um wide joined 0.5 um pads 0.07 um apart, and a track ended at the spine's centre with a second cut beyond it. | Tracks as wide as the pads, and each track reaches its last cut. |
-| The benches' probes of the inner nets (pdentry, loop) found no node on the extracted blocks | Magic names an unlabelled net by its position (a_1542_7114_). | Every inner net carries its schematic name as a label on its spine. |
+| The first extractions named every inner net by its position (a_1542_7114_), so the power-down entry bench's probes and its device stress script could not reach them | Magic names an unlabelled net by its position. | Every inner net carries its schematic name as a label on its spine. |
