@@ -47,20 +47,17 @@ let design_cml  = 20e-6
 let current_ldo  = vldo#branch
 let current_core = vcore#branch
 let current_cml  = vcml#branch
-let error_ldo  = 100*abs(current_ldo/design_ldo - 1)
-let error_core = 100*abs(current_core/design_core - 1)
-let error_cml  = 100*abs(current_cml/design_cml - 1)
+.include mirror_error.inc
 let vreg_level = v(vreg)
 
 if (vreg_level > 1.3) & (vreg_level < 1.6)
   let ibias_ldo_ua  = 1e6*current_ldo
   let ibias_core_ua = 1e6*current_core
   let ibias_cml_ua  = 1e6*current_cml
-  let worst = max(error_ldo, max(error_core, error_cml))
   echo "ibias_ldo_ua = $&ibias_ldo_ua"
   echo "ibias_core_ua = $&ibias_core_ua"
   echo "ibias_cml_ua = $&ibias_cml_ua"
-  echo "current_error_pct = $&worst"
+  echo "current_error_pct = $&current_error_pct"
   echo "vreg_v = $&vreg_level"
 else
   echo "vreg at $&vreg_level V: the operating point is not the working one, so no current is printed"

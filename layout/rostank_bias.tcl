@@ -67,8 +67,9 @@ set y [row pmirror 0 $y $row_gap [list \
 set y [row pcascode 0 $y $row_gap [list \
     [list xmccore1 sky130_fd_pr__pfet_01v8 10 0.5 [alternate a2 ibias_core 21] [repeat vcas 20] vdd] \
     [list xmccmla  sky130_fd_pr__pfet_01v8 10 0.5 {a3 ibias_cml a3}            {vcas vcas}     vdd] \
-    [list xmc0     sky130_fd_pr__pfet_01v8 10 0.5 {a0 pb a0 pb a0}             [repeat vcas 4] vdd] \
+    [list xmc0a    sky130_fd_pr__pfet_01v8 10 0.5 {a0 pb a0}                   {vcas vcas}     vdd] \
     [list xmcldo   sky130_fd_pr__pfet_01v8 10 0.5 {a1 ibias_ldo a1}            {vcas vcas}     vdd] \
+    [list xmc0b    sky130_fd_pr__pfet_01v8 10 0.5 {a0 pb a0}                   {vcas vcas}     vdd] \
     [list xmccmlb  sky130_fd_pr__pfet_01v8 10 0.5 {a3 ibias_cml a3}            {vcas vcas}     vdd] \
     [list xmccore2 sky130_fd_pr__pfet_01v8 10 0.5 [alternate a2 ibias_core 23] [repeat vcas 22] vdd] \
     [list xmpv     sky130_fd_pr__pfet_01v8 4    2    {vcas vdd}  vcas vdd] \
