@@ -296,16 +296,32 @@ proc spine_reach {net y} {
     set ::spine_high($net) [expr {max($::spine_high($net), $y)}]
 }
 
+# track order of a channel, from the row outwards, where neighbours
+# matter; a listed net that nothing drops to is drawn as a shield
+set track_seeds {}
+proc track_order {channel nets} { dict set ::track_seeds $channel $nets }
+
 # tracks of every channel, the drops to them, and the spines
 proc route {} {
     set order {}
+    set reach {}
+    set start {}
+    dict for {channel nets} $::track_seeds {
+        set k 0
+        foreach net $nets { dict set order $channel $net $k; incr k }
+    }
+    foreach item $::drops {
+        lassign $item channel net x y layer
+        set x_start [expr {[dict exists $start $channel] ? min([dict get $start $channel], $x) : $x}]
+        dict set start $channel $x_start
+    }
     foreach item $::drops {
         lassign $item channel net x y layer
         if {![dict exists $order $channel $net]} {
             set count [expr {[dict exists $order $channel] ? [dict size [dict get $order $channel]] : 0}]
             dict set order $channel $net $count
-            dict set reach $channel $net $x
         }
+        if {![dict exists $reach $channel $net]} { dict set reach $channel $net $x }
         set k [dict get $order $channel $net]
         set y_track [expr {$::channel_y($channel) + $::channel_side($channel) * $::track_pitch * $k}]
         dict set reach $channel $net [expr {min([dict get $reach $channel $net], $x)}]
@@ -322,6 +338,9 @@ proc route {} {
         dict for {net k} $nets {
             set y_track [expr {$::channel_y($channel) + $::channel_side($channel) * $::track_pitch * $k}]
             set x_spine $::spine_x($net)
+            if {![dict exists $reach $channel $net]} {
+                dict set reach $channel $net [dict get $start $channel]
+            }
             hwire metal3 [expr {[dict get $reach $channel $net] - 0.25}] \
                 [expr {$x_spine + 0.4 * ($::spine_cuts($net) - 1)}] $y_track 0.5
             for {set c 0} {$c < $::spine_cuts($net)} {incr c} {

@@ -94,7 +94,8 @@ set y [mim_row kick_high 0 $y 1 {
 # The block's largest current is the core's 210 uA from vdd. Rails are
 # 2 um of metal4 (13.6 mA at the kit's 6.8 mA/um, a margin of 65 at
 # twice 210 uA) with two via3 cuts at each track (0.96 mA). The vdd
-# spine's 80 um at 0.047 Ohm/sq is 1.9 Ohm, 0.4 mV at 210 uA.
+# spine's 40 um at 0.047 Ohm/sq is 0.94 Ohm, 0.2 mV at 210 uA, and the
+# core's 0.5 um metal3 track about 40 um long is 3.8 Ohm, 0.8 mV.
 
 set right 0
 foreach name [array names row_right] { set right [expr {max($right, $row_right($name))}] }

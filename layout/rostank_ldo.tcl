@@ -185,7 +185,10 @@ set row_right(pass) $pass_right
 # 1.6 mV at 8 mA, 3.2 mV for vdd and vreg together. The spine adds
 # under 2 um of metal4 to the ports. Both stay well under 0.5 Ohm, so no
 # estimate is placed in the netlist. vss carries the regulator's own
-# 0.2 mA and the 0.3 mA discharge at power-down, on a 2 um spine.
+# 0.2 mA and the 0.3 mA discharge at power-down, on a 2 um spine of
+# 150 um, 3.5 Ohm, 1 mV. The decoupling's top plates reach the vreg spine
+# over about 100 um of 0.5 um metal3, about 9 Ohm in series with 5.4 pF,
+# a zero near 3 GHz, far above the loop's 12 MHz crossover.
 
 set right 0
 foreach name [array names row_right] { set right [expr {max($right, $row_right($name))}] }
@@ -200,6 +203,15 @@ foreach net {vref ibias pd tap feedback tail n0 n1 pbias p5 x ng pdb} {
     spine $net [expr {$x + 0.3}] 0.6
     set x [expr {$x + $spine_gap}]
 }
+
+# The first stage's outputs n0 and n1 and the power-down pair pd and pdb
+# would otherwise share long neighbouring tracks (28 fF from n0 to n1 and
+# 9 fF from pd to pdb, which kicked pdb 126 mV past the supply at entry).
+# n1, the high-impedance node, runs beside the rails and vreg only.
+track_order ninput_low   {n1 vss n0 tail ibias pbias x ng}
+track_order nswitch_low  {pdb ibias vss n1 vreg x}
+track_order pmirror_low  {n1 vdd n0 pbias p5 x ng pdb}
+track_order pmirror_high {n1 vdd n0 pdb pbias pd}
 
 foreach net {vdd vreg} y_strap [list $y_vdd $y_vreg] {
     hwire metal3 $first_column [expr {$spine_x($net) + $rail_w / 2.0}] $y_strap $strap_w
