@@ -36,21 +36,17 @@ proc divider_row {name y_start device length first second} {
 }
 
 set y [divider_row rbot 0 xrbot 88 vss tap]    ;# RBOT: 0.35 x 88
-set y [divider_row rtop $y xrtop 72 tap vreg]  ;# RTOP: 0.35 x 72
+set y [divider_row rtop $y xrtop 72 vreg tap]  ;# RTOP: 0.35 x 72
 
 # ----------------------------------------------------------------------
 # Nfet rows
 # ----------------------------------------------------------------------
 # The input pair is W 5 units in the order D M1 M2 M2 M1 D, common
-# centroid, with off dummies tied to vss.
+# centroid, with off dummies tied to vss. It sits at the row's end nearest
+# the spines, because the feedback net's wiring adds a pole with the
+# divider's 36 kOhm.
 
 set y [row ninput 0 $y $row_gap [list \
-    [list xdn0 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss] \
-    [list xm1a sky130_fd_pr__nfet_01v8_lvt 5 1 {n0 tail}  feedback vss] \
-    [list xm2a sky130_fd_pr__nfet_01v8_lvt 5 1 {n1 tail}  vref     vss] \
-    [list xm2b sky130_fd_pr__nfet_01v8_lvt 5 1 {n1 tail}  vref     vss] \
-    [list xm1b sky130_fd_pr__nfet_01v8_lvt 5 1 {n0 tail}  feedback vss] \
-    [list xdn1 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss] \
     [list xmb0 sky130_fd_pr__nfet_01v8 4 1   {ibias vss} ibias vss] \
     [list xmta sky130_fd_pr__nfet_01v8 4 1   {tail vss}  ibias vss] \
     [list xmtb sky130_fd_pr__nfet_01v8 4 1   {tail vss}  ibias vss] \
@@ -61,7 +57,13 @@ set y [row ninput 0 $y $row_gap [list \
     [list xm7c sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
     [list xm7d sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
     [list xm7e sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
-    [list xm7f sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss]]]
+    [list xm7f sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
+    [list xdn0 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss] \
+    [list xm1a sky130_fd_pr__nfet_01v8_lvt 5 1 {n0 tail}  feedback vss] \
+    [list xm2a sky130_fd_pr__nfet_01v8_lvt 5 1 {n1 tail}  vref     vss] \
+    [list xm2b sky130_fd_pr__nfet_01v8_lvt 5 1 {n1 tail}  vref     vss] \
+    [list xm1b sky130_fd_pr__nfet_01v8_lvt 5 1 {n0 tail}  feedback vss] \
+    [list xdn1 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss]]]
 
 set y [row nswitch 0 $y $row_gap [list \
     [list xmin sky130_fd_pr__nfet_01v8 0.5 0.15 {pdb vss}  pd    vss] \
@@ -75,22 +77,23 @@ set y [row nswitch 0 $y $row_gap [list \
 # Pfet rows
 # ----------------------------------------------------------------------
 # The mirror is W 2 units in the order D M3 M4 M4 M3 D, common centroid,
-# with off dummies tied to vdd.
+# with off dummies tied to vdd, at the row's end nearest the spines, as
+# is the input pair, so that n0 and n1 stay short.
 
 set y [row pmirror 0 $y $row_gap [list \
-    [list xdp0 sky130_fd_pr__pfet_01v8 2 0.5 {vdd vdd} vdd vdd] \
-    [list xm3a sky130_fd_pr__pfet_01v8 2 0.5 {n0 vdd}  n0  vdd] \
-    [list xm4a sky130_fd_pr__pfet_01v8 2 0.5 {n1 vdd}  n0  vdd] \
-    [list xm4b sky130_fd_pr__pfet_01v8 2 0.5 {n1 vdd}  n0  vdd] \
-    [list xm3b sky130_fd_pr__pfet_01v8 2 0.5 {n0 vdd}  n0  vdd] \
-    [list xdp1 sky130_fd_pr__pfet_01v8 2 0.5 {vdd vdd} vdd vdd] \
     [list xm5a sky130_fd_pr__pfet_01v8 4 0.5  {p5 vdd}    n1    vdd] \
     [list xm5b sky130_fd_pr__pfet_01v8 4 0.5  {p5 vdd}    n1    vdd] \
     [list xmp9 sky130_fd_pr__pfet_01v8 8 1    {pbias vdd} pbias vdd] \
     [list xmip sky130_fd_pr__pfet_01v8 1 0.15 {pdb vdd}   pd    vdd] \
     [list xms5 sky130_fd_pr__pfet_01v8 4 0.15 {x p5}      pd    vdd] \
     [list xmsp sky130_fd_pr__pfet_01v8 1 0.15 {pbias vdd} pdb   vdd] \
-    [list xmsg sky130_fd_pr__pfet_01v8 4 0.15 {ng vdd}    pdb   vdd]]]
+    [list xmsg sky130_fd_pr__pfet_01v8 4 0.15 {ng vdd}    pdb   vdd] \
+    [list xdp0 sky130_fd_pr__pfet_01v8 2 0.5 {vdd vdd} vdd vdd] \
+    [list xm3a sky130_fd_pr__pfet_01v8 2 0.5 {n0 vdd}  n0  vdd] \
+    [list xm4a sky130_fd_pr__pfet_01v8 2 0.5 {n1 vdd}  n0  vdd] \
+    [list xm4b sky130_fd_pr__pfet_01v8 2 0.5 {n1 vdd}  n0  vdd] \
+    [list xm3b sky130_fd_pr__pfet_01v8 2 0.5 {n0 vdd}  n0  vdd] \
+    [list xdp1 sky130_fd_pr__pfet_01v8 2 0.5 {vdd vdd} vdd vdd]]]
 
 set pullups {}
 foreach unit {a b c d e f g h i j k l} {
@@ -199,7 +202,7 @@ foreach net {vdd vreg} {
     spine $net [expr {$x + $rail_w / 2.0}] $rail_w 3
     set x [expr {$x + $rail_w + $spine_gap}]
 }
-foreach net {vref ibias pd tap feedback tail n0 n1 pbias p5 x ng pdb} {
+foreach net {tap feedback vref ibias pd tail n0 n1 pbias p5 x ng pdb} {
     spine $net [expr {$x + 0.3}] 0.6
     set x [expr {$x + $spine_gap}]
 }
@@ -209,6 +212,7 @@ foreach net {vref ibias pd tap feedback tail n0 n1 pbias p5 x ng pdb} {
 # 9 fF from pd to pdb, which kicked pdb 126 mV past the supply at entry).
 # n1, the high-impedance node, runs beside the rails and vreg only.
 track_order ninput_low   {n1 vss n0 tail ibias pbias x ng}
+track_order ninput_high  {feedback vss vref ibias x}
 track_order nswitch_low  {pdb ibias vss n1 vreg x}
 track_order pmirror_low  {n1 vdd n0 pbias p5 x ng pdb}
 track_order pmirror_high {n1 vdd n0 pdb pbias pd}
