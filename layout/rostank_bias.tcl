@@ -108,6 +108,30 @@ foreach net {ibias pd ibias_ldo ibias_core ibias_cml pb vcas m1 m2 a0 a1 a2 a3 p
     spine $net [expr {$x + 0.3}] 0.6
     set x [expr {$x + $spine_gap}]
 }
+# The mirror's 260 uA would drop about 1 mV along its 0.5 um vdd track,
+# mostly at the far units, which are the core's. A 3 um strap over the
+# mid-height of every source column brings the drop to about 0.1 mV.
+select cell xmp
+lassign [box values] bx1 by1 bx2 by2
+select clear
+set mirror_x [expr {($bx1 + $bx2) / 400.0}]
+set mirror_y [expr {($by1 + $by2) / 400.0}]
+set mirror_nf [expr {[llength $columns] - 1}]
+set sources {}
+foreach net $columns k [lsearch -all $columns *] {
+    if {$net ne "vdd"} { continue }
+    set cx [column_x $mirror_x $mirror_nf 1 $k]
+    via_column $cx $mirror_y
+    lappend sources $cx
+}
+set strap_left [expr {[lindex $sources 0] - 0.16}]
+hwire metal2 $strap_left [expr {[lindex $sources end] + 0.16}] $mirror_y 3.0
+rect via2 [lindex $sources 0] [expr {$mirror_y - 1.3}] [lindex $sources end] [expr {$mirror_y + 1.3}]
+hwire metal3 $strap_left [expr {$spine_x(vdd) + 1.0}] $mirror_y 3.0
+rect via3 [expr {$spine_x(vdd) - 0.8}] [expr {$mirror_y - 1.3}] \
+    [expr {$spine_x(vdd) + 0.8}] [expr {$mirror_y + 1.3}]
+spine_reach vdd $mirror_y
+
 route
 
 foreach net {vdd vss ibias pd ibias_ldo ibias_core ibias_cml} {
