@@ -250,3 +250,5 @@ Figures in this section come from the model and model_temperature benches (extra
 | Metal1 area too small at the short switches (L 0.15) | The generator's unused lower gate contact is 0.29 x 0.23 um. | A metal1 patch on each short finger's lower contact. |
 | Metal3 notches between via2 pads on one track, and beside the second via3 cut of the rails | Tracks 0.3 um wide joined 0.5 um pads 0.07 um apart, and a track ended at the spine's centre with a second cut beyond it. | Tracks as wide as the pads, and each track reaches its last cut. |
 | The first extractions named every inner net by its position (a_1542_7114_), so the power-down entry bench's probes and its device stress script could not reach them | Magic names an unlabelled net by its position. | Every inner net carries its schematic name as a label on its spine. |
+| device_stress at tt read 126.1 mV with the first extraction of the regulator (75.8 mV on the schematics in the same run), at the pd inverter MIN: pdb rose past vdd at entry and fell 101.5 mV below vss at release | pd and pdb ran on neighbouring tracks along the pfet row's gate channel, 9.2 fF between them, and n0 and n1 likewise with 28 fF | Track order set in those channels, n1 beside the rails and vreg only. pd to pdb is 0.6 fF and n0 to n1 7 fF, and device_stress at tt read 70.5 mV (the row stays pending). |
+| Phase margin fell from 75.7 degrees (schematics) to 67.9 at tt and 0.5 mA with the extracted regulator | The tap and feedback wiring (about 45 fF, mostly 120 um tracks from the far end of their rows) makes a pole with the divider's 36 kOhm, and the mirror node n0 carried long tracks too. A run with each net's extracted capacitors removed in turn showed tap and feedback worth 3.2 degrees and n0 2.4. | The input pair and its mirror sit at their rows' ends nearest the spines, RTOP's tap end faces them, and the tap and feedback spines come first: 30 fF on the two nets and 71.0 degrees. The rest is wiring that the schematic never held. |
