@@ -251,3 +251,15 @@ The divider was drawn by its layout script and checked with Magic's full rules, 
 | Magic's full rules found 12 errors in the first drawing | The two via4 pads over each coupling capacitor's tongue were 0.1 um apart (metal5 spacing and area), the clock bias wire's corner left a metal3 notch, and the power-down switch's unused lower gate contact was below metal1's minimum area | A metal5 plate over both via4 pads, the corner wires overlapped, metal1 added to the unused contact; zero errors since |
 | The first rails, 1.2 um, and output buses, 0.5 um, had about 0.95 Ohm of vss and 0.72 Ohm from a load to its far drain, above the 0.5 Ohm at which an estimate would have to be placed in the netlist | Widths set from the electromigration margin alone | Rails 2.4 um on two layers (0.48 Ohm vss, 0.31 Ohm vdd) and buses 0.8 um (0.45 Ohm); the bench figures were taken again on the wider layout |
 | The extracted clock nodes behind the coupling capacitors differ by 1.06 % (ckp 12.38 fF, ckn 12.51 fF), while inp and inn agree exactly (2.851 fF each) | The ckn bus runs 0.8 um above the ckp bus and nearer the latch row's vss strap | Not changed. The tank sees these nodes through the 35 fF coupling capacitors, which scale a difference by at most (35 / 47.4) squared, so the tank sides differ by under 0.08 fF of about 530 fF at the top of the range |
+
+## 18 Drawn regulator and bias block
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The bias script stopped before writing its GDS | A device of dummy fingers only, such as the mirror's end units, has no gate to join or drop. | Such a device gets no gate strip. |
+| Metal1 spacing of 0.005 um beside the pfet mirror's end dummies (Magic's full rules) | Each dummy's gate was tied across both of its columns at the height of the lower gate contacts, which reached the next finger's contact. | The dummy's gate is tied to its outer column only. |
+| Metal1 area too small at the short switches (L 0.15) | The generator's unused lower gate contact is 0.29 x 0.23 um. | A metal1 patch on each short finger's lower contact. |
+| Metal3 notches between via2 pads on one track, and beside the second via3 cut of the rails | Tracks 0.3 um wide joined 0.5 um pads 0.07 um apart, and a track ended at the spine's centre with a second cut beyond it. | Tracks as wide as the pads, and each track reaches its last cut. |
+| The first extractions named every inner net by its position (a_1542_7114_), so the power-down entry bench's probes and its device stress script could not reach them | Magic names an unlabelled net by its position. | Every inner net carries its schematic name as a label on its spine. |
+| device_stress at tt read 126.1 mV with the first extraction of the regulator (75.8 mV on the schematics in the same run), at the pd inverter MIN: pdb rose past vdd at entry and fell 101.5 mV below vss at release | pd and pdb ran on neighbouring tracks along the pfet row's gate channel, 9.2 fF between them, and n0 and n1 likewise with 28 fF | Track order set in those channels, n1 beside the rails and vreg only. pd to pdb is 0.6 fF and n0 to n1 7 fF, and device_stress at tt read 70.5 mV (the row stays pending). |
+| Phase margin fell from 75.7 degrees (schematics) to 67.9 at tt and 0.5 mA with the extracted regulator | The tap and feedback wiring (about 45 fF, mostly 120 um tracks from the far end of their rows) makes a pole with the divider's 36 kOhm, and the mirror node n0 carried long tracks too. A run with each net's extracted capacitors removed in turn showed tap and feedback worth 3.2 degrees and n0 2.4. | The input pair and its mirror sit at their rows' ends nearest the spines, RTOP's tap end faces them, and the tap and feedback spines come first: 30 fF on the two nets and 71.0 degrees. The rest is wiring that the schematic never held. |
