@@ -159,6 +159,98 @@ proc res_ends {length x y orient} {
 }
 
 # ----------------------------------------------------------------------
+# Rows of small devices on net tracks
+# ----------------------------------------------------------------------
+# A row's sources, drains and ring tap drop on metal2 to metal3 tracks in
+# the channel beside the row, and its gates leave the far contact on
+# metal1 for metal2 tracks on the other side. A net that lies in several
+# channels joins them on a metal4 riser. Each script lists its own tracks.
+
+proc channel {name layer width} {
+    set ::channel_layer($name) $layer
+    set ::channel_width($name) $width
+}
+
+proc track {channel net y {width ""}} {
+    set ::track_y($channel,$net) $y
+    set ::track_w($channel,$net) [expr {$width eq "" ? $::channel_width($channel) : $width}]
+}
+
+# a via onto the net's track at x, which the track will reach
+proc land {channel net x} {
+    set y $::track_y($channel,$net)
+    lappend ::track_x($channel,$net) $x
+    via [expr {$::channel_layer($channel) eq "metal3" ? "via2" : "via1"}] $x $y
+    return $y
+}
+
+proc draw_tracks {} {
+    foreach key [array names ::track_x] {
+        set channel [lindex [split $key ,] 0]
+        set xs [lsort -real $::track_x($key)]
+        hwire $::channel_layer($channel) [expr {[lindex $xs 0] - 0.3}] \
+            [expr {[lindex $xs end] + 0.3}] $::track_y($key) $::track_w($key)
+    }
+}
+
+# metal4 from the net's track in each channel to the others
+proc riser {net x channels} {
+    set ys {}
+    foreach channel $channels {
+        set y $::track_y($channel,$net)
+        lappend ::track_x($channel,$net) $x
+        if {$::channel_layer($channel) eq "metal2"} { via via2 $x $y }
+        via via3 $x $y
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    vwire metal4 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
+}
+
+# One MOS device centred on (x, y), its channel of sources and drains on
+# the side toward (+1 above, -1 below). Drains take the odd columns
+# counted from the ring's metal side, as the schematic's junction areas
+# have them.
+proc mos {name kind x y toward nets channels args} {
+    lassign $nets drain gate source
+    lassign $channels sd_channel gate_channel rail
+    set w 1; set l 0.15; set nf 1; set side left
+    foreach {key value} $args { set $key $value }
+    set ring_via [expr {$side eq "left" ? "viagl" : "viagr"}]
+    set box [device $name $kind $x $y N w $w l $l nf $nf $ring_via 100]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [column_x $x $nf $l $k]
+        set from_ring [expr {$side eq "left" ? $k : $nf - $k}]
+        set net [expr {$from_ring % 2 ? $drain : $source}]
+        via via1 $cx $y
+        vwire metal2 $cx $y [land $sd_channel $net $cx] 0.2
+    }
+
+    # gate contacts away from the channel, joined where there are several
+    set pad [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    set gy [expr {$y - $toward * ($w / 2.0 + $pad)}]
+    set near [expr {$y + $toward * ($w / 2.0 + $pad)}]
+    if {$nf > 1} {
+        foreach py [list $gy $near] {
+            rect metal1 [expr {[finger_x $x $nf $l 1] - 0.25}] [expr {$py - 0.115}] \
+                [expr {[finger_x $x $nf $l $nf] + 0.25}] [expr {$py + 0.115}]
+        }
+    } else {
+        # the unused near contact needs metal1 area
+        rect metal1 [expr {$x - 0.145}] [expr {$near - 0.115}] \
+            [expr {$x + 0.145}] [expr {$near + $toward * 0.45}]
+    }
+    vwire metal1 $x $gy [land $gate_channel $gate $x] 0.23
+
+    set ring_x [expr {$side eq "left" ? [lindex $box 0] + 0.265 : [lindex $box 2] - 0.265}]
+    via via1 $ring_x $y
+    vwire metal2 $ring_x $y [land $sd_channel $rail $ring_x] 0.2
+    tied $name
+    return $box
+}
+
+# ----------------------------------------------------------------------
 # Tap check and output
 # ----------------------------------------------------------------------
 

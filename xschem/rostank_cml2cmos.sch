@@ -179,12 +179,12 @@ T {W 4: matched to M5} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=M7
 W=4
 L=0.15
-nf=2
+nf=1
 mult=1
-ad=0.58
-pd=4.58
+ad=1.16
+pd=8.58
 as=1.16
-ps=9.16
+ps=8.58
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -193,16 +193,16 @@ C {devices/lab_pin.sym} 1820 690 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l48 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1780 720 0 0 {name=l49 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 1820 720 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {W 4: mirror load, sized as the pair} 1930 710 0 0 0.2 0.2 {}
+T {W 4 nf 1: mirror load, sized as the pair, one gate contact in the row} 1930 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 720 0 0 {name=M8
 W=4
 L=0.15
-nf=2
+nf=1
 mult=1
-ad=0.58
-pd=4.58
+ad=1.16
+pd=8.58
 as=1.16
-ps=9.16
+ps=8.58
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 2720 690 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2720 750 0 1 {name=l52 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 2680 720 0 0 {name=l53 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} 2720 720 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {W 4: matched to M7} 2830 710 0 0 0.2 0.2 {}
+T {W 4 nf 1: matched to M7} 2830 710 0 0 0.2 0.2 {}
 T {power-down} -60 850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M9
 W=0.42
@@ -358,14 +358,3 @@ C {devices/lab_pin.sym} 2720 1230 0 1 {name=l84 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l85 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 2720 1200 0 1 {name=l86 sig_type=std_logic lab=vdd}
 T {W 2 and 4: drives the TSPC clock gate} 2830 1190 0 0 0.2 0.2 {}
-T {wire-load estimates} -60 1330 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1440 0 0 {name=C1
-m=1 value=1f}
-C {devices/lab_pin.sym} 0 1410 0 1 {name=l87 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 0 1470 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {wire-load estimate 1f} 130 1430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1440 0 0 {name=C2
-m=1 value=3f}
-C {devices/lab_pin.sym} 900 1410 0 1 {name=l89 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 900 1470 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {wire-load estimate 3f} 1030 1430 0 0 0.2 0.2 {}
