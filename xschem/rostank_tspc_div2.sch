@@ -361,19 +361,3 @@ C {devices/lab_pin.sym} 2720 990 0 1 {name=l79 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2680 960 0 0 {name=l80 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 2720 960 0 1 {name=l81 sig_type=std_logic lab=vdd}
 T {W 3 and 6: 50 fF in under 60 ps} 2830 950 0 0 0.2 0.2 {}
-T {wire-load estimates} -60 1090 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1200 0 0 {name=C1
-m=1 value=2f}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l82 sig_type=std_logic lab=clock}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {wire-load estimate 2f} 130 1190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1200 0 0 {name=C2
-m=1 value=1f}
-C {devices/lab_pin.sym} 900 1170 0 1 {name=l84 sig_type=std_logic lab=state}
-C {devices/lab_pin.sym} 900 1230 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {wire-load estimate 1f} 1030 1190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1200 0 0 {name=C3
-m=1 value=3f}
-C {devices/lab_pin.sym} 1800 1170 0 1 {name=l86 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1800 1230 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {wire-load estimate 3f} 1930 1190 0 0 0.2 0.2 {}
