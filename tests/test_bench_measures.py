@@ -511,3 +511,61 @@ def test_switch_missing_node_is_not_valid(tmp_path):
     circuit = switch_circuit(0.7, 0.6, 0.8, 0.3).replace("bsn3 sn3", "bsn3 sx3")
     figures = run_switch(tmp_path, circuit, "2 8 2")
     assert figures.get("switch_valid", 0) == 0
+
+
+# ----------------------------------------------------------------------
+# rails.inc: how far a CMOS output stops short of its rails
+# ----------------------------------------------------------------------
+
+def run_rails(tmp_path, output, top="1.8", ncycles=8):
+    circuit = (f"bout out 0 v = {output}\n"
+               f"btop top 0 v = {top}\n"
+               "bbottom bottom 0 v = 0")
+    control = (f"let vlevel = v(out)\nlet vtop = v(top)\nlet vbottom = v(bottom)\n"
+               f"let tstart = 2n\nlet period = 1n\nlet ncycles = {ncycles}\n"
+               "INCLUDE rails.inc\n" + echo("rail_gap"))
+    return run_deck(tmp_path, circuit, control, stop="12n", step="5p")
+
+
+def test_rails_full_swing(tmp_path):
+    # a clock from 0 to 1.8 V stops short of neither rail
+    figures = run_rails(tmp_path, "0.9 + 0.9*sin(2*pi*1e9*time)")
+    assert figures["rail_gap"] == pytest.approx(0.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("high,low,expected", [
+    (1.6, 0.1, 0.2), (1.75, 0.3, 0.3)])
+def test_rails_worst_side(tmp_path, high, low, expected):
+    # the larger of the two gaps, whichever rail it is on
+    middle = (high + low)/2
+    amplitude = (high - low)/2
+    figures = run_rails(tmp_path, f"{middle!r} + {amplitude!r}*sin(2*pi*1e9*time)")
+    assert figures["rail_gap"] == pytest.approx(expected, abs=3e-3)
+
+
+def test_rails_one_weak_cycle(tmp_path):
+    # the fifth cycle from 2 ns only reaches 1.2 V
+    output = "0.9 + ((time > 6e-9) && (time < 7e-9) ? 0.3 : 0.9)*sin(2*pi*1e9*time)"
+    figures = run_rails(tmp_path, output)
+    assert figures["rail_gap"] == pytest.approx(0.6, abs=3e-3)
+
+
+def test_rails_beyond_a_rail_counts_as_none(tmp_path):
+    # overshoot above the top rail and a 0.2 V low level
+    figures = run_rails(tmp_path, "1.0 + 0.8*sin(2*pi*1e9*time)", top="1.7")
+    assert figures["rail_gap"] == pytest.approx(0.2, abs=3e-3)
+
+
+def test_rails_window_past_the_run(tmp_path):
+    # 12 cycles from 2 ns do not fit in a 12 ns run
+    figures = run_rails(tmp_path, "0.9 + 0.9*sin(2*pi*1e9*time)", ncycles=12)
+    assert figures["rail_gap"] == -1
+
+
+def test_rails_missing_output(tmp_path):
+    circuit = "btop top 0 v = 1.8\nbbottom bottom 0 v = 0"
+    control = ("let vlevel = v(out)\nlet vtop = v(top)\nlet vbottom = v(bottom)\n"
+               "let tstart = 2n\nlet period = 1n\nlet ncycles = 8\n"
+               "INCLUDE rails.inc\n" + echo("rail_gap"))
+    figures = run_deck(tmp_path, circuit, control, stop="12n", step="5p")
+    assert figures.get("rail_gap", -1) == -1
