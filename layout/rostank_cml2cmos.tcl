@@ -29,12 +29,13 @@ box values 0 0 0 0
 # Supply rails, from the average current limits at Tj 90 C and the sheet
 # and via resistances of the kit's technology LEF (sky130_fd_sc_hd__nom):
 #   metal3 6.8 mA/um, 0.047 Ohm/sq; via1 0.29 mA, 4.5 Ohm; via2 0.48 mA
-# The block draws 0.45 mA from vdd on average at ff_hot (converter bench),
-# and a margin of 2 asks 0.9 mA.
+# The converter, the TSPC divider behind it and the out4 load draw
+# 0.77 mA from vdd on average at ff_hot (converter bench), and a margin
+# of 2 asks 1.55 mA of each rail.
 #   vdd, vss rails  metal3 1.0 x 26 um, 26 sq, 1.2 Ohm, 6.8 mA limit
-#                   drop 0.3 mV at 0.45 mA, fed at one end, loaded evenly
-#   each device     one via1 and one via2 a column; the largest, the
-#                   output pfet, carries 0.2 mA against 0.29 mA a cut
+#                   drop 0.5 mV at 0.77 mA, fed at one end, loaded evenly
+#   each device     one via1 and one via2 a column; the tail's 0.21 mA
+#                   splits over three source columns, 0.07 mA a cut
 # Tracks are short (under 35 um) and carry gate currents only, so no
 # resistance or inductance estimate is placed in the netlist.
 

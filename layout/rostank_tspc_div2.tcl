@@ -29,12 +29,13 @@ box values 0 0 0 0
 # Supply rails, from the average current limits at Tj 90 C and the sheet
 # and via resistances of the kit's technology LEF (sky130_fd_sc_hd__nom):
 #   metal3 6.8 mA/um, 0.047 Ohm/sq; via1 0.29 mA, 4.5 Ohm; via2 0.48 mA
-# The divider and its driver draw 0.2 mA from vdd on average at 2.7 GHz
-# (TSPC bench), and a margin of 2 asks 0.4 mA.
+# The converter bench's 0.77 mA at ff_hot holds the converter, this
+# divider and the out4 load, and bounds this block's own current; a
+# margin of 2 asks 1.55 mA of each rail.
 #   vdd, vss rails  metal3 1.0 x 36 um, 36 sq, 1.7 Ohm, 6.8 mA limit
-#                   drop 0.2 mV at 0.2 mA, fed at one end, loaded evenly
+#                   drop 0.7 mV at 0.77 mA, fed at one end, loaded evenly
 #   each device     one via1 and one via2 a column; the output pfet
-#                   carries about 0.1 mA against 0.29 mA a cut
+#                   charges 50 fF at 1.35 GHz, 0.13 mA against 0.29 mA
 # Tracks are short and carry gate currents only, so no resistance or
 # inductance estimate is placed in the netlist.
 
