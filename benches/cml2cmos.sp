@@ -12,9 +12,9 @@
 set num_threads=1
 save v(clock) v(vdd) v(vss) i(vsupply)
 
-* 16 cycles for the input bias (20 k into 34 fF) and the converter's
-* current to settle, then 32 cycles judged
-let nsettle = 16
+* 48 cycles for the input bias (20 k into 34 fF, 0.7 ns) and the
+* divider behind to settle, then 32 cycles judged
+let nsettle = 48
 let ncycles = 32
 let period = 2*half_cycle
 let tstart = nsettle*period

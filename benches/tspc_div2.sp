@@ -12,9 +12,9 @@
 set num_threads=1
 save v(clock) v(out4) v(vdd)
 
-* 16 cycles to settle, then 48 clock cycles, 24 of out4, counted in a
-* window six cycles longer
-let nsettle = 16
+* 48 cycles for the converter's input bias and the divider to settle,
+* then 48 clock cycles, 24 of out4, counted in a window six cycles longer
+let nsettle = 48
 let ncycles = 48
 let period = 2*half_cycle
 let ts = nsettle*period

@@ -159,12 +159,13 @@ proc res_ends {length x y orient} {
 }
 
 # ----------------------------------------------------------------------
-# Rows of small devices on net tracks
+# Columns of small devices on net tracks
 # ----------------------------------------------------------------------
-# A row's sources, drains and ring tap drop on metal2 to metal3 tracks in
-# the channel beside the row, and its gates leave the far contact on
-# metal1 for metal2 tracks on the other side. A net that lies in several
-# channels joins them on a metal4 riser. Each script lists its own tracks.
+# An nfet row and a pfet row face each other across a middle channel of
+# metal3 tracks, with the supply rails on metal3 outside the rows. Each
+# source or drain on a rail drops outward on metal2; the others rise on
+# metal2 into the middle, and gates leave a contact on metal1. Each
+# script lists its own tracks and wires.
 
 proc channel {name layer width} {
     set ::channel_layer($name) $layer
@@ -193,27 +194,12 @@ proc draw_tracks {} {
     }
 }
 
-# metal4 from the net's track in each channel to the others
-proc riser {net x channels} {
-    set ys {}
-    foreach channel $channels {
-        set y $::track_y($channel,$net)
-        lappend ::track_x($channel,$net) $x
-        if {$::channel_layer($channel) eq "metal2"} { via via2 $x $y }
-        via via3 $x $y
-        lappend ys $y
-    }
-    set ys [lsort -real $ys]
-    vwire metal4 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
-}
-
-# One MOS device centred on (x, y), its channel of sources and drains on
-# the side toward (+1 above, -1 below). Drains take the odd columns
-# counted from the ring's metal side, as the schematic's junction areas
-# have them.
-proc mos {name kind x y toward nets channels args} {
+# One MOS device centred on (x, y), the middle channel on the side toward
+# (+1 above, -1 below). Drains take the odd columns counted from the
+# ring's metal side, as the schematic's junction areas have them. Columns
+# on the rail drop to it, and the others are left in ::sd(NAME,NET).
+proc fet {name kind x y toward nets rail args} {
     lassign $nets drain gate source
-    lassign $channels sd_channel gate_channel rail
     set w 1; set l 0.15; set nf 1; set side left
     foreach {key value} $args { set $key $value }
     set ring_via [expr {$side eq "left" ? "viagl" : "viagr"}]
@@ -224,30 +210,58 @@ proc mos {name kind x y toward nets channels args} {
         set from_ring [expr {$side eq "left" ? $k : $nf - $k}]
         set net [expr {$from_ring % 2 ? $drain : $source}]
         via via1 $cx $y
-        vwire metal2 $cx $y [land $sd_channel $net $cx] 0.2
+        if {$net eq $rail} {
+            vwire metal2 $cx $y [land rails $rail $cx] 0.2
+        } else {
+            lappend ::sd($name,$net) $cx
+        }
     }
 
-    # gate contacts away from the channel, joined where there are several
+    # gate contacts on both sides; a lone contact needs metal1 area
     set pad [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
-    set gy [expr {$y - $toward * ($w / 2.0 + $pad)}]
-    set near [expr {$y + $toward * ($w / 2.0 + $pad)}]
-    if {$nf > 1} {
-        foreach py [list $gy $near] {
+    set ::inner($name) [expr {$y + $toward * ($w / 2.0 + $pad)}]
+    set ::outer($name) [expr {$y - $toward * ($w / 2.0 + $pad)}]
+    foreach py [list $::inner($name) $::outer($name)] dir [list $toward [expr {-$toward}]] {
+        if {$nf > 1} {
             rect metal1 [expr {[finger_x $x $nf $l 1] - 0.25}] [expr {$py - 0.115}] \
                 [expr {[finger_x $x $nf $l $nf] + 0.25}] [expr {$py + 0.115}]
+        } else {
+            rect metal1 [expr {$x - 0.145}] [expr {$py - $dir * 0.115}] \
+                [expr {$x + 0.145}] [expr {$py + $dir * 0.45}]
         }
-    } else {
-        # the unused near contact needs metal1 area
-        rect metal1 [expr {$x - 0.145}] [expr {$near - 0.115}] \
-            [expr {$x + 0.145}] [expr {$near + $toward * 0.45}]
     }
-    vwire metal1 $x $gy [land $gate_channel $gate $x] 0.23
 
     set ring_x [expr {$side eq "left" ? [lindex $box 0] + 0.265 : [lindex $box 2] - 0.265}]
     via via1 $ring_x $y
-    vwire metal2 $ring_x $y [land $sd_channel $rail $ring_x] 0.2
+    vwire metal2 $ring_x $y [land rails $rail $ring_x] 0.2
     tied $name
     return $box
+}
+
+# metal2 from a source or drain at (x, y) to its net's middle track
+proc sd_line {x y net} {
+    vwire metal2 $x $y [land middle $net $x] 0.2
+}
+
+# metal2 joining an nfet's and a pfet's columns, on its track if it has one
+proc sd_join {x y1 y2 net} {
+    vwire metal2 $x $y1 $y2 0.2
+    if {[info exists ::track_y(middle,$net)]} { land middle $net $x }
+}
+
+# metal1 from a gate contact to its net's track, where it steps aside by
+# jog to reach metal3 clear of the device's own metal2 columns
+proc gate_line {x y net jog} {
+    set y_track $::track_y(middle,$net)
+    vwire metal1 $x $y $y_track 0.23
+    gate_tap $x $y_track $net $jog
+}
+
+proc gate_tap {x y_track net jog} {
+    set xj [expr {$x + $jog}]
+    hwire metal1 $x $xj $y_track 0.23
+    via via1 $xj $y_track
+    land middle $net $xj
 }
 
 # ----------------------------------------------------------------------

@@ -2,19 +2,18 @@
 # rostank_tspc_div2.tcl  drawn TSPC divide-by-2 and output driver
 # ----------------------------------------------------------------------
 
-# rows and channels, bottom to top
-set ng_y0      0.0
-set n_y        5.8
-set vss_y      9.0
-set nsd_y0    10.1
-set psd_y0    17.3
-set vdd_y     24.0
-set p_y       29.0
-set pg_y0     33.6
-set rail_w     1.0
+# rows, rails and the middle channel, bottom to top
+set pd_y     -5.0
+set vss_y    -3.6
+set n_y       0.0
+set mid_y0    3.0
+set p_y      12.8
+set vdd_y    18.6
+set rail_w    1.0
 
 # one column for each nfet and the pfet on the same gate above it
-set pitch      3.0
+set pitch     3.0
+set jog      -0.9
 
 source layout/draw.tcl
 
@@ -24,7 +23,7 @@ snap internal
 box values 0 0 0 0
 
 # ----------------------------------------------------------------------
-# Tracks
+# Rails and tracks
 # ----------------------------------------------------------------------
 # Supply rails, from the average current limits at Tj 90 C and the sheet
 # and via resistances of the kit's technology LEF (sky130_fd_sc_hd__nom):
@@ -32,69 +31,90 @@ box values 0 0 0 0
 # The converter bench's 0.77 mA at ff_hot holds the converter, this
 # divider and the out4 load, and bounds this block's own current; a
 # margin of 2 asks 1.55 mA of each rail.
-#   vdd, vss rails  metal3 1.0 x 36 um, 36 sq, 1.7 Ohm, 6.8 mA limit
-#                   drop 0.7 mV at 0.77 mA, fed at one end, loaded evenly
+#   vdd, vss rails  metal3 1.0 x 33 um, 33 sq, 1.6 Ohm, 6.8 mA limit
+#                   drop 0.6 mV at 0.77 mA, fed at one end, loaded evenly
 #   each device     one via1 and one via2 a column; the output pfet
 #                   charges 50 fF at 1.35 GHz, 0.13 mA against 0.29 mA
-# Tracks are short and carry gate currents only, so no resistance or
-# inductance estimate is placed in the netlist.
+# Tracks are under 20 um and carry gate currents only, so no resistance
+# or inductance estimate is placed in the netlist.
 
-channel ng  metal2 0.2
-channel nsd metal3 0.3
-channel psd metal3 0.3
-channel pg  metal2 0.2
+channel rails  metal3 $rail_w
+channel middle metal3 0.3
+channel outer  metal2 0.3
+track rails vss $vss_y
+track rails vdd $vdd_y
+track outer pd $pd_y
 
-foreach net {pd clk clock state sample eval buffer} k {0 1 2 3 4 5 6} {
-    track ng $net [expr {$ng_y0 + 0.5 * $k}]
-}
-track nsd vss $vss_y $rail_w
-foreach net {gate clock sample eval second third state buffer out} k {0 1 2 3 4 5 6 7 8} {
-    track nsd $net [expr {$nsd_y0 + 0.8 * $k}]
-}
-foreach net {out buffer state eval sample first clock gate} k {0 1 2 3 4 5 6 7} {
-    track psd $net [expr {$psd_y0 + 0.8 * $k}]
-}
-track psd vdd $vdd_y $rail_w
-foreach net {pd clk clock state eval buffer} k {0 1 2 3 4 5} {
-    track pg $net [expr {$pg_y0 + 0.5 * $k}]
+# Tracks whose spans do not meet share a level. Where one column's nfet
+# and pfet reach two tracks on the same side, the nfet's lies lower, so
+# that their metal2 never meets.
+foreach level {{third gate buffer} {second} {state clock} {sample} {eval} {first}} k {0 1 2 3 4 5} {
+    foreach net $level { track middle $net [expr {$mid_y0 + 0.8 * $k}] }
 }
 
 # ----------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------
-# Each column's gate net rises on metal4 at the column itself, so that an
-# nfet and the pfet above it share their gate without a track between.
+# W as in the schematic: clock gate 8 and 2, stages 4 and 2, the driver 6
+# and 3, power-down pull-downs 0.42
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-set n_channels {nsd ng vss}
-set p_channels {psd pg vdd}
 set wells {}
 set column 0
 foreach {n_name n_nets n_w p_name p_nets p_w} {
-        xm19 {gate pd vss}         0.42  -    -                 -
-        xm4  {clock pd vss}        1     xm1  {gate pd vdd}     4
-        xm3  {clock clk vss}       1     xm2  {clock clk gate}  4
-        xm10 {second clock vss}    1     xm8  {eval clock vdd}  2
-        xm12 {state clock third}   1     xm6  {sample clock first} 2
-        xm7  {sample state vss}    1     xm5  {first state vdd} 2
-        xm9  {eval sample second}  1     -    -                 -
-        xm13 {third eval vss}      1     xm11 {state eval vdd}  2
+        xm19 {gate pd vss}         0.42  xm1  {gate pd vdd}     8
+        xm3  {clock clk vss}       2     xm2  {clock clk gate}  8
+        xm4  {clock pd vss}        2     -    -                 -
+        xm10 {second clock vss}    2     xm8  {eval clock vdd}  4
+        xm12 {state clock third}   2     xm6  {sample clock first} 4
+        xm7  {sample state vss}    2     xm5  {first state vdd} 4
+        xm9  {eval sample second}  2     -    -                 -
+        xm13 {third eval vss}      2     xm11 {state eval vdd}  4
         xm14 {state pd vss}        0.42  -    -                 -
-        xm15 {buffer state vss}    1     xm16 {buffer state vdd} 2
+        xm15 {buffer state vss}    2     xm16 {buffer state vdd} 4
         xm17 {out buffer vss}      3     xm18 {out buffer vdd}  6} {
     set x [expr {$column * $pitch}]
-    lappend column_x $x
-    mos $n_name $nfet $x $n_y 1 $n_nets $n_channels w $n_w
+    set n_gate [lindex $n_nets 1]
+    fet $n_name $nfet $x $n_y 1 $n_nets vss w $n_w
+    if {$n_gate eq "pd"} {
+        # power-down leaves below the row, from the nfet's outer contact
+        vwire metal1 $x $outer($n_name) [land outer pd $x] 0.23
+    }
+    if {$p_name eq "-"} {
+        if {$n_gate ne "pd"} { gate_line $x $inner($n_name) $n_gate $jog }
+    } else {
+        lappend wells [fet $p_name $pfet $x $p_y -1 $p_nets vdd w $p_w]
+        vwire metal1 $x $inner($n_name) $inner($p_name) 0.23
+        if {[info exists track_y(middle,$n_gate)]} {
+            gate_tap $x $track_y(middle,$n_gate) $n_gate $jog
+        }
+    }
+
+    # sources and drains into the middle, joined where the nets agree
+    foreach net [lsort -unique [concat [lrange $n_nets 0 0] [lrange $n_nets 2 2]]] {
+        if {![info exists sd($n_name,$net)]} continue
+        foreach cx $sd($n_name,$net) {
+            if {$p_name ne "-" && [info exists sd($p_name,$net)] && $cx in $sd($p_name,$net)} {
+                sd_join $cx $n_y $p_y $net
+            } else {
+                sd_line $cx $n_y $net
+            }
+        }
+    }
     if {$p_name ne "-"} {
-        lappend wells [mos $p_name $pfet $x $p_y -1 $p_nets $p_channels w $p_w]
+        foreach net [lsort -unique [concat [lrange $p_nets 0 0] [lrange $p_nets 2 2]]] {
+            if {![info exists sd($p_name,$net)]} continue
+            foreach cx $sd($p_name,$net) {
+                if {[info exists sd($n_name,$net)] && $cx in $sd($n_name,$net)} continue
+                sd_line $cx $p_y $net
+            }
+        }
     }
     incr column
 }
-# W as in the schematic: clock gate 4 and 1, stages 2 and 1, the driver
-# 6 and 3, power-down pull-downs 0.42
 
-# one well under the row
+# one well under the pfet row
 set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
 foreach b $wells {
     lassign $b bx1 by1 bx2 by2
@@ -102,23 +122,6 @@ foreach b $wells {
     set wx2 [expr {max($wx2,$bx2)}]; set wy2 [expr {max($wy2,$by2)}]
 }
 rect nwell $wx1 $wy1 $wx2 $wy2
-
-# ----------------------------------------------------------------------
-# Risers and tracks
-# ----------------------------------------------------------------------
-
-foreach {net column channels} {
-        pd     1 {ng pg}
-        clk    2 {ng pg}
-        clock  3 {ng nsd psd pg}
-        state  5 {ng nsd psd pg}
-        sample 6 {ng nsd psd}
-        eval   7 {ng nsd psd pg}
-        buffer 9 {ng nsd psd pg}} {
-    riser $net [lindex $column_x $column] $channels
-}
-riser gate [expr {0.5 * $pitch}] {nsd psd}
-riser out  [expr {10.5 * $pitch}] {nsd psd}
 draw_tracks
 
 # ----------------------------------------------------------------------
@@ -135,12 +138,12 @@ guard_ring {*}$ring
 # the ring's metal1 meets the vss rail at the left edge
 set ring_m1 [expr {[lindex $ring 0] - 0.4}]
 stack $ring_m1 $vss_y 1 3
-hwire metal3 $ring_m1 -0.5 $vss_y $rail_w
+hwire metal3 $ring_m1 0.0 $vss_y $rail_w
 
 label_port vss metal3 [expr {$ring_m1 + 1.0}] $vss_y
-label_port vdd metal3 4.0 $vdd_y
-label_port pd  metal2 1.0 $track_y(ng,pd)
-label_port clk metal2 5.75 $track_y(ng,clk)
-label_port out metal3 31.0 $track_y(nsd,out)
+label_port vdd metal3 1.0 $vdd_y
+label_port pd  metal2 3.0 $pd_y
+label_port clk metal1 [expr {$pitch}] 5.0
+label_port out metal2 [expr {10 * $pitch + 0.24}] 5.0
 
 write_cell rostank_tspc_div2

@@ -287,24 +287,6 @@ C {devices/lab_pin.sym} 2720 960 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {minimum size, static} 2830 950 0 0 0.2 0.2 {}
 T {output inverters} -60 1090 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M10
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l71 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l72 sig_type=std_logic lab=right}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {W 1 and 2: light load on the amplifier} 130 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M11
 W=2
 L=0.15
 nf=1
@@ -315,13 +297,31 @@ as=0.58
 ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l71 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l72 sig_type=std_logic lab=right}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {W 2 and 3: threshold at the amplifier midpoint, ss_cold to ff_hot, drawn wiring} 130 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M11
+W=3
+L=0.15
+nf=1
+mult=1
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l76 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l77 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {W 1 and 2: light load on the amplifier} 1030 1190 0 0 0.2 0.2 {}
+T {W 2 and 3: threshold at the amplifier midpoint, ss_cold to ff_hot, drawn wiring} 1030 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M12
 W=2
 L=0.15

@@ -16,15 +16,15 @@ C {devices/ipin.sym} -700 120 0 0 {name=p4 lab=clk}
 C {devices/opin.sym} -700 160 0 0 {name=p5 lab=out}
 T {clock gate} -60 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -32,17 +32,17 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
-T {W 4: two in series, rise matches M3} 130 -10 0 0 0.2 0.2 {}
+T {W 8: two in series, rise of the drawn clock node at ss_cold} 130 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M2
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -50,17 +50,17 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l10 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l13 sig_type=std_logic lab=vdd}
-T {clock NOR pd, W 1 and 4} 1030 -10 0 0 0.2 0.2 {}
+T {clock NOR pd, W 2 and 8} 1030 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M3
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -68,17 +68,17 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l14 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l15 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {clock NOR pd, W 1 and 4} 1930 -10 0 0 0.2 0.2 {}
+T {clock NOR pd, W 2 and 8} 1930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M4
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l18 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l19 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {pd high: internal clock low} 2830 -10 0 0 0.2 0.2 {}
+T {pd high: internal clock low, W 2} 2830 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=M19
 W=0.42
 L=0.15
@@ -107,15 +107,15 @@ C {devices/lab_pin.sym} 3620 0 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {pd high: series node to vss} 3730 -10 0 0 0.2 0.2 {}
 T {first stage, transparent while the clock is low} -60 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M5
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -123,17 +123,17 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l28 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l29 sig_type=std_logic lab=vdd}
-T {W 1 and 2: minimum load on the state node} 130 230 0 0 0.2 0.2 {}
+T {W 2 and 4: each stage twice its first sizing for the drawn wiring} 130 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=M6
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -141,17 +141,17 @@ C {devices/lab_pin.sym} 920 210 0 1 {name=l30 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l31 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l32 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l33 sig_type=std_logic lab=vdd}
-T {W 1 and 2: minimum load on the state node} 1030 230 0 0 0.2 0.2 {}
+T {W 2 and 4: each stage twice its first sizing for the drawn wiring} 1030 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=M7
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -159,18 +159,18 @@ C {devices/lab_pin.sym} 1820 210 0 1 {name=l34 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 1780 240 0 0 {name=l35 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 240 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {W 1 and 2: minimum load on the state node} 1930 230 0 0 0.2 0.2 {}
+T {W 2 and 4: each stage twice its first sizing for the drawn wiring} 1930 230 0 0 0.2 0.2 {}
 T {second stage, precharged while the clock is low} -60 370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M8
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -178,45 +178,8 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l39 sig_type=std_logic lab=eval}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l40 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l41 sig_type=std_logic lab=vdd}
-T {W 2: precharge within half a 2.7 GHz cycle} 130 470 0 0 0.2 0.2 {}
+T {W 4: precharge within half a 2.7 GHz cycle, drawn wiring} 130 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M9
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 450 0 1 {name=l42 sig_type=std_logic lab=eval}
-C {devices/lab_pin.sym} 880 480 0 0 {name=l43 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 920 510 0 1 {name=l44 sig_type=std_logic lab=second}
-C {devices/lab_pin.sym} 920 480 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {W 1: evaluate within half a cycle} 1030 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=M10
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l46 sig_type=std_logic lab=second}
-C {devices/lab_pin.sym} 1780 480 0 0 {name=l47 sig_type=std_logic lab=clock}
-C {devices/lab_pin.sym} 1820 510 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 480 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {W 1: evaluate within half a cycle} 1930 470 0 0 0.2 0.2 {}
-T {third stage, its output fed back as data} -60 610 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M11
 W=2
 L=0.15
 nf=1
@@ -227,23 +190,60 @@ as=0.58
 ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 450 0 1 {name=l42 sig_type=std_logic lab=eval}
+C {devices/lab_pin.sym} 880 480 0 0 {name=l43 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 920 510 0 1 {name=l44 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 920 480 0 1 {name=l45 sig_type=std_logic lab=vss}
+T {W 2: evaluate within half a cycle, drawn wiring} 1030 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=M10
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l46 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 1780 480 0 0 {name=l47 sig_type=std_logic lab=clock}
+C {devices/lab_pin.sym} 1820 510 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 480 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {W 2: evaluate within half a cycle, drawn wiring} 1930 470 0 0 0.2 0.2 {}
+T {third stage, its output fed back as data} -60 610 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M11
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l51 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l52 sig_type=std_logic lab=eval}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {W 1 and 2: drives the state node} 130 710 0 0 0.2 0.2 {}
+T {W 2 and 4: drives the drawn state node} 130 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 720 0 0 {name=M12
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -251,17 +251,17 @@ C {devices/lab_pin.sym} 920 690 0 1 {name=l54 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 880 720 0 0 {name=l55 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l56 sig_type=std_logic lab=third}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {W 1 and 2: drives the state node} 1030 710 0 0 0.2 0.2 {}
+T {W 2 and 4: drives the drawn state node} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 720 0 0 {name=M13
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1820 690 0 1 {name=l58 sig_type=std_logic lab=third}
 C {devices/lab_pin.sym} 1780 720 0 0 {name=l59 sig_type=std_logic lab=eval}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 720 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {W 1 and 2: drives the state node} 1930 710 0 0 0.2 0.2 {}
+T {W 2 and 4: drives the drawn state node} 1930 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 720 0 0 {name=M14
 W=0.42
 L=0.15
@@ -290,24 +290,6 @@ C {devices/lab_pin.sym} 2720 720 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {pd high: state node to vss} 2830 710 0 0 0.2 0.2 {}
 T {output driver} -60 850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M15
-W=1
-L=0.15
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l66 sig_type=std_logic lab=buffer}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l67 sig_type=std_logic lab=state}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {W 1 and 2: light load on the state node} 130 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 960 0 0 {name=M16
 W=2
 L=0.15
 nf=1
@@ -318,13 +300,31 @@ as=0.58
 ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l66 sig_type=std_logic lab=buffer}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l67 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {W 2 and 4: drives the output pair} 130 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 960 0 0 {name=M16
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 990 0 1 {name=l71 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 880 960 0 0 {name=l72 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 920 960 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {W 1 and 2: light load on the state node} 1030 950 0 0 0.2 0.2 {}
+T {W 2 and 4: drives the output pair} 1030 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=M17
 W=3
 L=0.15
