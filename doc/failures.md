@@ -240,3 +240,20 @@ Figures in this section come from the model and model_temperature benches (extra
 |---|---|---|
 | model_temperature read 0.517 % at ss_cold (at most 0.5), at code 11 and 0.2 V at 85 C, in the clean-clone CI run of commit 378d953 | The model was 0.655 % high at that setting at the corner's own temperature already, a point that neither the fit nor the comparison read. The varactor's tail at 0.2 V meets the smallest swing at code 11, and the single bits' fit does not carry it there. | First attempt: a sixth temperature fit point, code 11 at 0.7 V, which left 0.513 %. Second: code 11 at 0.2 V joined the nominal fit (16 points), which gave 0.388 % at ss_cold and a worst comparison of 0.31 % against 0.34 % before. |
 | The logic bench failed channels 11 to 13 at ff_hot with the renewed tables | Its calibration put the middle channel of the 2.4 GHz band nearest 0.7 V, which moved the whole band a code up, and code 2 ends at 4746.9 MHz at ff_hot | The calibration takes, among the offsets with which every channel of the band is reached, the one that puts the middle channel nearest 0.7 V. At ff_hot the 2.4 GHz band's offset is now 0. |
+
+## 15 Drawn converter and TSPC divider
+
+Figures in this section come from the converter and TSPC benches (2.7 GHz, the /2 output's smallest swing) on the extracted blocks, unless an entry names another run.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The mirror load's gate could not reach one track | At nf 2 and L 0.15 the generator puts the two gate contacts on opposite sides of the device. | M7 and M8 at nf 1, W 4 as before. |
+| Metal1 area errors on single-finger devices | The unused gate contact is alone in metal1. | A metal1 patch on every contact that no wire takes. |
+| The inp and inn labels moved off metal | The MIM's top plate lies in the generated cell, not in the top cell. | A metal4 square in the top cell under each label. |
+| The converter gave no output at tt (99.7 % of vdd short of a rail), first layout with a gate channel on each side of both rows and the metal4 risers right of the rows | The amplifier's output node carried 11.6 fF and the first inverter's output 9.7 fF of wiring against estimates of 1 fF, so the first inverter never crossed its threshold. | Risers beside their devices: 2.1 % at tt and 2.2 % at ff_hot, but 99.7 % at ss_cold. |
+| The same converter at ss_cold, and with its first inverter at W 3 and 2 at every corner (31 to 44 %) | The amplifier's output swings about its midpoint, vdd less the mirror diode's source-gate voltage, 0.6 V at ss_cold and 1.0 V at ff_hot, and a limited swing only crosses an inverter threshold near that midpoint. | Redrawn as nfet and pfet columns facing one middle channel (below), and the first inverter at W 2 and 3. |
+| The TSPC divider did not divide at tt or ss_cold, first layout | The internal clock carried 13 fF and the state node 17 fF of wiring against estimates of 2 and 1 fF. | Redrawn as columns: each nfet below the pfet on its gate, gates and drains joined straight across, tracks sharing levels where their spans do not meet. The clock node fell to 9.8 fF and the state node to 10.9 fF. |
+| The redrawn TSPC divider at its first widths divided by 4 from 9 ns at tt and stopped at ss_cold | The clock NOR's two series pfets (W 4) brought the internal clock only to 1.4 V within half a cycle at ss_cold, and each stage's node held 5 to 11 fF of wiring. Wider second and third stages alone (W 3 and 4) mended tt and ff_hot only. | Every stage at twice its width: the NOR at W 8 and 2, the stages at W 4 and 2, the output pair's driver at W 4 and 2. |
+| LVS split nbias in the redrawn converter | The reference diode's gate went to its resistor and its drain to the track, with nothing joining them. | The diode's inner gate contact joins the nbias track. |
+| MIM spacing to the vss rail (capm.11) | The coupling capacitors sat 0.9 um below the rail, against 1.34 um. | Capacitors lowered. |
+| The TSPC bench read 0.0501 % at ss_cold (at most 0.05) | The count started 16 cycles in, while the converter's input bias and the divider's phase still settled. | Both benches settle 48 cycles. The same run reads 0.00006 %. |
