@@ -3,12 +3,13 @@
 * ----------------------------------------------------------------------
 
 * Swing and edges are those of out2p and out2n at the highest tank
-* frequency in the divide bench (code 0 at 1.2 V): 0.909 V differential
-* peak-to-peak at ff_hot, the smallest of its corners (1.27 V at
-* ss_cold), 123 ps from 10 to 90 % there and 132 ps at ss_cold. Each side
-* hangs from vdd, as the divider's loads do. The highest /2 frequency of
-* the last full run is 2,633 MHz (ff_hot), and 2.7 GHz lies above every
-* corner's.
+* frequency of a design run of the divide bench (code 0 at 1.2 V, drawn
+* core, the other blocks' schematics): 0.909 V differential peak-to-peak
+* at ff_hot, the smaller of its two extremes (1.27 V at ss_cold), and
+* 123 ps from 10 to 90 % there (132 ps at ss_cold). Each side hangs from
+* vdd, as the divider's loads do, with its common mode 0.24 V below vdd
+* at ff_hot. The highest /2 frequency of the last full run is 2,633 MHz
+* (ff_hot), and 2.7 GHz lies above every corner's.
 .param f_half     = 2.7e9
 .param half_cycle = {0.5/f_half}
 .param cml_swing  = 0.455

@@ -205,11 +205,15 @@ proc fet {name kind x y toward nets rail args} {
     set ring_via [expr {$side eq "left" ? "viagl" : "viagr"}]
     set box [device $name $kind $x $y N w $w l $l nf $nf $ring_via 100]
 
+    # one via1 cut for each 0.6 um of the column's half width, on the
+    # side its metal2 leaves by
+    set cuts [expr {max(1, int(($w / 2.0 - 0.2) / 0.6) + 1)}]
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [column_x $x $nf $l $k]
         set from_ring [expr {$side eq "left" ? $k : $nf - $k}]
         set net [expr {$from_ring % 2 ? $drain : $source}]
-        via via1 $cx $y
+        set dir [expr {$net eq $rail ? -$toward : $toward}]
+        for {set c 0} {$c < $cuts} {incr c} { via via1 $cx [expr {$y + $dir * 0.6 * $c}] }
         if {$net eq $rail} {
             vwire metal2 $cx $y [land rails $rail $cx] 0.2
         } else {

@@ -29,14 +29,17 @@ box values 0 0 0 0
 # and via resistances of the kit's technology LEF (sky130_fd_sc_hd__nom):
 #   metal3 6.8 mA/um, 0.047 Ohm/sq; via1 0.29 mA, 4.5 Ohm; via2 0.48 mA
 # The converter, the TSPC divider behind it and the out4 load draw
-# 0.77 mA from vdd on average at ff_hot (converter bench), and a margin
-# of 2 asks 1.55 mA of each rail.
-#   vdd, vss rails  metal3 1.0 x 28 um, 28 sq, 1.3 Ohm, 6.8 mA limit
-#                   drop 0.5 mV at 0.77 mA, fed at one end, loaded evenly
-#   each device     one via1 and one via2 a column; the tail's 0.21 mA
-#                   splits over three source columns, 0.07 mA a cut
-# Tracks are under 30 um and carry gate currents only, so no resistance
-# or inductance estimate is placed in the netlist.
+# 1.17 mA from vdd on average at ff_hot (converter bench), and a margin
+# of 2 asks 2.4 mA of each rail.
+#   vdd, vss rails  metal3 1.0 x 30 um, 30 sq, 1.4 Ohm, 6.8 mA limit
+#                   drop 0.8 mV at 1.17 mA, fed at one end, loaded evenly
+#   each column     one via1 cut for each 0.6 um of its half width and
+#                   one via2; the tail's 0.21 mA splits over three
+#                   source columns, 0.07 mA a column
+# The amplifier's output, the slowest fast net, runs about 5 um of
+# 0.3 um metal3 (0.8 Ohm) and 7 um of 0.2 um metal2 or 0.23 um metal1
+# (about 4 Ohm): 5 Ohm into 15 fF is under 0.1 ps, so no resistance or
+# inductance estimate is placed in the netlist.
 
 channel rails  metal3 $rail_w
 channel middle metal3 0.3

@@ -28,15 +28,20 @@ box values 0 0 0 0
 # Supply rails, from the average current limits at Tj 90 C and the sheet
 # and via resistances of the kit's technology LEF (sky130_fd_sc_hd__nom):
 #   metal3 6.8 mA/um, 0.047 Ohm/sq; via1 0.29 mA, 4.5 Ohm; via2 0.48 mA
-# The converter bench's 0.77 mA at ff_hot holds the converter, this
+# The converter bench's 1.17 mA at ff_hot holds the converter, this
 # divider and the out4 load, and bounds this block's own current; a
-# margin of 2 asks 1.55 mA of each rail.
+# margin of 2 asks 2.4 mA of each rail.
 #   vdd, vss rails  metal3 1.0 x 33 um, 33 sq, 1.6 Ohm, 6.8 mA limit
-#                   drop 0.6 mV at 0.77 mA, fed at one end, loaded evenly
-#   each device     one via1 and one via2 a column; the output pfet
-#                   charges 50 fF at 1.35 GHz, 0.13 mA against 0.29 mA
-# Tracks are under 20 um and carry gate currents only, so no resistance
-# or inductance estimate is placed in the netlist.
+#                   drop 0.9 mV at 1.17 mA, fed at one end, loaded evenly
+#   each column     one via1 cut for each 0.6 um of its half width and
+#                   one via2; the clock NOR's W 8 pfets charge about
+#                   35 fF at 2.7 GHz, 0.19 mA a column against seven
+#                   via1 cuts (2.0 mA) and one via2 (0.48 mA)
+# The internal clock, the longest fast net, runs about 9 um of 0.3 um
+# metal3 (1.4 Ohm) and 10 um of 0.2 um metal2 or 0.23 um metal1 (about
+# 6 Ohm) to each gate: under 8 Ohm into 30 fF is 0.2 ps, and 0.2 mA
+# drops under 2 mV, so no resistance or inductance estimate is placed in
+# the netlist.
 
 channel rails  metal3 $rail_w
 channel middle metal3 0.3
