@@ -167,7 +167,7 @@ proc res_ends {length x y orient} {
 # metal2 into the middle, and gates leave a contact on metal1. Each
 # script lists its own tracks and wires.
 
-proc channel {name layer width} {
+proc track_channel {name layer width} {
     set ::channel_layer($name) $layer
     set ::channel_width($name) $width
 }

@@ -41,8 +41,8 @@ box values 0 0 0 0
 # (about 4 Ohm): 5 Ohm into 15 fF is under 0.1 ps, so no resistance or
 # inductance estimate is placed in the netlist.
 
-channel rails  metal3 $rail_w
-channel middle metal3 0.3
+track_channel rails  metal3 $rail_w
+track_channel middle metal3 0.3
 track rails vss $vss_y
 track rails vdd $vdd_y
 

@@ -43,9 +43,9 @@ box values 0 0 0 0
 # drops under 2 mV, so no resistance or inductance estimate is placed in
 # the netlist.
 
-channel rails  metal3 $rail_w
-channel middle metal3 0.3
-channel outer  metal2 0.3
+track_channel rails  metal3 $rail_w
+track_channel middle metal3 0.3
+track_channel outer  metal2 0.3
 track rails vss $vss_y
 track rails vdd $vdd_y
 track outer pd $pd_y
