@@ -159,6 +159,116 @@ proc res_ends {length x y orient} {
 }
 
 # ----------------------------------------------------------------------
+# Columns of small devices on net tracks
+# ----------------------------------------------------------------------
+# An nfet row and a pfet row face each other across a middle channel of
+# metal3 tracks, with the supply rails on metal3 outside the rows. Each
+# source or drain on a rail drops outward on metal2; the others rise on
+# metal2 into the middle, and gates leave a contact on metal1. Each
+# script lists its own tracks and wires.
+
+proc track_channel {name layer width} {
+    set ::channel_layer($name) $layer
+    set ::channel_width($name) $width
+}
+
+proc track {channel net y {width ""}} {
+    set ::track_y($channel,$net) $y
+    set ::track_w($channel,$net) [expr {$width eq "" ? $::channel_width($channel) : $width}]
+}
+
+# a via onto the net's track at x, which the track will reach
+proc land {channel net x} {
+    set y $::track_y($channel,$net)
+    lappend ::track_x($channel,$net) $x
+    via [expr {$::channel_layer($channel) eq "metal3" ? "via2" : "via1"}] $x $y
+    return $y
+}
+
+proc draw_tracks {} {
+    foreach key [array names ::track_x] {
+        set channel [lindex [split $key ,] 0]
+        set xs [lsort -real $::track_x($key)]
+        hwire $::channel_layer($channel) [expr {[lindex $xs 0] - 0.3}] \
+            [expr {[lindex $xs end] + 0.3}] $::track_y($key) $::track_w($key)
+    }
+}
+
+# One MOS device centred on (x, y), the middle channel on the side toward
+# (+1 above, -1 below). Drains take the odd columns counted from the
+# ring's metal side, as the schematic's junction areas have them. Columns
+# on the rail drop to it, and the others are left in ::sd(NAME,NET).
+proc fet {name kind x y toward nets rail args} {
+    lassign $nets drain gate source
+    set w 1; set l 0.15; set nf 1; set side left
+    foreach {key value} $args { set $key $value }
+    set ring_via [expr {$side eq "left" ? "viagl" : "viagr"}]
+    set box [device $name $kind $x $y N w $w l $l nf $nf $ring_via 100]
+
+    # one via1 cut for each 0.6 um of the column's half width, on the
+    # side its metal2 leaves by
+    set cuts [expr {max(1, int(($w / 2.0 - 0.2) / 0.6) + 1)}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [column_x $x $nf $l $k]
+        set from_ring [expr {$side eq "left" ? $k : $nf - $k}]
+        set net [expr {$from_ring % 2 ? $drain : $source}]
+        set dir [expr {$net eq $rail ? -$toward : $toward}]
+        for {set c 0} {$c < $cuts} {incr c} { via via1 $cx [expr {$y + $dir * 0.6 * $c}] }
+        if {$net eq $rail} {
+            vwire metal2 $cx $y [land rails $rail $cx] 0.2
+        } else {
+            lappend ::sd($name,$net) $cx
+        }
+    }
+
+    # gate contacts on both sides; a lone contact needs metal1 area
+    set pad [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    set ::inner($name) [expr {$y + $toward * ($w / 2.0 + $pad)}]
+    set ::outer($name) [expr {$y - $toward * ($w / 2.0 + $pad)}]
+    foreach py [list $::inner($name) $::outer($name)] dir [list $toward [expr {-$toward}]] {
+        if {$nf > 1} {
+            rect metal1 [expr {[finger_x $x $nf $l 1] - 0.25}] [expr {$py - 0.115}] \
+                [expr {[finger_x $x $nf $l $nf] + 0.25}] [expr {$py + 0.115}]
+        } else {
+            rect metal1 [expr {$x - 0.145}] [expr {$py - $dir * 0.115}] \
+                [expr {$x + 0.145}] [expr {$py + $dir * 0.45}]
+        }
+    }
+
+    set ring_x [expr {$side eq "left" ? [lindex $box 0] + 0.265 : [lindex $box 2] - 0.265}]
+    via via1 $ring_x $y
+    vwire metal2 $ring_x $y [land rails $rail $ring_x] 0.2
+    tied $name
+    return $box
+}
+
+# metal2 from a source or drain at (x, y) to its net's middle track
+proc sd_line {x y net} {
+    vwire metal2 $x $y [land middle $net $x] 0.2
+}
+
+# metal2 joining an nfet's and a pfet's columns, on its track if it has one
+proc sd_join {x y1 y2 net} {
+    vwire metal2 $x $y1 $y2 0.2
+    if {[info exists ::track_y(middle,$net)]} { land middle $net $x }
+}
+
+# metal1 from a gate contact to its net's track, where it steps aside by
+# jog to reach metal3 clear of the device's own metal2 columns
+proc gate_line {x y net jog} {
+    set y_track $::track_y(middle,$net)
+    vwire metal1 $x $y $y_track 0.23
+    gate_tap $x $y_track $net $jog
+}
+
+proc gate_tap {x y_track net jog} {
+    set xj [expr {$x + $jog}]
+    hwire metal1 $x $xj $y_track 0.23
+    via via1 $xj $y_track
+    land middle $net $xj
+}
+
+# ----------------------------------------------------------------------
 # Tap check and output
 # ----------------------------------------------------------------------
 

@@ -263,3 +263,20 @@ The divider was drawn by its layout script and checked with Magic's full rules, 
 | The first extractions named every inner net by its position (a_1542_7114_), so the power-down entry bench's probes and its device stress script could not reach them | Magic names an unlabelled net by its position. | Every inner net carries its schematic name as a label on its spine. |
 | device_stress at tt read 126.1 mV with the first extraction of the regulator (75.8 mV on the schematics in the same run), at the pd inverter MIN: pdb rose past vdd at entry and fell 101.5 mV below vss at release | pd and pdb ran on neighbouring tracks along the pfet row's gate channel, 9.2 fF between them, and n0 and n1 likewise with 28 fF | Track order set in those channels, n1 beside the rails and vreg only. pd to pdb is 0.6 fF and n0 to n1 7 fF, and device_stress at tt read 70.5 mV (the row stays pending). |
 | Phase margin fell from 75.7 degrees (schematics) to 67.9 at tt and 0.5 mA with the extracted regulator | The tap and feedback wiring (about 45 fF, mostly 120 um tracks from the far end of their rows) makes a pole with the divider's 36 kOhm, and the mirror node n0 carried long tracks too. A run with each net's extracted capacitors removed in turn showed tap and feedback worth 3.2 degrees and n0 2.4. | The input pair and its mirror sit at their rows' ends nearest the spines, RTOP's tap end faces them, and the tap and feedback spines come first: 30 fF on the two nets and 71.0 degrees. The rest is wiring that the schematic never held. |
+
+## 19 Drawn converter and TSPC divider
+
+Figures in this section come from the converter and TSPC benches (2.7 GHz, the /2 output's smallest swing) on the extracted blocks, unless an entry names another run.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The mirror load's gate could not reach one track | At nf 2 and L 0.15 the generator puts the two gate contacts on opposite sides of the device. | M7 and M8 at nf 1, W 4 as before. |
+| Metal1 area errors on single-finger devices | The unused gate contact is alone in metal1. | A metal1 patch on every contact that no wire takes. |
+| The inp and inn labels moved off metal | The MIM's top plate lies in the generated cell, not in the top cell. | A metal4 square in the top cell under each label. |
+| The converter gave no output at tt (99.7 % of vdd short of a rail), first layout with a gate channel on each side of both rows and the metal4 risers right of the rows | The amplifier's output node carried 11.6 fF and the first inverter's output 9.7 fF of wiring against estimates of 1 fF, so the first inverter never crossed its threshold. | Risers beside their devices: 2.1 % at tt and 2.2 % at ff_hot, but 99.7 % at ss_cold. |
+| The same converter at ss_cold, and with its first inverter at W 3 and 2 at every corner (31 to 44 %) | The amplifier's output swings about its midpoint, vdd less the mirror diode's source-gate voltage, 0.6 V at ss_cold and 1.0 V at ff_hot, and a limited swing only crosses an inverter threshold near that midpoint. | Redrawn as nfet and pfet columns facing one middle channel (below), and the first inverter at W 2 and 3. |
+| The TSPC divider did not divide at tt or ss_cold, first layout | The internal clock carried 13 fF and the state node 17 fF of wiring against estimates of 2 and 1 fF. | Redrawn as columns: each nfet below the pfet on its gate, gates and drains joined straight across, tracks sharing levels where their spans do not meet. The clock node fell to 9.8 fF and the state node to 10.9 fF. |
+| The redrawn TSPC divider at its first widths divided by 4 from 9 ns at tt and stopped at ss_cold | The clock NOR's two series pfets (W 4) brought the internal clock only to 1.4 V within half a cycle at ss_cold, and each stage's node held 5 to 11 fF of wiring. Wider second and third stages alone (W 3 and 4) mended tt and ff_hot only. | Every stage at twice its width: the NOR at W 8 and 2, the stages at W 4 and 2, the output pair's driver at W 4 and 2. |
+| LVS split nbias in the redrawn converter | The reference diode's gate went to its resistor and its drain to the track, with nothing joining them. | The diode's inner gate contact joins the nbias track. |
+| MIM spacing to the vss rail (capm.11) | The coupling capacitors sat 0.9 um below the rail, against 1.34 um. | Capacitors lowered. |
+| The TSPC bench read 0.0501 % at ss_cold (at most 0.05) | The count started 16 cycles in, while the converter's input bias and the divider's phase still settled. | Both benches settle 48 cycles. The same run reads 0.00006 %. |
