@@ -3,10 +3,11 @@
 * core_current.sp  core current at balance and once settled
 * ----------------------------------------------------------------------
 
-* the core's neighbours, from their schematics
-.include ../build/netlist/rostank_bias.spice
-.include ../build/netlist/rostank_ldo.spice
-.include ../build/netlist/rostank_cml_div2.spice
+* the core's neighbours, each extracted from its layout; the core's own
+* children from their schematics, for the meters below
+.include ../build/layout/rostank_bias.pex.spice
+.include ../build/layout/rostank_ldo.pex.spice
+.include ../build/layout/rostank_cml_div2.pex.spice
 .include ../build/netlist/rostank_vco.spice
 .include ../spice/rostank_inductor.spice
 .include stimulus.inc

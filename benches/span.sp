@@ -3,9 +3,9 @@
 * span.sp  highest frequency of the drawn core
 * ----------------------------------------------------------------------
 
-* the drawn cell's neighbours, from their schematics until drawn
-.include ../build/netlist/rostank_bias.spice
-.include ../build/netlist/rostank_ldo.spice
+* the drawn cell's neighbours, each extracted from its layout
+.include ../build/layout/rostank_bias.pex.spice
+.include ../build/layout/rostank_ldo.pex.spice
 .include ../build/layout/rostank_cml_div2.pex.spice
 .include tank_tb.inc
 .param tran_step = 8p
