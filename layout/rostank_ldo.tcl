@@ -50,7 +50,8 @@ set y [row ninput 0 $y $row_gap [list \
     [list xmb0 sky130_fd_pr__nfet_01v8 4 1   {ibias vss} ibias vss] \
     [list xmta sky130_fd_pr__nfet_01v8 4 1   {tail vss}  ibias vss] \
     [list xmtb sky130_fd_pr__nfet_01v8 4 1   {tail vss}  ibias vss] \
-    [list xmn9 sky130_fd_pr__nfet_01v8 4 1   {pbias vss} ibias vss] \
+    [list xmn9a sky130_fd_pr__nfet_01v8 4 1  {pbias vss} ibias vss] \
+    [list xmn9b sky130_fd_pr__nfet_01v8 4 1  {pbias vss} ibias vss] \
     [list xm6  sky130_fd_pr__nfet_01v8 2 0.5 {x vss}     x     vss] \
     [list xm7a sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
     [list xm7b sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
@@ -66,7 +67,7 @@ set y [row ninput 0 $y $row_gap [list \
     [list xdn1 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss]]]
 
 set y [row nswitch 0 $y $row_gap [list \
-    [list xmin sky130_fd_pr__nfet_01v8 0.5 0.15 {pdb vss}  pd    vss] \
+    [list xmin sky130_fd_pr__nfet_01v8 0.5 0.5  {pdb vss}  pd    vss] \
     [list xmsb sky130_fd_pr__nfet_01v8 1   0.15 {ibias vss} pd   vss] \
     [list xmsn sky130_fd_pr__nfet_01v8 1   0.15 {n1 vss}   pd    vss] \
     [list xmsd sky130_fd_pr__nfet_01v8 1   0.5  {vreg vss} pd    vss] \
@@ -83,7 +84,8 @@ set y [row nswitch 0 $y $row_gap [list \
 set y [row pmirror 0 $y $row_gap [list \
     [list xm5a sky130_fd_pr__pfet_01v8 4 0.5  {p5 vdd}    n1    vdd] \
     [list xm5b sky130_fd_pr__pfet_01v8 4 0.5  {p5 vdd}    n1    vdd] \
-    [list xmp9 sky130_fd_pr__pfet_01v8 8 1    {pbias vdd} pbias vdd] \
+    [list xmp9a sky130_fd_pr__pfet_01v8 8 1   {pbias vdd} pbias vdd] \
+    [list xmp9b sky130_fd_pr__pfet_01v8 8 1   {pbias vdd} pbias vdd] \
     [list xmip sky130_fd_pr__pfet_01v8 1 0.15 {pdb vdd}   pd    vdd] \
     [list xms5 sky130_fd_pr__pfet_01v8 4 0.15 {x p5}      pd    vdd] \
     [list xmsp sky130_fd_pr__pfet_01v8 1 0.15 {pbias vdd} pdb   vdd] \
@@ -104,16 +106,17 @@ set y [row ppullup 0 $y $row_gap $pullups]
 # ----------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------
-# Miller capacitors and the kick capacitor below, the decoupling above
-# them next to the pass device's drain
+# Miller capacitors and the pbias kick below, the decoupling and the
+# ibias kick above them next to the pass device's drain
 
 set y [mim_row miller 0 $y -1 {
     {xcm1a 10 vreg n1} {xcm1b 10 vreg n1} {xcm1c 10 vreg n1}
     {xcm1d 10 vreg n1} {xcm1e 10 vreg n1}
     {xcm2 20 vreg ng}
-    {xckb 12 pd pbias}}]
+    {xckb 16 pd pbias}}]
 set y [mim_row decoupling 0 $y 1 {
-    {xcouta 30 vreg vss} {xcoutb 30 vreg vss} {xcoutc 30 vreg vss}}]
+    {xcouta 30 vreg vss} {xcoutb 30 vreg vss} {xcoutc 30 vreg vss}
+    {xcki 15 pdb ibias}}]
 
 # ----------------------------------------------------------------------
 # Pass device

@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {W 4 L 1: tail unit, 10 uA} 1930 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MN9
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MN9A
 W=4
 L=1
 nf=1
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {W 4 L 1: 10 uA into the pmos bias diode} 2830 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MP9
+T {W 4 L 1: unit of 20 uA into the pmos bias diode, which settles pbias within 50 ns of release at -40 C} 2830 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MP9A
 W=8
 L=1
 nf=1
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 3620 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l26 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l27 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {W 8 L 1: pmos bias diode, unit of M8} 3730 -10 0 0 0.2 0.2 {}
+T {W 8 L 1: pmos bias diode unit, matched to M8} 3730 -10 0 0 0.2 0.2 {}
 T {input stage} -60 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M1
 W=10
@@ -633,7 +633,7 @@ C {devices/lab_pin.sym} 20 2160 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {W 1: pd inverter} 130 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2160 0 0 {name=MIN
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad=0.145
@@ -648,7 +648,7 @@ C {devices/lab_pin.sym} 920 2130 0 1 {name=l149 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 880 2160 0 0 {name=l150 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 920 2190 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 2160 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {W 0.5: pd inverter} 1030 2150 0 0 0.2 0.2 {}
+T {W 0.5 L 0.5: pdb falls slowly enough at entry for MSB to hold ibias near vss against the kick capacitor, and holds pdb against pd's fall at release} 1030 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2160 0 0 {name=MSB
 W=1
 L=0.15
@@ -758,10 +758,10 @@ C {devices/lab_pin.sym} 1820 2430 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 2400 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {W 1 L 0.5: discharges vreg, about 0.3 mA at 1.45 V} 1930 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 2400 0 0 {name=CKB
-model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 2370 0 1 {name=l177 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2700 2430 0 1 {name=l178 sig_type=std_logic lab=pbias}
-T {12 x 12: pd falling pulls pbias most of the way down, 10 uA alone takes 40 ns} 2830 2390 0 0 0.2 0.2 {}
+T {16 x 16: pd falling pulls pbias close to its working level, which the 20 uA alone reach 60 ns after release at -40 C} 2830 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MSX
 W=0.5
 L=0.15
@@ -798,3 +798,44 @@ C {devices/lab_pin.sym} -20 2640 0 0 {name=l184 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 2670 0 1 {name=l185 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2640 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {W 10 L 5, about 0.4 pF: holds ibias above vss when the bias block's cascode gate is kicked down at release} 130 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=MN9B
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2610 0 1 {name=l189 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1780 2640 0 0 {name=l190 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2640 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {W 4 L 1: unit of 20 uA into the pmos bias diode, which settles pbias within 50 ns of release at -40 C} 1930 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2640 0 0 {name=MP9B
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2610 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 2670 0 1 {name=l194 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2680 2640 0 0 {name=l195 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2720 2640 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {W 8 L 1: pmos bias diode unit, matched to M8} 2830 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2640 0 0 {name=CKI
+model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 2610 0 1 {name=l197 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 900 2670 0 1 {name=l198 sig_type=std_logic lab=ibias}
+T {15 x 15: pdb rising lifts ibias near its working level at release, because the bias block's 10 uA alone take 100 ns at -40 C, and vreg overshot to 1.9 V meanwhile} 1030 2630 0 0 0.2 0.2 {}

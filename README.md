@@ -136,7 +136,7 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 ### 5.2 Regulator and bias
 
-rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 13 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels.
+rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 13 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels. The bias block's 10 uA alone takes about 100 ns to charge the regulator's ibias node at -40 C, and the pull-up bias pbias as long. With the drawn regulator the pass gate floated near 0.7 V through that interval, vreg ran up to 1.5 V (1.9 V at ff_hot) and then fell to 0.96 V when the bias arrived, and the core stopped for 20 ns. A 15 x 15 um kick capacitor from pdb lifts ibias at release, the pbias kick capacitor is 16 x 16 um, and the pmos bias diode takes 20 uA, so that vreg settles within 1 mV 70 ns after release at tt, 150 ns at ss_cold and 50 ns at ff_hot (design runs of the extracted IP at code 0 and 0.7 V).
 
 rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 210 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's twenty-one mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um. The inverters that drive the block into power-down have slow edges (W 0.42, L 8) and its mirror nodes are held at vss there, because fast edges through the kick capacitors drove the mirror devices up to 0.46 V beyond the supply at entry (section 6.7). The regulator's bias node carries a 0.4 pF MOS capacitor, which holds it above vss when the bias block's cascode gate is kicked down at release.
 

@@ -263,6 +263,8 @@ The divider was drawn by its layout script and checked with Magic's full rules, 
 | The first extractions named every inner net by its position (a_1542_7114_), so the power-down entry bench's probes and its device stress script could not reach them | Magic names an unlabelled net by its position. | Every inner net carries its schematic name as a label on its spine. |
 | device_stress at tt read 126.1 mV with the first extraction of the regulator (75.8 mV on the schematics in the same run), at the pd inverter MIN: pdb rose past vdd at entry and fell 101.5 mV below vss at release | pd and pdb ran on neighbouring tracks along the pfet row's gate channel, 9.2 fF between them, and n0 and n1 likewise with 28 fF | Track order set in those channels, n1 beside the rails and vreg only. pd to pdb is 0.6 fF and n0 to n1 7 fF, and device_stress at tt read 70.5 mV (the row stays pending). |
 | Phase margin fell from 75.7 degrees (schematics) to 67.9 at tt and 0.5 mA with the extracted regulator | The tap and feedback wiring (about 45 fF, mostly 120 um tracks from the far end of their rows) makes a pole with the divider's 36 kOhm, and the mirror node n0 carried long tracks too. A run with each net's extracted capacitors removed in turn showed tap and feedback worth 3.2 degrees and n0 2.4. | The input pair and its mirror sit at their rows' ends nearest the spines, RTOP's tap end faces them, and the tap and feedback spines come first: 30 fF on the two nets and 71.0 degrees. The rest is wiring that the schematic never held. |
+| With every block extracted, the model bench's first point (code 0 after power-down release) did not settle within 200 ns at -40 C (vreg at 1.30 to 1.36 V at tt, 1.38 to 1.41 V at ss_cold), so the model tables could not be rebuilt | The regulator's bias (10 uA into its 0.4 pF ibias node) and its pull-up bias pbias (10 uA into twelve W 8 gates) took about 100 ns to arrive at -40 C. Meanwhile the pass gate floated near 0.7 V, the extracted regulator let vreg run to 1.5 V (1.9 V at ff_hot), and when the bias arrived the second stage pulled the pass gate up before the first stage had slewed, so vreg fell to 0.96 V and the core stopped for 20 ns. The schematic regulator sat at 0.97 V through the same interval and settled in 180 ns | A 15 x 15 um MIM kick from pdb to ibias, the pbias kick capacitor 16 x 16 um instead of 12 x 12, and 20 uA instead of 10 into the pmos bias diode (two W 4 nfet and two W 8 pfet units). vreg settles within 1 mV 70 ns after release at tt, 150 ns at ss_cold and 50 ns at ff_hot (design runs of the extracted IP at code 0 and 0.7 V), with a 10 ns spike to 1.88 V at ff_hot as the pass gate is released. The regulator's area grew from 25,185 to 27,381 um2 |
+| With the ibias kick capacitor, device_stress at tt rose from 72.1 to 114.3 mV, at power-down entry (ibias 114 mV below vss) | pdb's fast fall at entry pulled ibias down through the new 15 x 15 um capacitor faster than MSB could hold it | The pd inverter's nfet MIN went from L 0.15 to L 0.5. At L 4, pdb no longer held against pd's fall at release and the worst moved there (89.0 mV), and at L 1 and L 2 it read 80.0 and 83.2 mV. L 0.5 gave 77.3 mV at tt, at release, against 72.1 mV before the kick (design runs of the pdentry bench, extracted IP) |
 
 ## 19 Drawn converter and TSPC divider
 
