@@ -119,9 +119,9 @@ model-tables: netlist extract
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, so that the drawn core's short runs
-# use the cores that the long push runs leave idle; each log is printed
-# whole once both are done
+# the configurations run side by side, so that the drawn blocks' short
+# runs use the cores that the long push runs leave idle; each log is
+# printed whole once all are done
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlist extract
