@@ -60,8 +60,8 @@ foreach level {{third gate buffer} {second} {state clock} {sample} {eval} {first
 # ----------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------
-# W as in the schematic: clock gate 8 and 2, stages 4 and 2, the driver 6
-# and 3, power-down pull-downs 0.42
+# W as in the schematic: clock gate 8 and 2, stages 4 and 2 with the
+# evaluating nfets at 3, the driver 6 and 3, power-down pull-downs 0.42
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
@@ -71,11 +71,11 @@ foreach {n_name n_nets n_w p_name p_nets p_w} {
         xm19 {gate pd vss}         0.42  xm1  {gate pd vdd}     8
         xm3  {clock clk vss}       2     xm2  {clock clk gate}  8
         xm4  {clock pd vss}        2     -    -                 -
-        xm10 {second clock vss}    2     xm8  {eval clock vdd}  4
-        xm12 {state clock third}   2     xm6  {sample clock first} 4
+        xm10 {second clock vss}    3     xm8  {eval clock vdd}  4
+        xm12 {state clock third}   3     xm6  {sample clock first} 4
         xm7  {sample state vss}    2     xm5  {first state vdd} 4
-        xm9  {eval sample second}  2     -    -                 -
-        xm13 {third eval vss}      2     xm11 {state eval vdd}  4
+        xm9  {eval sample second}  3     -    -                 -
+        xm13 {third eval vss}      3     xm11 {state eval vdd}  4
         xm14 {state pd vss}        0.42  -    -                 -
         xm15 {buffer state vss}    2     xm16 {buffer state vdd} 4
         xm17 {out buffer vss}      3     xm18 {out buffer vdd}  6} {

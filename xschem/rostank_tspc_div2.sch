@@ -180,15 +180,15 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l40 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l41 sig_type=std_logic lab=vdd}
 T {W 4: precharge within half a 2.7 GHz cycle, drawn wiring} 130 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=M9
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -196,17 +196,17 @@ C {devices/lab_pin.sym} 920 450 0 1 {name=l42 sig_type=std_logic lab=eval}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l43 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 920 510 0 1 {name=l44 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {W 2: evaluate within half a cycle, drawn wiring} 1030 470 0 0 0.2 0.2 {}
+T {W 3: evaluate within the short high phase of the clock at ss_cold, in the IP} 1030 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=M10
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1820 450 0 1 {name=l46 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 1780 480 0 0 {name=l47 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 1820 510 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 480 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {W 2: evaluate within half a cycle, drawn wiring} 1930 470 0 0 0.2 0.2 {}
+T {W 3: evaluate within the short high phase of the clock at ss_cold, in the IP} 1930 470 0 0 0.2 0.2 {}
 T {third stage, its output fed back as data} -60 610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M11
 W=4
@@ -235,15 +235,15 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l52 sig_type=std_logic lab=eval}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l53 sig_type=std_logic lab=vdd}
 T {W 2 and 4: drives the drawn state node} 130 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 720 0 0 {name=M12
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -251,17 +251,17 @@ C {devices/lab_pin.sym} 920 690 0 1 {name=l54 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 880 720 0 0 {name=l55 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l56 sig_type=std_logic lab=third}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {W 2 and 4: drives the drawn state node} 1030 710 0 0 0.2 0.2 {}
+T {W 3: evaluates the state node within the short high phase of the clock at ss_cold} 1030 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 720 0 0 {name=M13
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1820 690 0 1 {name=l58 sig_type=std_logic lab=third}
 C {devices/lab_pin.sym} 1780 720 0 0 {name=l59 sig_type=std_logic lab=eval}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 720 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {W 2 and 4: drives the drawn state node} 1930 710 0 0 0.2 0.2 {}
+T {W 3: evaluates the state node within the short high phase of the clock at ss_cold} 1930 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 720 0 0 {name=M14
 W=0.42
 L=0.15

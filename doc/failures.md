@@ -282,3 +282,4 @@ Figures in this section come from the converter and TSPC benches (2.7 GHz, the /
 | LVS split nbias in the redrawn converter | The reference diode's gate went to its resistor and its drain to the track, with nothing joining them. | The diode's inner gate contact joins the nbias track. |
 | MIM spacing to the vss rail (capm.11) | The coupling capacitors sat 0.9 um below the rail, against 1.34 um. | Capacitors lowered. |
 | The TSPC bench read 0.0501 % at ss_cold (at most 0.05) | The count started 16 cycles in, while the converter's input bias and the divider's phase still settled. | Both benches settle 48 cycles. The same run reads 0.00006 %. |
+| In the first clean-clone CI run with every block extracted, the divide bench printed no ratio at ss_cold: out4 stopped toggling at code 0 and 1.2 V (5196 MHz), while the TSPC bench had divided at 2.7 GHz at every corner | In the IP the converter's clock is high for 56 % of each period at ss_cold, so the TSPC divider's internal clock (clk NOR pd) is high for 44 %, less the slow rise of its two series W 8 pfets, and the second and third stages, which both evaluate in that phase, did not finish. The TSPC bench's drive came from the ff_hot swing and did not reproduce that duty. Design runs of the divide deck at ss_cold with each candidate: the evaluating nfets at W 3, the NOR's pfets at W 12, or the converter's first pfet at W 4, each divided | The four evaluating nfets (M9, M10, M12, M13) at W 3. The converter's first pfet at W 4 failed the converter bench at ss_cold (66 % of vdd short of a rail with the smaller swing), and W 12 pfets do not fit the drawn column's pitch. The divide bench reads 0.0043 % (/2) and 0.0064 % (/4) at ss_cold (design run, extracted IP) |
