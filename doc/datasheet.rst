@@ -43,6 +43,9 @@ The block diagram below shows the signal path and the supplies.
                                                    |
                                                rostank_tspc_div2 --> out4
 
+Every block of the diagram is drawn and its figures in this datasheet
+come from its extracted layout unless a figure says otherwise (section 11).
+
 2 Pins
 ======
 
@@ -166,14 +169,13 @@ below, with the kit's resistor and capacitor corners as listed.
 The table gives each figure as its least value over the three corners, its
 value at tt and its greatest value over the corners. Rows that hold at tt
 alone have a typical value only. The Netlist column says what was simulated.
-"Extracted core" means that rostank_vco is its extracted layout and every
-other block is its schematic, and "schematic" means that every block is its
-schematic. The Run column names the run that made the figure. "CI 244c8f7"
-is the clean-clone CI run of commit 244c8f7 recorded in section 2 of the
-project's README, where every row of the specification was met. Rows marked
-"project" are the project's own limits beyond the specification, and two of
-them are not met. The model's rows compare the model with the extracted core
-at each corner.
+"Extracted IP" means that every block is its extracted layout, with the
+coil, its leads and the bank trunk as hand estimates. The Run column names
+the run that made the figure. "CI e80fa06" is the clean-clone CI run of
+commit e80fa06 recorded in section 2 of the project's README, where every
+row of the specification was met. Rows marked "project" are the project's
+own limits beyond the specification, and three of them are not met. The
+model's rows compare the model with the extracted IP at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -188,202 +190,202 @@ at each corner.
      - Netlist
      - Run
    * - Lowest frequency, code 11 at vtune 0.2 V
-     - 3007.9
-     - 3162.0
-     - 3320.0
+     - 3011.8
+     - 3160.3
+     - 3317.9
      - MHz
      - at most 3450
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Highest frequency, code 0 at vtune 1.2 V
-     - 5209.3
-     - 5236.8
-     - 5266.9
+     - 5197.9
+     - 5227.6
+     - 5258.8
      - MHz
      - at least 4990
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Least overlap of adjacent codes
-     - 50.99
-     - 62.42
-     - 71.36
+     - 50.89
+     - 62.38
+     - 71.26
      - MHz
      - at least 0
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Lowest frequency, worse of -40 and 85 C
-     - 3023.5
-     - 3166.0
-     - 3320.0
+     - 3022.2
+     - 3164.2
+     - 3317.9
      - MHz
      - at most 3450
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Highest frequency, worse of -40 and 85 C
-     - 5149.9
-     - 5204.8
-     - 5269.4
+     - 5140.3
+     - 5195.4
+     - 5260.4
      - MHz
      - at least 4990
-     - extracted core
-     - CI 244c8f7
-   * - Highest frequency, drawn core with the regulator and the divider's input, worse of -40 and 85 C
-     - 5146.1
-     - 5200.1
-     - 5264.2
+     - extracted IP
+     - CI e80fa06
+   * - Highest frequency, drawn core with the drawn regulator, bias block and divider, worse of -40 and 85 C
+     - 5136.9
+     - 5190.9
+     - 5255.2
      - MHz
      - at least 4990
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Pushing from vdd at 4.8 GHz
-     - 0.053
-     - 0.189
-     - 0.484
+     - 0.236
+     - 0.329
+     - 0.329
      - MHz/V
      - at most 6
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Supply current at 4.8 GHz
      - 
-     - 5.67
+     - 5.99
      - 
      - mA
      - at most 10
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Regulator rejection of vdd ripple at 1 MHz
-     - 23.35
-     - 23.36
-     - 23.68
+     - 22.48
+     - 22.48
+     - 22.68
      - dB
      - at least 20
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Regulator rejection of vdd ripple at 10 MHz
-     - 9.19
-     - 9.77
-     - 11.24
+     - 11.01
+     - 12.18
+     - 14.52
      - dB
      - at least 20 (project, not met)
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Regulator rejection of vdd ripple at 30 MHz
-     - -0.0251
-     - -7.6e-03
-     - 0.0483
+     - 1.84
+     - 2.14
+     - 2.41
      - dB
      - at least 20 (project, not met)
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Regulator phase margin, worse of 0.5 and 8 mA load
-     - 74.51
-     - 75.68
-     - 75.94
+     - 69.44
+     - 70.47
+     - 70.56
      - deg
      - at least 50
-     - schematic, extracted core as load
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Regulator gain margin, worse of 0.5 and 8 mA load
-     - 13.60
-     - 14.53
-     - 15.60
+     - 12.30
+     - 13.72
+     - 15.27
      - dB
      - at least 10 (project)
-     - schematic, extracted core as load
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Start-up to 80 % of the final swing after power-down release
-     - 44.00
-     - 98.00
-     - 176.0
+     - 12
+     - 88
+     - 140.0
      - ns
      - at most 500
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Lowest frequency divided correctly at /2 and /4
-     - 3011.4
-     - 3162.1
-     - 3320.1
+     - 3011.6
+     - 3160.2
+     - 3317.9
      - MHz
      - at most 3450
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Highest frequency divided correctly at /2 and /4
-     - 5206.0
-     - 5237.1
-     - 5267.4
+     - 5195.8
+     - 5227.4
+     - 5258.4
      - MHz
      - at least 4990
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Error of the /2 output against half the VCO frequency
-     - 6.9e-04
-     - 9.8e-04
-     - 1.1e-03
+     - 1.1e-3
+     - 2.2e-3
+     - 3.2e-3
      - %
      - at most 0.05
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Error of the /4 output against a quarter of the VCO frequency
-     - 6.6e-04
-     - 6.6e-04
-     - 3.2e-03
+     - 2.2e-3
+     - 4.3e-3
+     - 6.4e-3
      - %
      - at most 0.05
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - IP current from vdd in power-down
-     - 1.4e-04
-     - 4.2e-03
-     - 1.16
+     - 1.3e-4
+     - 4.7e-3
+     - 1.46
      - uA
      - at most 2 (project)
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Largest excess of a device's terminal voltage over the supply at power-down entry and release
-     - 54.19
-     - 72.90
-     - 93.76
+     - 71.68
+     - 78.72
+     - 100.4
      - mV
      - at most 50 (project, not met)
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Phase noise at 1 MHz offset from 4.8 GHz, estimate
      - 
      - -115.5
      - 
      - dBc/Hz
      - at most -100 (stretch)
-     - extracted core
-     - CI 244c8f7
+     - extracted IP
+     - CI e80fa06
    * - Frequency error of the model against the transistors, worst of 24 points
-     - 0.273
-     - 0.309
-     - 0.309
+     - 0.194
+     - 0.318
+     - 0.319
      - %
      - at most 0.5
-     - model against extracted core
-     - CI 244c8f7
+     - model against extracted IP
+     - CI e80fa06
    * - Frequency error of the model at the far temperature, worst of 5 points
-     - 0.0952
-     - 0.0952
-     - 0.388
+     - 0.113
+     - 0.131
+     - 0.273
      - %
      - at most 0.5 (project)
-     - model against extracted core
-     - CI 244c8f7
+     - model against extracted IP
+     - CI e80fa06
    * - Model's pushing against the measured pushing
-     - 5.7e-03
-     - 0.0402
-     - 0.0402
+     - 3.7e-4
+     - 0.019
+     - 0.019
      - MHz/V
      - at most 0.5 (project)
-     - model against extracted core
-     - CI 244c8f7
+     - model against extracted IP
+     - CI e80fa06
 
-Ten mismatch samples at tt give a lowest frequency of at most 3163.0 MHz, a
-highest frequency of at least 5233.4 MHz and an overlap of at least
-62.23 MHz. At slow transistors, -40 C and 1.98 V, the /2 output shows an
-error of 0.0032 % in its count and the /4 output an error of 0.0022 %.
+Ten mismatch samples at tt give a lowest frequency of at most 3161.6 MHz, a
+highest frequency of at least 5224.2 MHz and an overlap of at least
+62.06 MHz. At slow transistors, -40 C and 1.98 V, the /2 and /4 outputs
+each show an error of 0.0022 % in their count (CI e80fa06, extracted IP).
 
 5 Tuning curves
 ===============
@@ -393,7 +395,7 @@ codes. The lines are the real-number model's curves, and the markers are
 the transistor runs of the model bench. Dots are the points compared with
 the model, and squares are the points that its coefficients were fitted
 to. The figure is drawn by `make plots` from the model bench's log of
-the CI run of commit 244c8f7 (extracted core), and its title names
+the CI run of commit e80fa06 (extracted IP), and its title names
 that run.
 
 .. figure:: rostank_tuning_curves.png
@@ -407,15 +409,16 @@ that run.
 Figure 2 shows the tank swing after power-down release at tt, at code 11 and
 vtune 0.2 V, where the tank impedance is lowest. The swing is half the
 tank's differential peak-to-peak in 2 ns slices, printed every 4 ns by the
-whole bench in the CI run of commit 244c8f7 (extracted core). The swing
-reaches 80 % of its final 0.754 V 98 ns after release. Over the three
-corners start-up takes 44 to 176 ns, and at the crossings of the supply
-and passive ranges 44 to 190 ns.
+whole bench in the CI run of commit e80fa06 (extracted IP). The swing
+reaches 80 % of its final 0.75 V 88 ns after release. Over the three
+corners start-up takes 12 to 140 ns. The crossing runs of the supply and
+passive ranges, made on the schematic blocks before the regulator's
+start-up kick, took 44 to 190 ns.
 
 .. figure:: rostank_startup.png
    :alt: tank swing against time after power-down release at tt
 
-   Figure 2: start-up from power-down release at tt, extracted core
+   Figure 2: start-up from power-down release at tt, extracted IP
 
 7 Channels
 ==========
@@ -424,9 +427,10 @@ The table lists the 27 channels with the output that carries each, the VCO
 frequency, and the code and tuning voltage that the model's channel table
 picks at tt. The channel table takes, for each channel, the code whose tuning voltage
 lies closest to 0.7 V among the codes that reach the channel within 0.2 to
-1.2 V. The codes and tuning voltages are the model's at tt, from the model
-bench's fit in the CI run of commit 244c8f7, which agrees with the
-committed table that the band-select logic holds within 0.009 %.
+1.2 V. The codes and tuning voltages are the committed table's, fitted by
+`make model-tables` on commit 6aaa171 with every block extracted. The
+model bench's fit in the CI run of commit e80fa06 agrees with it within
+0.019 %.
 
 .. list-table::
    :header-rows: 1
@@ -443,163 +447,163 @@ committed table that the band-select logic holds within 0.009 %.
      - /4
      - 3473.2
      - 8
-     - 0.524
+     - 0.536
    * - 1
      - 906
      - /4
      - 3624
      - 7
-     - 0.627
+     - 0.637
    * - 2
      - 908
      - /4
      - 3632
      - 7
-     - 0.650
+     - 0.660
    * - 3
      - 910
      - /4
      - 3640
      - 7
-     - 0.673
+     - 0.683
    * - 4
      - 912
      - /4
      - 3648
      - 7
-     - 0.696
+     - 0.705
    * - 5
      - 914
      - /4
      - 3656
      - 7
-     - 0.719
+     - 0.728
    * - 6
      - 916
      - /4
      - 3664
      - 7
-     - 0.741
+     - 0.751
    * - 7
      - 918
      - /4
      - 3672
      - 7
-     - 0.764
+     - 0.774
    * - 8
      - 920
      - /4
      - 3680
      - 7
-     - 0.788
+     - 0.798
    * - 9
      - 922
      - /4
      - 3688
      - 7
-     - 0.812
+     - 0.823
    * - 10
      - 924
      - /4
      - 3696
      - 7
-     - 0.838
+     - 0.849
    * - 11
      - 2405
      - /2
      - 4810
      - 1
-     - 0.889
+     - 0.904
    * - 12
      - 2410
      - /2
      - 4820
      - 1
-     - 0.909
+     - 0.924
    * - 13
      - 2415
      - /2
      - 4830
-     - 1
-     - 0.929
+     - 0
+     - 0.466
    * - 14
      - 2420
      - /2
      - 4840
      - 0
-     - 0.470
+     - 0.485
    * - 15
      - 2425
      - /2
      - 4850
      - 0
-     - 0.489
+     - 0.504
    * - 16
      - 2430
      - /2
      - 4860
      - 0
-     - 0.508
+     - 0.522
    * - 17
      - 2435
      - /2
      - 4870
      - 0
-     - 0.526
+     - 0.539
    * - 18
      - 2440
      - /2
      - 4880
      - 0
-     - 0.543
+     - 0.556
    * - 19
      - 2445
      - /2
      - 4890
      - 0
-     - 0.560
+     - 0.573
    * - 20
      - 2450
      - /2
      - 4900
      - 0
-     - 0.576
+     - 0.589
    * - 21
      - 2455
      - /2
      - 4910
      - 0
-     - 0.592
+     - 0.605
    * - 22
      - 2460
      - /2
      - 4920
      - 0
-     - 0.608
+     - 0.620
    * - 23
      - 2465
      - /2
      - 4930
      - 0
-     - 0.623
+     - 0.635
    * - 24
      - 2470
      - /2
      - 4940
      - 0
-     - 0.638
+     - 0.651
    * - 25
      - 2475
      - /2
      - 4950
      - 0
-     - 0.653
+     - 0.666
    * - 26
      - 2480
      - /2
      - 4960
      - 0
-     - 0.668
+     - 0.680
 
 8 Regulator
 ===========
@@ -608,9 +612,10 @@ rostank_ldo regulates vreg at 1.45 V from the 0.8 V reference. Its loop is
 a two-stage Miller error amplifier with the pfet pass device inside a nested
 Miller loop, and vreg carries 5.5 pF of MIM decoupling in the regulator and
 2.64 pF of MOS decoupling in the drawn core. The table gives the loop's
-margins, measured through Middlebrook's double injection at the divider tap
-with the input device's gate in place and the extracted core on vreg, at
-the two load currents of the specification (loop bench, CI run of commit 244c8f7).
+margins of the extracted regulator, measured through Middlebrook's double
+injection at the divider tap with the input device's gate in place and the
+extracted core on vreg, at the two load currents of the specification (loop
+bench, CI run of commit e80fa06).
 
 .. list-table::
    :header-rows: 1
@@ -621,21 +626,22 @@ the two load currents of the specification (loop bench, CI run of commit 244c8f7
      - Gain margin, 0.5 / 8 mA
      - Unity-gain frequency, 0.5 / 8 mA
    * - tt
-     - 75.7 / 75.7 deg
-     - 14.5 / 19.1 dB
-     - 13.1 / 13.0 MHz
+     - 70.5 / 70.5 deg
+     - 13.7 / 17.9 dB
+     - 11.8 / 11.7 MHz
    * - ss_cold
-     - 74.9 / 74.5 deg
-     - 15.6 / 19.1 dB
-     - 13.0 / 12.8 MHz
+     - 69.9 / 69.4 deg
+     - 15.3 / 18.3 dB
+     - 11.8 / 11.7 MHz
    * - ff_hot
-     - 75.9 / 76.3 deg
-     - 13.6 / 18.8 dB
-     - 13.7 / 13.5 MHz
+     - 70.6 / 70.9 deg
+     - 12.3 / 17.3 dB
+     - 12.3 / 12.1 MHz
 
 The rejection of vdd ripple is read with the core oscillating at code 11
 and vtune 0.2 V, with the ripple applied at the source through the rail's
-0.5 Ohm (whole bench, CI run of commit 244c8f7). Above the loop's 13 MHz crossover vreg
+0.5 Ohm (whole bench, CI run of commit e80fa06, extracted IP). Above the
+loop's 12 MHz crossover vreg
 follows vdd, so the IP relies on the rail's own filtering against logic
 clocks of tens of megahertz. The project's aim of 20 dB at 10 and 30 MHz
 is not met.
@@ -649,26 +655,27 @@ is not met.
      - 10 MHz
      - 30 MHz
    * - tt
-     - 23.4 dB
-     - 9.8 dB
-     - 0.0 dB
+     - 22.5 dB
+     - 12.2 dB
+     - 2.1 dB
    * - ss_cold
-     - 23.3 dB
-     - 11.2 dB
-     - 0.0 dB
+     - 22.6 dB
+     - 14.5 dB
+     - 2.4 dB
    * - ff_hot
-     - 23.7 dB
-     - 9.2 dB
-     - 0.0 dB
+     - 22.7 dB
+     - 11.0 dB
+     - 1.8 dB
 
 The VCO frequency moves by -268.0 MHz per volt of vreg at tt, code 4 and
-vtune 0.7 V (vregsens bench, design run at commit 378d953, extracted core).
+vtune 0.7 V (vregsens bench, design run at commit 378d953, extracted core
+and schematic regulator).
 Most of it comes through the varactor's gate bias, which a vreg divider
 sets, so 1 mV of vreg ripple gives about 0.27 MHz of frequency deviation.
 
 A load step of the regulator from 0.5 to 8 mA and back with 10 ns edges,
-with the extracted core on vreg, gives the excursions below (loadstep
-bench, design runs at commit 378d953).
+with the extracted core on vreg, gave the excursions below (loadstep
+bench, design runs at commit 378d953, schematic regulator).
 
 .. list-table::
    :header-rows: 1
@@ -695,12 +702,18 @@ bench, design runs at commit 378d953).
      - 35.1 / 37.4 ns
      - 0.081 mV
 
-At each power-down release vreg falls briefly below vss, by 54 to 99 mV
-over the corners (pdentry bench, CI run of commit 244c8f7), because the falling pass gate
-pulls it through the inner Miller capacitor before the pass current
-arrives. The pass device then sees that much more than the supply across
-it for about 2 ns. The project holds this excess to 50 mV, and it is not
-met.
+At each power-down release the regulator's bias input falls briefly below
+vss, while a node of the bias block's pfet cascode sits at vdd, so that
+the wiring between them sees 72 to 100 mV more than the supply for about
+1 ns over the corners (pdentry bench, CI run of commit e80fa06, extracted
+IP). The project holds this excess to 50 mV, and it is not met.
+
+At release the regulator's bias nodes are lifted close to their working
+levels by kick capacitors from the power-down inverters, so that vreg
+settles within 1 mV 70 ns after release at tt, 150 ns at ss_cold and 50 ns
+at ff_hot (design runs of the extracted IP at code 0 and vtune 0.7 V). At
+ff_hot vreg first rises to 1.88 V for about 10 ns, before the loop takes
+hold.
 
 9 Power-down
 ============
@@ -709,7 +722,7 @@ With pd high, the regulator pulls its pass gate to vdd, discharges vreg and
 holds its second stage's mirror off, the bias block turns every current
 off, and out4 is driven low. The table gives the IP's own current from vdd
 at each corner, with pd high from the start of a 20 us transient (powerdown
-bench in the CI run of commit 244c8f7, extracted core). The IP's current is the supply's less
+bench in the CI run of commit e80fa06, extracted IP). The IP's current is the supply's less
 the current of the ibias pin. In power-down the ibias pin is pulled to vss,
 so it still sinks the 20 uA of its source and the 0.18 uA of that source's
 10 MOhm, which are given apart.
@@ -723,15 +736,15 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - ibias pin current
      - vreg
    * - tt
-     - 0.0042 uA
+     - 0.0047 uA
      - 20.17 uA
-     - 0.0004 mV
+     - 0.0003 mV
    * - ss_cold
-     - 0.00014 uA
+     - 0.00013 uA
      - 20.16 uA
      - below 0.0001 mV
    * - ff_hot
-     - 1.16 uA
+     - 1.46 uA
      - 20.19 uA
      - 0.21 mV
 
@@ -739,7 +752,7 @@ The project holds the power-down current to at most 2 uA at every corner,
 a share of the few microamperes that a sleeping 802.15.4 node allows its
 whole microcontroller at 85 C. Most of the current at ff_hot is the
 leakage of minimum-length logic in the TSPC divider, the converter and the
-bias block, about 0.8 uA in a design run. The regulator's pass device is
+bias block, about 0.8 uA in a design run on the schematic blocks. The regulator's pass device is
 drawn at L 0.18 um rather than the minimum 0.15 um, which would leak about
 31 uA at ff_hot.
 
@@ -747,8 +760,8 @@ drawn at L 0.18 um rather than the minimum 0.15 um, which would leak about
 ==============
 
 The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.5 dBc/Hz
-at tt on the extracted core, against the specification's stretch aim of
--100 dBc/Hz (CI 244c8f7). ngspice has no periodic noise analysis, so the
+at tt on the extracted IP, against the specification's stretch aim of
+-100 dBc/Hz (CI e80fa06). ngspice has no periodic noise analysis, so the
 tank's equivalent noise current is taken from .noise at the balanced
 operating point and turned into phase noise with an impulse sensitivity of
 rms 1/sqrt(2) and the tank's charge swing from a short transient.
@@ -756,19 +769,61 @@ rms 1/sqrt(2) and the tank's charge swing from a short transient.
 11 Layout
 =========
 
-rostank_vco, which holds the core, the bank and the varactor, is drawn in
-Magic with the kit's device generators. The cell measures 167.7 by 267.9 um,
-an area of 44,927 um2 (signoff's rostank_vco.area_um2 figure, CI run of commit 244c8f7). It
-has no DRC error and matches its schematic in LVS. The tank's axis runs
-vertically through the cell, with tankp on its left and tankn on its right.
-The tank nodes and the bank's own trunks (bankp, bankn) leave the top edge
-on metal5, where 12 um leads join them to the coil, and the vreg and vss
-rails leave the same edge on metal4 between them. Every device's tap is
-wired, and a tied p+ guard ring surrounds the cell. The coil, the
-regulator, the bias block and the prescaler are not drawn, so the IP's
-total area is not known yet. Figure 3 shows the drawn cell.
+Each of the six blocks is drawn in Magic with the kit's device generators,
+has no DRC error and matches its schematic in LVS. Every device's tap is
+wired, and a tied p+ guard ring surrounds each block. The table gives each
+block's size (signoff's area figures, CI run of commit e80fa06). The blocks
+are not yet assembled into one cell, so the total is their sum, without the
+coil, which stays outside the IP, and without the wiring between blocks.
+
+.. table::
+
+   =================  ========  =========  ==========
+   Block              Width     Height     Area
+   =================  ========  =========  ==========
+   rostank_vco        167.7 um  267.9 um   44,927 um2
+   rostank_ldo        161.0 um  170.1 um   27,381 um2
+   rostank_bias       122.4 um  168.9 um   20,679 um2
+   rostank_cml_div2   58.4 um   56.4 um    3,294 um2
+   rostank_cml2cmos   33.4 um   49.7 um    1,657 um2
+   rostank_tspc_div2  36.6 um   28.7 um    1,047 um2
+   Total                                   98,985 um2
+   =================  ========  =========  ==========
+
+In rostank_vco, which holds the core, the bank and the varactor, the
+tank's axis runs vertically through the cell, with tankp on its left and
+tankn on its right. The tank nodes and the bank's own trunks (bankp,
+bankn) leave the top edge on metal5, where 12 um leads join them to the
+coil, and the vreg and vss rails leave the same edge on metal4 between
+them. The other blocks bring every pin out on metal4 or metal5 at their
+edges. Figures 3 to 8 show the drawn blocks.
 
 .. figure:: rostank_vco_layout.png
    :alt: layout of rostank_vco
 
    Figure 3: drawn rostank_vco
+
+.. figure:: rostank_ldo_layout.png
+   :alt: layout of rostank_ldo
+
+   Figure 4: drawn rostank_ldo
+
+.. figure:: rostank_bias_layout.png
+   :alt: layout of rostank_bias
+
+   Figure 5: drawn rostank_bias
+
+.. figure:: rostank_cml_div2_layout.png
+   :alt: layout of rostank_cml_div2
+
+   Figure 6: drawn rostank_cml_div2
+
+.. figure:: rostank_cml2cmos_layout.png
+   :alt: layout of rostank_cml2cmos
+
+   Figure 7: drawn rostank_cml2cmos
+
+.. figure:: rostank_tspc_div2_layout.png
+   :alt: layout of rostank_tspc_div2
+
+   Figure 8: drawn rostank_tspc_div2

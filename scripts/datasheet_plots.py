@@ -48,15 +48,23 @@ def read_log(folder):
 
 
 def netlist_kind(folder):
-    """What the run simulated: the drawn core extracted or every block's schematic."""
+    """What the run simulated: every block extracted, the core alone, or schematics."""
     path = os.path.join(folder, "cells.spice")
     if not os.path.isfile(path):
         return "schematic"
+    defined, extracted = set(), set()
     with open(path, errors="replace") as handle:
         for line in handle:
-            if line.startswith("*") and "rostank_vco" in line and "extracted" in line:
-                return "extracted core"
-    return "schematic"
+            words = line.split()
+            if line.startswith("*") and "extracted" in line and len(words) > 1:
+                extracted.add(words[1].rstrip(","))
+            elif len(words) > 1 and words[0].lower() == ".subckt":
+                defined.add(words[1])
+    if "rostank_vco" not in extracted:
+        return "schematic"
+    if len(defined) > 1 and defined <= extracted:
+        return "extracted IP"
+    return "extracted core"
 
 
 def numbers(words, count, where):

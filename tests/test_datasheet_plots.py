@@ -183,6 +183,22 @@ def test_netlist_kind(tmp_path):
     assert datasheet_plots.netlist_kind(plain / "spec" / "whole" / "tt") == "schematic"
 
 
+def test_netlist_kind_of_every_block(tmp_path):
+    bench = tmp_path / "whole"
+    bench.mkdir()
+    core = ".subckt rostank_vco vreg vss\n.ends\n"
+    regulator = ".subckt rostank_ldo vdd vss\n.ends\n"
+    (bench / "cells.spice").write_text("* rostank_vco, extracted by the project\n" + core
+                                       + "* rostank_ldo, extracted by the project\n" + regulator)
+    assert datasheet_plots.netlist_kind(bench) == "extracted IP"
+    (bench / "cells.spice").write_text("* rostank_ldo\n" + regulator
+                                       + "* rostank_vco, extracted by the project\n" + core)
+    assert datasheet_plots.netlist_kind(bench) == "extracted core"
+    (bench / "cells.spice").write_text("* rostank_ldo, extracted by the project\n" + regulator
+                                       + "* rostank_vco\n" + core)
+    assert datasheet_plots.netlist_kind(bench) == "schematic"
+
+
 def test_missing_model_run_fails(tmp_path):
     run = make_run(tmp_path / "run", model=None)
     assert datasheet_plots.main([str(run), "--out", str(tmp_path)]) == 1

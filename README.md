@@ -24,69 +24,79 @@ The diagram shows the signal path and the supplies.
                                          rostank_tspc_div2 -- out4
 ```
 
-rostank_vco is drawn and extracted. The other blocks are simulated from their schematics.
+Every block of the diagram is drawn by its own Magic script and simulated as its extracted layout (section 5.4): rostank_vco (core, bank and varactor), rostank_ldo, rostank_bias, rostank_cml_div2, rostank_cml2cmos and rostank_tspc_div2. The coil, its leads and the bank trunk are estimates in a netlist of their own, and the six blocks are not yet assembled into one cell.
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 244c8f7, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 37 seconds on 8 cores and 8,538 CPU-seconds (2.37 core-hours). signoff/rostank_vco.toml ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. A second clean-clone run, of commit d686c94, which changes only the README, the datasheet, the review record and two figures after 244c8f7, exited 0 in 18 minutes 18 seconds and 7,110 CPU-seconds with the same verdicts. Its figures differ from the table's by up to 0.022 % in frequency and by small amounts elsewhere (pushing 0.175, 0.467 and 0.054 MHz/V), although both runs simulated the same circuits and decks, so the two runs were not bit for bit repeatable. The Netlist column says what was simulated. "Extracted core" means that rostank_vco is its extracted layout and the other blocks are schematics, that is transistors with junction areas (the sign-off's table calls these "on the schematic", because not every block is drawn). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e80fa06, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 36 seconds on 8 cores and 7,973 CPU-seconds (2.21 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. An earlier clean-clone run of this step, of commit 72b4970, stopped on two faults that the run of e80fa06 mends: the divide bench printed no ratio at ss_cold, because the drawn TSPC divider stopped at 5196 MHz there (section 5.4.3), and the regulator's planted fault no longer matched the drawn regulator (section 6.3).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| tune_low | at most 3450 MHz | 3162.0 | 3007.9 | 3320.0 | extracted core | met |
-| tune_high | at least 4990 MHz | 5236.8 | 5209.3 | 5266.9 | extracted core | met |
-| tune_overlap | at least 0 MHz | 62.42 | 50.99 | 71.36 | extracted core | met |
-| tune_low_mismatch | at most 3450 MHz | 3163.0 |  |  | extracted core | met |
-| tune_high_mismatch | at least 4990 MHz | 5233.4 |  |  | extracted core | met |
-| tune_overlap_mismatch | at least 0 MHz | 62.23 |  |  | extracted core | met |
-| tune_low_temperature | at most 3450 MHz | 3166.0 | 3023.5 | 3320.0 | extracted core | met |
-| tune_high_temperature | at least 4990 MHz | 5204.8 | 5149.9 | 5269.4 | extracted core | met |
-| pushing | at most 6 MHz/V | 0.189 | 0.484 | 0.053 | extracted core | met |
-| psrr | at least 20 dB | 23.36 | 23.35 | 23.68 | extracted core | met |
-| phase_margin | at least 50 deg | 75.68 | 74.51 | 75.94 | schematic regulator, extracted core as load | met |
-| startup | at most 500 ns | 98 | 176 | 44 | extracted core | met |
-| function | at most 0.05 % | 3.0e-14 | 3.0e-04 | 8.3e-05 | extracted core | met |
-| function_typical | at most 0 | 0 |  |  | extracted core | met |
-| divide2 | at most 0.05 % | 9.8e-04 | 1.1e-03 | 6.9e-04 | extracted core | met |
-| divide4 | at most 0.05 % | 6.6e-04 | 3.2e-03 | 3.0e-03 | extracted core | met |
-| divide_span_low | at most 3450 MHz | 3162.1 | 3011.4 | 3320.1 | extracted core | met |
-| divide_span_high | at least 4990 MHz | 5237.1 | 5206.0 | 5267.4 | extracted core | met |
-| supply_current | at most 10 mA | 5.67 |  |  | extracted core | met |
-| phase_noise | at most -100 dBc/Hz (stretch) | -115.5 |  |  | extracted core | stretch, estimate |
-| model_agreement | at most 0.5 % | 0.309 | 0.273 | 0.309 | extracted core against the model | met |
+| tune_low | at most 3450 MHz | 3160.3 | 3011.8 | 3317.9 | extracted IP | met |
+| tune_high | at least 4990 MHz | 5227.6 | 5197.9 | 5258.8 | extracted IP | met |
+| tune_overlap | at least 0 MHz | 62.38 | 50.89 | 71.26 | extracted IP | met |
+| tune_low_mismatch | at most 3450 MHz | 3161.6 |  |  | extracted IP | met |
+| tune_high_mismatch | at least 4990 MHz | 5224.2 |  |  | extracted IP | met |
+| tune_overlap_mismatch | at least 0 MHz | 62.06 |  |  | extracted IP | met |
+| tune_low_temperature | at most 3450 MHz | 3164.2 | 3022.2 | 3317.9 | extracted IP | met |
+| tune_high_temperature | at least 4990 MHz | 5195.4 | 5140.3 | 5260.4 | extracted IP | met |
+| pushing | at most 6 MHz/V | 0.329 | 0.246 | 0.236 | extracted IP | met |
+| psrr | at least 20 dB | 22.48 | 22.56 | 22.68 | extracted IP | met |
+| phase_margin | at least 50 deg | 70.47 | 69.44 | 70.56 | extracted IP | met |
+| startup | at most 500 ns | 88 | 140 | 12 | extracted IP | met |
+| function | at most 0.05 % | 7.9e-5 | 7.5e-5 | 4.3e-14 | extracted IP | met |
+| function_typical | at most 0 | 0 |  |  | extracted IP | met |
+| divide2 | at most 0.05 % | 2.2e-3 | 3.2e-3 | 1.1e-3 | extracted IP | met |
+| divide4 | at most 0.05 % | 4.3e-3 | 6.4e-3 | 2.2e-3 | extracted IP | met |
+| divide_span_low | at most 3450 MHz | 3160.2 | 3011.6 | 3317.9 | extracted IP | met |
+| divide_span_high | at least 4990 MHz | 5227.4 | 5195.8 | 5258.4 | extracted IP | met |
+| supply_current | at most 10 mA | 5.99 |  |  | extracted IP | met |
+| phase_noise | at most -100 dBc/Hz (stretch) | -115.5 |  |  | extracted IP | stretch, estimate |
+| model_agreement | at most 0.5 % | 0.318 | 0.194 | 0.319 | extracted IP against the model | met |
 | model_channels | at most 0 | 0 | 0 | 0 | model | met |
 | logic_bench | at most 0 | 0 |  |  | model in Icarus, tables of the three corners | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 4.43 |  |  | routed, slow and fast libraries | met |
-| flow_hold | at least 0 ns | 0.253 |  |  | routed, slow and fast libraries | met |
+| flow_setup | at least 0 ns | 4.03 |  |  | routed, slow and fast libraries | met |
+| flow_hold | at least 0 ns | 0.250 |  |  | routed, slow and fast libraries | met |
 | flow_violations | at most 0 | 0 |  |  | routed | met |
 | flow_derate | at least 5 % | 5 |  |  | routed | met |
-| divide2_cold_high_supply | at most 0.05 % |  | 3.2e-03 |  | extracted core | met |
-| divide4_cold_high_supply | at most 0.05 % |  | 2.2e-03 |  | extracted core | met |
-| power_down_current | at most 2 uA | 4.2e-03 | 1.4e-04 | 1.16 | extracted core | met |
-| model_table | at most 0.05 % | 8.8e-03 | 2.3e-03 | 9.9e-03 | model | met |
-| model_temperature | at most 0.5 % | 0.0952 | 0.388 | 0.111 | extracted core against the model | met |
-| model_supply | at most 0.5 MHz/V | 0.0402 | 0.0203 | 5.7e-03 | extracted core against the model | met |
-| device_stress | at most 50 mV | 72.90 | 93.76 | 54.19 | extracted core | not met, pending |
-| device_stress_cold_high_supply | at most 50 mV |  | 98.89 |  | extracted core | not met, pending |
-| gain_margin | at least 10 dB | 14.53 | 15.60 | 13.60 | schematic regulator, extracted core as load | met |
-| psrr_10mhz | at least 20 dB | 9.77 | 11.24 | 9.19 | extracted core | not met, pending |
-| psrr_30mhz | at least 20 dB | -7.6e-03 | 0.0483 | -0.0251 | extracted core | not met, pending |
-| span_high (rostank_vco) | at least 4990 MHz | 5200.1 | 5146.1 | 5264.2 | extracted core | met |
+| divide2_cold_high_supply | at most 0.05 % |  | 2.1e-3 |  | extracted IP | met |
+| divide4_cold_high_supply | at most 0.05 % |  | 2.1e-3 |  | extracted IP | met |
+| power_down_current | at most 2 uA | 4.7e-3 | 1.3e-4 | 1.46 | extracted IP | met |
+| model_table | at most 0.05 % | 0.0134 | 2.2e-3 | 0.0187 | model | met |
+| model_temperature | at most 0.5 % | 0.131 | 0.273 | 0.113 | extracted IP against the model | met |
+| model_supply | at most 0.5 MHz/V | 0.0192 | 3.7e-4 | 9.9e-3 | extracted IP against the model | met |
+| device_stress | at most 50 mV | 78.72 | 100.4 | 71.68 | extracted IP | not met, pending |
+| device_stress_cold_high_supply | at most 50 mV |  | 94.94 |  | extracted IP | not met, pending |
+| gain_margin | at least 10 dB | 13.72 | 15.27 | 12.30 | extracted IP | met |
+| psrr_10mhz | at least 20 dB | 12.18 | 14.52 | 11.01 | extracted IP | not met, pending |
+| psrr_30mhz | at least 20 dB | 2.14 | 2.41 | 1.84 | extracted IP | not met, pending |
+| span_high (rostank_vco) | at least 4990 MHz | 5190.9 | 5136.9 | 5255.2 | extracted IP | met |
 
-The push bench held code 1 at 4816.8 MHz (tt), code 0 at 4797.5 MHz (ss_cold) and code 1 at 4774.5 MHz (ff_hot), and its two windows after the supply step agreed within 0.051 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7). The model rows compare the model with the extracted core at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
+The push bench held code 1 at 4817.9 MHz (tt), code 0 at 4773.7 MHz (ss_cold) and code 1 at 4776.8 MHz (ff_hot), and its two windows after the supply step agreed within 0.042 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7), and the five blocks' rows ldo_phase_margin, bias_currents, cml_divide2, converter_levels and tspc_divide2 (section 5.4), which the next table gives. The model rows compare the model with the extracted IP at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
+
+Each of the five blocks drawn besides the core has a configuration of its own, which checks its DRC and LVS and holds one row of the project's on the block alone, at the IP's three corners, with its neighbours extracted. The table gives each row's worst figure at each corner and the block's area (CI run of commit e80fa06, extracted blocks).
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| rostank_ldo | ldo_phase_margin | at least 50 deg | 70.47 | 69.44 | 70.56 | 27,381 um2 |
+| rostank_bias | bias_currents | at most 10 % | 7.34 | 7.26 | 7.66 | 20,679 um2 |
+| rostank_cml_div2 | cml_divide2 | at most 0.05 % | 1.3e-3 | 1.3e-3 | 1.4e-3 | 3,294 um2 |
+| rostank_cml2cmos | converter_levels | at most 10 % | 0.17 | 5.67 | 0.93 | 1,657 um2 |
+| rostank_tspc_div2 | tspc_divide2 | at most 0.05 % | 0 | 0 | 0 | 1,047 um2 |
 
 ## 3 Set-up and use
 
-The project needs the SKY130 PDK (sky130A under $PDK_ROOT), ngspice, xschem, Magic, Icarus Verilog, the stock OpenROAD flow (OpenROAD and Yosys, with its scripts under $FLOW_HOME), python3 with pytest, numpy and matplotlib, make, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core's DRC and LVS, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the SKY130 PDK (sky130A under $PDK_ROOT), ngspice, xschem, Magic, Icarus Verilog, the stock OpenROAD flow (OpenROAD and Yosys, with its scripts under $FLOW_HOME), python3 with pytest, numpy and matplotlib, make, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks each drawn block's DRC and LVS, holds each figure to its limit, and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do all set-up and work on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic, draws and extracts rostank_vco, and runs the whole IP at the typical corner (code 5, vtune 0.7 V) through `signoff sim`, printing frequency, swing, vreg and supply current |
-| `make check` | runs the tests of the project's measurements, draws and extracts rostank_vco, then runs `signoff run` on both configurations in signoff/ side by side, and prints each one's log once both are done |
+| `make` | netlists every leaf schematic, draws and extracts the six blocks, and runs the whole IP at the typical corner (code 5, vtune 0.7 V) through `signoff sim`, printing frequency, swing, vreg and supply current |
+| `make check` | runs the tests of the project's measurements, draws and extracts the six blocks, then runs `signoff run` on the seven configurations in signoff/ side by side, and prints each one's log once all are done |
 
-Both take the kit from $PDK_ROOT with the sign-off's own model files, so `make` and the sign-off agree on a figure. `.ci/run` installs what is missing from Debian's packages (python3-pytest, python3-numpy and python3-matplotlib where the first python3 on PATH lacks one of them, Magic and Icarus Verilog where they are absent), stops if OpenROAD, Yosys or the stock flow is missing, and calls `make check`. Other targets are `make netlist`, `make layout` (the GDS of rostank_vco under build/layout), `make extract` (its extracted netlist), `make layout-png` (the picture in section 5.4, with $PYTHON_EXE's KLayout module), `make test`, `make signoff`, `make bank-unit` (the block run of one bank unit), `make model-tables` (the model's committed coefficient tables and the band table, section 5.5), `make logic` and `make flow` (the band-select benches and its stock flow, section 5.6) and `make plots RUN=FOLDER LABEL=...` (the datasheet's figures from a run's logs).
+Both take the kit from $PDK_ROOT with the sign-off's own model files, so `make` and the sign-off agree on a figure. `.ci/run` installs what is missing from Debian's packages (python3-pytest, python3-numpy and python3-matplotlib where the first python3 on PATH lacks one of them, Magic and Icarus Verilog where they are absent), stops if OpenROAD, Yosys or the stock flow is missing, and calls `make check`. Other targets are `make netlist`, `make layout` (the GDS of every drawn block under build/layout), `make extract` (their extracted netlists), `make layout-png` (the pictures in section 5.4, with $PYTHON_EXE's KLayout module), `make layout-NAME`, `extract-NAME` and `png-NAME` for one block, `make test`, `make signoff`, `make bank-unit` (the block run of one bank unit), `make model-tables` (the model's committed coefficient tables and the band table, section 5.5), `make logic` and `make flow` (the band-select benches and its stock flow, section 5.6) and `make plots RUN=FOLDER LABEL=...` (the datasheet's figures from a run's logs).
 
 ## 4 Ports
 
@@ -144,7 +154,23 @@ rostank_bias takes the 20 uA from the ibias pin and hands each block its own cur
 
 rostank_cml_div2 is an AC-coupled CML master-slave divider on the 1.8 V rail with 0.8 mA per latch, mirrored from its 20 uA. Its inputs connect to the tank through 4 x 4 um MIM capacitors (about 35 fF) and are biased at 0.95 V from vreg. The clock pair's gate charge moves with vdd, and the small coupling capacitors keep that charge from the tank, which is the largest path of supply pushing (section 6.4). The master gives the I outputs and the slave the Q outputs. rostank_cml2cmos is a self-biased, AC-coupled nfet_01v8_lvt differential amplifier with two inverters, and rostank_tspc_div2 is a nine-transistor TSPC divider with an output driver. Power-down stops the CML and converter currents, forces every TSPC node to a defined level and drives out4 low.
 
-### 5.4 Drawn core
+### 5.4 Drawn blocks
+
+Each block is drawn by one short Magic script in layout/, which places the kit's device generators and draws every wire as plain boxes and vias with the primitives of layout/draw.tcl. `make layout` writes each block's GDS under build/layout, and `make extract` its extracted netlist. Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS, wires every tap, and sits in a tied p+ guard ring. Each block's rails are sized from the kit's electromigration limits, with the arithmetic beside them in its script, and each script estimates the wire resistance that extraction leaves out. Only the coil's leads and the bank trunk exceed the 0.5 Ohm at which an estimate is placed in the netlist. The table gives each block's size (signoff's NAME.area_um2 figures, in the CI run of section 2).
+
+| Block | Width | Height | Area |
+|---|---|---|---|
+| rostank_vco | 167.7 um | 267.9 um | 44,927 um2 |
+| rostank_ldo | 161.0 um | 170.1 um | 27,381 um2 |
+| rostank_bias | 122.4 um | 168.9 um | 20,679 um2 |
+| rostank_cml_div2 | 58.4 um | 56.4 um | 3,294 um2 |
+| rostank_cml2cmos | 33.4 um | 49.7 um | 1,657 um2 |
+| rostank_tspc_div2 | 36.6 um | 28.7 um | 1,047 um2 |
+| Six blocks | | | 98,985 um2 |
+
+The sum leaves out the coil, which stays outside the IP, and the wiring between the blocks, which the assembled IP will add.
+
+#### 5.4.1 Core
 
 rostank_vco (core, bank and varactor) is drawn by one Magic script, layout/rostank_vco.tcl, which places the kit's device generators and draws every wire as plain boxes and vias. `make layout` writes build/layout/rostank_vco.gds. The cell measures 167.7 by 267.9 um (44,927 um2, signoff's rostank_vco.area_um2, against 43,062 um2 before the rails, the decoupling and the guard ring). It has no DRC error in the kit's KLayout deck or in Magic's full rules, and it matches its schematic in LVS.
 
@@ -185,6 +211,30 @@ The next table and paragraph describe the first drawn core, before the rails, th
 | ff_hot | 3537.8 MHz | 3336.4 MHz | 6445.3 MHz | 5256.8 MHz |
 
 At tt the extracted wiring adds 176.6 fF of differential tank capacitance at code 0 (343.1 against 519.8 fF, from the two frequencies and 1.78 nH) and 143.8 fF at code 11, against 65 fF for wiring in the code-0 budget of section 5.1. The tank nodes themselves extract to about 70 fF a side (54 fF to vss and vreg, 12.7 fF from tankp to tankn), less than the first cut's estimate. The rest sits in the bank and the varactor. Each bank switch node carries 14.5 fF besides its unit capacitor (6.1 fF across the switch inside the generated device, 5.0 fF to vss, 2.7 fF to the gate lines), which adds about 200 fF a side through the off units at code 0, and the varactor's gate node carries 40 fF, mostly the bottom plate of its 32 um coupling capacitor. This breakdown was read from Magic's extracted netlist at 2.0 nH, and the share of each part in the frequency is a hand estimate.
+
+#### 5.4.2 Regulator and bias block
+
+rostank_ldo places its devices in four rows (the input stage and bias nfets, the power-down switches, the pfet mirror and bias, and the twelve pull-up units) and two rows of MIM capacitors (the Miller capacitors with the pbias kick, and the decoupling with the ibias kick), with the 96-finger pass device at the top. Each device's terminals drop to metal3 tracks in a channel beside its row, and the tracks run to metal4 spines at the right edge, where every pin leaves. The input pair (W 5 units, D M1 M2 M2 M1 D) and the first stage's mirror (W 2 units, D M3 M4 M4 M3 D) are common-centroid with tied-off dummies, at their rows' ends nearest the spines, so that n0, n1 and the feedback net stay short. The pass device's rails carry 8 mA with an electromigration margin of 2 (a 5 um metal4 spine, a 4 um metal3 strap over a 4 um metal2 strap, 1.6 mV of drop at 8 mA). The track order keeps pd apart from pdb and n0 apart from n1, because the first extraction coupled them by 9 and 28 fF. The extracted wiring lowers the phase margin from 75.7 degrees on the schematic to 69.4 to 70.9 degrees (ldo_phase_margin).
+
+rostank_bias draws its nfet mirror as W 2 L 4 units in the order D MN1A MN0A MN2 MN0B MN1B D, so that the input diode, the pmos reference feed and the cascode feed share one centroid. Its pfet mirror is one diffusion of twenty-six W 40 units, each two 20 um fingers about a shared drain, with the core's twenty-one units split ten and eleven about the others and the regulator's unit in the middle, so that every output shares the input's centroid. The cascodes follow the mirror's order. The rails are 2 um metal4 spines, and a 3 um vdd strap over the pfet mirror's source columns keeps the far units' drop near 0.1 mV. The bias bench (benches/bias_mirror.sp) feeds each output into the extracted regulator, core and divider, and reads each current against its design value. Its worst error is 7.3 to 7.7 % (bias_currents, at most 10 %).
+
+#### 5.4.3 Prescaler
+
+rostank_cml_div2 draws the master latch left of its axis and mirrors it for the slave, so that the I and Q outputs see the same wiring, with both clock buses of equal length. The coupling capacitors are mirrored about the axis with their top plates on the tank, which enters on metal5 above them. The loads are res_high_po at W 1.41 and L 1.7 (693 Ohm), because the kit's generators draw that resistor in fixed widths only. The rails are 2.4 um on two metal layers (0.48 Ohm on vss, 0.31 Ohm on vdd) and the output buses 0.8 um. The extracted inputs carry 2.851 fF each, and the clock nodes behind the coupling capacitors 12.38 and 12.51 fF (1.06 % apart, under 0.08 fF at the tank). The divider bench (benches/cml_div2.sp) drives the extracted divider at 5.3 GHz with the tank's smallest swing at the top of the range (1.235 V differential peak) through 332 Ohm a side, with the extracted core on vreg, and counts its I and Q outputs against half the drive (cml_divide2, at most 0.05 %).
+
+rostank_cml2cmos and rostank_tspc_div2 are drawn as a row of nfets and a row of pfets facing one middle channel of metal3 tracks, with the rails on metal3 outside the rows and each nfet below the pfet on its gate. The first layouts, with a gate channel on each side of both rows, loaded the converter's amplifier output with 11.6 fF and the TSPC clock node with 13 fF against estimates of 1 and 2 fF, and neither block worked at ss_cold. The column layout halved that wiring, and the TSPC stages and the converter's first inverter were widened (doc/failures.md, section 19). The rails are 1 um of metal3 (1.4 and 1.6 Ohm, under 1 mV at the 1.17 mA that both blocks draw at ff_hot). The converter bench (benches/cml2cmos.sp) drives the extracted converter with the /2 output's smallest swing (0.909 V differential peak-to-peak at 2.7 GHz, above every corner's highest /2 frequency) behind the divider's 0.7 kOhm loads, with the extracted TSPC divider as its load, and reads how far its output stops short of each rail (converter_levels, at most 10 %). The TSPC bench (benches/tspc_div2.sp) counts out4 against half the converter's clock in the same setting (tspc_divide2, at most 0.05 %). In the IP the converter's clock is high for 56 % of each period at ss_cold, a duty that these benches' drive does not reproduce, and the first clean-clone run with every block extracted found the TSPC divider stopped at 5196 MHz there, because both of its evaluating stages work in the short phase. Its four evaluating nfets went from W 2 to W 3, and the divide bench reads 0.0032 % (/2) and 0.0064 % (/4) at ss_cold in the CI run of section 2.
+
+Figures 2 to 6 show the five blocks (`make layout-png`).
+
+![Figure 2: drawn rostank_ldo](doc/rostank_ldo_layout.png)
+
+![Figure 3: drawn rostank_bias](doc/rostank_bias_layout.png)
+
+![Figure 4: drawn rostank_cml_div2](doc/rostank_cml_div2_layout.png)
+
+![Figure 5: drawn rostank_cml2cmos](doc/rostank_cml2cmos_layout.png)
+
+![Figure 6: drawn rostank_tspc_div2](doc/rostank_tspc_div2_layout.png)
 
 ### 5.5 Real-number model
 
@@ -241,39 +291,44 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in the CI run of section 2 (commit 244c8f7). The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. Both configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. The shell counted 8,538 CPU-seconds for the whole of `make check` (2.37 core-hours) and the table sums to 8,853 seconds, which includes the time that runs waited for a core. The column "before" gives each run's time in the clean-clone CI run of commit 895e45d, before the work of sections 5.4, 5.5 and 6.7, which counted 10,430 CPU-seconds and took 36 minutes. An earlier clean-clone CI run of this step (commit 378d953), during which design runs shared the machine, counted 11,960 CPU-seconds and took 32 minutes, with every bench 20 to 45 % slower than in the table, so the figures of the table vary with the machine's load by about that much. DRC, LVS, the extraction and the layout fault took under a minute together, and the tests 105 seconds.
+The table lists the benches with the run time of each run in the CI run of section 2 (commit e80fa06), where every block is extracted. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. The shell counted 7,973 CPU-seconds for the whole of `make check` (2.21 core-hours) and the table sums to 8,062 seconds, which includes the time that runs waited for a core. The column "before" gives each run's time in the clean-clone CI run of commit 244c8f7, where only rostank_vco was extracted and the other blocks were schematics, which counted 8,538 CPU-seconds. Against it, most benches ran up to 20 % faster (span 45 %) and model_temperature and the flow up to 9 % slower. The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve, except in pdentry, whose runs took 104 to 193 s against 23 to 152 s (617 against 403 s in all). The five blocks' own benches add 73 seconds in all. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 70 seconds.
 
 | Bench | Rows | What it runs | Runs in CI | Seconds a run before | Seconds a run | Seconds in all |
 |---|---|---|---|---|---|---|
-| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 867 to 887 | 692 to 712 | 2114 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 198 to 269 | 149 to 201 | 2340 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 93 to 100 | 68 to 87 | 453 |
-| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 285 to 300 | 253 to 289 | 828 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 384 | 312 | 312 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 99 to 118 | 81 to 102 | 371 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 67 | 63 | 63 |
-| loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | under 1 | 1 | 6 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 405 to 415 | 344 to 377 | 1076 |
-| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | | 53 to 58 | 164 |
-| model_temperature under the varactor fault | model_temperature | the same, on the core redrawn with the varactor's gate bias on vss | 3 corners | 372 to 383 (the model bench) | | 118 in all |
-| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | | 23 to 152 | 403 |
-| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | under 1 | 1 | 1 |
-| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 150 | 104 | 104 |
-| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 to 2 | 1 | 4 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 91 to 102 | 76 to 91 | 497 |
-| Sum | | | | | | 8,853 |
+| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 692 to 712 | 676 to 693 | 2061 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 149 to 201 | 123 to 151 | 1770 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 68 to 87 | 56 to 66 | 374 |
+| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 253 to 289 | 222 to 245 | 694 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 312 | 269 | 269 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 81 to 102 | 75 to 85 | 316 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 63 | 51 | 51 |
+| loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | 1 | 1 | 4 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 344 to 377 | 345 to 376 | 1087 |
+| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 53 to 58 | 58 to 63 | 184 |
+| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 23 to 152 | 104 to 193 | 617 |
+| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | 1 | 1 | 1 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 104 | 111 | 111 |
+| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 | 1 to 2 | 5 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 76 to 91 | 39 to 50 | 274 |
+| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA | | 2 to 3 | 14 |
+| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners | | 2 | 6 |
+| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core on vreg | 3 corners | | 9 to 11 | 29 |
+| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners | | 3 to 4 | 11 |
+| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the same drive through the extracted converter, out4 counted over 48 clock cycles | 3 corners | | 5 | 14 |
+| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 118 in all (varactor fault) | 28, 141 and 1 | 170 |
+| Sum | | | | | | 8,062 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp), the core current run (benches/core_current.sp), the load step (benches/loadstep.sp) and the vreg sensitivity run (benches/vregsens.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out. They take about 8 s (loadstep, a run) and 170 s (vregsens) in design runs.
 
 ### 6.2 Tests
 
-`make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on fast and slow tails after the step in both orders, on a signal with no step, and on a missing, garbled, unequal, overlapping or too short input, each of which must fail. The bench includes that pick a point's frequency, correct it for the trapezoidal rule, take a code's range, the channels reached, the start-up time, the 1 MHz ripple, the division ratio and the settled switch voltages are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing. The finger merge of the extracted core is checked on fingers drawn in both orientations with unequal junctions, on fingers of two lengths, and on a finger without its width, a lost port and a missing file, each of which must fail.
+`make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on fast and slow tails after the step in both orders, on a signal with no step, and on a missing, garbled, unequal, overlapping or too short input, each of which must fail. The bench includes that pick a point's frequency, correct it for the trapezoidal rule, take a code's range, the channels reached, the start-up time, the 1 MHz ripple, the division ratio and the settled switch voltages are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing. The finger merge of the extracted blocks is checked on fingers drawn in both orientations with unequal junctions, on fingers of two lengths, on equal MIM and resistor units in parallel, and on a finger without its width, a unit already multiplied, a lost port and a missing file, each of which must fail. The bias bench's worst output error is checked on exact currents, on low and high currents alike, with the worst output in both orders, and on a reversed current, and a missing current must print no figure. The converter bench's rail gap is checked on a full swing, on a weak high or low side in both orders, on one weak cycle among full ones, and on a level beyond a rail, and a window past the run or a missing output must fail.
 
 The model's fit recovers a synthetic tank with known capacitances, supply and temperature terms of both signs and a doubled bit, interpolates between its fit points, and fits a flat tank without failing. Its worst error and its table shift are picked with unequal values in both orders, and a missing point, a garbled line and a bad or missing table must fail. In Icarus the model matches the fit's equations, the channel table picks the code nearest the middle of the tuning range and prints a channel outside every code's range as unreached, and the load task stops on a missing file, a missing, unknown or repeated name and a garbled line. The model bench runs end to end on a known tank through a stand-in for ngspice, and a garbled, short or missing log, a point that did not count, a missing supply reading, a failing simulator and a missing environment must each fail. The flow's figures are read from report excerpts of a flow run: the worst setup and hold in both corner orders, a violated hold, a derate of 2.5 % at one corner and an early derate of the wrong sign, routing and antenna counts that add, and a missing or garbled section, route or file, each of which must fail. The datasheet's plot script is checked on hand-written logs, and its start-up envelope include on a known rise in ngspice, where a garbled, short, unordered or missing log must fail.
 
 ### 6.3 Planted faults
 
-Four planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch edits the regulator's schematic to place the outer Miller capacitor as one unit instead of five, and phase_margin must fail with it (a design run at tt read 7.7 and 28.1 degrees at 0.5 and 8 mA) (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). tests/faults/varactor_gate_vss.patch ties the varactor's gate bias resistors to vss instead of their divider, in the varactor's schematic and the layout script alike, and its build redraws and extracts the core, which still matches its schematic in LVS. Every code then keeps a nearly fixed frequency, and model_temperature must fail at every corner, because the committed tables no longer describe the transistors. Design runs of that bench under the patch read 5.45, 5.76 and 5.65 % at tt, ss_cold and ff_hot. The fault first reran the whole model bench and failed model_channels, at about 380 CPU-seconds a run against about 70 now. tests/faults/band_table_entry.patch gives channel 20 code 2 instead of code 0 in the band table, two bank steps away, and logic_bench must fail with it. All four were caught in the CI run of section 2.
+Four planted faults stand, each a patch that `signoff run` applies to a copy of the project. tests/faults/miller_one_unit.patch places the regulator's outer Miller capacitor as one unit instead of five, in its schematic and its layout script alike, and its build redraws and extracts the regulator. phase_margin must fail with it (a design run at tt on the extracted regulator read -55.3 and 16.1 degrees at 0.5 and 8 mA) (signoff/rostank.toml). tests/faults/layout_swap.patch swaps the gate connections of both cross-coupled pairs in the layout script, and the redrawn core must fail LVS (signoff/rostank_vco.toml). tests/faults/varactor_gate_vss.patch ties the varactor's gate bias resistors to vss instead of their divider, in the varactor's schematic and the layout script alike, and its build redraws and extracts the core, which still matches its schematic in LVS. Every code then keeps a nearly fixed frequency, and model_temperature must fail at every corner, because the committed tables no longer describe the transistors. Design runs of that bench under the patch read 5.45, 5.76 and 5.65 % at tt, ss_cold and ff_hot. The fault first reran the whole model bench and failed model_channels, at about 380 CPU-seconds a run against about 70 now. tests/faults/band_table_entry.patch gives channel 20 code 2 instead of code 0 in the band table, two bank steps away, and logic_bench must fail with it. All four were caught in the CI run of section 2.
 
 ### 6.4 Pushing
 
@@ -360,23 +415,23 @@ After the redrawn core, the 210 uA core bias and the five-unit outer Miller capa
 
 ### 6.7 Regulator loop, rejection and power-down entry
 
-The loop bench breaks the regulator's loop at the divider tap and measures it through Middlebrook's double injection. One .ac run injects a voltage in series at the break and one injects a current into it, with the input device's gate kept on the tap through a 0 V source, and the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). vreg is loaded with the extracted rostank_vco, its decoupling included, with the core's bias pin at vss so that a current sink alone sets the load of 0.5 or 8 mA. The bench prints the phase margin at the last 0 dB crossing and the gain margin where the unwrapped lag first reaches 180 degrees, and the project's row gain_margin holds the latter to at least 10 dB at every corner and both loads. The first loop bench left the input device's 35 fF gate off the break and loaded vreg with 2 pF, and so read 76 to 77 degrees of phase margin where the circuit had 65.6 to 67.3, and 3.6 to 6.7 dB of gain margin at 0.5 mA where it had 6.5 to 9.4. The table gives the margins of the CI run of section 2.
+The loop bench breaks the regulator's loop at the divider tap and measures it through Middlebrook's double injection. One .ac run injects a voltage in series at the break and one injects a current into it, with the input device's gate kept on the tap through a 0 V source, and the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). The regulator is its extracted layout, and vreg is loaded with the extracted rostank_vco, its decoupling included, with the core's bias pin at vss so that a current sink alone sets the load of 0.5 or 8 mA. The bench prints the phase margin at the last 0 dB crossing and the gain margin where the unwrapped lag first reaches 180 degrees, and the project's row gain_margin holds the latter to at least 10 dB at every corner and both loads. The first loop bench left the input device's 35 fF gate off the break and loaded vreg with 2 pF, and so read 76 to 77 degrees of phase margin where the circuit had 65.6 to 67.3, and 3.6 to 6.7 dB of gain margin at 0.5 mA where it had 6.5 to 9.4. The table gives the margins of the CI run of section 2 on the extracted regulator. The schematic regulator had read 74.5 to 76.3 degrees and 13.6 to 19.1 dB in the CI run of commit 244c8f7. The regulator's wiring and its start-up kick capacitors (section 5.2) cost about 5 degrees and 1.3 dB at worst.
 
 | Corner | Phase margin, 0.5 / 8 mA | Gain margin, 0.5 / 8 mA | Crossover, 0.5 / 8 mA |
 |---|---|---|---|
-| tt | 75.7 / 75.7 deg | 14.5 / 19.1 dB | 13.1 / 13.0 MHz |
-| ss_cold | 74.9 / 74.5 deg | 15.6 / 19.1 dB | 13.0 / 12.8 MHz |
-| ff_hot | 75.9 / 76.3 deg | 13.6 / 18.8 dB | 13.7 / 13.5 MHz |
+| tt | 70.5 / 70.5 deg | 13.7 / 17.9 dB | 11.8 / 11.7 MHz |
+| ss_cold | 69.9 / 69.4 deg | 15.3 / 18.3 dB | 11.8 / 11.7 MHz |
+| ff_hot | 70.6 / 70.9 deg | 12.3 / 17.3 dB | 12.3 / 12.1 MHz |
 
 The whole bench reads rejection at 1 MHz from one period of 20 mV ripple, and then at 10 and 30 MHz from 10 mV of ripple at each, applied at the source through the rail's 0.5 Ohm with the core oscillating at code 11 and 0.2 V. Each of the two higher frequencies is read over whole periods in two windows, which must agree within 1 dB. The project's rows psrr_10mhz and psrr_30mhz hold rejection to at least 20 dB there, because an MCU's logic clocks lie at tens of megahertz, and they are not met. The nested Miller loop holds the pass gate to vreg through the inner capacitor, so the gate does not follow vdd above the loop's bandwidth, and the loop cannot take the large output capacitor that would hold vreg there. Three redesigns with a fast pair on the pass gate, a slow pair for its DC level and 330 pF of MOS decoupling were tried (doc/failures.md, section 14). The first met both rows at every corner (21.1 dB worst) but moved vreg 2.25 mV for a 50 mV supply step, which at the sensitivity below is about 14 MHz/V of pushing against the specification's 6 MHz/V, so none was kept.
 
-The table gives the rejection of the CI run of section 2, with the core oscillating.
+The table gives the rejection of the CI run of section 2, with the core oscillating and every block extracted. The CI run of commit 244c8f7, with the schematic regulator, had read 23.3 to 23.7 dB at 1 MHz, 9.2 to 11.2 dB at 10 MHz and 0.0 dB at 30 MHz.
 
 | Corner | 1 MHz | 10 MHz | 30 MHz |
 |---|---|---|---|
-| tt | 23.4 dB | 9.8 dB | 0.0 dB |
-| ss_cold | 23.3 dB | 11.2 dB | 0.0 dB |
-| ff_hot | 23.7 dB | 9.2 dB | 0.0 dB |
+| tt | 22.5 dB | 12.2 dB | 2.1 dB |
+| ss_cold | 22.6 dB | 14.5 dB | 2.4 dB |
+| ff_hot | 22.7 dB | 11.0 dB | 1.8 dB |
 
 Rejection at 1 MHz was 27.8 dB before the outer Miller capacitor went from three to five units, which lowered the loop's gain there.
 
@@ -390,28 +445,28 @@ The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 1
 | ss_cold | 68.5 mV | 59.6 mV | 34.0 and 36.3 ns | 0.089 mV |
 | ff_hot | 92.9 mV | 79.1 mV | 35.1 and 37.4 ns | 0.081 mV |
 
-The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. The pass device still sees vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns, and the inner Miller capacitor and the pass device's gate-drain capacitance pull vreg below vss before the pass current arrives. Eleven attempts are recorded in doc/failures.md, section 14, and the rows stay in signoff/pending.
+The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in doc/failures.md, section 14. With the extracted blocks the worst node is the regulator's bias input ibias_ldo, which pd's fall at release pulls below vss through the wiring and through the new ibias kick capacitor before pdb rises, while the bias block's cascode node a0 sits at vdd. At entry the same node dips when pdb falls, and the pd inverter's nfet was lengthened to L 0.5 to slow that edge (doc/failures.md, section 18). The rows stay in signoff/pending.
 
 | Corner | Worst excess over the supply | Worst device and terminals | IP current after entry |
 |---|---|---|---|
-| tt | 72.9 mV | the pass device, vdd against vreg, 1.7 ns after the second release | 0.0048 uA |
-| ss_cold | 93.8 mV | the same, 4.5 ns after release | not printed, still drifting |
-| ss_cold at 1.98 V | 98.9 mV | the same, 1.7 ns after the second release | not read |
-| ff_hot | 54.2 mV | the same, 3.1 ns after release | 1.16 uA |
+| tt | 78.7 mV | a wiring capacitor of the bias block, a0 against ibias_ldo, 0.5 ns after the second release | not printed, still drifting |
+| ss_cold | 100.4 mV | the same, 0.7 ns after the second release | not printed, still drifting |
+| ss_cold at 1.98 V | 94.9 mV | the same, 0.6 ns after the second release | not read |
+| ff_hot | 71.7 mV | a wiring capacitor of the bias block, pd against ibias_ldo, 3.4 ns after entry | 1.46 uA |
 
-At every corner the worst device is the pass device at a release, so no device of the bias block exceeds the supply by more than that.
+The IP current after entry is printed only where its two halves agree within 5 %. At tt and ss_cold it is a few nanoamperes and still drifts by more than that, and the power_down_current row reads it over its own bench (section 5.2).
 
 ## 7 Open items
 
-Every row of the specification is met on the extracted core at every corner and in the mismatch run, and the four planted faults are caught. signoff/pending holds four rows of the project's own that are not met, each with its best figure and its recorded attempts, so signoff/rostank.toml ends in SIGNOFF OPEN and signoff/rostank_vco.toml in SIGNOFF PASS.
+Every row of the specification is met on the extracted IP at every corner and in the mismatch run, and the four planted faults are caught. Every block is drawn, and each of the six has zero DRC errors, an LVS match and its own row met at every corner. signoff/pending holds four rows of the project's own that are not met, each with its best figure and its recorded attempts, so signoff/rostank.toml ends in SIGNOFF OPEN, and signoff/rostank_vco.toml and the five blocks' configurations in SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Why it is open |
 |---|---|---|---|
-| psrr_10mhz | at least 20 dB | 9.19 dB (ff_hot) | vreg follows vdd above the loop's 13 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
-| psrr_30mhz | at least 20 dB | -0.03 dB (ff_hot) | the same |
-| device_stress | at most 50 mV | 93.8 mV (ss_cold) | vreg falls below vss for about 2 ns at each release (section 6.7). |
-| device_stress_cold_high_supply | at most 50 mV | 98.9 mV | the same |
+| psrr_10mhz | at least 20 dB | 11.0 dB (ff_hot) | vreg follows vdd above the loop's 12 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
+| psrr_30mhz | at least 20 dB | 1.8 dB (ff_hot) | the same |
+| device_stress | at most 50 mV | 100.4 mV (ss_cold) | the regulator's bias input falls below vss for about 1 ns at each release, and vreg did so before (section 6.7). |
+| device_stress_cold_high_supply | at most 50 mV | 94.9 mV | the same |
 
-Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The assembled IP and the other five blocks are not drawn yet, so only rostank_vco is extracted.
+Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.88 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.37 core-hours and took 21.6 minutes, within the aims of 3 core-hours and 30 minutes. The earlier run of this step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Three benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The design bench benches/core_current.sp, which no row uses, reads the core's current through 0 V sources in its supply and tank leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
+The CI run of section 2 used 2.21 core-hours and took 21.6 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop, loadstep and CML divider benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification or, in the divider's bench, for the still core's 2.3 mA. The converter and TSPC benches drive the converter from ideal pulses with 150 ps edges behind the divider's own 0.7 kOhm load resistors. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
