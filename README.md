@@ -28,7 +28,7 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e80fa06, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 36 seconds on 8 cores and 7,973 CPU-seconds (2.21 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. An earlier clean-clone run of this step, of commit 72b4970, stopped on two faults that the run of e80fa06 mends: the divide bench printed no ratio at ss_cold, because the drawn TSPC divider stopped at 5196 MHz there (section 5.4.3), and the regulator's planted fault no longer matched the drawn regulator (section 6.3).
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e80fa06, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 36 seconds on 8 cores and 7,973 CPU-seconds (2.21 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. A second clean-clone run, of commit 33b93ec, which after e80fa06 changes only the documents, the reasons of signoff/pending and the netlist label of the datasheet's plots, exited 0 in 24 minutes 57 seconds and 9,029 CPU-seconds (2.51 core-hours) with the same verdicts. Its figures match the table's except device_stress, which read 78.57, 101.4 and 71.67 mV and 96.31 mV at ss_cold with 1.98 V, so the runs are not bit for bit repeatable. An earlier clean-clone run of this step, of commit 72b4970, stopped on two faults that the run of e80fa06 mends: the divide bench printed no ratio at ss_cold, because the drawn TSPC divider stopped at 5196 MHz there (section 5.4.3), and the regulator's planted fault no longer matched the drawn regulator (section 6.3).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -469,4 +469,4 @@ Every row of the specification is met on the extracted IP at every corner and in
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.88 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.21 core-hours and took 21.6 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop, loadstep and CML divider benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification or, in the divider's bench, for the still core's 2.3 mA. The converter and TSPC benches drive the converter from ideal pulses with 150 ps edges behind the divider's own 0.7 kOhm load resistors. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
+The CI run of section 2 used 2.21 core-hours and took 21.6 minutes, and the second run of section 2 2.51 core-hours and 25.0 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop, loadstep and CML divider benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification or, in the divider's bench, for the still core's 2.3 mA. The converter and TSPC benches drive the converter from ideal pulses with 150 ps edges behind the divider's own 0.7 kOhm load resistors. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
