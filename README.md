@@ -28,7 +28,7 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e80fa06, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 36 seconds on 8 cores and 7,973 CPU-seconds (2.21 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. A second clean-clone run, of commit 33b93ec, which after e80fa06 changes only the documents, the reasons of signoff/pending and the netlist label of the datasheet's plots, exited 0 in 24 minutes 57 seconds and 9,029 CPU-seconds (2.51 core-hours) with the same verdicts. Its figures differ from the table's by small amounts (frequencies and overlaps by up to 0.11 MHz, pushing by up to 0.0012 MHz/V, the model rows by up to 0.019 %, the division errors by up to 0.0021 %), and device_stress read 78.57, 101.4 and 71.67 mV and 96.31 mV at ss_cold with 1.98 V, so the two runs were not bit for bit repeatable. An earlier clean-clone run of this step, of commit 72b4970, stopped on two faults that the run of e80fa06 mends: the divide bench printed no ratio at ss_cold, because the drawn TSPC divider stopped at 5196 MHz there (section 5.4.3), and the regulator's planted fault no longer matched the drawn regulator (section 6.3).
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e80fa06, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 36 seconds on 8 cores and 7,973 CPU-seconds (2.21 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. A second clean-clone run, of commit 33b93ec, which after e80fa06 changes only the documents, the reasons of signoff/pending and the netlist label of the datasheet's plots, exited 0 in 24 minutes 57 seconds and 9,029 CPU-seconds (2.51 core-hours) with the same verdicts. Its figures differ from the table's by small amounts (frequencies and overlaps by up to 0.11 MHz, pushing by up to 0.0014 MHz/V, the model rows by up to 0.019 %, the division errors by up to 0.0022 %), and device_stress read 78.57, 101.4 and 71.67 mV and 96.31 mV at ss_cold with 1.98 V, so the two runs were not bit for bit repeatable. An earlier clean-clone run of this step, of commit 72b4970, stopped on two faults that the run of e80fa06 mends: the divide bench printed no ratio at ss_cold, because the drawn TSPC divider stopped at 5196 MHz there (section 5.4.3), and the regulator's planted fault no longer matched the drawn regulator (section 6.3).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
