@@ -24,14 +24,14 @@ vground   vss 0 0
 vpd       pd_drive 0 0
 rpd       pd_drive pd 1k
 
-* each side's swing below vdd, behind the divider's own 0.7 k load
+* each side's swing below vdd, behind the divider's own 0.69 k load
 * resistor, with the pin's next stage of 20 fF
 vcmlp     vdd openp pulse(0 {cml_swing} {half_cycle} {cml_edge} {cml_edge}
 +                         {half_cycle - cml_edge} {2*half_cycle})
 vcmln     vdd openn pulse({cml_swing} 0 {half_cycle} {cml_edge} {cml_edge}
 +                         {half_cycle - cml_edge} {2*half_cycle})
-xloadp    openp cmlp vss sky130_fd_pr__res_high_po w=1 l=1
-xloadn    openn cmln vss sky130_fd_pr__res_high_po w=1 l=1
+xloadp    openp cmlp vss sky130_fd_pr__res_high_po w=1.41 l=1.7
+xloadn    openn cmln vss sky130_fd_pr__res_high_po w=1.41 l=1.7
 cpinp     cmlp 0 20f
 cpinn     cmln 0 20f
 

@@ -18,10 +18,12 @@ meas tran ttank_last when vtank=0 rise=$&rise_tank td=$&ts
 meas tran tdiv_first when vdivided=0 rise=2 td=$&ts
 meas tran tdiv_last when vdivided=0 rise=$&rise_divided td=$&ts
 
+* A failed measure keeps its -1, which also lies below te, so each last
+* rise must follow its first.
 let ratio_error_pct = -1
 let f_tank = 0
 let f_divided = 0
-if (ttank_first > ts) & (ttank_last < te) & (tdiv_first > ts) & (tdiv_last < te)
+if (ttank_first > ts) & (ttank_last > ttank_first) & (ttank_last < te) & (tdiv_first > ts) & (tdiv_last > tdiv_first) & (tdiv_last < te)
   let f_tank = ncycles/(ttank_last - ttank_first)
   let f_divided = ndivided/(tdiv_last - tdiv_first)
   let ratio_error_pct = 100*abs(ratio*f_divided - f_tank)/f_tank

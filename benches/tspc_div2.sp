@@ -1,31 +1,35 @@
-* rostank TSPC bench: divide-by-2 of the converter's clock at 2.7 GHz
+* rostank TSPC bench: divide-by-2 of the converter's clock at the top of the range
 * ----------------------------------------------------------------------
-* tspc_div2.sp  TSPC divider ratio behind the drawn converter
+* tspc_div2.sp  TSPC divider ratio behind the drawn divider and converter
 * ----------------------------------------------------------------------
 
-.include cml_drive.inc
-.param tran_step = 10p
-.csparam tran_step = {tran_step}
-.csparam half_cycle = {half_cycle}
+* The clock comes from the drawn CML divider and converter, driven by the
+* tank's smallest swing at 5.3 GHz, because the converter's duty there
+* sets the TSPC stages' evaluation time: at ss_cold in the IP its clock is
+* high for 56 % of each period, which an ideal CML drive did not give.
+.include tank_drive.inc
+.csparam f_drive = {f_drive}
+.options klu
 
 .control
 set num_threads=1
-save v(clock) v(out4) v(vdd)
+save v(xprescaler.clock) v(out4) v(vdd)
 
-* 48 cycles for the converter's input bias and the divider to settle,
-* then 48 clock cycles, 24 of out4, counted in a window six cycles longer
-let nsettle = 48
-let ncycles = 48
-let period = 2*half_cycle
-let ts = nsettle*period
-let te = ts + (ncycles + 6)*period
-tran $&tran_step $&te 0 $&tran_step
+* 48 tank cycles to settle, then 32 clock cycles, 16 of out4, counted in
+* a window of 72 tank cycles
+let f_tank   = f_drive
+let nsettle  = 48
+let ts       = nsettle/f_tank
+let te       = (nsettle + 72)/f_tank
+let tstep    = 10p
+tran $&tstep $&te 0 $&tstep
 
 let level_top = -1
 meas tran level_top avg v(vdd) from=$&ts to=$&te
-let vtank = v(clock) - level_top/2
+let vtank = v(xprescaler.clock) - level_top/2
 let vdivided = v(out4) - level_top/2
 let ratio = 2
+let ncycles = 32
 .include ratio.inc
 
 if (level_top > 0) & (ratio_error_pct >= 0)

@@ -268,6 +268,33 @@ proc gate_tap {x y_track net jog} {
     land middle $net $xj
 }
 
+# the top cell's extent so far, in um
+proc cell_box {} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+# a guard ring 1.5 um outside everything drawn so far; returns its box
+proc ring_around_cell {} {
+    lassign [cell_box] x1 y1 x2 y2
+    set ring [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]]
+    guard_ring {*}$ring
+    return $ring
+}
+
+# one nwell over the boxes of a row's pfets
+proc well_over {boxes} {
+    set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
+    foreach b $boxes {
+        lassign $b bx1 by1 bx2 by2
+        set wx1 [expr {min($wx1, $bx1)}]; set wy1 [expr {min($wy1, $by1)}]
+        set wx2 [expr {max($wx2, $bx2)}]; set wy2 [expr {max($wy2, $by2)}]
+    }
+    rect nwell $wx1 $wy1 $wx2 $wy2
+}
+
 # ----------------------------------------------------------------------
 # Tap check and output
 # ----------------------------------------------------------------------

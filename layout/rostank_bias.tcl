@@ -148,12 +148,7 @@ foreach net {pb vcas m1 m2 a0 a1 a2 a3 pdb pdl pdd} {
 # Guard ring
 # ----------------------------------------------------------------------
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-select clear
-set ring [list [expr {$x1 / 200.0 - 1.5}] [expr {$y1 / 200.0 - 1.5}] \
-               [expr {$x2 / 200.0 + 1.5}] [expr {$y2 / 200.0 + 1.5}]]
-guard_ring {*}$ring
+set ring [ring_around_cell]
 set y_ring [expr {[lindex $ring 1] - 0.4}]
 vwire metal4 $spine_x(vss) $y_ring $spine_low(vss) 2.0
 stack $spine_x(vss) $y_ring 1 4

@@ -115,13 +115,7 @@ foreach x {7.6 10.6 13.6} n_name {xm10 xm12 xm15} p_name {xm11 xm13 xm16} \
 }
 
 # one well under the pfet row
-set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
-foreach b $wells {
-    lassign $b bx1 by1 bx2 by2
-    set wx1 [expr {min($wx1,$bx1)}]; set wy1 [expr {min($wy1,$by1)}]
-    set wx2 [expr {max($wx2,$bx2)}]; set wy2 [expr {max($wy2,$by2)}]
-}
-rect nwell $wx1 $wy1 $wx2 $wy2
+well_over $wells
 
 # ----------------------------------------------------------------------
 # Input bias resistors and coupling capacitors
@@ -165,12 +159,7 @@ draw_tracks
 # Guard ring and ports
 # ----------------------------------------------------------------------
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-select clear
-set ring [list [expr {$x1 / 200.0 - 1.5}] [expr {$y1 / 200.0 - 1.5}] \
-               [expr {$x2 / 200.0 + 1.5}] [expr {$y2 / 200.0 + 1.5}]]
-guard_ring {*}$ring
+set ring [ring_around_cell]
 
 # the ring's metal1 meets the vss rail at the left edge
 set ring_m1 [expr {[lindex $ring 0] - 0.4}]

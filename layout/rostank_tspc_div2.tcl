@@ -7,8 +7,8 @@ set pd_y     -5.0
 set vss_y    -3.6
 set n_y       0.0
 set mid_y0    3.0
-set p_y      12.8
-set vdd_y    18.6
+set p_y      13.8
+set vdd_y    19.6
 set rail_w    1.0
 
 # one column for each nfet and the pfet on the same gate above it
@@ -34,9 +34,9 @@ box values 0 0 0 0
 #   vdd, vss rails  metal3 1.0 x 33 um, 33 sq, 1.6 Ohm, 6.8 mA limit
 #                   drop 0.9 mV at 1.17 mA, fed at one end, loaded evenly
 #   each column     one via1 cut for each 0.6 um of its half width and
-#                   one via2; the clock NOR's W 8 pfets charge about
-#                   35 fF at 2.7 GHz, 0.19 mA a column against seven
-#                   via1 cuts (2.0 mA) and one via2 (0.48 mA)
+#                   one via2; the clock NOR's W 10 pfets charge about
+#                   38 fF at 2.65 GHz, 0.21 mA a column against eight
+#                   via1 cuts (2.3 mA) and one via2 (0.48 mA)
 # The internal clock, the longest fast net, runs about 9 um of 0.3 um
 # metal3 (1.4 Ohm) and 10 um of 0.2 um metal2 or 0.23 um metal1 (about
 # 6 Ohm) to each gate: under 8 Ohm into 30 fF is 0.2 ps, and 0.2 mA
@@ -60,7 +60,7 @@ foreach level {{third gate buffer} {second} {state clock} {sample} {eval} {first
 # ----------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------
-# W as in the schematic: clock gate 8 and 2, stages 4 and 2 with the
+# W as in the schematic: clock gate 10 and 2, stages 4 and 2 with the
 # evaluating nfets at 3, the driver 6 and 3, power-down pull-downs 0.42
 
 set nfet sky130_fd_pr__nfet_01v8
@@ -68,8 +68,8 @@ set pfet sky130_fd_pr__pfet_01v8
 set wells {}
 set column 0
 foreach {n_name n_nets n_w p_name p_nets p_w} {
-        xm19 {gate pd vss}         0.42  xm1  {gate pd vdd}     8
-        xm3  {clock clk vss}       2     xm2  {clock clk gate}  8
+        xm19 {gate pd vss}         0.42  xm1  {gate pd vdd}     10
+        xm3  {clock clk vss}       2     xm2  {clock clk gate}  10
         xm4  {clock pd vss}        2     -    -                 -
         xm10 {second clock vss}    3     xm8  {eval clock vdd}  4
         xm12 {state clock third}   3     xm6  {sample clock first} 4
@@ -120,25 +120,14 @@ foreach {n_name n_nets n_w p_name p_nets p_w} {
 }
 
 # one well under the pfet row
-set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
-foreach b $wells {
-    lassign $b bx1 by1 bx2 by2
-    set wx1 [expr {min($wx1,$bx1)}]; set wy1 [expr {min($wy1,$by1)}]
-    set wx2 [expr {max($wx2,$bx2)}]; set wy2 [expr {max($wy2,$by2)}]
-}
-rect nwell $wx1 $wy1 $wx2 $wy2
+well_over $wells
 draw_tracks
 
 # ----------------------------------------------------------------------
 # Guard ring and ports
 # ----------------------------------------------------------------------
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-select clear
-set ring [list [expr {$x1 / 200.0 - 1.5}] [expr {$y1 / 200.0 - 1.5}] \
-               [expr {$x2 / 200.0 + 1.5}] [expr {$y2 / 200.0 + 1.5}]]
-guard_ring {*}$ring
+set ring [ring_around_cell]
 
 # the ring's metal1 meets the vss rail at the left edge
 set ring_m1 [expr {[lindex $ring 0] - 0.4}]

@@ -185,13 +185,7 @@ proc driver_row {bit y0 gate_y} {
     }
 
     # one well under the row's pfets
-    set wx1 1e9; set wy1 1e9; set wx2 -1e9; set wy2 -1e9
-    foreach b $wells {
-        lassign $b bx1 by1 bx2 by2
-        set wx1 [expr {min($wx1,$bx1)}]; set wy1 [expr {min($wy1,$by1)}]
-        set wx2 [expr {max($wx2,$bx2)}]; set wy2 [expr {max($wy2,$by2)}]
-    }
-    rect nwell $wx1 $wy1 $wx2 $wy2
+    well_over $wells
     set left [expr {$left - 1.6}]
 
     # tracks to the supply buses, the bias buses and the joins

@@ -362,6 +362,18 @@ def test_ratio_missing_output(tmp_path):
     assert figures["ratio_error_pct"] == -1
 
 
+# a divided output that stops within the span: its first rise is found and
+# its last is not, which must not leave a figure
+def test_ratio_output_that_stops(tmp_path):
+    circuit = ("btank tank 0 v = 0.8*sin(2*pi*4e9*time)\n"
+               "bdiv div 0 v = time < 15n ? 0.9*tanh(20*sin(2*pi*1e9*time + 0.3)) : -0.5")
+    control = ("let vtank = v(tank)\nlet vdivided = v(div)\nlet ratio = 4\n"
+               "let ts = 5n\nlet te = 45n\nlet ncycles = 48\nINCLUDE ratio.inc\n"
+               + echo("ratio_error_pct"))
+    figures = run_deck(tmp_path, circuit, control, stop="50n", step="2p")
+    assert figures["ratio_error_pct"] == -1
+
+
 # ----------------------------------------------------------------------
 # dwell.inc: point lengths from the code and tuning steps
 # ----------------------------------------------------------------------

@@ -16,15 +16,15 @@ C {devices/ipin.sym} -700 120 0 0 {name=p4 lab=clk}
 C {devices/opin.sym} -700 160 0 0 {name=p5 lab=out}
 T {clock gate} -60 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=8
+W=10
 L=0.15
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.0363 nrs=0.0363
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -32,17 +32,17 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
-T {W 8: two in series, rise of the drawn clock node at ss_cold} 130 -10 0 0 0.2 0.2 {}
+T {W 10: two in series, so that the internal clock rises early in the converter's short low phase at ss_cold (56 % duty in the IP)} 130 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M2
-W=8
+W=10
 L=0.15
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
-nrd=0.0363 nrs=0.0363
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l10 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l13 sig_type=std_logic lab=vdd}
-T {clock NOR pd, W 2 and 8} 1030 -10 0 0 0.2 0.2 {}
+T {clock NOR pd, W 2 and 10} 1030 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M3
 W=2
 L=0.15
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l14 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l15 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {clock NOR pd, W 2 and 8} 1930 -10 0 0 0.2 0.2 {}
+T {clock NOR pd, W 2 and 10} 1930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M4
 W=2
 L=0.15
