@@ -171,8 +171,8 @@ value at tt and its greatest value over the corners. Rows that hold at tt
 alone have a typical value only. The Netlist column says what was simulated.
 "Extracted IP" means that every block is its extracted layout, with the
 coil, its leads and the bank trunk as hand estimates. The Run column names
-the run that made the figure. "CI e80fa06" is the clean-clone CI run of
-commit e80fa06 recorded in section 2 of the project's README, where every
+the run that made the figure. "CI e12ff34" is the clean-clone CI run of
+commit e12ff34 recorded in section 2 of the project's README, where every
 row of the specification was met. Rows marked "project" are the project's
 own limits beyond the specification, and three of them are not met. The
 model's rows compare the model with the extracted IP at each corner.
@@ -196,23 +196,23 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at most 3450
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Highest frequency, code 0 at vtune 1.2 V
-     - 5197.9
-     - 5227.6
+     - 5199.0
+     - 5228.8
      - 5258.8
      - MHz
      - at least 4990
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Least overlap of adjacent codes
-     - 50.89
+     - 50.93
      - 62.38
      - 71.26
      - MHz
      - at least 0
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Lowest frequency, worse of -40 and 85 C
      - 3022.2
      - 3164.2
@@ -220,15 +220,15 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at most 3450
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Highest frequency, worse of -40 and 85 C
      - 5140.3
-     - 5195.4
+     - 5195.5
      - 5260.4
      - MHz
      - at least 4990
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Highest frequency, drawn core with the drawn regulator, bias block and divider, worse of -40 and 85 C
      - 5136.9
      - 5190.9
@@ -236,23 +236,23 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at least 4990
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Pushing from vdd at 4.8 GHz
-     - 0.236
-     - 0.329
-     - 0.329
+     - 0.246
+     - 0.330
+     - 0.330
      - MHz/V
      - at most 6
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Supply current at 4.8 GHz
      - 
-     - 5.99
+     - 6.02
      - 
      - mA
      - at most 10
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Regulator rejection of vdd ripple at 1 MHz
      - 22.48
      - 22.48
@@ -260,7 +260,7 @@ model's rows compare the model with the extracted IP at each corner.
      - dB
      - at least 20
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Regulator rejection of vdd ripple at 10 MHz
      - 11.01
      - 12.18
@@ -268,7 +268,7 @@ model's rows compare the model with the extracted IP at each corner.
      - dB
      - at least 20 (project, not met)
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Regulator rejection of vdd ripple at 30 MHz
      - 1.84
      - 2.14
@@ -276,7 +276,7 @@ model's rows compare the model with the extracted IP at each corner.
      - dB
      - at least 20 (project, not met)
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Regulator phase margin, worse of 0.5 and 8 mA load
      - 69.44
      - 70.47
@@ -284,7 +284,7 @@ model's rows compare the model with the extracted IP at each corner.
      - deg
      - at least 50
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Regulator gain margin, worse of 0.5 and 8 mA load
      - 12.30
      - 13.72
@@ -292,7 +292,7 @@ model's rows compare the model with the extracted IP at each corner.
      - dB
      - at least 10 (project)
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Start-up to 80 % of the final swing after power-down release
      - 12
      - 88
@@ -300,7 +300,7 @@ model's rows compare the model with the extracted IP at each corner.
      - ns
      - at most 500
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Lowest frequency divided correctly at /2 and /4
      - 3011.6
      - 3160.2
@@ -308,7 +308,7 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at most 3450
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Highest frequency divided correctly at /2 and /4
      - 5195.8
      - 5227.4
@@ -316,39 +316,39 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at least 4990
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Error of the /2 output against half the VCO frequency
      - 1.1e-3
-     - 2.2e-3
-     - 3.2e-3
+     - 1.1e-3
+     - 4.3e-3
      - %
      - at most 0.05
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Error of the /4 output against a quarter of the VCO frequency
-     - 2.2e-3
-     - 4.3e-3
+     - 1.1e-3
+     - 1.1e-3
      - 6.4e-3
      - %
      - at most 0.05
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - IP current from vdd in power-down
      - 1.3e-4
-     - 4.7e-3
-     - 1.46
+     - 4.9e-3
+     - 1.54
      - uA
      - at most 2 (project)
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Largest excess of a device's terminal voltage over the supply at power-down entry and release
-     - 71.68
-     - 78.72
-     - 100.4
+     - 71.67
+     - 77.91
+     - 102.8
      - mV
      - at most 50 (project, not met)
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Phase noise at 1 MHz offset from 4.8 GHz, estimate
      - 
      - -115.5
@@ -356,36 +356,36 @@ model's rows compare the model with the extracted IP at each corner.
      - dBc/Hz
      - at most -100 (stretch)
      - extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Frequency error of the model against the transistors, worst of 24 points
-     - 0.194
-     - 0.318
-     - 0.319
+     - 0.175
+     - 0.317
+     - 0.317
      - %
      - at most 0.5
      - model against extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Frequency error of the model at the far temperature, worst of 5 points
      - 0.113
-     - 0.131
+     - 0.133
      - 0.273
      - %
      - at most 0.5 (project)
      - model against extracted IP
-     - CI e80fa06
+     - CI e12ff34
    * - Model's pushing against the measured pushing
-     - 3.7e-4
-     - 0.019
-     - 0.019
+     - 0.014
+     - 0.020
+     - 0.020
      - MHz/V
      - at most 0.5 (project)
      - model against extracted IP
-     - CI e80fa06
+     - CI e12ff34
 
 Ten mismatch samples at tt give a lowest frequency of at most 3161.6 MHz, a
-highest frequency of at least 5224.2 MHz and an overlap of at least
+highest frequency of at least 5223.0 MHz and an overlap of at least
 62.06 MHz. At slow transistors, -40 C and 1.98 V, the /2 and /4 outputs
-each show an error of 0.0022 % in their count (CI e80fa06, extracted IP).
+each show an error of 0.0032 % in their count (CI e12ff34, extracted IP).
 
 5 Tuning curves
 ===============
@@ -395,7 +395,7 @@ codes. The lines are the real-number model's curves, and the markers are
 the transistor runs of the model bench. Dots are the points compared with
 the model, and squares are the points that its coefficients were fitted
 to. The figure is drawn by `make plots` from the model bench's log of
-the CI run of commit e80fa06 (extracted IP), and its title names
+the CI run of commit e12ff34 (extracted IP), and its title names
 that run.
 
 .. figure:: rostank_tuning_curves.png
@@ -409,7 +409,7 @@ that run.
 Figure 2 shows the tank swing after power-down release at tt, at code 11 and
 vtune 0.2 V, where the tank impedance is lowest. The swing is half the
 tank's differential peak-to-peak in 2 ns slices, printed every 4 ns by the
-whole bench in the CI run of commit e80fa06 (extracted IP). The swing
+whole bench in the CI run of commit e12ff34 (extracted IP). The swing
 reaches 80 % of its final 0.75 V 88 ns after release. Over the three
 corners start-up takes 12 to 140 ns. The crossing runs of the supply and
 passive ranges, made on the schematic blocks before the regulator's
@@ -429,8 +429,8 @@ picks at tt. The channel table takes, for each channel, the code whose tuning vo
 lies closest to 0.7 V among the codes that reach the channel within 0.2 to
 1.2 V. The codes and tuning voltages are the committed table's, fitted by
 `make model-tables` on commit 6aaa171 with every block extracted. The
-model bench's fit in the CI run of commit e80fa06 agrees with it within
-0.019 %.
+model bench's fit in the CI run of commit e12ff34 agrees with it within
+0.028 %.
 
 .. list-table::
    :header-rows: 1
@@ -615,7 +615,7 @@ Miller loop, and vreg carries 5.5 pF of MIM decoupling in the regulator and
 margins of the extracted regulator, measured through Middlebrook's double
 injection at the divider tap with the input device's gate in place and the
 extracted core on vreg, at the two load currents of the specification (loop
-bench, CI run of commit e80fa06).
+bench, CI run of commit e12ff34).
 
 .. list-table::
    :header-rows: 1
@@ -640,7 +640,7 @@ bench, CI run of commit e80fa06).
 
 The rejection of vdd ripple is read with the core oscillating at code 11
 and vtune 0.2 V, with the ripple applied at the source through the rail's
-0.5 Ohm (whole bench, CI run of commit e80fa06, extracted IP). Above the
+0.5 Ohm (whole bench, CI run of commit e12ff34, extracted IP). Above the
 loop's 12 MHz crossover vreg
 follows vdd, so the IP relies on the rail's own filtering against logic
 clocks of tens of megahertz. The project's aim of 20 dB at 10 and 30 MHz
@@ -704,8 +704,8 @@ bench, design runs at commit 378d953, schematic regulator).
 
 At each power-down release the regulator's bias input falls briefly below
 vss, while a node of the bias block's pfet cascode sits at vdd, so that
-the wiring between them sees 72 to 100 mV more than the supply for about
-1 ns over the corners (pdentry bench, CI run of commit e80fa06, extracted
+the wiring between them sees 72 to 103 mV more than the supply for about
+1 ns over the corners (pdentry bench, CI run of commit e12ff34, extracted
 IP). The project holds this excess to 50 mV, and it is not met.
 
 At release the regulator's bias nodes are lifted close to their working
@@ -722,7 +722,7 @@ With pd high, the regulator pulls its pass gate to vdd, discharges vreg and
 holds its second stage's mirror off, the bias block turns every current
 off, and out4 is driven low. The table gives the IP's own current from vdd
 at each corner, with pd high from the start of a 20 us transient (powerdown
-bench in the CI run of commit e80fa06, extracted IP). The IP's current is the supply's less
+bench in the CI run of commit e12ff34, extracted IP). The IP's current is the supply's less
 the current of the ibias pin. In power-down the ibias pin is pulled to vss,
 so it still sinks the 20 uA of its source and the 0.18 uA of that source's
 10 MOhm, which are given apart.
@@ -736,7 +736,7 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - ibias pin current
      - vreg
    * - tt
-     - 0.0047 uA
+     - 0.0049 uA
      - 20.17 uA
      - 0.0003 mV
    * - ss_cold
@@ -744,7 +744,7 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - 20.16 uA
      - below 0.0001 mV
    * - ff_hot
-     - 1.46 uA
+     - 1.54 uA
      - 20.19 uA
      - 0.21 mV
 
@@ -761,7 +761,7 @@ drawn at L 0.18 um rather than the minimum 0.15 um, which would leak about
 
 The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.5 dBc/Hz
 at tt on the extracted IP, against the specification's stretch aim of
--100 dBc/Hz (CI e80fa06). ngspice has no periodic noise analysis, so the
+-100 dBc/Hz (CI e12ff34). ngspice has no periodic noise analysis, so the
 tank's equivalent noise current is taken from .noise at the balanced
 operating point and turned into phase noise with an impulse sensitivity of
 rms 1/sqrt(2) and the tank's charge swing from a short transient.
@@ -772,7 +772,7 @@ rms 1/sqrt(2) and the tank's charge swing from a short transient.
 Each of the six blocks is drawn in Magic with the kit's device generators,
 has no DRC error and matches its schematic in LVS. Every device's tap is
 wired, and a tied p+ guard ring surrounds each block. The table gives each
-block's size (signoff's area figures, CI run of commit e80fa06). The blocks
+block's size (signoff's area figures, CI run of commit e12ff34). The blocks
 are not yet assembled into one cell, so the total is their sum, without the
 coil, which stays outside the IP, and without the wiring between blocks.
 
@@ -786,8 +786,8 @@ coil, which stays outside the IP, and without the wiring between blocks.
    rostank_bias       122.4 um  168.9 um   20,679 um2
    rostank_cml_div2   58.4 um   56.4 um    3,294 um2
    rostank_cml2cmos   33.4 um   49.7 um    1,657 um2
-   rostank_tspc_div2  36.6 um   28.7 um    1,047 um2
-   Total                                   98,985 um2
+   rostank_tspc_div2  36.6 um   29.7 um    1,084 um2
+   Total                                   99,022 um2
    =================  ========  =========  ==========
 
 In rostank_vco, which holds the core, the bank and the varactor, the

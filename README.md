@@ -28,31 +28,31 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e80fa06, with an empty HOME and PATH limited to the system's folders. It took 21 minutes 36 seconds on 8 cores and 7,973 CPU-seconds (2.21 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. A second clean-clone run, of commit 33b93ec, which after e80fa06 changes only the documents, the reasons of signoff/pending and the netlist label of the datasheet's plots, exited 0 in 24 minutes 57 seconds and 9,029 CPU-seconds (2.51 core-hours) with the same verdicts. Its figures differ from the table's by small amounts (frequencies and overlaps by up to 0.11 MHz, pushing by up to 0.0014 MHz/V, the model rows by up to 0.019 %, the division errors by up to 0.0022 %), and device_stress read 78.57, 101.4 and 71.67 mV and 96.31 mV at ss_cold with 1.98 V, so the two runs were not bit for bit repeatable. An earlier clean-clone run of this step, of commit 72b4970, stopped on two faults that the run of e80fa06 mends: the divide bench printed no ratio at ss_cold, because the drawn TSPC divider stopped at 5196 MHz there (section 5.4.3), and the regulator's planted fault no longer matched the drawn regulator (section 6.3).
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e12ff34, with an empty HOME and PATH limited to the system's folders. It took 24 minutes 15 seconds on 8 cores and 8,678 CPU-seconds (2.41 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. Three earlier clean-clone runs of this step led to the circuit of e12ff34. The run of commit 72b4970 stopped, because the divide bench printed no ratio at ss_cold, where the drawn TSPC divider stopped at 5196 MHz, and because the regulator's planted fault no longer matched the drawn regulator (section 6.3). The runs of commits e80fa06 and 33b93ec passed with the same verdicts, in 21.6 and 25.0 minutes and 2.21 and 2.51 core-hours, with the TSPC divider's clock NOR at W 8 and its bench driven by ideal pulses. A bench that drives the TSPC divider through the drawn divider then found it short of the top of the range at ss_cold (section 5.4.3). The runs are not bit for bit repeatable. Between the runs of e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | tune_low | at most 3450 MHz | 3160.3 | 3011.8 | 3317.9 | extracted IP | met |
-| tune_high | at least 4990 MHz | 5227.6 | 5197.9 | 5258.8 | extracted IP | met |
-| tune_overlap | at least 0 MHz | 62.38 | 50.89 | 71.26 | extracted IP | met |
+| tune_high | at least 4990 MHz | 5228.8 | 5199.0 | 5258.8 | extracted IP | met |
+| tune_overlap | at least 0 MHz | 62.38 | 50.93 | 71.26 | extracted IP | met |
 | tune_low_mismatch | at most 3450 MHz | 3161.6 |  |  | extracted IP | met |
-| tune_high_mismatch | at least 4990 MHz | 5224.2 |  |  | extracted IP | met |
+| tune_high_mismatch | at least 4990 MHz | 5223.0 |  |  | extracted IP | met |
 | tune_overlap_mismatch | at least 0 MHz | 62.06 |  |  | extracted IP | met |
 | tune_low_temperature | at most 3450 MHz | 3164.2 | 3022.2 | 3317.9 | extracted IP | met |
-| tune_high_temperature | at least 4990 MHz | 5195.4 | 5140.3 | 5260.4 | extracted IP | met |
-| pushing | at most 6 MHz/V | 0.329 | 0.246 | 0.236 | extracted IP | met |
+| tune_high_temperature | at least 4990 MHz | 5195.5 | 5140.3 | 5260.4 | extracted IP | met |
+| pushing | at most 6 MHz/V | 0.330 | 0.260 | 0.246 | extracted IP | met |
 | psrr | at least 20 dB | 22.48 | 22.56 | 22.68 | extracted IP | met |
 | phase_margin | at least 50 deg | 70.47 | 69.44 | 70.56 | extracted IP | met |
 | startup | at most 500 ns | 88 | 140 | 12 | extracted IP | met |
-| function | at most 0.05 % | 7.9e-5 | 7.5e-5 | 4.3e-14 | extracted IP | met |
+| function | at most 0.05 % | 7.9e-5 | 4.8e-14 | 0 | extracted IP | met |
 | function_typical | at most 0 | 0 |  |  | extracted IP | met |
-| divide2 | at most 0.05 % | 2.2e-3 | 3.2e-3 | 1.1e-3 | extracted IP | met |
-| divide4 | at most 0.05 % | 4.3e-3 | 6.4e-3 | 2.2e-3 | extracted IP | met |
+| divide2 | at most 0.05 % | 1.1e-3 | 4.3e-3 | 1.1e-3 | extracted IP | met |
+| divide4 | at most 0.05 % | 1.1e-3 | 6.4e-3 | 1.1e-3 | extracted IP | met |
 | divide_span_low | at most 3450 MHz | 3160.2 | 3011.6 | 3317.9 | extracted IP | met |
 | divide_span_high | at least 4990 MHz | 5227.4 | 5195.8 | 5258.4 | extracted IP | met |
-| supply_current | at most 10 mA | 5.99 |  |  | extracted IP | met |
+| supply_current | at most 10 mA | 6.02 |  |  | extracted IP | met |
 | phase_noise | at most -100 dBc/Hz (stretch) | -115.5 |  |  | extracted IP | stretch, estimate |
-| model_agreement | at most 0.5 % | 0.318 | 0.194 | 0.319 | extracted IP against the model | met |
+| model_agreement | at most 0.5 % | 0.317 | 0.175 | 0.316 | extracted IP against the model | met |
 | model_channels | at most 0 | 0 | 0 | 0 | model | met |
 | logic_bench | at most 0 | 0 |  |  | model in Icarus, tables of the three corners | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
@@ -60,30 +60,30 @@ The table below holds every locked row and the project's own rows with the limit
 | flow_hold | at least 0 ns | 0.250 |  |  | routed, slow and fast libraries | met |
 | flow_violations | at most 0 | 0 |  |  | routed | met |
 | flow_derate | at least 5 % | 5 |  |  | routed | met |
-| divide2_cold_high_supply | at most 0.05 % |  | 2.1e-3 |  | extracted IP | met |
-| divide4_cold_high_supply | at most 0.05 % |  | 2.1e-3 |  | extracted IP | met |
-| power_down_current | at most 2 uA | 4.7e-3 | 1.3e-4 | 1.46 | extracted IP | met |
-| model_table | at most 0.05 % | 0.0134 | 2.2e-3 | 0.0187 | model | met |
-| model_temperature | at most 0.5 % | 0.131 | 0.273 | 0.113 | extracted IP against the model | met |
-| model_supply | at most 0.5 MHz/V | 0.0192 | 3.7e-4 | 9.9e-3 | extracted IP against the model | met |
-| device_stress | at most 50 mV | 78.72 | 100.4 | 71.68 | extracted IP | not met, pending |
-| device_stress_cold_high_supply | at most 50 mV |  | 94.94 |  | extracted IP | not met, pending |
+| divide2_cold_high_supply | at most 0.05 % |  | 3.2e-3 |  | extracted IP | met |
+| divide4_cold_high_supply | at most 0.05 % |  | 3.2e-3 |  | extracted IP | met |
+| power_down_current | at most 2 uA | 4.9e-3 | 1.3e-4 | 1.54 | extracted IP | met |
+| model_table | at most 0.05 % | 0.0275 | 0.0131 | 0.0163 | model | met |
+| model_temperature | at most 0.5 % | 0.133 | 0.273 | 0.113 | extracted IP against the model | met |
+| model_supply | at most 0.5 MHz/V | 0.0202 | 0.0140 | 0.0197 | extracted IP against the model | met |
+| device_stress | at most 50 mV | 77.91 | 102.8 | 71.67 | extracted IP | not met, pending |
+| device_stress_cold_high_supply | at most 50 mV |  | 95.99 |  | extracted IP | not met, pending |
 | gain_margin | at least 10 dB | 13.72 | 15.27 | 12.30 | extracted IP | met |
 | psrr_10mhz | at least 20 dB | 12.18 | 14.52 | 11.01 | extracted IP | not met, pending |
 | psrr_30mhz | at least 20 dB | 2.14 | 2.41 | 1.84 | extracted IP | not met, pending |
 | span_high (rostank_vco) | at least 4990 MHz | 5190.9 | 5136.9 | 5255.2 | extracted IP | met |
 
-The push bench held code 1 at 4817.9 MHz (tt), code 0 at 4773.7 MHz (ss_cold) and code 1 at 4776.8 MHz (ff_hot), and its two windows after the supply step agreed within 0.042 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7), and the five blocks' rows ldo_phase_margin, bias_currents, cml_divide2, converter_levels and tspc_divide2 (section 5.4), which the next table gives. The model rows compare the model with the extracted IP at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
+The push bench held code 1 at 4817.9 MHz (tt), code 0 at 4773.7 MHz (ss_cold) and code 1 at 4776.7 MHz (ff_hot), and its two windows after the supply step agreed within 0.041 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7), and the five blocks' rows ldo_phase_margin, bias_currents, cml_divide2, converter_levels and tspc_divide2 (section 5.4), which the next table gives. The model rows compare the model with the extracted IP at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
 
-Each of the five blocks drawn besides the core has a configuration of its own, which checks its DRC and LVS and holds one row of the project's on the block alone, at the IP's three corners, with its neighbours extracted. The table gives each row's worst figure at each corner and the block's area (CI run of commit e80fa06, extracted blocks).
+Each of the five blocks drawn besides the core has a configuration of its own, which checks its DRC and LVS and holds one row of the project's on the block alone, at the IP's three corners, with its neighbours extracted. The table gives each row's worst figure at each corner and the block's area (CI run of commit e12ff34, extracted blocks).
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
 | rostank_ldo | ldo_phase_margin | at least 50 deg | 70.47 | 69.44 | 70.56 | 27,381 um2 |
 | rostank_bias | bias_currents | at most 10 % | 7.34 | 7.26 | 7.66 | 20,679 um2 |
-| rostank_cml_div2 | cml_divide2 | at most 0.05 % | 1.3e-3 | 1.3e-3 | 1.4e-3 | 3,294 um2 |
-| rostank_cml2cmos | converter_levels | at most 10 % | 0.17 | 5.67 | 0.93 | 1,657 um2 |
-| rostank_tspc_div2 | tspc_divide2 | at most 0.05 % | 0 | 0 | 0 | 1,047 um2 |
+| rostank_cml_div2 | cml_divide2 | at most 0.05 % | 1.3e-3 | 1.3e-3 | 1.3e-3 | 3,294 um2 |
+| rostank_cml2cmos | converter_levels | at most 10 % | 0.61 | 7.94 | 1.34 | 1,657 um2 |
+| rostank_tspc_div2 | tspc_divide2 | at most 0.05 % | 1.2e-3 | 7.8e-3 | 7.3e-4 | 1,084 um2 |
 
 ## 3 Set-up and use
 
@@ -165,8 +165,8 @@ Each block is drawn by one short Magic script in layout/, which places the kit's
 | rostank_bias | 122.4 um | 168.9 um | 20,679 um2 |
 | rostank_cml_div2 | 58.4 um | 56.4 um | 3,294 um2 |
 | rostank_cml2cmos | 33.4 um | 49.7 um | 1,657 um2 |
-| rostank_tspc_div2 | 36.6 um | 28.7 um | 1,047 um2 |
-| Six blocks | | | 98,985 um2 |
+| rostank_tspc_div2 | 36.6 um | 29.7 um | 1,084 um2 |
+| Six blocks | | | 99,022 um2 |
 
 The sum leaves out the coil, which stays outside the IP, and the wiring between the blocks, which the assembled IP will add.
 
@@ -222,7 +222,7 @@ rostank_bias draws its nfet mirror as W 2 L 4 units in the order D MN1A MN0A MN2
 
 rostank_cml_div2 draws the master latch left of its axis and mirrors it for the slave, so that the I and Q outputs see the same wiring, with both clock buses of equal length. The coupling capacitors are mirrored about the axis with their top plates on the tank, which enters on metal5 above them. The loads are res_high_po at W 1.41 and L 1.7 (693 Ohm), because the kit's generators draw that resistor in fixed widths only. The rails are 2.4 um on two metal layers (0.48 Ohm on vss, 0.31 Ohm on vdd) and the output buses 0.8 um. The extracted inputs carry 2.851 fF each, and the clock nodes behind the coupling capacitors 12.38 and 12.51 fF (1.06 % apart, under 0.08 fF at the tank). The divider bench (benches/cml_div2.sp) drives the extracted divider at 5.3 GHz with the tank's smallest swing at the top of the range (1.235 V differential peak) through 332 Ohm a side, with the extracted core on vreg, and counts its I and Q outputs against half the drive (cml_divide2, at most 0.05 %).
 
-rostank_cml2cmos and rostank_tspc_div2 are drawn as a row of nfets and a row of pfets facing one middle channel of metal3 tracks, with the rails on metal3 outside the rows and each nfet below the pfet on its gate. The first layouts, with a gate channel on each side of both rows, loaded the converter's amplifier output with 11.6 fF and the TSPC clock node with 13 fF against estimates of 1 and 2 fF, and neither block worked at ss_cold. The column layout halved that wiring, and the TSPC stages and the converter's first inverter were widened (doc/failures.md, section 19). The rails are 1 um of metal3 (1.4 and 1.6 Ohm, under 1 mV at the 1.17 mA that both blocks draw at ff_hot). The converter bench (benches/cml2cmos.sp) drives the extracted converter with the /2 output's smallest swing (0.909 V differential peak-to-peak at 2.7 GHz, above every corner's highest /2 frequency) behind the divider's 0.7 kOhm loads, with the extracted TSPC divider as its load, and reads how far its output stops short of each rail (converter_levels, at most 10 %). The TSPC bench (benches/tspc_div2.sp) counts out4 against half the converter's clock in the same setting (tspc_divide2, at most 0.05 %). In the IP the converter's clock is high for 56 % of each period at ss_cold, a duty that these benches' drive does not reproduce, and the first clean-clone run with every block extracted found the TSPC divider stopped at 5196 MHz there, because both of its evaluating stages work in the short phase. Its four evaluating nfets went from W 2 to W 3, and the divide bench reads 0.0032 % (/2) and 0.0064 % (/4) at ss_cold in the CI run of section 2.
+rostank_cml2cmos and rostank_tspc_div2 are drawn as a row of nfets and a row of pfets facing one middle channel of metal3 tracks, with the rails on metal3 outside the rows and each nfet below the pfet on its gate. The first layouts, with a gate channel on each side of both rows, loaded the converter's amplifier output with 11.6 fF and the TSPC clock node with 13 fF against estimates of 1 and 2 fF, and neither block worked at ss_cold. The column layout halved that wiring, and the TSPC stages and the converter's first inverter were widened (doc/failures.md, section 19). The rails are 1 um of metal3 (1.4 and 1.6 Ohm, under 1 mV at the 1.17 mA that both blocks draw at ff_hot). The converter bench (benches/cml2cmos.sp) drives the extracted converter with the /2 output's smallest swing (0.909 V differential peak-to-peak at 2.7 GHz, above every corner's highest /2 frequency) behind the divider's 0.7 kOhm loads, with the extracted TSPC divider as its load, and reads how far its output stops short of each rail (converter_levels, at most 10 %). In the IP the converter's clock is high for 56 % of each period at ss_cold, a duty that the converter bench's ideal drive does not give (52.7 %), and the first clean-clone run with every block extracted found the TSPC divider stopped at 5196 MHz there, because both of its evaluating stages work in the short phase. The TSPC bench (benches/tspc_div2.sp) therefore drives the extracted CML divider and converter from the tank's smallest swing at 5.3 GHz, as the divider's own bench does (benches/tank_drive.inc), and counts out4 against half the converter's clock (tspc_divide2, at most 0.05 %). The TSPC divider's four evaluating nfets went from W 2 to W 3 and its clock NOR's two series pfets from W 8 to W 10. Wider pfets (W 12) loaded the converter beyond its own row at ss_cold (doc/failures.md, section 19).
 
 Figures 2 to 6 show the five blocks (`make layout-png`).
 
@@ -291,38 +291,38 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in the CI run of section 2 (commit e80fa06), where every block is extracted. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. The shell counted 7,973 CPU-seconds for the whole of `make check` (2.21 core-hours) and the table sums to 8,062 seconds, which includes the time that runs waited for a core. The column "before" gives each run's time in the clean-clone CI run of commit 244c8f7, where only rostank_vco was extracted and the other blocks were schematics, which counted 8,538 CPU-seconds. Against it, most benches ran up to 20 % faster (span 45 %) and model_temperature and the flow up to 9 % slower. The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve, except in pdentry, whose runs took 104 to 193 s against 23 to 152 s (617 against 403 s in all). The five blocks' own benches add 73 seconds in all. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 70 seconds.
+The table lists the benches with the run time of each run in the CI run of section 2 (commit e12ff34), where every block is extracted. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. The shell counted 8,678 CPU-seconds for the whole of `make check` (2.41 core-hours) and the table sums to 8,814 seconds, which includes the time that runs waited for a core. The column "before" gives each run's time in the clean-clone CI run of commit 244c8f7, where only rostank_vco was extracted and the other blocks were schematics, which counted 8,538 CPU-seconds. Against it, most benches ran within 15 % of their time, span 25 % faster, and pdentry slower, 101 to 208 s against 23 to 152 s (653 against 403 s in all). The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve except in pdentry. The five blocks' own benches add 120 seconds in all, and the whole of CI 140 CPU-seconds over the run of 244c8f7. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 121 seconds.
 
 | Bench | Rows | What it runs | Runs in CI | Seconds a run before | Seconds a run | Seconds in all |
 |---|---|---|---|---|---|---|
-| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 692 to 712 | 676 to 693 | 2061 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 149 to 201 | 123 to 151 | 1770 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 68 to 87 | 56 to 66 | 374 |
-| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 253 to 289 | 222 to 245 | 694 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 312 | 269 | 269 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 81 to 102 | 75 to 85 | 316 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 63 | 51 | 51 |
-| loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | 1 | 1 | 4 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 344 to 377 | 345 to 376 | 1087 |
-| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 53 to 58 | 58 to 63 | 184 |
-| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 23 to 152 | 104 to 193 | 617 |
+| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 692 to 712 | 715 to 741 | 2175 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 149 to 201 | 134 to 170 | 2018 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 68 to 87 | 64 to 74 | 409 |
+| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 253 to 289 | 247 to 266 | 762 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 312 | 277 | 277 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 81 to 102 | 80 to 92 | 338 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 63 | 56 | 56 |
+| loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | 1 | 1 | 5 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 344 to 377 | 367 to 384 | 1128 |
+| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 53 to 58 | 55 to 71 | 186 |
+| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 23 to 152 | 101 to 208 | 653 |
 | logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | 1 | 1 | 1 |
-| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 104 | 111 | 111 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 104 | 120 | 120 |
 | powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 | 1 to 2 | 5 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 76 to 91 | 39 to 50 | 274 |
-| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA | | 2 to 3 | 14 |
-| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners | | 2 | 6 |
-| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core on vreg | 3 corners | | 9 to 11 | 29 |
-| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners | | 3 to 4 | 11 |
-| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the same drive through the extracted converter, out4 counted over 48 clock cycles | 3 corners | | 5 | 14 |
-| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 118 in all (varactor fault) | 28, 141 and 1 | 170 |
-| Sum | | | | | | 8,062 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 76 to 91 | 58 to 66 | 369 |
+| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA |  | 3 | 17 |
+| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners |  | 2 to 3 | 7 |
+| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider, converter and TSPC divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core and a kit resistor for its current on vreg | 3 corners |  | 13 to 14 | 40 |
+| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners |  | 4 | 12 |
+| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners |  | 13 to 15 | 44 |
+| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 118 in all (varactor fault) | 34, 156 and 2 | 192 |
+| Sum | | | | | | 8,814 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp), the core current run (benches/core_current.sp), the load step (benches/loadstep.sp) and the vreg sensitivity run (benches/vregsens.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out. They take about 8 s (loadstep, a run) and 170 s (vregsens) in design runs.
 
 ### 6.2 Tests
 
-`make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on fast and slow tails after the step in both orders, on a signal with no step, and on a missing, garbled, unequal, overlapping or too short input, each of which must fail. The bench includes that pick a point's frequency, correct it for the trapezoidal rule, take a code's range, the channels reached, the start-up time, the 1 MHz ripple, the division ratio and the settled switch voltages are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing. The finger merge of the extracted blocks is checked on fingers drawn in both orientations with unequal junctions, on fingers of two lengths, on equal MIM and resistor units in parallel, and on a finger without its width, a unit already multiplied, a lost port and a missing file, each of which must fail. The bias bench's worst output error is checked on exact currents, on low and high currents alike, with the worst output in both orders, and on a reversed current, and a missing current must print no figure. The converter bench's rail gap is checked on a full swing, on a weak high or low side in both orders, on one weak cycle among full ones, and on a level beyond a rail, and a window past the run or a missing output must fail.
+`make test` runs the tests of the project's own measurements (tests/). The frequency-step measurement of the push bench (scripts/frequency_step.py) is checked on a tank signal with a known 62 ppm step in both directions and both supply directions, on fast and slow tails after the step in both orders, on a signal with no step, and on a missing, garbled, unequal, overlapping or too short input, each of which must fail. The bench includes that pick a point's frequency, correct it for the trapezoidal rule, take a code's range, the channels reached, the start-up time, the 1 MHz ripple, the division ratio and the settled switch voltages are each run in ngspice on behavioural signals with known answers, with worst values given in both orders. A divided output that stops before its last rise must give no ratio. The point lengths of benches/dwell.inc are checked on code sequences whose steps turn known numbers of units on and off, and a missing setting must print nothing. The finger merge of the extracted blocks is checked on fingers drawn in both orientations with unequal junctions, on fingers of two lengths, on equal MIM and resistor units in parallel, and on a finger without its width, a unit already multiplied, a lost port and a missing file, each of which must fail. The bias bench's worst output error is checked on exact currents, on low and high currents alike, with the worst output in both orders, and on a reversed current, and a missing current must print no figure. The converter bench's rail gap is checked on a full swing, on a weak high or low side in both orders, on one weak cycle among full ones, and on a level beyond a rail, and a window past the run or a missing output must fail.
 
 The model's fit recovers a synthetic tank with known capacitances, supply and temperature terms of both signs and a doubled bit, interpolates between its fit points, and fits a flat tank without failing. Its worst error and its table shift are picked with unequal values in both orders, and a missing point, a garbled line and a bad or missing table must fail. In Icarus the model matches the fit's equations, the channel table picks the code nearest the middle of the tuning range and prints a channel outside every code's range as unreached, and the load task stops on a missing file, a missing, unknown or repeated name and a garbled line. The model bench runs end to end on a known tank through a stand-in for ngspice, and a garbled, short or missing log, a point that did not count, a missing supply reading, a failing simulator and a missing environment must each fail. The flow's figures are read from report excerpts of a flow run: the worst setup and hold in both corner orders, a violated hold, a derate of 2.5 % at one corner and an early derate of the wrong sign, routing and antenna counts that add, and a missing or garbled section, route or file, each of which must fail. The datasheet's plot script is checked on hand-written logs, and its start-up envelope include on a known rise in ngspice, where a garbled, short, unordered or missing log must fail.
 
@@ -449,10 +449,10 @@ The pdentry bench releases power-down, lets the core oscillate for 400 ns, enter
 
 | Corner | Worst excess over the supply | Worst device and terminals | IP current after entry |
 |---|---|---|---|
-| tt | 78.7 mV | a wiring capacitor of the bias block, a0 against ibias_ldo, 0.5 ns after the second release | not printed, still drifting |
-| ss_cold | 100.4 mV | the same, 0.7 ns after the second release | not printed, still drifting |
-| ss_cold at 1.98 V | 94.9 mV | the same, 0.6 ns after the second release | not read |
-| ff_hot | 71.7 mV | a wiring capacitor of the bias block, pd against ibias_ldo, 3.4 ns after entry | 1.46 uA |
+| tt | 77.9 mV | a wiring capacitor of the bias block, a0 against ibias_ldo, 0.5 ns after the second release | not printed, still drifting |
+| ss_cold | 102.8 mV | the same, 0.7 ns after the second release | not printed, still drifting |
+| ss_cold at 1.98 V | 96.0 mV | the same, 0.6 ns after the second release | not read |
+| ff_hot | 71.7 mV | a wiring capacitor of the bias block, pd against ibias_ldo, 3.3 ns after entry | 1.54 uA |
 
 The IP current after entry is printed only where its two halves agree within 5 %. At tt and ss_cold it is a few nanoamperes and still drifts by more than that, and the power_down_current row reads it over its own bench (section 5.2).
 
@@ -464,9 +464,9 @@ Every row of the specification is met on the extracted IP at every corner and in
 |---|---|---|---|
 | psrr_10mhz | at least 20 dB | 11.0 dB (ff_hot) | vreg follows vdd above the loop's 12 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
 | psrr_30mhz | at least 20 dB | 1.8 dB (ff_hot) | the same |
-| device_stress | at most 50 mV | 100.4 mV (ss_cold) | the regulator's bias input falls below vss for about 1 ns at each release, and vreg did so before (section 6.7). |
-| device_stress_cold_high_supply | at most 50 mV | 94.9 mV | the same |
+| device_stress | at most 50 mV | 102.8 mV (ss_cold) | the regulator's bias input falls below vss for about 1 ns at each release, and vreg did so before (section 6.7). |
+| device_stress_cold_high_supply | at most 50 mV | 96.0 mV | the same |
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.88 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.21 core-hours and took 21.6 minutes, and the second run of section 2 2.51 core-hours and 25.0 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop, loadstep and CML divider benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification or, in the divider's bench, for the still core's 2.3 mA. The converter and TSPC benches drive the converter from ideal pulses with 150 ps edges behind the divider's own 0.7 kOhm load resistors. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
+The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.

@@ -283,3 +283,6 @@ Figures in this section come from the converter and TSPC benches (2.7 GHz, the /
 | MIM spacing to the vss rail (capm.11) | The coupling capacitors sat 0.9 um below the rail, against 1.34 um. | Capacitors lowered. |
 | The TSPC bench read 0.0501 % at ss_cold (at most 0.05) | The count started 16 cycles in, while the converter's input bias and the divider's phase still settled. | Both benches settle 48 cycles. The same run reads 0.00006 %. |
 | In the first clean-clone CI run with every block extracted, the divide bench printed no ratio at ss_cold: out4 stopped toggling at code 0 and 1.2 V (5196 MHz), while the TSPC bench had divided at 2.7 GHz at every corner | In the IP the converter's clock is high for 56 % of each period at ss_cold, so the TSPC divider's internal clock (clk NOR pd) is high for 44 %, less the slow rise of its two series W 8 pfets, and the second and third stages, which both evaluate in that phase, did not finish. The TSPC bench's drive came from the ff_hot swing and did not reproduce that duty. Design runs of the divide deck at ss_cold with each candidate: the evaluating nfets at W 3, the NOR's pfets at W 12, or the converter's first pfet at W 4, each divided | The four evaluating nfets (M9, M10, M12, M13) at W 3. The converter's first pfet at W 4 failed the converter bench at ss_cold (66 % of vdd short of a rail with the smaller swing), and W 12 pfets do not fit the drawn column's pitch. The divide bench reads 0.0043 % (/2) and 0.0064 % (/4) at ss_cold (design run, extracted IP) |
+| The TSPC bench had passed at every corner while the IP's divide bench stopped at ss_cold | Its clock came from ideal pulses behind the divider's load resistors, which gave the converter a 52.7 % duty at ss_cold against 56 % from the drawn divider in the IP | The TSPC bench now drives the drawn CML divider and converter from the tank's smallest swing at 5.3 GHz, as the divider's own bench does, through one shared include |
+| With that drive the TSPC divider of W 3 evaluating nfets read 0.063 % at ss_cold (at most 0.05), and a repeated run lost out4 within the window | 5.3 GHz lies 2 % above the highest tank frequency at ss_cold, and the internal clock's two series W 8 pfets still rose late in the short phase | First attempt: the NOR's pfets at W 12, which divided (0.004 %) but loaded the converter so that converter_levels read 12.3 % at ss_cold (at most 10). Second: the converter's output stage at W 3 and 6 as well, which made it 20.8 %. Third: the NOR's pfets at W 10 with the pfet row 1 um higher, 0.0078 % and 7.9 % at ss_cold (design runs, extracted blocks), kept |
+| ratio.inc printed a 100 % error where the divided output's last rise was not found | A failed measure keeps its -1, which passed the test that the last rise lies before the window's end | Each last rise must also follow its first, with a test of a divided output that stops |
