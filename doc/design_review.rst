@@ -339,7 +339,7 @@ run.
        supply. The rows are not met: at release the pass device sees 54 to
        99 mV beyond the supply for about 2 ns, as the falling pass gate
        pulls vreg below vss through the inner Miller capacitor. Eleven
-       attempts are recorded in doc/failures.md, section 14.
+       attempts are recorded in Design failures, section 14.
      - device_stress and device_stress_cold_high_supply
    * - R33
      - The loop bench left the input device's gate off its break point, so
@@ -361,7 +361,7 @@ run.
        of commit 378d953). Three regulator redesigns with 330 pF of MOS
        decoupling were tried, and the first met both rows but moved vreg
        2.25 mV for a 50 mV supply step, about 14 MHz/V of pushing, so none
-       was kept (doc/failures.md section 14). The vregsens bench gives
+       was kept (Design failures, section 14). The vregsens bench gives
        -305.6 MHz/V at tt.
      - whole (psrr_10mhz, psrr_30mhz), pending with the attempts
    * - R35

@@ -222,7 +222,7 @@ rostank_bias draws its nfet mirror as W 2 L 4 units in the order D MN1A MN0A MN2
 
 rostank_cml_div2 draws the master latch left of its axis and mirrors it for the slave, so that the I and Q outputs see the same wiring, with both clock buses of equal length. The coupling capacitors are mirrored about the axis with their top plates on the tank, which enters on metal5 above them. The loads are res_high_po at W 1.41 and L 1.7 (693 Ohm), because the kit's generators draw that resistor in fixed widths only. The rails are 2.4 um on two metal layers (0.48 Ohm on vss, 0.31 Ohm on vdd) and the output buses 0.8 um. The extracted inputs carry 2.851 fF each, and the clock nodes behind the coupling capacitors 12.38 and 12.51 fF (1.06 % apart, under 0.08 fF at the tank). The divider bench (benches/cml_div2.sp) drives the extracted divider at 5.3 GHz with the tank's smallest swing at the top of the range (1.235 V differential peak) through 332 Ohm a side, with the extracted core on vreg, and counts its I and Q outputs against half the drive (cml_divide2, at most 0.05 %).
 
-rostank_cml2cmos and rostank_tspc_div2 are drawn as a row of nfets and a row of pfets facing one middle channel of metal3 tracks, with the rails on metal3 outside the rows and each nfet below the pfet on its gate. The first layouts, with a gate channel on each side of both rows, loaded the converter's amplifier output with 11.6 fF and the TSPC clock node with 13 fF against estimates of 1 and 2 fF, and neither block worked at ss_cold. The column layout halved that wiring, and the TSPC stages and the converter's first inverter were widened (doc/failures.md, section 19). The rails are 1 um of metal3 (1.4 and 1.6 Ohm, under 1 mV at the 1.17 mA that both blocks draw at ff_hot). The converter bench (benches/cml2cmos.sp) drives the extracted converter with the /2 output's smallest swing (0.909 V differential peak-to-peak at 2.7 GHz, above every corner's highest /2 frequency) behind the divider's 0.7 kOhm loads, with the extracted TSPC divider as its load, and reads how far its output stops short of each rail (converter_levels, at most 10 %). In the IP the converter's clock is high for 56 % of each period at ss_cold, a duty that the converter bench's ideal drive does not give (52.7 %), and the first clean-clone run with every block extracted found the TSPC divider stopped at 5196 MHz there, because both of its evaluating stages work in the short phase. The TSPC bench (benches/tspc_div2.sp) therefore drives the extracted CML divider and converter from the tank's smallest swing at 5.3 GHz, as the divider's own bench does (benches/tank_drive.inc), and counts out4 against half the converter's clock (tspc_divide2, at most 0.05 %). The TSPC divider's four evaluating nfets went from W 2 to W 3 and its clock NOR's two series pfets from W 8 to W 10. Wider pfets (W 12) loaded the converter beyond its own row at ss_cold (doc/failures.md, section 19).
+rostank_cml2cmos and rostank_tspc_div2 are drawn as a row of nfets and a row of pfets facing one middle channel of metal3 tracks, with the rails on metal3 outside the rows and each nfet below the pfet on its gate. The first layouts, with a gate channel on each side of both rows, loaded the converter's amplifier output with 11.6 fF and the TSPC clock node with 13 fF against estimates of 1 and 2 fF, and neither block worked at ss_cold. The column layout halved that wiring, and the TSPC stages and the converter's first inverter were widened (Design failures, section 19). The rails are 1 um of metal3 (1.4 and 1.6 Ohm, under 1 mV at the 1.17 mA that both blocks draw at ff_hot). The converter bench (benches/cml2cmos.sp) drives the extracted converter with the /2 output's smallest swing (0.909 V differential peak-to-peak at 2.7 GHz, above every corner's highest /2 frequency) behind the divider's 0.7 kOhm loads, with the extracted TSPC divider as its load, and reads how far its output stops short of each rail (converter_levels, at most 10 %). In the IP the converter's clock is high for 56 % of each period at ss_cold, a duty that the converter bench's ideal drive does not give (52.7 %), and the first clean-clone run with every block extracted found the TSPC divider stopped at 5196 MHz there, because both of its evaluating stages work in the short phase. The TSPC bench (benches/tspc_div2.sp) therefore drives the extracted CML divider and converter from the tank's smallest swing at 5.3 GHz, as the divider's own bench does (benches/tank_drive.inc), and counts out4 against half the converter's clock (tspc_divide2, at most 0.05 %). The TSPC divider's four evaluating nfets went from W 2 to W 3 and its clock NOR's two series pfets from W 8 to W 10. Wider pfets (W 12) loaded the converter beyond its own row at ss_cold (Design failures, section 19).
 
 Figures 2 to 6 show the five blocks (`make layout-png`).
 
@@ -423,7 +423,7 @@ The loop bench breaks the regulator's loop at the divider tap and measures it th
 | ss_cold | 69.9 / 69.4 deg | 15.3 / 18.3 dB | 11.8 / 11.7 MHz |
 | ff_hot | 70.6 / 70.9 deg | 12.3 / 17.3 dB | 12.3 / 12.1 MHz |
 
-The whole bench reads rejection at 1 MHz from one period of 20 mV ripple, and then at 10 and 30 MHz from 10 mV of ripple at each, applied at the source through the rail's 0.5 Ohm with the core oscillating at code 11 and 0.2 V. Each of the two higher frequencies is read over whole periods in two windows, which must agree within 1 dB. The project's rows psrr_10mhz and psrr_30mhz hold rejection to at least 20 dB there, because an MCU's logic clocks lie at tens of megahertz, and they are not met. The nested Miller loop holds the pass gate to vreg through the inner capacitor, so the gate does not follow vdd above the loop's bandwidth, and the loop cannot take the large output capacitor that would hold vreg there. Three redesigns with a fast pair on the pass gate, a slow pair for its DC level and 330 pF of MOS decoupling were tried (doc/failures.md, section 14). The first met both rows at every corner (21.1 dB worst) but moved vreg 2.25 mV for a 50 mV supply step, which at the sensitivity below is about 14 MHz/V of pushing against the specification's 6 MHz/V, so none was kept.
+The whole bench reads rejection at 1 MHz from one period of 20 mV ripple, and then at 10 and 30 MHz from 10 mV of ripple at each, applied at the source through the rail's 0.5 Ohm with the core oscillating at code 11 and 0.2 V. Each of the two higher frequencies is read over whole periods in two windows, which must agree within 1 dB. The project's rows psrr_10mhz and psrr_30mhz hold rejection to at least 20 dB there, because an MCU's logic clocks lie at tens of megahertz, and they are not met. The nested Miller loop holds the pass gate to vreg through the inner capacitor, so the gate does not follow vdd above the loop's bandwidth, and the loop cannot take the large output capacitor that would hold vreg there. Three redesigns with a fast pair on the pass gate, a slow pair for its DC level and 330 pF of MOS decoupling were tried (Design failures, section 14). The first met both rows at every corner (21.1 dB worst) but moved vreg 2.25 mV for a 50 mV supply step, which at the sensitivity below is about 14 MHz/V of pushing against the specification's 6 MHz/V, so none was kept.
 
 The table gives the rejection of the CI run of section 2, with the core oscillating and every block extracted. The CI run of commit 244c8f7, with the schematic regulator, had read 23.3 to 23.7 dB at 1 MHz, 9.2 to 11.2 dB at 10 MHz and 0.0 dB at 30 MHz.
 
@@ -445,7 +445,7 @@ The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 1
 | ss_cold | 68.5 mV | 59.6 mV | 34.0 and 36.3 ns | 0.089 mV |
 | ff_hot | 92.9 mV | 79.1 mV | 35.1 and 37.4 ns | 0.081 mV |
 
-The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in doc/failures.md, section 14. With the extracted blocks the worst node is the regulator's bias input ibias_ldo, which pd's fall at release pulls below vss through the wiring and through the new ibias kick capacitor before pdb rises, while the bias block's cascode node a0 sits at vdd. At entry the same node dips when pdb falls, and the pd inverter's nfet was lengthened to L 0.5 to slow that edge (doc/failures.md, section 18). The rows stay in signoff/pending.
+The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in Design failures, section 14. With the extracted blocks the worst node is the regulator's bias input ibias_ldo, which pd's fall at release pulls below vss through the wiring and through the new ibias kick capacitor before pdb rises, while the bias block's cascode node a0 sits at vdd. At entry the same node dips when pdb falls, and the pd inverter's nfet was lengthened to L 0.5 to slow that edge (Design failures, section 18). The rows stay in signoff/pending.
 
 | Corner | Worst excess over the supply | Worst device and terminals | IP current after entry |
 |---|---|---|---|
@@ -469,4 +469,4 @@ Every row of the specification is met on the extracted IP at every corner and in
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.88 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in doc/failures.md, and the review of the plan and of the built IP in doc/design_review.rst.
+The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
