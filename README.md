@@ -28,7 +28,7 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e12ff34, with an empty HOME and PATH limited to the system's folders. It took 24 minutes 15 seconds on 8 cores and 8,678 CPU-seconds (2.41 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. Three earlier clean-clone runs of this step led to the circuit of e12ff34. The run of commit 72b4970 stopped, because the divide bench printed no ratio at ss_cold, where the drawn TSPC divider stopped at 5196 MHz, and because the regulator's planted fault no longer matched the drawn regulator (section 6.3). The runs of commits e80fa06 and 33b93ec passed with the same verdicts, in 21.6 and 25.0 minutes and 2.21 and 2.51 core-hours, with the TSPC divider's clock NOR at W 8 and its bench driven by ideal pulses. A bench that drives the TSPC divider through the drawn divider then found it short of the top of the range at ss_cold (section 5.4.3). The runs are not bit for bit repeatable. Between the runs of e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. A last clean-clone run, of commit 0698c83, which after e12ff34 changes only how the documents cite each other, ran on a second 8-core machine in 19.1 minutes and 7,071 CPU-seconds (1.96 core-hours). It gave the same verdicts, and its figures differ from the table's by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. The bench times of section 6.1 come from it.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e12ff34, with an empty HOME and PATH limited to the system's folders. It took 24 minutes 15 seconds on 8 cores and 8,678 CPU-seconds (2.41 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. Three earlier clean-clone runs of this step led to the circuit of e12ff34. The run of commit 72b4970 stopped, because the divide bench printed no ratio at ss_cold, where the drawn TSPC divider stopped at 5196 MHz, and because the regulator's planted fault no longer matched the drawn regulator (section 6.3). The runs of commits e80fa06 and 33b93ec passed with the same verdicts, in 21.6 and 25.0 minutes and 2.21 and 2.51 core-hours, with the TSPC divider's clock NOR at W 8 and its bench driven by ideal pulses. A bench that drives the TSPC divider through the drawn divider then found it short of the top of the range at ss_cold (section 5.4.3). The runs are not bit for bit repeatable. Between the runs of e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. A later clean-clone run, of commit 0698c83, which after e12ff34 changes only how the documents cite each other, ran on a second 8-core machine in 19.1 minutes and 7,071 CPU-seconds (1.96 core-hours). It gave the same verdicts, and its figures differ from the table's by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. The bench times of section 6.1 come from it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -291,7 +291,7 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in three clean-clone CI runs: the last, of commit 0698c83, which after e12ff34 changes only how the documents cite each other and ran on a second 8-core machine; the run of section 2 (commit e12ff34), where every block is extracted; and the run of commit 244c8f7 of the previous step, where only rostank_vco was extracted and the other blocks were schematics. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 7,071 CPU-seconds (1.96 core-hours, 19.1 minutes) in the run of 0698c83, 8,678 (2.41 core-hours) in the run of e12ff34 and 8,538 in the run of 244c8f7. The table sums to 7,188 and 8,814 seconds for the two later runs, which includes the time that runs waited for a core. The run of 0698c83 gave the same verdicts as that of e12ff34, and its figures differ from section 2's table by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. Its benches ran 10 to 40 % faster on the second machine, so only the two runs on the first machine compare the cost of extraction. Against the run of 244c8f7, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower, 101 to 208 s against 23 to 152 s (653 against 403 s in all). The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve except in pdentry. The five blocks' own benches add 120 seconds in all, and the whole of CI 140 CPU-seconds over the run of 244c8f7. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 121 seconds in the run of e12ff34 and 68 seconds in the run of 0698c83.
+The table lists the benches with the run time of each run in three clean-clone CI runs: the latest recorded, of commit 0698c83, which after e12ff34 changes only how the documents cite each other and ran on a second 8-core machine; the run of section 2 (commit e12ff34), where every block is extracted; and the run of commit 244c8f7 of the previous step, where only rostank_vco was extracted and the other blocks were schematics. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 7,071 CPU-seconds (1.96 core-hours, 19.1 minutes) in the run of 0698c83, 8,678 (2.41 core-hours) in the run of e12ff34 and 8,538 in the run of 244c8f7. The table sums to 7,188 and 8,814 seconds for the two later runs, which includes the time that runs waited for a core. The run of 0698c83 gave the same verdicts as that of e12ff34, and its figures differ from section 2's table by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. Its benches ran 10 to 40 % faster on the second machine, so only the two runs on the first machine compare the cost of extraction. Against the run of 244c8f7, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower, 101 to 208 s against 23 to 152 s (653 against 403 s in all). The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve except in pdentry. The five blocks' own benches add 120 seconds in all, and the whole of CI 140 CPU-seconds over the run of 244c8f7. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 121 seconds in the run of e12ff34 and 68 seconds in the run of 0698c83.
 
 | Bench | Rows | What it runs | Runs in CI | Seconds a run, 244c8f7 | Seconds a run, e12ff34 | Seconds a run, 0698c83 | Seconds in all, 0698c83 |
 |---|---|---|---|---|---|---|---|
@@ -470,4 +470,4 @@ Every row of the specification is met on the extracted IP at every corner and in
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.88 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. The last run, of commit 0698c83 on a second machine, used 1.96 core-hours and took 19.1 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
+The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. A later run, of commit 0698c83 on a second machine, used 1.96 core-hours and took 19.1 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
