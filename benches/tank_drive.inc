@@ -53,6 +53,8 @@ xldo      vdd vss vref ibias_ldo pd vreg feedback feedback rostank_ldo
 * resistor in place of the core's current (about 2.1 mA at 1.45 V). The
 * core's bias pin is held at vss, so that the core stays still and does
 * not beat with the drive.
+* ibias_core sinks into a diode of the core's own bias diode MR's size
+* (W 4, L 0.15, lvt), as in the loop bench
 xcore_diode ibias_core ibias_core vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xvco      vreg vss vss corep coren bankp bankn vss vss vss vss vtune rostank_vco

@@ -16,11 +16,13 @@ set num_threads=1
 save v(xprescaler.clock) v(out4) v(vdd)
 
 * 48 tank cycles to settle, then 32 clock cycles, 16 of out4, counted in
-* a window of 72 tank cycles
+* a window of 80 tank cycles: out4's 18th rise after ts comes at most 18
+* of its periods (72 tank cycles) after ts, so the window leaves two of
+* its periods to spare whatever out4's phase at ts
 let f_tank   = f_drive
 let nsettle  = 48
 let ts       = nsettle/f_tank
-let te       = (nsettle + 72)/f_tank
+let te       = (nsettle + 80)/f_tank
 let tstep    = 10p
 tran $&tstep $&te 0 $&tstep
 

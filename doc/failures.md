@@ -286,3 +286,4 @@ Figures in this section come from the converter and TSPC benches (2.7 GHz, the /
 | The TSPC bench had passed at every corner while the IP's divide bench stopped at ss_cold | Its clock came from ideal pulses behind the divider's load resistors, which gave the converter a 52.7 % duty at ss_cold against 56 % from the drawn divider in the IP | The TSPC bench now drives the drawn CML divider and converter from the tank's smallest swing at 5.3 GHz, as the divider's own bench does, through one shared include |
 | With that drive the TSPC divider of W 3 evaluating nfets read 0.063 % at ss_cold (at most 0.05), and a repeated run lost out4 within the window | 5.3 GHz lies 2 % above the highest tank frequency at ss_cold, and the internal clock's two series W 8 pfets still rose late in the short phase | First attempt: the NOR's pfets at W 12, which divided (0.004 %) but loaded the converter so that converter_levels read 12.3 % at ss_cold (at most 10). Second: the converter's output stage at W 3 and 6 as well, which made it 20.8 %. Third: the NOR's pfets at W 10 with the pfet row 1 um higher, 0.0078 % and 7.9 % at ss_cold (design runs, extracted blocks), kept |
 | ratio.inc printed a 100 % error where the divided output's last rise was not found | A failed measure keeps its -1, which passed the test that the last rise lies before the window's end | Each last rise must also follow its first, with a test of a divided output that stops |
+| The TSPC bench's window of 72 tank cycles after the settle could end before out4's 18th rise, the last that it counts | out4's first rise after the settle can come up to one of its periods late, and 17 more periods make 72 tank cycles; at ss_cold the last rise came 0.24 ns, about 1.3 tank cycles, before the window's end | The window is 80 tank cycles, two of out4's periods to spare. The same bench at ss_cold reads the same 0.0078 % (design run, extracted blocks) |
