@@ -28,7 +28,7 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e12ff34, with an empty HOME and PATH limited to the system's folders. It took 24 minutes 15 seconds on 8 cores and 8,678 CPU-seconds (2.41 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. Three earlier clean-clone runs of this step led to the circuit of e12ff34. The run of commit 72b4970 stopped, because the divide bench printed no ratio at ss_cold, where the drawn TSPC divider stopped at 5196 MHz, and because the regulator's planted fault no longer matched the drawn regulator (section 6.3). The runs of commits e80fa06 and 33b93ec passed with the same verdicts, in 21.6 and 25.0 minutes and 2.21 and 2.51 core-hours, with the TSPC divider's clock NOR at W 8 and its bench driven by ideal pulses. A bench that drives the TSPC divider through the drawn divider then found it short of the top of the range at ss_cold (section 5.4.3). The runs are not bit for bit repeatable. Between the runs of e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. A later clean-clone run, of commit 0698c83, which after e12ff34 changes only how the documents cite each other, ran on a second 8-core machine in 19.1 minutes and 7,071 CPU-seconds (1.96 core-hours). It gave the same verdicts, and its figures differ from the table's by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. The bench times of section 6.1 come from it.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e12ff34, with an empty HOME and PATH limited to the system's folders. It took 24 minutes 15 seconds on 8 cores and 8,678 CPU-seconds (2.41 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. Three earlier clean-clone runs of this step led to the circuit of e12ff34. The run of commit 72b4970 stopped, because the divide bench printed no ratio at ss_cold, where the drawn TSPC divider stopped at 5196 MHz, and because the regulator's planted fault no longer matched the drawn regulator (section 6.3). The runs of commits e80fa06 and 33b93ec passed with the same verdicts, in 21.6 and 25.0 minutes and 2.21 and 2.51 core-hours, with the TSPC divider's clock NOR at W 8 and its bench driven by ideal pulses. A bench that drives the TSPC divider through the drawn divider then found it short of the top of the range at ss_cold (section 5.4.3). The runs are not bit for bit repeatable. Between the runs of e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. Later clean-clone runs ran on a second 8-core machine. The run of commit 0698c83, which after e12ff34 changes only how the documents cite each other, took 19.1 minutes and 7,071 CPU-seconds (1.96 core-hours). It gave the same verdicts, and its figures differ from the table's by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. The last run, of commit 505c56d, where the TSPC bench counts over a longer window (section 6.1), took 19.1 minutes and 7,120 CPU-seconds (1.98 core-hours) with the same verdicts; device_stress read 103.0 mV at ss_cold and tspc_divide2 the table's figures. The bench times of section 6.1 come from it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -291,33 +291,33 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in three clean-clone CI runs: the latest recorded, of commit 0698c83, which after e12ff34 changes only how the documents cite each other and ran on a second 8-core machine; the run of section 2 (commit e12ff34), where every block is extracted; and the run of commit 244c8f7 of the previous step, where only rostank_vco was extracted and the other blocks were schematics. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 7,071 CPU-seconds (1.96 core-hours, 19.1 minutes) in the run of 0698c83, 8,678 (2.41 core-hours) in the run of e12ff34 and 8,538 in the run of 244c8f7. The table sums to 7,188 and 8,814 seconds for the two later runs, which includes the time that runs waited for a core. The run of 0698c83 gave the same verdicts as that of e12ff34, and its figures differ from section 2's table by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. Its benches ran 10 to 40 % faster on the second machine, so only the two runs on the first machine compare the cost of extraction. Against the run of 244c8f7, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower, 101 to 208 s against 23 to 152 s (653 against 403 s in all). The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve except in pdentry. The five blocks' own benches add 120 seconds in all, and the whole of CI 140 CPU-seconds over the run of 244c8f7. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 121 seconds in the run of e12ff34 and 68 seconds in the run of 0698c83.
+The table lists the benches with the run time of each run in three clean-clone CI runs: the last, of commit 505c56d on a second 8-core machine, which after e12ff34 changes how the documents cite each other and lengthens the TSPC bench's counting window from 72 to 80 tank cycles, because out4's last counted rise could fall after a window of 72 (Design failures, section 19); the run of section 2 (commit e12ff34), where every block is extracted; and the run of commit 244c8f7 of the previous step, where only rostank_vco was extracted and the other blocks were schematics. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 7,120 CPU-seconds (1.98 core-hours, 19.1 minutes) in the run of 505c56d, 8,678 (2.41 core-hours) in the run of e12ff34 and 8,538 in the run of 244c8f7. The table sums to 7,247 and 8,814 seconds for the two later runs, which includes the time that runs waited for a core. The runs of 0698c83 and 505c56d on the second machine gave the same verdicts as that of e12ff34 (section 2). Their benches ran 10 to 40 % faster on the second machine, so only the two runs on the first machine compare the cost of extraction. Against the run of 244c8f7, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower, 101 to 208 s against 23 to 152 s (653 against 403 s in all). The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve except in pdentry. The five blocks' own benches add 120 seconds in all, and the whole of CI 140 CPU-seconds over the run of 244c8f7. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 121 seconds in the run of e12ff34 and 70 seconds in the run of 505c56d.
 
-| Bench | Rows | What it runs | Runs in CI | Seconds a run, 244c8f7 | Seconds a run, e12ff34 | Seconds a run, 0698c83 | Seconds in all, 0698c83 |
+| Bench | Rows | What it runs | Runs in CI | Seconds a run, 244c8f7 | Seconds a run, e12ff34 | Seconds a run, 505c56d | Seconds in all, 505c56d |
 |---|---|---|---|---|---|---|---|
-| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 692 to 712 | 715 to 741 | 624 to 632 | 1882 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 149 to 201 | 134 to 170 | 102 to 125 | 1492 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 68 to 87 | 64 to 74 | 50 to 57 | 315 |
-| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 253 to 289 | 247 to 266 | 206 to 221 | 640 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 312 | 277 | 246 | 246 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 81 to 102 | 80 to 92 | 67 to 77 | 290 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 63 | 56 | 49 | 49 |
+| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 692 to 712 | 715 to 741 | 629 to 634 | 1893 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 149 to 201 | 134 to 170 | 103 to 125 | 1510 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 68 to 87 | 64 to 74 | 49 to 57 | 315 |
+| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 253 to 289 | 247 to 266 | 204 to 219 | 632 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 312 | 277 | 245 | 245 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 81 to 102 | 80 to 92 | 70 to 72 | 283 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 63 | 56 | 48 | 48 |
 | loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | 1 | 1 | 1 | 4 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 344 to 377 | 367 to 384 | 300 to 328 | 943 |
-| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 53 to 58 | 55 to 71 | 48 to 56 | 153 |
-| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 23 to 152 | 101 to 208 | 91 to 178 | 562 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 344 to 377 | 367 to 384 | 310 to 333 | 969 |
+| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 53 to 58 | 55 to 71 | 49 to 56 | 155 |
+| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 23 to 152 | 101 to 208 | 83 to 178 | 559 |
 | logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | 1 | 1 | under 1 | 0 |
 | flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 104 | 120 | 101 | 101 |
 | powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 | 1 to 2 | 1 | 4 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 76 to 91 | 58 to 66 | 35 to 50 | 253 |
-| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA |  | 3 | 1 to 2 | 12 |
-| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners |  | 2 to 3 | 2 | 5 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 76 to 91 | 58 to 66 | 41 to 49 | 267 |
+| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA |  | 3 | 2 to 3 | 14 |
+| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners |  | 2 to 3 | 2 | 6 |
 | cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider, converter and TSPC divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core and a kit resistor for its current on vreg | 3 corners |  | 13 to 14 | 11 | 33 |
 | cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners |  | 4 | 3 to 4 | 11 |
-| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners |  | 13 to 15 | 10 to 11 | 32 |
-| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 118 in all (varactor fault) | 34, 156 and 2 | 21, 120 and 1 | 142 |
-| planted fault (signoff/rostank_vco.toml) | span_high | the layout_swap fault's build, then the span bench | 1 fault | | | 17 | 17 |
-| Sum | | | | | 8,814 | | 7,188 |
+| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners |  | 13 to 15 | 11 to 12 | 34 |
+| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 118 in all (varactor fault) | 34, 156 and 2 | 22, 124 and 1 | 147 |
+| planted fault (signoff/rostank_vco.toml) | span_high | the layout_swap fault's build, then the span bench | 1 fault | | | 18 | 18 |
+| Sum | | | | | 8,814 | | 7,247 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp), the core current run (benches/core_current.sp), the load step (benches/loadstep.sp) and the vreg sensitivity run (benches/vregsens.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out. They take about 8 s (loadstep, a run) and 170 s (vregsens) in design runs.
 
@@ -470,4 +470,4 @@ Every row of the specification is met on the extracted IP at every corner and in
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.88 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. A later run, of commit 0698c83 on a second machine, used 1.96 core-hours and took 19.1 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
+The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. The last run, of commit 505c56d on a second machine, used 1.98 core-hours and took 19.1 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
