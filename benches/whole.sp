@@ -18,14 +18,15 @@ compose point_vtune values 0.2 0.2
 compose point_time  values 10n 10n
 .include schedule.inc
 
-* one period of 1 MHz ripple on the source, after the swing is flat, then
+* two periods of 1 MHz ripple on the source, after the swing is flat, then
 * 10 and 30 MHz together, each 10 mV
 let t_release    = 2.1n
 let t_ripple     = 400n
 let ripple_amp   = 20m
 let ripple_freq  = 1meg
-let nripple      = 400
-let t_fast       = t_ripple + 1/ripple_freq + 20n
+let nripple      = 800
+let ripple_time  = 2/ripple_freq
+let t_fast       = t_ripple + ripple_time + 20n
 let fast_amp     = 10m
 let fast_settle  = 100n
 let fast_window  = 100n
@@ -36,12 +37,12 @@ let supply_pwl[0] = 0
 let supply_pwl[1] = supply_level
 let k = 0
 while k <= nripple
-  let moment = t_ripple + k/(nripple*ripple_freq)
+  let moment = t_ripple + k*ripple_time/nripple
   let supply_pwl[2*k + 2] = moment
-  let supply_pwl[2*k + 3] = supply_level + ripple_amp*sin(2*pi*k/nripple)
+  let supply_pwl[2*k + 3] = supply_level + ripple_amp*sin(2*pi*ripple_freq*(moment - t_ripple))
   let k = k + 1
 end
-let supply_pwl[2*nripple + 4] = t_ripple + 1/ripple_freq + 10n
+let supply_pwl[2*nripple + 4] = t_ripple + ripple_time + 10n
 let supply_pwl[2*nripple + 5] = supply_level
 let k = 0
 while k <= nfast
@@ -83,16 +84,24 @@ let f_tank_mhz = f_tank/1e6
 let f_divided_mhz = f_divided/1e6
 echo "tank $&f_tank_mhz MHz, /4 output $&f_divided_mhz MHz"
 
-* rejection over the 1 MHz period
+* Rejection over the second 1 MHz period. vreg's response to the ripple's
+* onset is still dying away in the first, which reads up to 0.9 dB high.
 let vpin = v(vdd)
 let vregulated = v(xdut.vreg)
 let ripple_cycles = 1
+.include ripple.inc
+let onset_db = -1000
+if vreg_ripple > 0
+  let onset_db = db(supply_ripple/vreg_ripple)
+end
+let t_ripple = t_ripple + 1/ripple_freq
 .include ripple.inc
 let supply_ripple_1 = supply_ripple
 let vreg_ripple_1 = vreg_ripple
 let supply_ripple_mv = 1000*supply_ripple
 let vreg_ripple_mv = 1000*vreg_ripple
-echo "1 MHz ripple: $&supply_ripple_mv mV at vdd, $&vreg_ripple_mv mV on vreg"
+echo "1 MHz ripple, second period: $&supply_ripple_mv mV at vdd, $&vreg_ripple_mv mV on vreg"
+echo "1 MHz rejection over the first period, not judged: $&onset_db dB"
 
 * 10 and 30 MHz, each in two windows after the settle; a window holds one
 * period of 10 MHz and three of 30 MHz

@@ -645,6 +645,10 @@ loop's 12 MHz crossover vreg
 follows vdd, so the IP relies on the rail's own filtering against logic
 clocks of tens of megahertz. The project's aim of 20 dB at 10 and 30 MHz
 is not met.
+Rejection at 1 MHz fails at slow transistors and 85 C, where it reads
+19.998 dB at 1.98 V and 20.003 dB at 1.71 V against the specification's
+20 dB (whole bench over the second ripple period, design runs, extracted
+IP).
 
 .. list-table::
    :header-rows: 1

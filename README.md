@@ -385,7 +385,7 @@ The loop gain stays below 2, and the swing at ss and 85 C below the 1.36 V that 
 
 ### 6.6 Crossings
 
-Each block's shortest bench was run once outside CI at the four crossings that the specification's ranges allow, with the extracted core, on the design before the regulator's pass device went to L 0.18 (section 5.2): slow transistors at -40 C with 1.98 V, fast transistors at 85 C with 1.71 V, and the passives against the transistors (slow with low resistors and capacitors, fast with high ones). The supply crossings run on the locked corners with `signoff sim ... --at vdd=...`, and the passive ones on the design configuration benches/crossings.toml, which `make signoff` leaves out. The edges bench runs at -40 and 85 C in each. The table gives each crossing's worst figures. Every row was met in every crossing.
+Each block's shortest bench was run once outside CI at four of the crossings that the specification's ranges allow, with the extracted core, on the design before the regulator's pass device went to L 0.18 (section 5.2): slow transistors at -40 C with 1.98 V, fast transistors at 85 C with 1.71 V, and the passives against the transistors (slow with low resistors and capacitors, fast with high ones). The supply crossings run on the locked corners with `signoff sim ... --at vdd=...`, and the passive ones on the design configuration benches/crossings.toml, which `make signoff` leaves out. The edges bench runs at -40 and 85 C in each. The table gives each crossing's worst figures. Every row was met in every crossing. These four crossings left out slow transistors at 85 C, where the slow corner's high capacitors meet the input pair's lowest transconductance, and there rejection at 1 MHz fails (section 6.7).
 
 | Crossing | Phase margin (loop) | Start-up, rejection, /4 error (whole) | /2 and /4 error, span (divide) | Code 11 highest, code 0 lowest (edges) | Run time |
 |---|---|---|---|---|---|
@@ -436,6 +436,8 @@ The table gives the rejection of the CI run of section 2, with the core oscillat
 
 Rejection at 1 MHz was 27.8 dB before the outer Miller capacitor went from three to five units, which lowered the loop's gain there.
 
+Rejection at 1 MHz fails at slow transistors and 85 C. The whole bench now reads each rejection over the second 1 MHz period, because vreg's response to the ripple's onset is still dying away in the first, which read 0.66 to 0.84 dB high. At ss_cold's passives and 85 C it reads 20.003 dB at 1.71 V and 19.998 dB at 1.98 V, against at least 20 dB, and 21.82 dB at tt (design runs of the whole bench, extracted IP). The regulator's loop gain at 1 MHz is least there, 19.6 dB (loop bench), because the input pair runs at a fixed current, so that its transconductance falls as temperature rises, and the high capacitors add to the outer Miller capacitor. The locked row psrr_temperature reads the whole bench at -40 and 85 C at every corner, and the project's row psrr_slow_hot_high_supply reads it at slow transistors, 85 C and 1.98 V. Both stay in signoff/pending.
+
 The vregsens bench steps the reference by 10 mV through its 1 kOhm in one settled run at code 4 and 0.7 V and reads the frequency in two windows after the step, as the push bench does. A design run at tt (commit 378d953) read -268.0 MHz/V at 4075.8 MHz, with vreg stepped by 18.2 mV, and the two windows after the step agreed within 1.7 MHz/V. Review runs on the first drawn core had read about -300 MHz/V. By hand estimate most of it comes through the varactor's gate bias, which a vreg divider sets.
 
 The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 10 ns edges, with the extracted core on vreg and its bias pin at vss (design runs at commit 378d953, schematic regulator, extracted core).
@@ -465,6 +467,7 @@ Every row of the specification is met on the extracted IP at every corner and in
 |---|---|---|---|
 | psrr_10mhz | at least 20 dB | 11.0 dB (ff_hot) | vreg follows vdd above the loop's 12 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
 | psrr_30mhz | at least 20 dB | 1.8 dB (ff_hot) | the same |
+| psrr_slow_hot_high_supply, psrr_temperature | at least 20 dB | 19.998 dB (slow, 85 C, 1.98 V) | rejection at 1 MHz fails at slow transistors and 85 C, where the regulator's loop gain at 1 MHz is least (section 6.7). |
 | device_stress | at most 50 mV | 102.8 mV (ss_cold) | the regulator's bias input falls below vss for about 1 ns at each release, and vreg did so before (section 6.7). |
 | device_stress_cold_high_supply | at most 50 mV | 96.0 mV | the same |
 
