@@ -645,10 +645,10 @@ loop's 12 MHz crossover vreg
 follows vdd, so the IP relies on the rail's own filtering against logic
 clocks of tens of megahertz. The project's aim of 20 dB at 10 and 30 MHz
 is not met.
-Rejection at 1 MHz fails at slow transistors and 85 C, where it reads
-19.998 dB at 1.98 V and 20.003 dB at 1.71 V against the specification's
-20 dB (whole bench over the second ripple period, design runs, extracted
-IP).
+Rejection at 1 MHz is least with slow transistors, high capacitors and
+85 C, where it reads 22.0 dB at 1.98 V and 22.1 dB at 1.71 V (whole bench
+over the second ripple period, design runs, extracted IP). Every crossing
+of supply, temperature, transistors and passives reads at least 22.0 dB.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +679,7 @@ sets, so 1 mV of vreg ripple gives about 0.27 MHz of frequency deviation.
 
 A load step of the regulator from 0.5 to 8 mA and back with 10 ns edges,
 with the extracted core on vreg, gave the excursions below (loadstep
-bench, design runs at commit 378d953, schematic regulator).
+bench, design runs, extracted regulator and core).
 
 .. list-table::
    :header-rows: 1
@@ -691,20 +691,20 @@ bench, design runs at commit 378d953, schematic regulator).
      - Settling to 2 mV, up / down
      - Load regulation
    * - tt
-     - 81.0 mV
-     - 71.3 mV
-     - 35.2 / 37.3 ns
-     - 0.079 mV
+     - 120.6 mV
+     - 93.2 mV
+     - 32.7 / 82.1 ns
+     - 0.082 mV
    * - ss_cold
-     - 68.5 mV
-     - 59.6 mV
-     - 34.0 / 36.3 ns
-     - 0.089 mV
+     - 101.6 mV
+     - 75.8 mV
+     - 32.9 / 65.3 ns
+     - 0.094 mV
    * - ff_hot
-     - 92.9 mV
-     - 79.1 mV
-     - 35.1 / 37.4 ns
-     - 0.081 mV
+     - 139.2 mV
+     - 106.1 mV
+     - 32.6 / 86.9 ns
+     - 0.082 mV
 
 At each power-down release the regulator's bias input falls briefly below
 vss, while a node of the bias block's pfet cascode sits at vdd, so that
@@ -713,11 +713,11 @@ the wiring between them sees 72 to 103 mV more than the supply for about
 IP). The project holds this excess to 50 mV, and it is not met.
 
 At release the regulator's bias nodes are lifted close to their working
-levels by kick capacitors from the power-down inverters, so that vreg
-settles within 1 mV 70 ns after release at tt, 150 ns at ss_cold and 50 ns
-at ff_hot (design runs of the extracted IP at code 0 and vtune 0.7 V). At
-ff_hot vreg first rises to 1.88 V for about 10 ns, before the loop takes
-hold.
+levels by kick capacitors from the power-down inverters, so that vreg's
+10 ns average settles within 1 mV 170 ns after release at tt, 250 ns at
+ss_cold and 170 ns at ff_hot (design runs of the extracted IP at code 0
+and vtune 0.7 V). At ff_hot vreg first rises to 1.69 V for about 10 ns,
+before the loop takes hold.
 
 9 Power-down
 ============
@@ -786,12 +786,12 @@ coil, which stays outside the IP, and without the wiring between blocks.
    Block              Width     Height     Area
    =================  ========  =========  ==========
    rostank_vco        167.7 um  267.9 um   44,927 um2
-   rostank_ldo        161.0 um  170.1 um   27,381 um2
+   rostank_ldo        161.0 um  205.3 um   33,057 um2
    rostank_bias       122.4 um  168.9 um   20,679 um2
    rostank_cml_div2   58.4 um   56.4 um    3,294 um2
    rostank_cml2cmos   33.4 um   49.7 um    1,657 um2
    rostank_tspc_div2  36.6 um   29.7 um    1,084 um2
-   Total                                   99,022 um2
+   Total                                   104,698 um2
    =================  ========  =========  ==========
 
 In rostank_vco, which holds the core, the bank and the varactor, the

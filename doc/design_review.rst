@@ -267,7 +267,8 @@ Once every row of the specification was met, the built IP was reviewed
 again: its schematics, layout script, extraction, model, logic and benches
 were read, and short runs outside CI made each failing case below. R28 to
 R36 are faults that no row read, and R37 to R41 came from a reading of the
-plan for fixing them against the measured costs. The table keeps each
+plan for fixing them against the measured costs. R42 was found later, at a
+crossing that the corner runs had left out. The table keeps each
 finding as for section 1. Figures in the Fix column come from design runs
 of the named benches with the drawn core extracted, unless they name a CI
 run.
@@ -416,3 +417,10 @@ run.
        balanced core current is at most 3.46 mA (fast transistors, high R
        and C).
      - the layout script's arithmetic
+   * - R42
+     - Rejection at 1 MHz was 19.998 dB at slow transistors, 85 C and
+       1.98 V, a crossing that no run covered.
+     - medium
+     - Input pair at W/L 20 and pbias held to ground; the bench reads the
+       second ripple period.
+     - psrr_temperature, psrr_slow_hot_high_supply

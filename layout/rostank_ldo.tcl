@@ -41,7 +41,7 @@ set y [divider_row rtop $y xrtop 72 vreg tap]  ;# RTOP: 0.35 x 72
 # ----------------------------------------------------------------------
 # Nfet rows
 # ----------------------------------------------------------------------
-# The input pair is W 5 units in the order D M1 M2 M2 M1 D, common
+# The input pair is W 8 units in the order D M1 M2 M2 M1 D, common
 # centroid, with off dummies tied to vss. It sits at the row's end nearest
 # the spines, because the feedback net's wiring adds a pole with the
 # divider's 36 kOhm.
@@ -59,12 +59,12 @@ set y [row ninput 0 $y $row_gap [list \
     [list xm7d sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
     [list xm7e sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
     [list xm7f sky130_fd_pr__nfet_01v8 2 0.5 {ng vss}    x     vss] \
-    [list xdn0 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss] \
-    [list xm1a sky130_fd_pr__nfet_01v8_lvt 5 1 {n0 tail}  feedback vss] \
-    [list xm2a sky130_fd_pr__nfet_01v8_lvt 5 1 {n1 tail}  vref     vss] \
-    [list xm2b sky130_fd_pr__nfet_01v8_lvt 5 1 {n1 tail}  vref     vss] \
-    [list xm1b sky130_fd_pr__nfet_01v8_lvt 5 1 {n0 tail}  feedback vss] \
-    [list xdn1 sky130_fd_pr__nfet_01v8_lvt 5 1 {vss vss}  vss      vss]]]
+    [list xdn0 sky130_fd_pr__nfet_01v8_lvt 8 0.8 {vss vss}  vss      vss] \
+    [list xm1a sky130_fd_pr__nfet_01v8_lvt 8 0.8 {n0 tail}  feedback vss] \
+    [list xm2a sky130_fd_pr__nfet_01v8_lvt 8 0.8 {n1 tail}  vref     vss] \
+    [list xm2b sky130_fd_pr__nfet_01v8_lvt 8 0.8 {n1 tail}  vref     vss] \
+    [list xm1b sky130_fd_pr__nfet_01v8_lvt 8 0.8 {n0 tail}  feedback vss] \
+    [list xdn1 sky130_fd_pr__nfet_01v8_lvt 8 0.8 {vss vss}  vss      vss]]]
 
 set y [row nswitch 0 $y $row_gap [list \
     [list xmin sky130_fd_pr__nfet_01v8 0.5 0.5  {pdb vss}  pd    vss] \
@@ -106,14 +106,15 @@ set y [row ppullup 0 $y $row_gap $pullups]
 # ----------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------
-# Miller capacitors and the pbias kick below, the decoupling and the
-# ibias kick above them next to the pass device's drain
+# The outer Miller capacitor, then the pbias kick with pbias's capacitor
+# to vss and the inner Miller capacitor, and the decoupling with the ibias
+# kick next to the pass device's drain
 
 set y [mim_row miller 0 $y -1 {
     {xcm1a 10 vreg n1} {xcm1b 10 vreg n1} {xcm1c 10 vreg n1}
-    {xcm1d 10 vreg n1} {xcm1e 10 vreg n1}
-    {xcm2 20 vreg ng}
-    {xckb 16 pd pbias}}]
+    {xcm1d 10 vreg n1} {xcm1e 10 vreg n1}}]
+set y [mim_row kick 0 $y -1 {
+    {xckb 38 pd pbias} {xcpb 25 pbias vss} {xcm2 20 vreg ng}}]
 set y [mim_row decoupling 0 $y 1 {
     {xcouta 30 vreg vss} {xcoutb 30 vreg vss} {xcoutc 30 vreg vss}
     {xcki 15 pdb ibias}}]

@@ -108,15 +108,15 @@ C {devices/lab_pin.sym} 3620 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {W 8 L 1: pmos bias diode unit, matched to M8} 3730 -10 0 0 0.2 0.2 {}
 T {input stage} -60 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M1
-W=10
-L=1
+W=16
+L=0.8
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029 nrs=0.029
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.018 nrs=0.018
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -124,17 +124,17 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l29 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l30 sig_type=std_logic lab=feedback}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {W 10 L 1: lvt keeps the tail out of triode at 0.8 V, -40 C} 130 230 0 0 0.2 0.2 {}
+T {W 16 L 0.8: lvt keeps the tail out of triode at 0.8 V, -40 C. W/L 20 for loop gain at 1 MHz, which is least with slow transistors, high capacitors and 85 C} 130 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 240 0 0 {name=M2
-W=10
-L=1
+W=16
+L=0.8
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029 nrs=0.029
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.018 nrs=0.018
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 920 210 0 1 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 880 240 0 0 {name=l34 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {W 10 L 1: matched to M1} 1030 230 0 0 0.2 0.2 {}
+T {W 16 L 0.8: matched to M1} 1030 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=M3
 W=4
 L=0.5
@@ -758,10 +758,15 @@ C {devices/lab_pin.sym} 1820 2430 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 2400 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {W 1 L 0.5: discharges vreg, about 0.3 mA at 1.45 V} 1930 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 2400 0 0 {name=CKB
-model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 2370 0 1 {name=l177 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2700 2430 0 1 {name=l178 sig_type=std_logic lab=pbias}
-T {16 x 16: pd falling pulls pbias close to its working level, which the 20 uA alone reach 60 ns after release at -40 C} 2830 2390 0 0 0.2 0.2 {}
+T {38 x 38: pd falling pulls pbias close to its working level, which the 20 uA alone reach 60 ns after release at -40 C. Sized against CPB for the same step} 2830 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 2880 0 0 {name=CPB
+model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 2850 0 1 {name=l199 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 3600 2910 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {25 x 25: with CKB holds pbias to ground above a few MHz, so that the pull-up current follows vdd and carries the pass gate with it, which lifts rejection at 10 and 30 MHz} 3730 2870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2400 0 0 {name=MSX
 W=0.5
 L=0.15

@@ -287,3 +287,19 @@ Figures in this section come from the converter and TSPC benches (2.7 GHz, the /
 | With that drive the TSPC divider of W 3 evaluating nfets read 0.063 % at ss_cold (at most 0.05), and a repeated run lost out4 within the window | 5.3 GHz lies 2 % above the highest tank frequency at ss_cold, and the internal clock's two series W 8 pfets still rose late in the short phase | First attempt: the NOR's pfets at W 12, which divided (0.004 %) but loaded the converter so that converter_levels read 12.3 % at ss_cold (at most 10). Second: the converter's output stage at W 3 and 6 as well, which made it 20.8 %. Third: the NOR's pfets at W 10 with the pfet row 1 um higher, 0.0078 % and 7.9 % at ss_cold (design runs, extracted blocks), kept |
 | ratio.inc printed a 100 % error where the divided output's last rise was not found | A failed measure keeps its -1, which passed the test that the last rise lies before the window's end | Each last rise must also follow its first, with a test of a divided output that stops |
 | The TSPC bench's window of 72 tank cycles after the settle could end before out4's 18th rise, the last that it counts | out4's first rise after the settle can come up to one of its periods late, and 17 more periods make 72 tank cycles; at ss_cold the last rise came 0.24 ns, about 1.3 tank cycles, before the window's end | The window is 80 tank cycles, two of out4's periods to spare. The same bench at ss_cold reads the same 0.0078 % (design run, extracted blocks) |
+
+## 20 Rejection at 1 MHz at slow transistors and 85 C
+
+Figures in this section come from design runs on the extracted IP: the whole bench over the second ripple period, the loop bench, and small-signal rejection (.ac) at the whole IP's operating point at code 11 and 0.2 V, which read within 0.1 dB of the whole bench at 1 MHz.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Rejection at 1 MHz 19.998 dB at slow transistors, 85 C, 1.98 V and high R and C (at least 20), 20.003 dB at 1.71 V. The corner runs paired slow transistors with -40 C, the crossing runs never ran slow and hot, and the whole bench read the first ripple period, 0.66 to 0.84 dB high | Rejection at 1 MHz follows the loop gain there, 19.6 dB at this crossing against 21.6 dB at the corners. The input pair runs at a fixed current, so its transconductance falls as temperature rises, and the high capacitors add to the outer Miller capacitor | The bench reads the second period, and rows psrr_temperature and psrr_slow_hot_high_supply hold the case. The regulator was mended as below |
+| First attempt: the outer Miller capacitor at three or four units instead of five, alone or with a lag in the divider | The outer capacitor also closes the local loop that sets the gain margin at 0.5 mA | Not kept. Four units gave +1.8 dB of loop gain at 1 MHz but 10.4 dB of gain margin at ff_hot and 9.8 dB at slow transistors, 85 C and low R and C (at least 10). Three units with the lag gave +3.5 dB and 7.1 dB |
+| Second attempt: the input pair's W/L raised alone (W 14 L 0.5, W 16 L 0.8, W 20 L 0.5, W 20 L 1) | A higher crossover raises the loop gain at 30 MHz, where its phase lies beyond 90 degrees, so the loop adds to vreg's ripple there | Not kept. +1.0 to +2.0 dB at 1 MHz, but rejection at 30 MHz at ff_hot fell from 1.94 to 1.44 to 1.75 dB (.ac), more than a tenth of psrr_30mhz's figure, or the gain margin fell to 10.3 dB |
+| Third attempt: a lag in the divider (MIM of 21.5 and 24 um across RTOP and RBOT) with the pair at W 20 L 0.5 and 40 kOhm between the divider and the input gate | The lag's zero in the feedback path becomes a closed-loop pole, so vreg keeps a slow tail after each step, about 35 ns at ss_cold | Not kept. +1.55 dB at 1 MHz (21.57 dB in the whole bench at the failing crossing) with the other rejection figures within 0.35 dB, but at ss_cold the swing still moved 3.7 % between 300 and 400 ns after release, so the whole bench printed no start-up time. With capacitors of 13.6 and 15.2 um vreg still sat 15 mV high 200 ns after release, where the frequency benches start their points |
+| Fourth attempt: half of the mirror's output device fed from its gate through 64 kOhm and 1 pF | The filtered half passes the first stage's signal late | Not kept. Rejection at 1 MHz fell to 17.5 dB at the failing crossing, and vreg settled later than with the divider's lag |
+| A capacitor from vdd to the divider tap (0.1 to 0.2 pF), to cancel vreg's ripple at 1 MHz | The injected ripple's phase holds only near one crossover frequency | Not kept. 1 MHz rose to 27 to 39 dB, but 10 MHz fell to -2.5 dB |
+| A capacitor from pbias to vdd (0.8 and 1.8 pF) | With pbias following vdd the pull-up's current stays fixed and the pass gate does not follow vdd | Not kept. Rejection at 30 MHz fell below 0 dB |
+| A capacitor from pbias to vss alone (1.8 pF) | It divided the pbias kick at release, so the pull-up came late and the core stopped at tt (vreg 0.87 V 150 ns after release) | CKB grown with it, below |
+| Kept: the input pair at W 16 L 0.8 (W/L 20 instead of 10) for +1.4 dB of loop gain at 1 MHz, CPB (25 x 25 um) from pbias to vss, and CKB grown from 16 to 38 um so that pd's fall still lifts pbias to its working level | With pbias held to ground above a few MHz, the pull-up's current follows vdd and carries the pass gate with it, which adds 0.7 dB at 1 MHz and keeps the higher crossover from costing rejection at 30 MHz | 22.0 dB at the failing crossing and at least 22.0 dB at all twenty crossings of process, supply, temperature and passives (README section 6.6). Rejection at 10 and 30 MHz rose to at least 15.8 and 12.3 dB at those crossings. Gain margin 11.7 dB at ff_hot and 0.5 mA, phase margin at least 64.8 degrees (loop bench). The regulator's area grew from 27,381 to 33,057 um2 |
