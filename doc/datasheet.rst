@@ -134,6 +134,20 @@ The IP is specified over the conditions below.
      -
      - 11
      -
+   * - Load on each /2 output (out2p, out2n, out2qp, out2qn)
+     -
+     -
+     - 20
+     - fF
+   * - Load on out4
+     -
+     -
+     - 50
+     - fF
+
+The figures of this datasheet hold at these loads, and heavier loads can
+stop out4 at ss_cold, because out2p and out2n also clock the IP's own
+converter and TSPC divider.
 
 The figures in this datasheet are simulated in ngspice at the corners
 below, with the kit's resistor and capacitor corners as listed.

@@ -111,9 +111,9 @@ The IP is instantiated as `rostank` from spice/rostank.spice. Its ports are list
 | pd | input | power-down, 1.8 V CMOS, high stops the oscillator |
 | code3 .. code0 | input | bank code, 1.8 V CMOS static, codes 0 to 11 are used (0 is highest) |
 | vtune | input | tuning voltage, 0.2 to 1.2 V, higher is faster |
-| out2p, out2n | output | CML /2 output, I |
-| out2qp, out2qn | output | CML /2 output, Q |
-| out4 | output | CMOS /4 output |
+| out2p, out2n | output | CML /2 output, I, at most 20 fF of load each |
+| out2qp, out2qn | output | CML /2 output, Q, at most 20 fF of load each |
+| out4 | output | CMOS /4 output, at most 50 fF of load |
 
 ## 5 Design
 
