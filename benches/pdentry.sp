@@ -16,7 +16,7 @@ save v(xdut.xbias.a0) v(xdut.xbias.a1) v(xdut.xbias.a2) v(xdut.xbias.a3)
 save v(xdut.xbias.m1) v(xdut.xbias.m2) v(xdut.xbias.pb) v(xdut.xbias.vcas)
 save v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pdl)
 save v(xdut.xldo.tail) v(xdut.xldo.n0) v(xdut.xldo.n1) v(xdut.xldo.p5) v(xdut.xldo.x)
-save v(xdut.xldo.ng) v(xdut.xldo.pbias) v(xdut.xldo.pdb)
+save v(xdut.xldo.ng) v(xdut.xldo.pbias) v(xdut.xldo.pdb) v(xdut.xldo.pda) v(xdut.xldo.pdk)
 
 * release at 2.1 ns, entry after 400 ns of oscillation, release again
 let supply_level = @vsupply[dc]
@@ -51,7 +51,7 @@ wrdata stress_wave.txt v(vdd) v(vss) v(ibias) v(pd) v(vref) v(xdut.ibias_ldo)
 + v(xdut.xbias.m1) v(xdut.xbias.m2) v(xdut.xbias.pb) v(xdut.xbias.vcas)
 + v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pdl)
 + v(xdut.xldo.tail) v(xdut.xldo.n0) v(xdut.xldo.n1) v(xdut.xldo.p5) v(xdut.xldo.x)
-+ v(xdut.xldo.ng) v(xdut.xldo.pbias) v(xdut.xldo.pdb)
++ v(xdut.xldo.ng) v(xdut.xldo.pbias) v(xdut.xldo.pdb) v(xdut.xldo.pda) v(xdut.xldo.pdk)
 
 * oscillation before entry, so that entry starts from a running core
 let vtank = v(xdut.tankp) - v(xdut.tankn)

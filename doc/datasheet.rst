@@ -705,33 +705,37 @@ bench, design runs, extracted regulator and core).
      - Settling to 2 mV, up / down
      - Load regulation
    * - tt
-     - 120.6 mV
-     - 93.2 mV
-     - 32.7 / 82.1 ns
+     - 120.5 mV
+     - 92.9 mV
+     - 32.6 / 82.5 ns
      - 0.082 mV
    * - ss_cold
-     - 101.6 mV
-     - 75.8 mV
-     - 32.9 / 65.3 ns
+     - 94.6 mV
+     - 75.6 mV
+     - 32.8 / 65.5 ns
      - 0.094 mV
    * - ff_hot
-     - 139.2 mV
-     - 106.1 mV
-     - 32.6 / 86.9 ns
+     - 139.5 mV
+     - 105.9 mV
+     - 32.6 / 91.6 ns
      - 0.082 mV
 
-At each power-down release the regulator's bias input falls briefly below
-vss, while a node of the bias block's pfet cascode sits at vdd, so that
-the wiring between them sees 72 to 103 mV more than the supply for about
-1 ns over the corners (pdentry bench, CI run of commit e12ff34, extracted
-IP). The project holds this excess to 50 mV, and it is not met.
+At each power-down release vreg falls below vss for about a nanosecond,
+so that the pass device sees vdd against vreg 70 mV beyond the supply at
+tt, 90 mV at ss_cold and 91 mV at ss_cold with 1.98 V, and at ff_hot the
+bias block's cascode pfet for the divider sees 68 mV beyond it, as the
+divider's bias line dips below vss. Release sets the worst figure at every
+corner, and the worst of all is 90 mV at ss_cold (pdentry bench, design
+runs at each corner, extracted IP). The project holds this
+excess to 50 mV, and it is not met.
 
 At release the regulator's bias nodes are lifted close to their working
 levels by kick capacitors from the power-down inverters, so that vreg's
-10 ns average settles within 1 mV 170 ns after release at tt, 250 ns at
-ss_cold and 170 ns at ff_hot (design runs of the extracted IP at code 0
-and vtune 0.7 V). At ff_hot vreg first rises to 1.69 V for about 10 ns,
-before the loop takes hold.
+10 ns average settles within 1 mV 174 ns after release at tt, 256 ns at
+ss_cold and 180 ns at ff_hot (design runs of the extracted IP at code 0
+and vtune 0.7 V). At ff_hot vreg first rises to 1.61 V within 30 ns,
+before the loop takes hold. At entry the pull-up bias's kick capacitor has
+its plate raised over about 700 ns, so that pbias stays at vdd.
 
 9 Power-down
 ============
@@ -800,12 +804,12 @@ coil, which stays outside the IP, and without the wiring between blocks.
    Block              Width     Height     Area
    =================  ========  =========  ==========
    rostank_vco        167.7 um  267.9 um   44,927 um2
-   rostank_ldo        161.0 um  205.3 um   33,057 um2
+   rostank_ldo        164.0 um  210.4 um   34,510 um2
    rostank_bias       122.4 um  168.9 um   20,679 um2
    rostank_cml_div2   58.4 um   56.4 um    3,294 um2
    rostank_cml2cmos   33.4 um   49.7 um    1,657 um2
    rostank_tspc_div2  36.6 um   29.7 um    1,084 um2
-   Total                                   104,698 um2
+   Total                                   106,151 um2
    =================  ========  =========  ==========
 
 In rostank_vco, which holds the core, the bank and the varactor, the

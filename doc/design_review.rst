@@ -268,7 +268,7 @@ again: its schematics, layout script, extraction, model, logic and benches
 were read, and short runs outside CI made each failing case below. R28 to
 R36 are faults that no row read, and R37 to R41 came from a reading of the
 plan for fixing them against the measured costs. R42 was found later, at a
-crossing that the corner runs had left out. The table keeps each
+crossing that the corner runs had left out, and R43 in R42's mend. The table keeps each
 finding as for section 1. Figures in the Fix column come from design runs
 of the named benches with the drawn core extracted, unless they name a CI
 run.
@@ -424,3 +424,10 @@ run.
      - Input pair at W/L 20 and pbias held to ground; the bench reads the
        second ripple period.
      - psrr_temperature, psrr_slow_hot_high_supply
+   * - R43
+     - R42's pbias kick lifted pbias past vdd at power-down entry:
+       device_stress 142.9 mV at ff_hot.
+     - medium
+     - The kick capacitor's plate has its own driver, which falls fast
+       and rises slowly.
+     - device_stress at every corner

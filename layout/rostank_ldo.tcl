@@ -72,6 +72,8 @@ set y [row nswitch 0 $y $row_gap [list \
     [list xmsn sky130_fd_pr__nfet_01v8 1   0.15 {n1 vss}   pd    vss] \
     [list xmsd sky130_fd_pr__nfet_01v8 1   0.5  {vreg vss} pd    vss] \
     [list xmsx sky130_fd_pr__nfet_01v8 0.5 0.15 {x vss}    pd    vss] \
+    [list xmkn sky130_fd_pr__nfet_01v8 4   0.15 {pdk vss}  pda   vss] \
+    [list xman sky130_fd_pr__nfet_01v8 2   0.15 {pda vss}  pd    vss] \
     [list xcb  sky130_fd_pr__nfet_01v8 10  5    {vss vss}  ibias vss]]]
 
 # ----------------------------------------------------------------------
@@ -90,6 +92,8 @@ set y [row pmirror 0 $y $row_gap [list \
     [list xms5 sky130_fd_pr__pfet_01v8 4 0.15 {x p5}      pd    vdd] \
     [list xmsp sky130_fd_pr__pfet_01v8 1 0.15 {pbias vdd} pdb   vdd] \
     [list xmsg sky130_fd_pr__pfet_01v8 4 0.15 {ng vdd}    pdb   vdd] \
+    [list xmkp sky130_fd_pr__pfet_01v8 0.42 4 {pdk vdd}   pda   vdd] \
+    [list xmap sky130_fd_pr__pfet_01v8 1 0.15 {pda vdd}    pd    vdd] \
     [list xdp0 sky130_fd_pr__pfet_01v8 2 0.5 {vdd vdd} vdd vdd] \
     [list xm3a sky130_fd_pr__pfet_01v8 2 0.5 {n0 vdd}  n0  vdd] \
     [list xm4a sky130_fd_pr__pfet_01v8 2 0.5 {n1 vdd}  n0  vdd] \
@@ -106,15 +110,15 @@ set y [row ppullup 0 $y $row_gap $pullups]
 # ----------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------
-# The outer Miller capacitor, then the pbias kick with pbias's capacitor
-# to vss and the inner Miller capacitor, and the decoupling with the ibias
+# The outer Miller capacitor, then the pbias kick from its driver's
+# output pdk with pbias's capacitor to vss and the inner Miller capacitor, and the decoupling with the ibias
 # kick next to the pass device's drain
 
 set y [mim_row miller 0 $y -1 {
     {xcm1a 10 vreg n1} {xcm1b 10 vreg n1} {xcm1c 10 vreg n1}
     {xcm1d 10 vreg n1} {xcm1e 10 vreg n1}}]
 set y [mim_row kick 0 $y -1 {
-    {xckb 38 pd pbias} {xcpb 25 pbias vss} {xcm2 20 vreg ng}}]
+    {xckb 38 pdk pbias} {xcpb 25 pbias vss} {xcm2 20 vreg ng}}]
 set y [mim_row decoupling 0 $y 1 {
     {xcouta 30 vreg vss} {xcoutb 30 vreg vss} {xcoutc 30 vreg vss}
     {xcki 15 pdb ibias}}]
@@ -206,7 +210,7 @@ foreach net {vdd vreg} {
     spine $net [expr {$x + $rail_w / 2.0}] $rail_w 3
     set x [expr {$x + $rail_w + $spine_gap}]
 }
-foreach net {tap feedback vref ibias pd tail n0 n1 pbias p5 x ng pdb} {
+foreach net {tap feedback vref ibias pd tail n0 n1 pbias p5 x ng pdb pda pdk} {
     spine $net [expr {$x + 0.3}] 0.6
     set x [expr {$x + $spine_gap}]
 }
@@ -214,12 +218,16 @@ foreach net {tap feedback vref ibias pd tail n0 n1 pbias p5 x ng pdb} {
 # The first stage's outputs n0 and n1 and the power-down pair pd and pdb
 # would otherwise share long neighbouring tracks (28 fF from n0 to n1 and
 # 9 fF from pd to pdb, which kicked pdb 126 mV past the supply at entry).
-# n1, the high-impedance node, runs beside the rails and vreg only.
+# n1, the high-impedance node, runs beside the rails and vreg only. The
+# pbias kick's driver nets pda and pdk keep away from pd (24 fF from pd
+# to pda lifted pda past vdd at entry) and from x (beside x they cost
+# 0.4 dB of gain margin at ff_hot and 0.5 mA).
 track_order ninput_low   {n1 vss n0 tail ibias pbias x ng}
 track_order ninput_high  {feedback vss vref ibias x}
-track_order nswitch_low  {pdb ibias vss n1 vreg x}
+track_order nswitch_low  {pda pdk pdb ibias vss n1 vreg x}
+track_order nswitch_high {pd ibias pda}
 track_order pmirror_low  {n1 vdd n0 pbias p5 x ng pdb}
-track_order pmirror_high {n1 vdd n0 pdb pbias pd}
+track_order pmirror_high {n1 vdd n0 pda pdb pbias pd}
 
 foreach net {vdd vreg} y_strap [list $y_vdd $y_vreg] {
     hwire metal3 $first_column [expr {$spine_x($net) + $rail_w / 2.0}] $y_strap $strap_w
@@ -234,7 +242,7 @@ foreach net {vdd vss vref ibias pd vreg tap feedback} {
 }
 
 # inner nets named as in the schematic, for the benches' probes
-foreach net {tail n0 n1 pbias p5 x ng pdb} {
+foreach net {tail n0 n1 pbias p5 x ng pdb pda pdk} {
     box values [u $spine_x($net)] [u $spine_high($net)] [u $spine_x($net)] [u $spine_high($net)]
     label $net c metal4
 }

@@ -759,9 +759,81 @@ C {devices/lab_pin.sym} 1820 2400 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {W 1 L 0.5: discharges vreg, about 0.3 mA at 1.45 V} 1930 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 2400 0 0 {name=CKB
 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 2370 0 1 {name=l177 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2700 2370 0 1 {name=l177 sig_type=std_logic lab=pdk}
 C {devices/lab_pin.sym} 2700 2430 0 1 {name=l178 sig_type=std_logic lab=pbias}
-T {38 x 38: pd falling pulls pbias close to its working level, which the 20 uA alone reach 60 ns after release at -40 C. Sized against CPB for the same step} 2830 2390 0 0 0.2 0.2 {}
+T {38 x 38: pdk falling pulls pbias close to its working level, which the 20 uA alone reach 60 ns after release at -40 C. Sized against CPB for the same step} 2830 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=MKN
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 3090 0 1 {name=l201 sig_type=std_logic lab=pdk}
+C {devices/lab_pin.sym} -20 3120 0 0 {name=l202 sig_type=std_logic lab=pda}
+C {devices/lab_pin.sym} 20 3150 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 3120 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {W 4 L 0.15: drops pdk within a nanosecond of pd at release and holds CKB's plate at vss; at W 1 the late kick let vreg spike to 1.81 V at ff_hot} 130 3110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3120 0 0 {name=MKP
+W=0.42
+L=4
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69 nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 3090 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 3120 0 0 {name=l206 sig_type=std_logic lab=pda}
+C {devices/lab_pin.sym} 920 3150 0 1 {name=l207 sig_type=std_logic lab=pdk}
+C {devices/lab_pin.sym} 920 3120 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {W 0.42 L 4: raises pdk over hundreds of ns at entry, so that MSP holds pbias at vdd against CKB's kick} 1030 3110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3120 0 0 {name=MAN
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3090 0 1 {name=l209 sig_type=std_logic lab=pda}
+C {devices/lab_pin.sym} 1780 3120 0 0 {name=l210 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1820 3150 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 3120 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {W 2 L 0.15: pda, a fast copy of pdb for CKB's driver alone, pulled down hard enough at entry that pd's edge does not lift it past vdd} 1930 3110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 3120 0 0 {name=MAP
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3090 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2680 3120 0 0 {name=l214 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2720 3150 0 1 {name=l215 sig_type=std_logic lab=pda}
+C {devices/lab_pin.sym} 2720 3120 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {W 1 L 0.15: raises pda fast at release} 2830 3110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 2880 0 0 {name=CPB
 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 2850 0 1 {name=l199 sig_type=std_logic lab=pbias}

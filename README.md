@@ -146,7 +146,7 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 ### 5.2 Regulator and bias
 
-rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair of W 16 L 0.8 with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 12 to 14 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Rejection at 1 MHz follows the loop gain at 1 MHz, which is least with slow transistors, high capacitors and 85 C, because the input pair runs at a fixed current and the high capacitors add to the outer Miller capacitor. The input pair therefore has a W/L of 20 (it was W 10 L 1), for 1.4 dB more loop gain there. The pull-up's bias line pbias carries 4.2 pF to ground (CPB to vss and the kick capacitor CKB to pd), so that above a few megahertz the pull-up's current follows vdd and carries the pass gate with it. That adds 0.7 dB at 1 MHz and about 6 and 12 dB at 10 and 30 MHz, which the higher crossover would otherwise lower at 30 MHz (Design failures, section 20). Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels. The bias block's 10 uA alone takes about 100 ns to charge the regulator's ibias node at -40 C, and the pull-up bias pbias as long. With the drawn regulator the pass gate floated near 0.7 V through that interval, vreg ran up to 1.5 V (1.9 V at ff_hot) and then fell to 0.96 V when the bias arrived, and the core stopped for 20 ns. A 15 x 15 um kick capacitor from pdb lifts ibias at release, the pbias kick capacitor is 38 x 38 um against CPB's 25 x 25 um, and the pmos bias diode takes 20 uA, so that vreg's 10 ns average settles within 1 mV 170 ns after release at tt, 250 ns at ss_cold and 170 ns at ff_hot (design runs of the extracted IP at code 0 and 0.7 V). Before CPB and the larger CKB it took 150, 215 and 145 ns, and the pull-up's bias now settles later.
+rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair of W 16 L 0.8 with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 12 to 14 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Rejection at 1 MHz follows the loop gain at 1 MHz, which is least with slow transistors, high capacitors and 85 C, because the input pair runs at a fixed current and the high capacitors add to the outer Miller capacitor. The input pair therefore has a W/L of 20 (it was W 10 L 1), for 1.4 dB more loop gain there. The pull-up's bias line pbias carries 4.2 pF to ground (CPB to vss, and the kick capacitor CKB to its driver's output pdk, which sits at vss while the regulator runs), so that above a few megahertz the pull-up's current follows vdd and carries the pass gate with it. That adds 0.7 dB at 1 MHz and about 6 and 12 dB at 10 and 30 MHz, which the higher crossover would otherwise lower at 30 MHz (Design failures, section 20). Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels. The bias block's 10 uA alone takes about 100 ns to charge the regulator's ibias node at -40 C, and the pull-up bias pbias as long. With the drawn regulator the pass gate floated near 0.7 V through that interval, vreg ran up to 1.5 V (1.9 V at ff_hot) and then fell to 0.96 V when the bias arrived, and the core stopped for 20 ns. A 15 x 15 um kick capacitor from pdb lifts ibias at release, the pbias kick capacitor CKB is 38 x 38 um against CPB's 25 x 25 um, and the pmos bias diode takes 20 uA, so that vreg's 10 ns average settles within 1 mV 174 ns after release at tt, 256 ns at ss_cold and 180 ns at ff_hot, and vreg peaks at 1.50, 1.48 and 1.61 V on the way (design runs of the extracted IP at code 0 and 0.7 V). Before CPB and the larger CKB it took 150, 215 and 145 ns. CKB's plate has a driver of its own: an inverter from pd gives pda, and a second inverter from pda drives pdk with a fast nfet (W 4 L 0.15) and a weak pfet (W 0.42 L 4). At release pdk falls within a nanosecond of pd and kicks pbias down. At entry pdk rises over about 700 ns, so that MSP holds pbias at vdd, where a plate on pd itself would lift pbias past vdd before pdb falls (section 6.7).
 
 rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 210 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's twenty-one mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um. The inverters that drive the block into power-down have slow edges (W 0.42, L 8) and its mirror nodes are held at vss there, because fast edges through the kick capacitors drove the mirror devices up to 0.46 V beyond the supply at entry (section 6.7). The regulator's bias node carries a 0.4 pF MOS capacitor, which holds it above vss when the bias block's cascode gate is kicked down at release.
 
@@ -161,12 +161,12 @@ Each block is drawn by one short Magic script in layout/, which places the kit's
 | Block | Width | Height | Area |
 |---|---|---|---|
 | rostank_vco | 167.7 um | 267.9 um | 44,927 um2 |
-| rostank_ldo | 161.0 um | 205.3 um | 33,057 um2 |
+| rostank_ldo | 164.0 um | 210.4 um | 34,510 um2 |
 | rostank_bias | 122.4 um | 168.9 um | 20,679 um2 |
 | rostank_cml_div2 | 58.4 um | 56.4 um | 3,294 um2 |
 | rostank_cml2cmos | 33.4 um | 49.7 um | 1,657 um2 |
 | rostank_tspc_div2 | 36.6 um | 29.7 um | 1,084 um2 |
-| Six blocks | | | 104,698 um2 |
+| Six blocks | | | 106,151 um2 |
 
 The sum leaves out the coil, which stays outside the IP, and the wiring between the blocks, which the assembled IP will add.
 
@@ -214,7 +214,7 @@ At tt the extracted wiring adds 176.6 fF of differential tank capacitance at cod
 
 #### 5.4.2 Regulator and bias block
 
-rostank_ldo places its devices in four rows (the input stage and bias nfets, the power-down switches, the pfet mirror and bias, and the twelve pull-up units) and three rows of MIM capacitors (the outer Miller capacitor, the pbias kick with CPB and the inner Miller capacitor, and the decoupling with the ibias kick), with the 96-finger pass device at the top. Each device's terminals drop to metal3 tracks in a channel beside its row, and the tracks run to metal4 spines at the right edge, where every pin leaves. The input pair (W 8 units, D M1 M2 M2 M1 D) and the first stage's mirror (W 2 units, D M3 M4 M4 M3 D) are common-centroid with tied-off dummies, at their rows' ends nearest the spines, so that n0, n1 and the feedback net stay short. The pass device's rails carry 8 mA with an electromigration margin of 2 (a 5 um metal4 spine, a 4 um metal3 strap over a 4 um metal2 strap, 1.6 mV of drop at 8 mA). The track order keeps pd apart from pdb and n0 apart from n1, because the first extraction coupled them by 9 and 28 fF. The extracted wiring lowers the phase margin from 75.7 degrees on the schematic to 69.4 to 70.9 degrees (ldo_phase_margin).
+rostank_ldo places its devices in four rows (the input stage and bias nfets, the power-down switches, the pfet mirror and bias, and the twelve pull-up units) and three rows of MIM capacitors (the outer Miller capacitor, the pbias kick with CPB and the inner Miller capacitor, and the decoupling with the ibias kick), with the 96-finger pass device at the top. Each device's terminals drop to metal3 tracks in a channel beside its row, and the tracks run to metal4 spines at the right edge, where every pin leaves. The input pair (W 8 units, D M1 M2 M2 M1 D) and the first stage's mirror (W 2 units, D M3 M4 M4 M3 D) are common-centroid with tied-off dummies, at their rows' ends nearest the spines, so that n0, n1 and the feedback net stay short. The pass device's rails carry 8 mA with an electromigration margin of 2 (a 5 um metal4 spine, a 4 um metal3 strap over a 4 um metal2 strap, 1.6 mV of drop at 8 mA). The track order keeps pd apart from pdb and n0 apart from n1, because the first extraction coupled them by 9 and 28 fF, and keeps the pbias kick's driver nets pda and pdk apart from pd and from the second stage's input x. The extracted wiring lowers the phase margin from 75.7 degrees on the schematic to 69.4 to 70.9 degrees (ldo_phase_margin).
 
 rostank_bias draws its nfet mirror as W 2 L 4 units in the order D MN1A MN0A MN2 MN0B MN1B D, so that the input diode, the pmos reference feed and the cascode feed share one centroid. Its pfet mirror is one diffusion of twenty-six W 40 units, each two 20 um fingers about a shared drain, with the core's twenty-one units split ten and eleven about the others and the regulator's unit in the middle, so that every output shares the input's centroid. The cascodes follow the mirror's order. The rails are 2 um metal4 spines, and a 3 um vdd strap over the pfet mirror's source columns keeps the far units' drop near 0.1 mV. The bias bench (benches/bias_mirror.sp) feeds each output into the extracted regulator, core and divider, and reads each current against its design value. Its worst error is 7.3 to 7.7 % (bias_currents, at most 10 %).
 
@@ -414,30 +414,30 @@ After the redrawn core, the 210 uA core bias and the five-unit outer Miller capa
 | ss, -40 C, 1.71 V, R and C low | 73.8 deg, 14.3 dB | 190 ns, 25.4 dB, 8.2e-05 % |
 | ff, 85 C, 1.98 V, R and C high | 76.5 deg, 14.9 dB | 44 ns, 21.6 dB, 0 % |
 
-After the regulator's mend for rejection at 1 MHz (section 5.2), the whole bench was run at every crossing of both supply ends and both temperature ends with typical, slow and fast transistors on their own corner's passives, and with the passives swapped against slow and fast transistors: twenty crossings (design runs, `signoff sim` on the extracted IP, rejection over the second ripple period). The table gives each. Every locked row that the whole bench reads was met, the least rejection at 1 MHz being 22.0 dB at slow transistors, 85 C and 1.98 V. Rejection at 10 MHz reached 20 dB only at slow transistors and -40 C.
+After the regulator's mend for rejection at 1 MHz (section 5.2), the whole bench was run at every crossing of both supply ends and both temperature ends with typical, slow and fast transistors on their own corner's passives, and with the passives swapped against slow and fast transistors: twenty crossings (design runs, `signoff sim` on the extracted IP, rejection over the second ripple period). The table gives each. Every locked row that the whole bench reads was met, the least rejection at 1 MHz being 21.99 dB at slow transistors, 85 C and 1.98 V. Rejection at 10 MHz reached 20 dB only at slow transistors and -40 C, and at 30 MHz only at slow transistors with high passives, -40 C and 1.71 V.
 
 | Transistors, passives | Temperature | vdd | Start-up | Rejection at 1 MHz | 10 MHz | 30 MHz |
 |---|---|---|---|---|---|---|
-| typical, typical | -40 C | 1.71 V | 138 ns | 25.01 dB | 19.93 dB | 15.53 dB |
-| typical, typical | -40 C | 1.98 V | 78 ns | 24.86 dB | 19.32 dB | 15.02 dB |
-| typical, typical | 85 C | 1.71 V | 80 ns | 23.05 dB | 17.14 dB | 13.73 dB |
-| typical, typical | 85 C | 1.98 V | 40 ns | 22.96 dB | 16.81 dB | 14.76 dB |
-| slow, high | -40 C | 1.71 V | 138 ns | 24.02 dB | 20.86 dB | 16.54 dB |
-| slow, high | -40 C | 1.98 V | 86 ns | 23.87 dB | 20.13 dB | 16.44 dB |
-| slow, high | 85 C | 1.71 V | 112 ns | 22.10 dB | 17.55 dB | 13.66 dB |
-| slow, high | 85 C | 1.98 V | 54 ns | 22.01 dB | 17.16 dB | 15.07 dB |
-| fast, low | -40 C | 1.71 V | 152 ns | 26.03 dB | 19.32 dB | 14.00 dB |
-| fast, low | -40 C | 1.98 V | 90 ns | 25.88 dB | 18.78 dB | 13.49 dB |
-| fast, low | 85 C | 1.71 V | 90 ns | 24.03 dB | 17.01 dB | 12.98 dB |
-| fast, low | 85 C | 1.98 V | 30 ns | 23.95 dB | 16.71 dB | 13.71 dB |
-| slow, low | -40 C | 1.71 V | 182 ns | 25.94 dB | 20.37 dB | 16.09 dB |
-| slow, low | -40 C | 1.98 V | 106 ns | 25.80 dB | 19.68 dB | 15.11 dB |
-| slow, low | 85 C | 1.71 V | 110 ns | 23.96 dB | 18.03 dB | 15.16 dB |
-| slow, low | 85 C | 1.98 V | 60 ns | 23.87 dB | 17.63 dB | 15.74 dB |
-| fast, high | -40 C | 1.71 V | 116 ns | 24.11 dB | 19.08 dB | 14.59 dB |
-| fast, high | -40 C | 1.98 V | 42 ns | 23.95 dB | 18.57 dB | 14.65 dB |
-| fast, high | 85 C | 1.71 V | 54 ns | 22.17 dB | 16.09 dB | 12.30 dB |
-| fast, high | 85 C | 1.98 V | 30 ns | 22.08 dB | 15.83 dB | 13.61 dB |
+| typical, typical | -40 C | 1.71 V | 134 ns | 25.00 dB | 19.88 dB | 18.43 dB |
+| typical, typical | -40 C | 1.98 V | 78 ns | 24.85 dB | 19.28 dB | 16.56 dB |
+| typical, typical | 85 C | 1.71 V | 74 ns | 23.03 dB | 17.14 dB | 17.47 dB |
+| typical, typical | 85 C | 1.98 V | 34 ns | 22.94 dB | 16.79 dB | 18.16 dB |
+| slow, high | -40 C | 1.71 V | 136 ns | 24.00 dB | 20.85 dB | 22.38 dB |
+| slow, high | -40 C | 1.98 V | 84 ns | 23.85 dB | 20.15 dB | 19.90 dB |
+| slow, high | 85 C | 1.71 V | 102 ns | 22.08 dB | 17.56 dB | 17.47 dB |
+| slow, high | 85 C | 1.98 V | 48 ns | 21.99 dB | 17.14 dB | 19.60 dB |
+| fast, low | -40 C | 1.71 V | 150 ns | 26.02 dB | 19.22 dB | 15.55 dB |
+| fast, low | -40 C | 1.98 V | 90 ns | 25.87 dB | 18.67 dB | 14.27 dB |
+| fast, low | 85 C | 1.71 V | 86 ns | 24.02 dB | 16.98 dB | 15.81 dB |
+| fast, low | 85 C | 1.98 V | 32 ns | 23.94 dB | 16.67 dB | 15.81 dB |
+| slow, low | -40 C | 1.71 V | 172 ns | 25.93 dB | 20.14 dB | 17.36 dB |
+| slow, low | -40 C | 1.98 V | 100 ns | 25.79 dB | 19.48 dB | 15.50 dB |
+| slow, low | 85 C | 1.71 V | 110 ns | 23.95 dB | 17.93 dB | 19.04 dB |
+| slow, low | 85 C | 1.98 V | 52 ns | 23.86 dB | 17.53 dB | 18.29 dB |
+| fast, high | -40 C | 1.71 V | 114 ns | 24.09 dB | 19.22 dB | 18.80 dB |
+| fast, high | -40 C | 1.98 V | 38 ns | 23.94 dB | 18.70 dB | 17.57 dB |
+| fast, high | 85 C | 1.71 V | 50 ns | 22.15 dB | 16.16 dB | 15.41 dB |
+| fast, high | 85 C | 1.98 V | 28 ns | 22.06 dB | 15.88 dB | 17.06 dB |
 
 ### 6.7 Regulator loop, rejection and power-down entry
 
@@ -465,22 +465,22 @@ The whole bench reads each rejection over the second 1 MHz period, because vreg'
 
 The vregsens bench steps the reference by 10 mV through its 1 kOhm in one settled run at code 4 and 0.7 V and reads the frequency in two windows after the step, as the push bench does. A design run at tt (commit 378d953) read -268.0 MHz/V at 4075.8 MHz, with vreg stepped by 18.2 mV, and the two windows after the step agreed within 1.7 MHz/V. Review runs on the first drawn core had read about -300 MHz/V. By hand estimate most of it comes through the varactor's gate bias, which a vreg divider sets.
 
-The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 10 ns edges, with the extracted core on vreg and its bias pin at vss (design runs on the extracted regulator of section 5.2). The extracted regulator before its mend for rejection at 1 MHz read within 2 mV and 5 ns of these figures. Design runs at commit 378d953 on the schematic regulator had read 81.0 mV and 71.3 mV at tt, because the extracted wiring was not there.
+The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 10 ns edges, with the extracted core on vreg and its bias pin at vss (design runs on the extracted regulator of section 5.2). Design runs at commit 378d953 on the schematic regulator had read 81.0 mV and 71.3 mV at tt, because the extracted wiring was not there.
 
 | Corner | Undershoot at the step up | Overshoot at the step down | Settling within 2 mV, up and down | Load regulation, 0.5 to 8 mA |
 |---|---|---|---|---|
-| tt | 120.6 mV | 93.2 mV | 32.7 and 82.1 ns | 0.082 mV |
-| ss_cold | 101.6 mV | 75.8 mV | 32.9 and 65.3 ns | 0.094 mV |
-| ff_hot | 139.2 mV | 106.1 mV | 32.6 and 86.9 ns | 0.082 mV |
+| tt | 120.5 mV | 92.9 mV | 32.6 and 82.5 ns | 0.082 mV |
+| ss_cold | 94.6 mV | 75.6 mV | 32.8 and 65.5 ns | 0.094 mV |
+| ff_hot | 139.5 mV | 105.9 mV | 32.6 and 91.6 ns | 0.082 mV |
 
-The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in Design failures, section 14. With the extracted blocks the worst node is the regulator's bias input ibias_ldo, which pd's fall at release pulls below vss through the wiring and through the new ibias kick capacitor before pdb rises, while the bias block's cascode node a0 sits at vdd. At entry the same node dips when pdb falls, and the pd inverter's nfet was lengthened to L 0.5 to slow that edge (Design failures, section 18). The rows stay in signoff/pending.
+The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in Design failures, section 14. With the extracted blocks, release sets the worst figure at every corner. At tt and ss_cold the worst device is the pass device, which sees vdd against vreg while vreg falls below vss for about a nanosecond after release, and at ff_hot the bias block's cascode pfet for the divider, whose well at vdd sees its drain, the divider's bias output ibias_cml, dip below vss. At entry the pd inverter's nfet at L 0.5 slows pdb's fall, so that the regulator's bias input does not dip through the ibias kick capacitor (Design failures, section 18), and the pbias kick capacitor's plate rises over about 700 ns, so that pbias stays at vdd (section 5.2). The rows stay in signoff/pending. The table gives design runs of the pdentry bench at each corner on the extracted IP.
 
 | Corner | Worst excess over the supply | Worst device and terminals | IP current after entry |
 |---|---|---|---|
-| tt | 77.9 mV | a wiring capacitor of the bias block, a0 against ibias_ldo, 0.5 ns after the second release | not printed, still drifting |
-| ss_cold | 102.8 mV | the same, 0.7 ns after the second release | not printed, still drifting |
-| ss_cold at 1.98 V | 96.0 mV | the same, 0.6 ns after the second release | not read |
-| ff_hot | 71.7 mV | a wiring capacitor of the bias block, pd against ibias_ldo, 3.3 ns after entry | 1.54 uA |
+| tt | 69.8 mV | the pass device, vdd against vreg, 2.4 ns after the first release | not printed, still drifting |
+| ss_cold | 90.2 mV | the same, 3.5 ns after the first release | not printed, still drifting |
+| ss_cold at 1.98 V | 91.1 mV | the same, 2.4 ns after the second release | not printed, still drifting |
+| ff_hot | 68.1 mV | the bias block's cascode pfet for the divider, vdd against ibias_cml, 4.7 ns after the first release | 1.59 uA |
 
 The IP current after entry is printed only where its two halves agree within 5 %. At tt and ss_cold it is a few nanoamperes and still drifts by more than that, and the power_down_current row reads it over its own bench (section 5.2).
 
@@ -490,11 +490,11 @@ Every row of the specification is met on the extracted IP at every corner and in
 
 | Row | Limit | Worst figure | Why it is open |
 |---|---|---|---|
-| psrr_10mhz | at least 20 dB | 11.0 dB (ff_hot) | vreg follows vdd above the loop's 12 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
-| psrr_30mhz | at least 20 dB | 1.8 dB (ff_hot) | the same |
-| device_stress | at most 50 mV | 102.8 mV (ss_cold) | the regulator's bias input falls below vss for about 1 ns at each release, and vreg did so before (section 6.7). |
-| device_stress_cold_high_supply | at most 50 mV | 96.0 mV | the same |
+| psrr_10mhz | at least 20 dB | 16.7 dB (ff_hot) | vreg follows vdd above the loop's 13 to 14 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
+| psrr_30mhz | at least 20 dB | 15.8 dB (ff_hot) | the same |
+| device_stress | at most 50 mV | 90.2 mV (ss_cold, set at release) | vreg falls below vss for about a nanosecond after release, and the pass device sees vdd against it (section 6.7). |
+| device_stress_cold_high_supply | at most 50 mV | 91.1 mV (set at release) | the same |
 
-Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator spikes vreg to 1.69 V for about 10 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
+Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator lifts vreg to 1.61 V within 30 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
 The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. The last run, of commit 505c56d on a second machine, used 1.98 core-hours and took 19.1 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.

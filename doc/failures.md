@@ -303,3 +303,16 @@ Figures in this section come from design runs on the extracted IP: the whole ben
 | A capacitor from pbias to vdd (0.8 and 1.8 pF) | With pbias following vdd the pull-up's current stays fixed and the pass gate does not follow vdd | Not kept. Rejection at 30 MHz fell below 0 dB |
 | A capacitor from pbias to vss alone (1.8 pF) | It divided the pbias kick at release, so the pull-up came late and the core stopped at tt (vreg 0.87 V 150 ns after release) | CKB grown with it, below |
 | Kept: the input pair at W 16 L 0.8 (W/L 20 instead of 10) for +1.4 dB of loop gain at 1 MHz, CPB (25 x 25 um) from pbias to vss, and CKB grown from 16 to 38 um so that pd's fall still lifts pbias to its working level | With pbias held to ground above a few MHz, the pull-up's current follows vdd and carries the pass gate with it, which adds 0.7 dB at 1 MHz and keeps the higher crossover from costing rejection at 30 MHz | 22.0 dB at the failing crossing and at least 22.0 dB at all twenty crossings of process, supply, temperature and passives (README section 6.6). Rejection at 10 and 30 MHz rose to at least 15.8 and 12.3 dB at those crossings. Gain margin 11.7 dB at ff_hot and 0.5 mA, phase margin at least 64.8 degrees (loop bench). The regulator's area grew from 27,381 to 33,057 um2 |
+
+## 21 Device stress at power-down entry after the mend for rejection
+
+Figures in this section come from design runs on the extracted IP: the pdentry bench at each corner, the loop bench, and vreg after release at code 0 and 0.7 V.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With the regulator of section 20, device_stress read 142.9 mV at ff_hot, set at power-down entry (pbias against the regulator's ibias input, 5 ns after entry), against 62.9 mV at tt and 89.2 mV at ss_cold, both set at release. The clean-clone CI run of commit 5e40c67 read the same 142.9 mV | pd's rise reached pbias through CKB before pdb fell and MSP pulled pbias to vdd. With CKB at 38 um against CPB's 25 um, most of pd's swing reaches pbias, a step sized to bring pbias down to its working level at release. At ff_hot pbias works at 0.89 V, so the same step at entry lifted it past vdd | CKB's plate moved from pd to a driver of its own, below |
+| First driver: an inverter from pdb on CKB's plate | The new plate net pdk ran beside vreg, and its fall at release pulled vreg below vss | Not kept. 109.2 and 124.9 mV in its two design runs |
+| Second driver: an inverter from pd (nfet W 0.5) gives pda, and a second inverter from pda, with a fast nfet and a weak pfet (W 0.42 L 4), drives pdk | 24 fF of wiring from pd to pda's track lifted pda past vdd at entry, and the W 0.5 nfet could not hold it | 212 mV. The nfet went to W 2, and pd's track moved away from pda's |
+| pda and pdk on the tracks beside the second stage's input x | Their wiring loaded x | Gain margin 11.1 dB at ff_hot and 0.5 mA. They run on the channel's outer tracks, 11.46 dB |
+| pdk's nfet at W 1 | It dropped CKB's plate over several nanoseconds at release, so the pull-up came late (pbias still at 1.14 V 4 ns after release at ff_hot) | vreg rose to 1.81 V after release at ff_hot (1.69 V with the plate on pd), device_stress 80.6 mV. At W 2, 1.66 V and 89.1 mV |
+| Kept: pdk's nfet at W 4 | | device_stress 69.8 mV at tt, 90.2 mV at ss_cold, 68.1 mV at ff_hot and 91.1 mV at ss_cold with 1.98 V, release setting each, and pbias at most 12 mV above vdd at entry. vreg peaks at 1.61 V at ff_hot and its 10 ns average settles within 1 mV 174, 256 and 180 ns after release. Gain margin 11.46 dB, phase margin at least 64.2 degrees. At the twenty crossings of section 20, rejection at least 21.99 dB at 1 MHz, 15.9 dB at 10 MHz and 14.3 dB at 30 MHz (15.8 and 12.3 dB with the plate on pd). The regulator's area grew to 34,510 um2 |
