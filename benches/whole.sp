@@ -54,10 +54,12 @@ while k <= nfast
 end
 alter @vsupply[pwl] = supply_pwl
 
-* none of these figures is a frequency, and 10 ps still gives 30 points a
-* cycle at 3.1 GHz
+* none of these figures is a frequency, and 20 ps still gives 16 points a
+* cycle at 3.1 GHz; against 10 ps, design runs read rejection within
+* 0.005 dB, the same start-up and a /4 error of 5e-4 % (under 1e-4 % at
+* 10 ps), in a little over half the run time
 let tstop = t_fast_end
-tran 10p $&tstop 0 10p
+tran 20p $&tstop 0 20p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 
 * swing settled from a flat window before the ripple

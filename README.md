@@ -277,7 +277,7 @@ Every bench is a plain ngspice deck in benches/. The testbench feeds vdd through
 
 The frequency benches settle the IP once from power-down release and then step code and vtune within the same run. Each point is measured in the last 10 ns of its time slot. A point counts only if its swing is at least a quarter of the largest swing of any settled point and at least 0.1 V of differential amplitude, vreg moved by less than 1 mV between the two halves of the window, and the frequency of the two halves agrees within 0.1 %. The reference was first the swing of the first point, which in several benches is code 11 at 0.2 V, the weakest setting, so a tank that barely started there set a reference that it met itself. A working code 11 swings 0.4 times code 0 at ss and 85 C, and the tank that nearly stopped there swung 0.16 times. A bench prints its figures only when every point counted, and a failed measure voids the run.
 
-The trapezoidal rule turns an oscillation at f into one at atan(pi f h)/(pi h) for a step h, so every window takes its count back through f = tan(pi f h)/(pi h) (benches/window.inc). Tune, edges, channels, divide, the model and the swing of pnoise then step at 10 ps, and span at 8 ps. Against 1 ps runs, design runs read code 0 at 1.2 V 0.065 % high at tt and 0.063 % at ss_cold at 8 ps, and 0.098 % and 0.101 % at 10 ps, and code 11 at 0.2 V within 0.007 % (schematic, before the core bias change). Tune and edges stepped at 8 ps until the model and its fault arrived, and the CI run of commit bf5dd21 then took 3.56 core-hours, over the 3.5 allowed, so they went to 10 ps and span from 4 ps without the correction to 8 ps with it. A design run of tune at tt read the high edge 2.0 MHz higher at 10 ps than CI's 8 ps, and span at ss_cold and 85 C 8.7 MHz higher at 8 ps than CI's 4 ps, whose uncorrected count read it 0.14 % low. The whole bench steps at 10 ps without the correction, because none of its figures is a frequency.
+The trapezoidal rule turns an oscillation at f into one at atan(pi f h)/(pi h) for a step h, so every window takes its count back through f = tan(pi f h)/(pi h) (benches/window.inc). Tune, edges, channels, divide, the model and the swing of pnoise then step at 10 ps, and span at 8 ps. Against 1 ps runs, design runs read code 0 at 1.2 V 0.065 % high at tt and 0.063 % at ss_cold at 8 ps, and 0.098 % and 0.101 % at 10 ps, and code 11 at 0.2 V within 0.007 % (schematic, before the core bias change). Tune and edges stepped at 8 ps until the model and its fault arrived, and the CI run of commit bf5dd21 then took 3.56 core-hours, over the 3.5 allowed, so they went to 10 ps and span from 4 ps without the correction to 8 ps with it. A design run of tune at tt read the high edge 2.0 MHz higher at 10 ps than CI's 8 ps, and span at ss_cold and 85 C 8.7 MHz higher at 8 ps than CI's 4 ps, whose uncorrected count read it 0.14 % low. The whole bench steps at 20 ps without the correction, because none of its figures is a frequency. Against 10 ps, design runs at tt, at tt with 85 C and 1.98 V and at slow transistors with 85 C and 1.98 V read its rejection within 0.005 dB, the same start-up times and a /4 error of 5e-4 % against under 1e-4 %, in a little over half the run time.
 
 A point lasts 30 ns, plus 2 ns for every bank unit that its code step turns off and 60 ns per volt of tuning step (benches/dwell.inc), because a unit turned off reads the frequency low for about 100 ns (section 5.1). The tune bench therefore climbs the codes at 0.2 V, where a low reading would widen the overlap, after one 170 ns point at code 0, and turns most units off in its 1.2 V leg, where a low reading narrows it. The edges bench gives its step to code 0 about 170 ns, and the divide bench its step to code 0 80 ns.
 
