@@ -185,8 +185,8 @@ value at tt and its greatest value over the corners. Rows that hold at tt
 alone have a typical value only. The Netlist column says what was simulated.
 "Extracted IP" means that every block is its extracted layout, with the
 coil, its leads and the bank trunk as hand estimates. The Run column names
-the run that made the figure. "CI e12ff34" is the clean-clone CI run of
-commit e12ff34 recorded in section 2 of the project's README, where every
+the run that made the figure. "CI 1a4f9d1" is the clean-clone CI run of
+commit 1a4f9d1 recorded in section 2 of the project's README, where every
 row of the specification was met. Rows marked "project" are the project's
 own limits beyond the specification, and three of them are not met. The
 model's rows compare the model with the extracted IP at each corner.
@@ -204,29 +204,29 @@ model's rows compare the model with the extracted IP at each corner.
      - Netlist
      - Run
    * - Lowest frequency, code 11 at vtune 0.2 V
-     - 3011.8
-     - 3160.3
+     - 3012.4
+     - 3160.4
      - 3317.9
      - MHz
      - at most 3450
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Highest frequency, code 0 at vtune 1.2 V
-     - 5199.0
+     - 5197.9
      - 5228.8
-     - 5258.8
+     - 5257.6
      - MHz
      - at least 4990
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Least overlap of adjacent codes
      - 50.93
-     - 62.38
+     - 62.34
      - 71.26
      - MHz
      - at least 0
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Lowest frequency, worse of -40 and 85 C
      - 3022.2
      - 3164.2
@@ -234,15 +234,15 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at most 3450
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Highest frequency, worse of -40 and 85 C
      - 5140.3
-     - 5195.5
-     - 5260.4
+     - 5195.4
+     - 5260.3
      - MHz
      - at least 4990
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Highest frequency, drawn core with the drawn regulator, bias block and divider, worse of -40 and 85 C
      - 5136.9
      - 5190.9
@@ -250,15 +250,15 @@ model's rows compare the model with the extracted IP at each corner.
      - MHz
      - at least 4990
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Pushing from vdd at 4.8 GHz
-     - 0.246
-     - 0.330
-     - 0.330
+     - 0.235
+     - 0.325
+     - 0.325
      - MHz/V
      - at most 6
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Supply current at 4.8 GHz
      - 
      - 6.02
@@ -266,103 +266,111 @@ model's rows compare the model with the extracted IP at each corner.
      - mA
      - at most 10
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Regulator rejection of vdd ripple at 1 MHz
-     - 22.48
-     - 22.48
-     - 22.68
+     - 23.87
+     - 23.87
+     - 24.00
      - dB
      - at least 20
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
+   * - Regulator rejection of vdd ripple at 1 MHz, worse of -40 and 85 C
+     - 22.08
+     - 22.99
+     - 23.94
+     - dB
+     - at least 20
+     - extracted IP
+     - CI 1a4f9d1
    * - Regulator rejection of vdd ripple at 10 MHz
-     - 11.01
-     - 12.18
-     - 14.52
+     - 16.67
+     - 18.20
+     - 20.86
      - dB
      - at least 20 (project, not met)
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Regulator rejection of vdd ripple at 30 MHz
-     - 1.84
-     - 2.14
-     - 2.41
+     - 15.81
+     - 18.39
+     - 22.38
      - dB
      - at least 20 (project, not met)
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Regulator phase margin, worse of 0.5 and 8 mA load
-     - 69.44
-     - 70.47
-     - 70.56
+     - 64.23
+     - 65.30
+     - 65.72
      - deg
      - at least 50
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Regulator gain margin, worse of 0.5 and 8 mA load
-     - 12.30
-     - 13.72
-     - 15.27
+     - 11.46
+     - 12.70
+     - 14.12
      - dB
      - at least 10 (project)
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Start-up to 80 % of the final swing after power-down release
-     - 12
-     - 88
-     - 140.0
+     - 32
+     - 86
+     - 136.0
      - ns
      - at most 500
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Lowest frequency divided correctly at /2 and /4
-     - 3011.6
+     - 3011.7
      - 3160.2
      - 3317.9
      - MHz
      - at most 3450
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Highest frequency divided correctly at /2 and /4
      - 5195.8
      - 5227.4
-     - 5258.4
+     - 5258.3
      - MHz
      - at least 4990
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Error of the /2 output against half the VCO frequency
-     - 1.1e-3
-     - 1.1e-3
-     - 4.3e-3
+     - 9.9e-4
+     - 2.2e-3
+     - 2.2e-3
      - %
      - at most 0.05
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Error of the /4 output against a quarter of the VCO frequency
+     - 6.5e-4
      - 1.1e-3
      - 1.1e-3
-     - 6.4e-3
      - %
      - at most 0.05
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - IP current from vdd in power-down
      - 1.3e-4
-     - 4.9e-3
-     - 1.54
+     - 5.3e-3
+     - 1.59
      - uA
      - at most 2 (project)
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Largest excess of a device's terminal voltage over the supply at power-down entry and release
-     - 71.67
-     - 77.91
-     - 102.8
+     - 68.06
+     - 69.80
+     - 90.2
      - mV
      - at most 50 (project, not met)
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Phase noise at 1 MHz offset from 4.8 GHz, estimate
      - 
      - -115.5
@@ -370,36 +378,37 @@ model's rows compare the model with the extracted IP at each corner.
      - dBc/Hz
      - at most -100 (stretch)
      - extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Frequency error of the model against the transistors, worst of 24 points
-     - 0.175
-     - 0.317
-     - 0.317
+     - 0.195
+     - 0.321
+     - 0.321
      - %
      - at most 0.5
      - model against extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Frequency error of the model at the far temperature, worst of 5 points
-     - 0.113
-     - 0.133
-     - 0.273
+     - 0.116
+     - 0.150
+     - 0.283
      - %
      - at most 0.5 (project)
      - model against extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
    * - Model's pushing against the measured pushing
-     - 0.014
-     - 0.020
-     - 0.020
+     - 0.001
+     - 0.004
+     - 0.004
      - MHz/V
      - at most 0.5 (project)
      - model against extracted IP
-     - CI e12ff34
+     - CI 1a4f9d1
 
-Ten mismatch samples at tt give a lowest frequency of at most 3161.6 MHz, a
-highest frequency of at least 5223.0 MHz and an overlap of at least
-62.06 MHz. At slow transistors, -40 C and 1.98 V, the /2 and /4 outputs
-each show an error of 0.0032 % in their count (CI e12ff34, extracted IP).
+Ten mismatch samples at tt give a lowest frequency of at most 3161.2 MHz, a
+highest frequency of at least 5225.3 MHz and an overlap of at least
+62.15 MHz. At slow transistors, -40 C and 1.98 V, the /2 and /4 outputs
+show errors of 0.0011 % and 0.0021 % in their count (CI 1a4f9d1,
+extracted IP).
 
 5 Tuning curves
 ===============
@@ -409,7 +418,7 @@ codes. The lines are the real-number model's curves, and the markers are
 the transistor runs of the model bench. Dots are the points compared with
 the model, and squares are the points that its coefficients were fitted
 to. The figure is drawn by `make plots` from the model bench's log of
-the CI run of commit e12ff34 (extracted IP), and its title names
+the CI run of commit 1a4f9d1 (extracted IP), and its title names
 that run.
 
 .. figure:: rostank_tuning_curves.png
@@ -423,11 +432,11 @@ that run.
 Figure 2 shows the tank swing after power-down release at tt, at code 11 and
 vtune 0.2 V, where the tank impedance is lowest. The swing is half the
 tank's differential peak-to-peak in 2 ns slices, printed every 4 ns by the
-whole bench in the CI run of commit e12ff34 (extracted IP). The swing
-reaches 80 % of its final 0.75 V 88 ns after release. Over the three
-corners start-up takes 12 to 140 ns. The crossing runs of the supply and
-passive ranges, made on the schematic blocks before the regulator's
-start-up kick, took 44 to 190 ns.
+whole bench in the CI run of commit 1a4f9d1 (extracted IP). The swing
+reaches 80 % of its final 0.75 V 86 ns after release. Over the three
+corners start-up takes 32 to 136 ns, and over twenty crossings of supply,
+temperature, transistors and passives 28 to 172 ns (design runs,
+extracted IP).
 
 .. figure:: rostank_startup.png
    :alt: tank swing against time after power-down release at tt
@@ -441,10 +450,10 @@ The table lists the 27 channels with the output that carries each, the VCO
 frequency, and the code and tuning voltage that the model's channel table
 picks at tt. The channel table takes, for each channel, the code whose tuning voltage
 lies closest to 0.7 V among the codes that reach the channel within 0.2 to
-1.2 V. The codes and tuning voltages are the committed table's, fitted by
-`make model-tables` on commit 6aaa171 with every block extracted. The
-model bench's fit in the CI run of commit e12ff34 agrees with it within
-0.028 %.
+1.2 V. The codes and tuning voltages are the committed band table's,
+fitted by `make model-tables` with every block extracted and the
+regulator mended for rejection at 1 MHz. The model bench's fresh fit in
+the CI run of commit 1a4f9d1 agrees with it within 0.013 %.
 
 .. list-table::
    :header-rows: 1
@@ -461,67 +470,67 @@ model bench's fit in the CI run of commit e12ff34 agrees with it within
      - /4
      - 3473.2
      - 8
-     - 0.536
+     - 0.535
    * - 1
      - 906
      - /4
      - 3624
      - 7
-     - 0.637
+     - 0.635
    * - 2
      - 908
      - /4
      - 3632
      - 7
-     - 0.660
+     - 0.659
    * - 3
      - 910
      - /4
      - 3640
      - 7
-     - 0.683
+     - 0.682
    * - 4
      - 912
      - /4
      - 3648
      - 7
-     - 0.705
+     - 0.704
    * - 5
      - 914
      - /4
      - 3656
      - 7
-     - 0.728
+     - 0.727
    * - 6
      - 916
      - /4
      - 3664
      - 7
-     - 0.751
+     - 0.750
    * - 7
      - 918
      - /4
      - 3672
      - 7
-     - 0.774
+     - 0.773
    * - 8
      - 920
      - /4
      - 3680
      - 7
-     - 0.798
+     - 0.797
    * - 9
      - 922
      - /4
      - 3688
      - 7
-     - 0.823
+     - 0.822
    * - 10
      - 924
      - /4
      - 3696
      - 7
-     - 0.849
+     - 0.848
    * - 11
      - 2405
      - /2
@@ -539,7 +548,7 @@ model bench's fit in the CI run of commit e12ff34 agrees with it within
      - /2
      - 4830
      - 0
-     - 0.466
+     - 0.465
    * - 14
      - 2420
      - /2
@@ -629,7 +638,7 @@ Miller loop, and vreg carries 5.5 pF of MIM decoupling in the regulator and
 margins of the extracted regulator, measured through Middlebrook's double
 injection at the divider tap with the input device's gate in place and the
 extracted core on vreg, at the two load currents of the specification (loop
-bench, CI run of commit e12ff34).
+bench, CI run of commit 1a4f9d1).
 
 .. list-table::
    :header-rows: 1
@@ -640,29 +649,30 @@ bench, CI run of commit e12ff34).
      - Gain margin, 0.5 / 8 mA
      - Unity-gain frequency, 0.5 / 8 mA
    * - tt
-     - 70.5 / 70.5 deg
-     - 13.7 / 17.9 dB
-     - 11.8 / 11.7 MHz
+     - 65.3 / 65.5 deg
+     - 12.7 / 16.1 dB
+     - 13.6 / 13.4 MHz
    * - ss_cold
-     - 69.9 / 69.4 deg
-     - 15.3 / 18.3 dB
-     - 11.8 / 11.7 MHz
+     - 64.6 / 64.2 deg
+     - 14.1 / 16.4 dB
+     - 13.4 / 13.3 MHz
    * - ff_hot
-     - 70.6 / 70.9 deg
-     - 12.3 / 17.3 dB
-     - 12.3 / 12.1 MHz
+     - 65.7 / 66.3 deg
+     - 11.5 / 15.5 dB
+     - 13.9 / 13.7 MHz
 
 The rejection of vdd ripple is read with the core oscillating at code 11
 and vtune 0.2 V, with the ripple applied at the source through the rail's
-0.5 Ohm (whole bench, CI run of commit e12ff34, extracted IP). Above the
-loop's 12 MHz crossover vreg
-follows vdd, so the IP relies on the rail's own filtering against logic
+0.5 Ohm (whole bench, CI run of commit 1a4f9d1, extracted IP), with 1 MHz
+read over the second of two ripple periods. Above the loop's 13 to 14 MHz
+crossover vreg follows vdd, so the IP relies on the rail's own filtering against logic
 clocks of tens of megahertz. The project's aim of 20 dB at 10 and 30 MHz
 is not met.
 Rejection at 1 MHz is least with slow transistors, high capacitors and
-85 C, where it reads 22.0 dB at 1.98 V and 22.1 dB at 1.71 V (whole bench
-over the second ripple period, design runs, extracted IP). Every crossing
-of supply, temperature, transistors and passives reads at least 22.0 dB.
+85 C, where it reads 21.99 dB at 1.98 V and 22.08 dB at 1.71 V (CI
+1a4f9d1). Twenty crossings of supply, temperature, transistors and
+passives read at least 21.99 dB at 1 MHz, 15.9 dB at 10 MHz and 14.3 dB
+at 30 MHz (design runs, extracted IP).
 
 .. list-table::
    :header-rows: 1
@@ -673,17 +683,17 @@ of supply, temperature, transistors and passives reads at least 22.0 dB.
      - 10 MHz
      - 30 MHz
    * - tt
-     - 22.5 dB
-     - 12.2 dB
-     - 2.1 dB
+     - 23.9 dB
+     - 18.2 dB
+     - 18.4 dB
    * - ss_cold
-     - 22.6 dB
-     - 14.5 dB
-     - 2.4 dB
+     - 24.0 dB
+     - 20.9 dB
+     - 22.4 dB
    * - ff_hot
-     - 22.7 dB
-     - 11.0 dB
-     - 1.8 dB
+     - 23.9 dB
+     - 16.7 dB
+     - 15.8 dB
 
 The VCO frequency moves by -268.0 MHz per volt of vreg at tt, code 4 and
 vtune 0.7 V (vregsens bench, design run at commit 378d953, extracted core
@@ -722,11 +732,11 @@ bench, design runs, extracted regulator and core).
 
 At each power-down release vreg falls below vss for about a nanosecond,
 so that the pass device sees vdd against vreg 70 mV beyond the supply at
-tt, 90 mV at ss_cold and 91 mV at ss_cold with 1.98 V, and at ff_hot the
+tt, 90 mV at ss_cold and 90 mV at ss_cold with 1.98 V, and at ff_hot the
 bias block's cascode pfet for the divider sees 68 mV beyond it, as the
 divider's bias line dips below vss. Release sets the worst figure at every
-corner, and the worst of all is 90 mV at ss_cold (pdentry bench, design
-runs at each corner, extracted IP). The project holds this
+corner, and the worst of all is 90.2 mV at ss_cold (pdentry bench, CI
+1a4f9d1, extracted IP). The project holds this
 excess to 50 mV, and it is not met.
 
 At release the regulator's bias nodes are lifted close to their working
@@ -744,7 +754,7 @@ With pd high, the regulator pulls its pass gate to vdd, discharges vreg and
 holds its second stage's mirror off, the bias block turns every current
 off, and out4 is driven low. The table gives the IP's own current from vdd
 at each corner, with pd high from the start of a 20 us transient (powerdown
-bench in the CI run of commit e12ff34, extracted IP). The IP's current is the supply's less
+bench in the CI run of commit 1a4f9d1, extracted IP). The IP's current is the supply's less
 the current of the ibias pin. In power-down the ibias pin is pulled to vss,
 so it still sinks the 20 uA of its source and the 0.18 uA of that source's
 10 MOhm, which are given apart.
@@ -758,7 +768,7 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - ibias pin current
      - vreg
    * - tt
-     - 0.0049 uA
+     - 0.0053 uA
      - 20.17 uA
      - 0.0003 mV
    * - ss_cold
@@ -766,7 +776,7 @@ so it still sinks the 20 uA of its source and the 0.18 uA of that source's
      - 20.16 uA
      - below 0.0001 mV
    * - ff_hot
-     - 1.54 uA
+     - 1.59 uA
      - 20.19 uA
      - 0.21 mV
 
@@ -783,7 +793,7 @@ drawn at L 0.18 um rather than the minimum 0.15 um, which would leak about
 
 The phase noise at 1 MHz offset from 4.8 GHz is estimated at -115.5 dBc/Hz
 at tt on the extracted IP, against the specification's stretch aim of
--100 dBc/Hz (CI e12ff34). ngspice has no periodic noise analysis, so the
+-100 dBc/Hz (CI 1a4f9d1). ngspice has no periodic noise analysis, so the
 tank's equivalent noise current is taken from .noise at the balanced
 operating point and turned into phase noise with an impulse sensitivity of
 rms 1/sqrt(2) and the tank's charge swing from a short transient.
@@ -794,7 +804,7 @@ rms 1/sqrt(2) and the tank's charge swing from a short transient.
 Each of the six blocks is drawn in Magic with the kit's device generators,
 has no DRC error and matches its schematic in LVS. Every device's tap is
 wired, and a tied p+ guard ring surrounds each block. The table gives each
-block's size (signoff's area figures, CI run of commit e12ff34). The blocks
+block's size (signoff's area figures, CI run of commit 1a4f9d1). The blocks
 are not yet assembled into one cell, so the total is their sum, without the
 coil, which stays outside the IP, and without the wiring between blocks.
 

@@ -28,62 +28,64 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit e12ff34, with an empty HOME and PATH limited to the system's folders. It took 24 minutes 15 seconds on 8 cores and 8,678 CPU-seconds (2.41 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. Three earlier clean-clone runs of this step led to the circuit of e12ff34. The run of commit 72b4970 stopped, because the divide bench printed no ratio at ss_cold, where the drawn TSPC divider stopped at 5196 MHz, and because the regulator's planted fault no longer matched the drawn regulator (section 6.3). The runs of commits e80fa06 and 33b93ec passed with the same verdicts, in 21.6 and 25.0 minutes and 2.21 and 2.51 core-hours, with the TSPC divider's clock NOR at W 8 and its bench driven by ideal pulses. A bench that drives the TSPC divider through the drawn divider then found it short of the top of the range at ss_cold (section 5.4.3). The runs are not bit for bit repeatable. Between the runs of e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. Later clean-clone runs ran on a second 8-core machine. The run of commit 0698c83, which after e12ff34 changes only how the documents cite each other, took 19.1 minutes and 7,071 CPU-seconds (1.96 core-hours). It gave the same verdicts, and its figures differ from the table's by at most 1.2 MHz in frequency (tune_high at tt), 0.25 mV in device_stress, 0.006 MHz/V in pushing and model_supply, and 0.02 percentage points in the ratio and model rows. The last run, of commit 505c56d, where the TSPC bench counts over a longer window (section 6.1), took 19.1 minutes and 7,120 CPU-seconds (1.98 core-hours) with the same verdicts; device_stress read 103.0 mV at ss_cold and tspc_divide2 the table's figures. The bench times of section 6.1 come from it.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 1a4f9d1, with an empty HOME and PATH limited to the system's folders. It took 27 minutes 46 seconds on 8 cores and 11,000 CPU-seconds (3.06 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. The run before it, of commit af522e5, simulated the same circuits with the whole bench at 10 ps. It gave the same verdicts in 33.5 minutes and 13,103 CPU-seconds (3.64 core-hours), more than the 3.5 core-hours that CI may use, because the whole bench now runs at ten settings over two ripple periods, so the whole bench went to 20 ps (section 6.1). Its figures differ from the table's by at most 0.24 MHz in frequency (1.15 MHz in one mismatch sample), 0.01 dB in rejection, 0.008 MHz/V in pushing, 0.014 percentage points in model_table and 5 mV in device_stress_cold_high_supply (94.92 mV there). The runs are not bit for bit repeatable. Between the runs of commits e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. Earlier clean-clone runs were of the regulator before its mend for rejection at 1 MHz (section 5.2). The last of them, of commit 505c56d on another 8-core machine, took 19.1 minutes and 7,120 CPU-seconds (1.98 core-hours) with the same verdicts, when the whole bench ran at three settings over one ripple period; device_stress read 103.0 mV at ss_cold.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| tune_low | at most 3450 MHz | 3160.3 | 3011.8 | 3317.9 | extracted IP | met |
-| tune_high | at least 4990 MHz | 5228.8 | 5199.0 | 5258.8 | extracted IP | met |
-| tune_overlap | at least 0 MHz | 62.38 | 50.93 | 71.26 | extracted IP | met |
-| tune_low_mismatch | at most 3450 MHz | 3161.6 |  |  | extracted IP | met |
-| tune_high_mismatch | at least 4990 MHz | 5223.0 |  |  | extracted IP | met |
-| tune_overlap_mismatch | at least 0 MHz | 62.06 |  |  | extracted IP | met |
+| tune_low | at most 3450 MHz | 3160.4 | 3012.4 | 3317.9 | extracted IP | met |
+| tune_high | at least 4990 MHz | 5228.8 | 5197.9 | 5257.6 | extracted IP | met |
+| tune_overlap | at least 0 MHz | 62.34 | 50.93 | 71.26 | extracted IP | met |
+| tune_low_mismatch | at most 3450 MHz | 3161.2 |  |  | extracted IP | met |
+| tune_high_mismatch | at least 4990 MHz | 5225.3 |  |  | extracted IP | met |
+| tune_overlap_mismatch | at least 0 MHz | 62.15 |  |  | extracted IP | met |
 | tune_low_temperature | at most 3450 MHz | 3164.2 | 3022.2 | 3317.9 | extracted IP | met |
-| tune_high_temperature | at least 4990 MHz | 5195.5 | 5140.3 | 5260.4 | extracted IP | met |
-| pushing | at most 6 MHz/V | 0.330 | 0.260 | 0.246 | extracted IP | met |
-| psrr | at least 20 dB | 22.48 | 22.56 | 22.68 | extracted IP | met |
-| phase_margin | at least 50 deg | 70.47 | 69.44 | 70.56 | extracted IP | met |
-| startup | at most 500 ns | 88 | 140 | 12 | extracted IP | met |
-| function | at most 0.05 % | 7.9e-5 | 4.8e-14 | 0 | extracted IP | met |
+| tune_high_temperature | at least 4990 MHz | 5195.4 | 5140.3 | 5260.3 | extracted IP | met |
+| pushing | at most 6 MHz/V | 0.325 | 0.270 | 0.235 | extracted IP | met |
+| psrr | at least 20 dB | 23.87 | 24.00 | 23.94 | extracted IP | met |
+| psrr_temperature | at least 20 dB | 22.99 | 22.08 | 23.94 | extracted IP | met |
+| phase_margin | at least 50 deg | 65.30 | 64.23 | 65.72 | extracted IP | met |
+| startup | at most 500 ns | 86 | 136 | 32 | extracted IP | met |
+| function | at most 0.05 % | 4.6e-14 | 5.2e-4 | 7.4e-4 | extracted IP | met |
 | function_typical | at most 0 | 0 |  |  | extracted IP | met |
-| divide2 | at most 0.05 % | 1.1e-3 | 4.3e-3 | 1.1e-3 | extracted IP | met |
-| divide4 | at most 0.05 % | 1.1e-3 | 6.4e-3 | 1.1e-3 | extracted IP | met |
-| divide_span_low | at most 3450 MHz | 3160.2 | 3011.6 | 3317.9 | extracted IP | met |
-| divide_span_high | at least 4990 MHz | 5227.4 | 5195.8 | 5258.4 | extracted IP | met |
+| divide2 | at most 0.05 % | 2.2e-3 | 1.1e-3 | 9.9e-4 | extracted IP | met |
+| divide4 | at most 0.05 % | 1.1e-3 | 6.5e-4 | 1.1e-3 | extracted IP | met |
+| divide_span_low | at most 3450 MHz | 3160.2 | 3011.7 | 3317.9 | extracted IP | met |
+| divide_span_high | at least 4990 MHz | 5227.4 | 5195.8 | 5258.3 | extracted IP | met |
 | supply_current | at most 10 mA | 6.02 |  |  | extracted IP | met |
 | phase_noise | at most -100 dBc/Hz (stretch) | -115.5 |  |  | extracted IP | stretch, estimate |
-| model_agreement | at most 0.5 % | 0.317 | 0.175 | 0.316 | extracted IP against the model | met |
+| model_agreement | at most 0.5 % | 0.321 | 0.195 | 0.304 | extracted IP against the model | met |
 | model_channels | at most 0 | 0 | 0 | 0 | model | met |
 | logic_bench | at most 0 | 0 |  |  | model in Icarus, tables of the three corners | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 4.03 |  |  | routed, slow and fast libraries | met |
-| flow_hold | at least 0 ns | 0.250 |  |  | routed, slow and fast libraries | met |
+| flow_setup | at least 0 ns | 3.79 |  |  | routed, slow and fast libraries | met |
+| flow_hold | at least 0 ns | 0.249 |  |  | routed, slow and fast libraries | met |
 | flow_violations | at most 0 | 0 |  |  | routed | met |
 | flow_derate | at least 5 % | 5 |  |  | routed | met |
-| divide2_cold_high_supply | at most 0.05 % |  | 3.2e-3 |  | extracted IP | met |
-| divide4_cold_high_supply | at most 0.05 % |  | 3.2e-3 |  | extracted IP | met |
-| power_down_current | at most 2 uA | 4.9e-3 | 1.3e-4 | 1.54 | extracted IP | met |
-| model_table | at most 0.05 % | 0.0275 | 0.0131 | 0.0163 | model | met |
-| model_temperature | at most 0.5 % | 0.133 | 0.273 | 0.113 | extracted IP against the model | met |
-| model_supply | at most 0.5 MHz/V | 0.0202 | 0.0140 | 0.0197 | extracted IP against the model | met |
-| device_stress | at most 50 mV | 77.91 | 102.8 | 71.67 | extracted IP | not met, pending |
-| device_stress_cold_high_supply | at most 50 mV |  | 95.99 |  | extracted IP | not met, pending |
-| gain_margin | at least 10 dB | 13.72 | 15.27 | 12.30 | extracted IP | met |
-| psrr_10mhz | at least 20 dB | 12.18 | 14.52 | 11.01 | extracted IP | not met, pending |
-| psrr_30mhz | at least 20 dB | 2.14 | 2.41 | 1.84 | extracted IP | not met, pending |
+| divide2_cold_high_supply | at most 0.05 % |  | 1.1e-3 |  | extracted IP | met |
+| divide4_cold_high_supply | at most 0.05 % |  | 2.1e-3 |  | extracted IP | met |
+| psrr_slow_hot_high_supply | at least 20 dB |  | 21.99 |  | extracted IP | met |
+| power_down_current | at most 2 uA | 5.3e-3 | 1.3e-4 | 1.59 | extracted IP | met |
+| model_table | at most 0.05 % | 0.0126 | 0.0075 | 0.0101 | model | met |
+| model_temperature | at most 0.5 % | 0.150 | 0.283 | 0.116 | extracted IP against the model | met |
+| model_supply | at most 0.5 MHz/V | 0.0037 | 0.0037 | 0.0013 | extracted IP against the model | met |
+| device_stress | at most 50 mV | 69.80 | 90.21 | 68.06 | extracted IP | not met, pending |
+| device_stress_cold_high_supply | at most 50 mV |  | 89.93 |  | extracted IP | not met, pending |
+| gain_margin | at least 10 dB | 12.70 | 14.12 | 11.46 | extracted IP | met |
+| psrr_10mhz | at least 20 dB | 18.20 | 20.86 | 16.67 | extracted IP | not met, pending |
+| psrr_30mhz | at least 20 dB | 18.39 | 22.38 | 15.81 | extracted IP | not met, pending |
 | span_high (rostank_vco) | at least 4990 MHz | 5190.9 | 5136.9 | 5255.2 | extracted IP | met |
 
-The push bench held code 1 at 4817.9 MHz (tt), code 0 at 4773.7 MHz (ss_cold) and code 1 at 4776.7 MHz (ff_hot), and its two windows after the supply step agreed within 0.041 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The rows divide2_cold_high_supply and divide4_cold_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7), and the five blocks' rows ldo_phase_margin, bias_currents, cml_divide2, converter_levels and tspc_divide2 (section 5.4), which the next table gives. The model rows compare the model with the extracted IP at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
+The push bench held code 1 at 4817.8 MHz (tt), code 0 at 4771.8 MHz (ss_cold) and code 1 at 4776.7 MHz (ff_hot), and its two windows after the supply step agreed within 0.062 MHz/V at every corner (section 6.4). The tune bench reads the high edge slightly low, because its 1.2 V leg follows code steps that turn units off (section 6.1). The phase noise figure is an estimate from .noise at the balanced operating point and the tank's charge swing, because ngspice has no periodic noise analysis. The locked row psrr_temperature reads the whole bench at -40 and 85 C at each corner. The rows divide2_cold_high_supply, divide4_cold_high_supply and psrr_slow_hot_high_supply are the project's own, kept from the crossing runs (section 6.6), and so are power_down_current (section 5.2), model_table, model_temperature and model_supply (section 5.5), gain_margin, psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply (section 6.7), and the five blocks' rows ldo_phase_margin, bias_currents, cml_divide2, converter_levels and tspc_divide2 (section 5.4), which the next table gives. The model rows compare the model with the extracted IP at each corner, and the logic and flow rows run once, with their own corners. The rostank datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics at each corner, tuning curves, start-up, the channel table, the regulator's margins, rejection and load step, power-down current, the phase-noise estimate and the layout.
 
-Each of the five blocks drawn besides the core has a configuration of its own, which checks its DRC and LVS and holds one row of the project's on the block alone, at the IP's three corners, with its neighbours extracted. The table gives each row's worst figure at each corner and the block's area (CI run of commit e12ff34, extracted blocks).
+Each of the five blocks drawn besides the core has a configuration of its own, which checks its DRC and LVS and holds one row of the project's on the block alone, at the IP's three corners, with its neighbours extracted. The table gives each row's worst figure at each corner and the block's area (CI run of section 2, extracted blocks).
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
-| rostank_ldo | ldo_phase_margin | at least 50 deg | 70.47 | 69.44 | 70.56 | 27,381 um2 |
+| rostank_ldo | ldo_phase_margin | at least 50 deg | 65.30 | 64.23 | 65.72 | 34,510 um2 |
 | rostank_bias | bias_currents | at most 10 % | 7.34 | 7.26 | 7.66 | 20,679 um2 |
 | rostank_cml_div2 | cml_divide2 | at most 0.05 % | 1.3e-3 | 1.3e-3 | 1.3e-3 | 3,294 um2 |
 | rostank_cml2cmos | converter_levels | at most 10 % | 0.61 | 7.94 | 1.34 | 1,657 um2 |
-| rostank_tspc_div2 | tspc_divide2 | at most 0.05 % | 1.2e-3 | 7.8e-3 | 7.3e-4 | 1,084 um2 |
+| rostank_tspc_div2 | tspc_divide2 | at most 0.05 % | 1.2e-3 | 7.9e-3 | 8.2e-4 | 1,084 um2 |
 
 ## 3 Set-up and use
 
@@ -214,7 +216,7 @@ At tt the extracted wiring adds 176.6 fF of differential tank capacitance at cod
 
 #### 5.4.2 Regulator and bias block
 
-rostank_ldo places its devices in four rows (the input stage and bias nfets, the power-down switches, the pfet mirror and bias, and the twelve pull-up units) and three rows of MIM capacitors (the outer Miller capacitor, the pbias kick with CPB and the inner Miller capacitor, and the decoupling with the ibias kick), with the 96-finger pass device at the top. Each device's terminals drop to metal3 tracks in a channel beside its row, and the tracks run to metal4 spines at the right edge, where every pin leaves. The input pair (W 8 units, D M1 M2 M2 M1 D) and the first stage's mirror (W 2 units, D M3 M4 M4 M3 D) are common-centroid with tied-off dummies, at their rows' ends nearest the spines, so that n0, n1 and the feedback net stay short. The pass device's rails carry 8 mA with an electromigration margin of 2 (a 5 um metal4 spine, a 4 um metal3 strap over a 4 um metal2 strap, 1.6 mV of drop at 8 mA). The track order keeps pd apart from pdb and n0 apart from n1, because the first extraction coupled them by 9 and 28 fF, and keeps the pbias kick's driver nets pda and pdk apart from pd and from the second stage's input x. The extracted wiring lowers the phase margin from 75.7 degrees on the schematic to 69.4 to 70.9 degrees (ldo_phase_margin).
+rostank_ldo places its devices in four rows (the input stage and bias nfets, the power-down switches, the pfet mirror and bias, and the twelve pull-up units) and three rows of MIM capacitors (the outer Miller capacitor, the pbias kick with CPB and the inner Miller capacitor, and the decoupling with the ibias kick), with the 96-finger pass device at the top. Each device's terminals drop to metal3 tracks in a channel beside its row, and the tracks run to metal4 spines at the right edge, where every pin leaves. The input pair (W 8 units, D M1 M2 M2 M1 D) and the first stage's mirror (W 2 units, D M3 M4 M4 M3 D) are common-centroid with tied-off dummies, at their rows' ends nearest the spines, so that n0, n1 and the feedback net stay short. The pass device's rails carry 8 mA with an electromigration margin of 2 (a 5 um metal4 spine, a 4 um metal3 strap over a 4 um metal2 strap, 1.6 mV of drop at 8 mA). The track order keeps pd apart from pdb and n0 apart from n1, because the first extraction coupled them by 9 and 28 fF, and keeps the pbias kick's driver nets pda and pdk apart from pd and from the second stage's input x. With its extracted wiring the regulator's phase margin is 64.2 to 66.3 degrees (ldo_phase_margin).
 
 rostank_bias draws its nfet mirror as W 2 L 4 units in the order D MN1A MN0A MN2 MN0B MN1B D, so that the input diode, the pmos reference feed and the cascode feed share one centroid. Its pfet mirror is one diffusion of twenty-six W 40 units, each two 20 um fingers about a shared drain, with the core's twenty-one units split ten and eleven about the others and the regulator's unit in the middle, so that every output shares the input's centroid. The cascodes follow the mirror's order. The rails are 2 um metal4 spines, and a 3 um vdd strap over the pfet mirror's source columns keeps the far units' drop near 0.1 mV. The bias bench (benches/bias_mirror.sp) feeds each output into the extracted regulator, core and divider, and reads each current against its design value. Its worst error is 7.3 to 7.7 % (bias_currents, at most 10 %).
 
@@ -242,7 +244,7 @@ rostank_model (model/rostank_model.sv) gives the VCO frequency against code, vtu
 
 The varactor's step is averaged over the swing on its gate, so its width w is 0.34 times the tank swing. This factor is derived and not fitted, because three tuning voltages cannot tell a width from a span. A sharp step averaged over a sine of amplitude a looks like a tanh of width pi a/4, and the gate sees about 0.87 of its tank node's half of the swing. The swing falls by a fitted ratio for each bit that is on and rises slightly with vtune, and the step's span and centre move slightly with it. Every coefficient is fitted on codes 0, 1, 2, 4 and 8 at 0.2, 0.7 and 1.2 V and on code 11 at 0.2 V only, so that each bit is seen alone and the comparison at 0.45 and 0.95 V tests the interpolation. Code 11 at 0.2 V, the heaviest bank at the varactor's low end with the smallest swing, joined the fit because the single bits alone left the model 0.65 % high there at ss_cold, a point that no comparison reads. The temperature terms are fitted on six points at the far end of the temperature range from the corner (85 C for tt and ss_cold, -40 C for ff_hot): code 0 at 1.2, 0.7 and 0.2 V, code 8 at 0.2 and 0.7 V and code 11 at 0.7 V. The supply term is the push bench's settled pushing at its own corner (section 6.4), which `make model-tables` writes into the table. The model bench fits every other coefficient with the committed table's supply term.
 
-The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 16 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V). A second transient holds the six temperature fit points at the far temperature. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. It compares the curves at the far temperature too. `make model-tables` runs the model and push benches at the three corners (MODEL_JOBS at a time, 2 by default) and rewrites those tables, with each corner's supply term from its push run, and the band table of section 5.6. The committed tables were installed by `scripts/model_bench.py install` from a folder that joined the model bench's runs of the final fit (design runs on the circuit of commit 244c8f7) with the push runs of a `make model-tables` at commit d858470, whose circuit is the same, so their headers name that folder and say make model-tables. The CI run of section 2 read them within 0.01 % of its fresh fit (model_table).
+The model bench (scripts/model_bench.py, a command bench of the sign-off) runs at each corner on the blocks that load the tank, with the extracted core. One settled transient at 10 ps holds the 16 fit points and the 24 comparison points (all 12 codes at 0.45 and 0.95 V). A second transient holds the six temperature fit points at the far temperature. The script fits the table (numpy), checks that Icarus and the fit's own equations agree within 1e-7, runs the comparison and the channel table in Icarus (benches/model_tb.sv), and prints error_pct, unreached and table_shift_pct. The last is how far the committed table of that corner lies from the fresh fit, worst over the 12 codes from 0.2 to 1.2 V, and the project's row model_table holds it to 0.05 %, because the logic bench reads the committed tables. It compares the curves at the far temperature too. `make model-tables` runs the model and push benches at the three corners (MODEL_JOBS at a time, 2 by default) and rewrites those tables, with each corner's supply term from its push run, and the band table of section 5.6. The committed tables were written by `make model-tables` with every block extracted and the regulator's input pair and CPB of section 5.2 in place, before the pbias kick's driver, which does not move the running operating point. Their headers name commit 89a983f with those changes not yet committed. The CI run of section 2 read them within 0.013 % of its fresh fit (model_table).
 
 Two more benches judge the terms that the fit points do not. The model_temperature bench (`model_bench.py temperature`) runs five points at the far temperature that no fit uses (code 1 at 0.7 V, 3 at 0.45 V, 6 at 0.95 V, 11 at 0.2 V and 10 at 0.45 V) and compares them with the committed table's model in Icarus, and the project's row model_temperature holds the worst error to 0.5 %. A 0.5 % row cannot see the supply term, because the whole supply range moves the frequency by under 0.02 %, so the push bench's post script runs the committed table's model in Icarus at the bench's code, tuning voltage and measured supply levels, and prints its pushing beside the measured one. The project's row model_supply holds the two within 0.5 MHz/V. The committed tables take their supply term from the push runs of `make model-tables`, so model_supply reads near zero until the design moves away from its tables. Before, the supply term was read 50 ns after a tuning step and gave 2.1, 3.5 and -0.5 MHz/V against pushing of 0.3, 0.8 and 0.04 MHz/V, and one temperature ratio served every code.
 
@@ -285,39 +287,39 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 | Corner | Settled off-node trough | Settled off-node peak | Settled junction peak | Code steps: trough, peak, junction |
 |---|---|---|---|---|
-| tt | 0.113 V | 1.289 V | 1.516 V | -0.632, 1.330, 1.537 V |
-| ss_cold | 0.160 V | 1.259 V | 1.493 V | -0.571, 1.282, 1.529 V |
-| ff_hot | 0.103 V | 1.295 V | 1.524 V | -0.651, 1.334, 1.559 V |
+| tt | 0.113 V | 1.288 V | 1.515 V | -0.643, 1.328, 1.550 V |
+| ss_cold | 0.160 V | 1.258 V | 1.492 V | -0.528, 1.279, 1.522 V |
+| ff_hot | 0.102 V | 1.294 V | 1.524 V | -0.649, 1.324, 1.538 V |
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in three clean-clone CI runs: the last, of commit 505c56d on a second 8-core machine, which after e12ff34 changes how the documents cite each other and lengthens the TSPC bench's counting window from 72 to 80 tank cycles, because out4's last counted rise could fall after a window of 72 (Design failures, section 19); the run of section 2 (commit e12ff34), where every block is extracted; and the run of commit 244c8f7 of the previous step, where only rostank_vco was extracted and the other blocks were schematics. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 7,120 CPU-seconds (1.98 core-hours, 19.1 minutes) in the run of 505c56d, 8,678 (2.41 core-hours) in the run of e12ff34 and 8,538 in the run of 244c8f7. The table sums to 7,247 and 8,814 seconds for the two later runs, which includes the time that runs waited for a core. The runs of 0698c83 and 505c56d on the second machine gave the same verdicts as that of e12ff34 (section 2). Their benches ran 10 to 40 % faster on the second machine, so only the two runs on the first machine compare the cost of extraction. Against the run of 244c8f7, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower, 101 to 208 s against 23 to 152 s (653 against 403 s in all). The machine's load moves these times by 20 to 45 % between runs (an earlier run of the previous step, which shared the machine with design runs, was that much slower), so the extracted regulator, bias block and prescaler added no cost that these runs resolve except in pdentry. The five blocks' own benches add 120 seconds in all, and the whole of CI 140 CPU-seconds over the run of 244c8f7. DRC, LVS and the extraction of the six blocks took under a minute together, and the tests 121 seconds in the run of e12ff34 and 70 seconds in the run of 505c56d.
+The table lists the benches with the run time of each run in three clean-clone CI runs: the run of section 2 (commit 1a4f9d1, on a third 8-core machine), with the regulator mended for rejection at 1 MHz and the whole bench at ten settings; the run of commit 505c56d on a second 8-core machine, before the mend, when the whole bench ran at three settings over one ripple period; and the run of commit e12ff34 on the first machine, the first with every block extracted. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 11,000 CPU-seconds (3.06 core-hours, 27.8 minutes) in the run of 1a4f9d1, 7,120 (1.98 core-hours, 19.1 minutes) in the run of 505c56d and 8,678 (2.41 core-hours, 24.3 minutes) in the run of e12ff34. The table sums to 11,135, 7,247 and 8,814 seconds, which includes the time that runs waited for a core. The benches that the mend leaves alone ran 7 to 60 % longer on the third machine than on the second (push 749 to 769 s against 629 to 634 s, tune 162 to 197 s against 103 to 125 s), so the machines differ. The rest of the growth is the whole bench, 2,442 s against 632 s, with ten settings and a 2.7 us transient each. The run of commit af522e5, with the whole bench at 10 ps, spent 4,148 s in it and 13,103 CPU-seconds in all (3.64 core-hours), more than the 3.5 core-hours that CI may use (section 2). On the first machine, against the run of commit 244c8f7 with only rostank_vco extracted, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower (653 against 403 s in all). DRC, LVS and the extraction took under a minute for each block, and the tests 98 seconds in the run of 1a4f9d1, 70 seconds in the run of 505c56d and 121 seconds in the run of e12ff34.
 
-| Bench | Rows | What it runs | Runs in CI | Seconds a run, 244c8f7 | Seconds a run, e12ff34 | Seconds a run, 505c56d | Seconds in all, 505c56d |
+| Bench | Rows | What it runs | Runs in CI | Seconds a run, e12ff34 | Seconds a run, 505c56d | Seconds a run, 1a4f9d1 | Seconds in all, 1a4f9d1 |
 |---|---|---|---|---|---|---|---|
-| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 692 to 712 | 715 to 741 | 629 to 634 | 1893 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 149 to 201 | 134 to 170 | 103 to 125 | 1510 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 68 to 87 | 64 to 74 | 49 to 57 | 315 |
-| whole | startup, function, psrr, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, one period of 20 mV, 1 MHz ripple on the source, then 10 mV at 10 and at 30 MHz, each read in two windows (10 ps), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners | 253 to 289 | 247 to 266 | 204 to 219 | 632 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 312 | 277 | 245 | 245 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 81 to 102 | 80 to 92 | 70 to 72 | 283 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 63 | 56 | 48 | 48 |
+| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 715 to 741 | 629 to 634 | 749 to 769 | 2269 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 134 to 170 | 103 to 125 | 162 to 197 | 2336 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 64 to 74 | 49 to 57 | 73 to 92 | 505 |
+| whole | startup, function, psrr, psrr_temperature, psrr_slow_hot_high_supply, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, two periods of 20 mV, 1 MHz ripple on the source read over the second, then 10 mV at 10 and at 30 MHz, each read in two windows (20 ps; 10 ps and one ripple period in the runs of e12ff34 and 505c56d), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners, each also at -40 and 85 C, and ss_cold at 85 C and 1.98 V | 247 to 266 | 204 to 219 | 206 to 277 | 2442 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 277 | 245 | 263 | 263 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 80 to 92 | 70 to 72 | 77 to 89 | 333 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 56 | 48 | 53 | 53 |
 | loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | 1 | 1 | 1 | 4 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 344 to 377 | 367 to 384 | 310 to 333 | 969 |
-| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 53 to 58 | 55 to 71 | 49 to 56 | 155 |
-| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 23 to 152 | 101 to 208 | 83 to 178 | 559 |
-| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | 1 | 1 | under 1 | 0 |
-| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 104 | 120 | 101 | 101 |
-| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 | 1 to 2 | 1 | 4 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 76 to 91 | 58 to 66 | 41 to 49 | 267 |
-| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA |  | 3 | 2 to 3 | 14 |
-| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners |  | 2 to 3 | 2 | 6 |
-| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider, converter and TSPC divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core and a kit resistor for its current on vreg | 3 corners |  | 13 to 14 | 11 | 33 |
-| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners |  | 4 | 3 to 4 | 11 |
-| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners |  | 13 to 15 | 11 to 12 | 34 |
-| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 118 in all (varactor fault) | 34, 156 and 2 | 22, 124 and 1 | 147 |
-| planted fault (signoff/rostank_vco.toml) | span_high | the layout_swap fault's build, then the span bench | 1 fault | | | 18 | 18 |
-| Sum | | | | | 8,814 | | 7,247 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 367 to 384 | 310 to 333 | 401 to 421 | 1233 |
+| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 55 to 71 | 49 to 56 | 62 to 77 | 208 |
+| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 101 to 208 | 83 to 178 | 112 to 221 | 704 |
+| logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | 1 | under 1 | 1 | 1 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 120 | 101 | 124 | 124 |
+| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 to 2 | 1 | 1 | 4 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 58 to 66 | 41 to 49 | 57 to 68 | 373 |
+| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA | 3 | 2 to 3 | 2 to 5 | 23 |
+| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners | 2 to 3 | 2 | 2 | 6 |
+| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider, converter and TSPC divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core and a kit resistor for its current on vreg | 3 corners | 13 to 14 | 11 | 19 to 20 | 57 |
+| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners | 4 | 3 to 4 | 5 to 7 | 18 |
+| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners | 13 to 15 | 11 to 12 | 19 to 20 | 59 |
+| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 34, 156 and 2 | 22, 124 and 1 | 3, 113 and 1 | 117 |
+| planted fault (signoff/rostank_vco.toml) | span_high | the layout_swap fault's build, then the span bench | 1 fault |  | 18 | 3 | 3 |
+| Sum | | | | 8,814 | 7,247 | | 11,135 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp), the core current run (benches/core_current.sp), the load step (benches/loadstep.sp) and the vreg sensitivity run (benches/vregsens.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out. They take about 8 s (loadstep, a run) and 170 s (vregsens) in design runs.
 
@@ -349,7 +351,8 @@ The time step was checked by running the same bench at half the step. The first 
 | 2 ps, extracted core, the same settings (design runs) | 0.334 | 0.829 |  |
 | 2 ps, extracted core, CI run of commit 97d3330 (search at 10 ps) | 0.322 | 0.838 | 0.074 |
 | 2 ps, extracted core, CI run of commit 293f342, regulator's pass device at L 0.18 | 0.308 | 0.835 | 0.037 |
-| 2 ps, extracted core, CI run of section 2, redrawn core, 210 uA core bias, five-unit outer Miller capacitor | 0.189 | 0.484 | 0.053 |
+| 2 ps, extracted core, CI run of commit 244c8f7, redrawn core, 210 uA core bias, five-unit outer Miller capacitor | 0.189 | 0.484 | 0.053 |
+| 2 ps, every block extracted, CI run of section 2, regulator mended for rejection at 1 MHz | 0.325 | 0.270 | 0.235 |
 | 20 ps, extracted core (design run) | 8.35 |  |  |
 
 Each path from vdd to the frequency was measured in design runs outside the product (decks kept outside the repository), with one block's supply held at 1.8 V through its own 0.5 Ohm while the rest saw the step. The share of a path is the pushing of the full run less that of the run with the path held. The runs are schematic with the first cut's wire estimates and 2.0 nH, at 1 ps, with code 1 held near 4.75 GHz.
@@ -396,7 +399,7 @@ Each block's shortest bench was run once outside CI at four of the crossings tha
 
 The divide bench is the one block bench that failed at a crossing. At slow transistors, -40 C and 1.98 V its point after the step from code 11 to code 0, then 60 ns long, read its window while the frequency still drifted 0.104 % against its 0.1 % check, so it printed no figure. The point lasts 80 ns now, and the case stands in signoff/rostank.toml as the rows divide2_cold_high_supply and divide4_cold_high_supply. A first set of crossing runs on the schematic with the 2.0 nH coil, before the drawn core, also met every row at all four crossings.
 
-After the pass device's change, the loop and whole benches, the ones that the regulator bears on, were run again at the four crossings (design runs at commit 293f342, `signoff sim` with the same corners). The table gives their worst figures, and every row was met. The divide, edges and span benches were not run again at the crossings. At the corners, the CI run of section 2 read the divide and edges figures within 0.03 % of the CI run of commit 97d3330, before the change.
+After the pass device's change, the loop and whole benches, the ones that the regulator bears on, were run again at the four crossings (design runs at commit 293f342, `signoff sim` with the same corners). The table gives their worst figures, and every row was met. The divide, edges and span benches were not run again at the crossings. At the corners, the CI run of commit e12ff34 read the divide and edges figures within 0.03 % of the CI run of commit 97d3330, before the change.
 
 | Crossing | Phase margin (loop) | Start-up, rejection, /4 error (whole) |
 |---|---|---|
@@ -441,27 +444,27 @@ After the regulator's mend for rejection at 1 MHz (section 5.2), the whole bench
 
 ### 6.7 Regulator loop, rejection and power-down entry
 
-The loop bench breaks the regulator's loop at the divider tap and measures it through Middlebrook's double injection. One .ac run injects a voltage in series at the break and one injects a current into it, with the input device's gate kept on the tap through a 0 V source, and the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). The regulator is its extracted layout, and vreg is loaded with the extracted rostank_vco, its decoupling included, with the core's bias pin at vss so that a current sink alone sets the load of 0.5 or 8 mA. The bench prints the phase margin at the last 0 dB crossing and the gain margin where the unwrapped lag first reaches 180 degrees, and the project's row gain_margin holds the latter to at least 10 dB at every corner and both loads. The first loop bench left the input device's 35 fF gate off the break and loaded vreg with 2 pF, and so read 76 to 77 degrees of phase margin where the circuit had 65.6 to 67.3, and 3.6 to 6.7 dB of gain margin at 0.5 mA where it had 6.5 to 9.4. The table gives the margins of the CI run of section 2 on the extracted regulator. The schematic regulator had read 74.5 to 76.3 degrees and 13.6 to 19.1 dB in the CI run of commit 244c8f7. The regulator's wiring and its start-up kick capacitors (section 5.2) cost about 5 degrees and 1.3 dB at worst.
+The loop bench breaks the regulator's loop at the divider tap and measures it through Middlebrook's double injection. One .ac run injects a voltage in series at the break and one injects a current into it, with the input device's gate kept on the tap through a 0 V source, and the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). The regulator is its extracted layout, and vreg is loaded with the extracted rostank_vco, its decoupling included, with the core's bias pin at vss so that a current sink alone sets the load of 0.5 or 8 mA. The bench prints the phase margin at the last 0 dB crossing and the gain margin where the unwrapped lag first reaches 180 degrees, and the project's row gain_margin holds the latter to at least 10 dB at every corner and both loads. The first loop bench left the input device's 35 fF gate off the break and loaded vreg with 2 pF, and so read 76 to 77 degrees of phase margin where the circuit had 65.6 to 67.3, and 3.6 to 6.7 dB of gain margin at 0.5 mA where it had 6.5 to 9.4. The table gives the margins of the CI run of section 2 on the extracted regulator. Before its mend for rejection at 1 MHz the regulator read 74.5 to 76.3 degrees and 13.6 to 19.1 dB as a schematic (CI run of commit 244c8f7) and 69.4 to 70.9 degrees and 12.3 to 18.3 dB extracted (CI run of commit e12ff34). The mend's wider input pair moved the crossover from about 12 MHz to 13.3 to 13.9 MHz, which cost about 5 degrees.
 
 | Corner | Phase margin, 0.5 / 8 mA | Gain margin, 0.5 / 8 mA | Crossover, 0.5 / 8 mA |
 |---|---|---|---|
-| tt | 70.5 / 70.5 deg | 13.7 / 17.9 dB | 11.8 / 11.7 MHz |
-| ss_cold | 69.9 / 69.4 deg | 15.3 / 18.3 dB | 11.8 / 11.7 MHz |
-| ff_hot | 70.6 / 70.9 deg | 12.3 / 17.3 dB | 12.3 / 12.1 MHz |
+| tt | 65.3 / 65.5 deg | 12.7 / 16.1 dB | 13.6 / 13.4 MHz |
+| ss_cold | 64.6 / 64.2 deg | 14.1 / 16.4 dB | 13.4 / 13.3 MHz |
+| ff_hot | 65.7 / 66.3 deg | 11.5 / 15.5 dB | 13.9 / 13.7 MHz |
 
-The whole bench reads rejection at 1 MHz from one period of 20 mV ripple, and then at 10 and 30 MHz from 10 mV of ripple at each, applied at the source through the rail's 0.5 Ohm with the core oscillating at code 11 and 0.2 V. Each of the two higher frequencies is read over whole periods in two windows, which must agree within 1 dB. The project's rows psrr_10mhz and psrr_30mhz hold rejection to at least 20 dB there, because an MCU's logic clocks lie at tens of megahertz, and they are not met. The nested Miller loop holds the pass gate to vreg through the inner capacitor, so the gate does not follow vdd above the loop's bandwidth, and the loop cannot take the large output capacitor that would hold vreg there. Three redesigns with a fast pair on the pass gate, a slow pair for its DC level and 330 pF of MOS decoupling were tried (Design failures, section 14). The first met both rows at every corner (21.1 dB worst) but moved vreg 2.25 mV for a 50 mV supply step, which at the sensitivity below is about 14 MHz/V of pushing against the specification's 6 MHz/V, so none was kept.
+The whole bench reads rejection at 1 MHz from 20 mV of ripple held for two periods, and then at 10 and 30 MHz from 10 mV of ripple at each, applied at the source through the rail's 0.5 Ohm with the core oscillating at code 11 and 0.2 V. Each of the two higher frequencies is read over whole periods in two windows, which must agree within 1 dB. The project's rows psrr_10mhz and psrr_30mhz hold rejection to at least 20 dB there, because an MCU's logic clocks lie at tens of megahertz, and they are not met. The nested Miller loop holds the pass gate to vreg through the inner capacitor, so the gate does not follow vdd above the loop's bandwidth, and the loop cannot take the large output capacitor that would hold vreg there. Three redesigns with a fast pair on the pass gate, a slow pair for its DC level and 330 pF of MOS decoupling were tried (Design failures, section 14). The first met both rows at every corner (21.1 dB worst) but moved vreg 2.25 mV for a 50 mV supply step, which at the sensitivity below is about 14 MHz/V of pushing against the specification's 6 MHz/V, so none was kept.
 
-The table gives the rejection of the CI run of section 2, with the core oscillating and every block extracted. The CI run of commit 244c8f7, with the schematic regulator, had read 23.3 to 23.7 dB at 1 MHz, 9.2 to 11.2 dB at 10 MHz and 0.0 dB at 30 MHz.
+The table gives the rejection of the CI run of section 2, with the core oscillating and every block extracted, at each corner and, at 1 MHz, at -40 and 85 C (psrr_temperature). Before the mend the CI run of commit e12ff34 had read 22.5 to 22.7 dB at 1 MHz over the first ripple period, 11.0 to 14.5 dB at 10 MHz and 1.8 to 2.4 dB at 30 MHz.
 
-| Corner | 1 MHz | 10 MHz | 30 MHz |
-|---|---|---|---|
-| tt | 22.5 dB | 12.2 dB | 2.1 dB |
-| ss_cold | 22.6 dB | 14.5 dB | 2.4 dB |
-| ff_hot | 22.7 dB | 11.0 dB | 1.8 dB |
+| Corner | 1 MHz | 1 MHz at -40 / 85 C | 10 MHz | 30 MHz |
+|---|---|---|---|---|
+| tt | 23.9 dB | 24.9 / 23.0 dB | 18.2 dB | 18.4 dB |
+| ss_cold | 24.0 dB | 24.0 / 22.1 dB | 20.9 dB | 22.4 dB |
+| ff_hot | 23.9 dB | 25.9 / 23.9 dB | 16.7 dB | 15.8 dB |
 
 Rejection at 1 MHz was 27.8 dB before the outer Miller capacitor went from three to five units, which lowered the loop's gain there.
 
-The whole bench reads each rejection over the second 1 MHz period, because vreg's response to the ripple's onset is still dying away in the first, which read 0.66 to 0.84 dB high. Rejection at 1 MHz is least with slow transistors, high capacitors and 85 C, where the loop gain at 1 MHz is least (section 5.2). The regulator before the mend read 19.998 dB there at 1.98 V and 20.003 dB at 1.71 V, with 19.6 dB of loop gain at 1 MHz (design runs). The locked row psrr_temperature reads the whole bench at -40 and 85 C at every corner, and the project's row psrr_slow_hot_high_supply at slow transistors, 85 C and 1.98 V.
+It reads rejection at 1 MHz over the second period, because vreg's response to the ripple's onset is still dying away in the first, which read 0.66 to 0.84 dB high. Rejection at 1 MHz is least with slow transistors, high capacitors and 85 C, where the loop gain at 1 MHz is least (section 5.2). The regulator before the mend read 19.998 dB there at 1.98 V and 20.003 dB at 1.71 V, with 19.6 dB of loop gain at 1 MHz (design runs). The locked row psrr_temperature reads the whole bench at -40 and 85 C at every corner, and the project's row psrr_slow_hot_high_supply at slow transistors, 85 C and 1.98 V, where the CI run of section 2 read 21.99 dB.
 
 The vregsens bench steps the reference by 10 mV through its 1 kOhm in one settled run at code 4 and 0.7 V and reads the frequency in two windows after the step, as the push bench does. A design run at tt (commit 378d953) read -268.0 MHz/V at 4075.8 MHz, with vreg stepped by 18.2 mV, and the two windows after the step agreed within 1.7 MHz/V. Review runs on the first drawn core had read about -300 MHz/V. By hand estimate most of it comes through the varactor's gate bias, which a vreg divider sets.
 
@@ -473,13 +476,13 @@ The loadstep bench steps a current sink on vreg from 0.5 to 8 mA and back with 1
 | ss_cold | 94.6 mV | 75.6 mV | 32.8 and 65.5 ns | 0.094 mV |
 | ff_hot | 139.5 mV | 105.9 mV | 32.6 and 91.6 ns | 0.082 mV |
 
-The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in Design failures, section 14. With the extracted blocks, release sets the worst figure at every corner. At tt and ss_cold the worst device is the pass device, which sees vdd against vreg while vreg falls below vss for about a nanosecond after release, and at ff_hot the bias block's cascode pfet for the divider, whose well at vdd sees its drain, the divider's bias output ibias_cml, dip below vss. At entry the pd inverter's nfet at L 0.5 slows pdb's fall, so that the regulator's bias input does not dip through the ibias kick capacitor (Design failures, section 18), and the pbias kick capacitor's plate rises over about 700 ns, so that pbias stays at vdd (section 5.2). The rows stay in signoff/pending. The table gives design runs of the pdentry bench at each corner on the extracted IP.
+The pdentry bench releases power-down, lets the core oscillate for 400 ns, enters power-down, holds it for 11.6 us and releases it again. scripts/device_stress.py reads each device of rostank_bias and rostank_ldo and its nodes from the run's netlist, the extracted wiring capacitors included, and prints the largest excess of any two terminals' voltage difference over the pins' vdd less vss at that instant, over both transitions, with the worst device named. The project's rows device_stress and device_stress_cold_high_supply hold it to 50 mV at every corner and at ss_cold with 1.98 V. The bench also prints the IP's current settled after entry. At entry the bias block's kick capacitors first drove pb to 2.18 V at ff_hot and the mirror devices up to 0.46 V beyond the supply. Slow power-down edges into the bias block, its cascode switch removed and its mirror nodes held at vss brought its devices within the limit. With the schematic blocks the worst device was the pass device, which saw vdd against vreg 94 to 99 mV beyond the supply at ss_cold, because at release the second stage drops the pass gate by about 0.9 V within 2 ns and the inner Miller capacitor pulls vreg below vss before the pass current arrives. Eleven attempts are recorded in Design failures, section 14. With the extracted blocks, release sets the worst figure at every corner. At tt and ss_cold the worst device is the pass device, which sees vdd against vreg while vreg falls below vss for about a nanosecond after release, and at ff_hot the bias block's cascode pfet for the divider, whose well at vdd sees its drain, the divider's bias output ibias_cml, dip below vss. At entry the pd inverter's nfet at L 0.5 slows pdb's fall, so that the regulator's bias input does not dip through the ibias kick capacitor (Design failures, section 18), and the pbias kick capacitor's plate rises over about 700 ns, so that pbias stays at vdd (section 5.2). The rows stay in signoff/pending. The table gives the pdentry bench in the CI run of section 2.
 
 | Corner | Worst excess over the supply | Worst device and terminals | IP current after entry |
 |---|---|---|---|
 | tt | 69.8 mV | the pass device, vdd against vreg, 2.4 ns after the first release | not printed, still drifting |
 | ss_cold | 90.2 mV | the same, 3.5 ns after the first release | not printed, still drifting |
-| ss_cold at 1.98 V | 91.1 mV | the same, 2.4 ns after the second release | not printed, still drifting |
+| ss_cold at 1.98 V | 89.9 mV | the same, 2.4 ns after the first release | not printed, still drifting |
 | ff_hot | 68.1 mV | the bias block's cascode pfet for the divider, vdd against ibias_cml, 4.7 ns after the first release | 1.59 uA |
 
 The IP current after entry is printed only where its two halves agree within 5 %. At tt and ss_cold it is a few nanoamperes and still drifts by more than that, and the power_down_current row reads it over its own bench (section 5.2).
@@ -488,13 +491,13 @@ The IP current after entry is printed only where its two halves agree within 5 %
 
 Every row of the specification is met on the extracted IP at every corner and in the mismatch run, and the four planted faults are caught. Every block is drawn, and each of the six has zero DRC errors, an LVS match and its own row met at every corner. signoff/pending holds four rows of the project's own that are not met, each with its best figure and its recorded attempts, so signoff/rostank.toml ends in SIGNOFF OPEN, and signoff/rostank_vco.toml and the five blocks' configurations in SIGNOFF PASS.
 
-| Row | Limit | Worst figure | Why it is open |
+| Row | Limit | Worst figure (CI run of section 2) | Why it is open |
 |---|---|---|---|
-| psrr_10mhz | at least 20 dB | 16.7 dB (ff_hot) | vreg follows vdd above the loop's 13 to 14 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
-| psrr_30mhz | at least 20 dB | 15.8 dB (ff_hot) | the same |
+| psrr_10mhz | at least 20 dB | 16.7 dB (ff_hot; 15.9 dB at the crossings of section 6.6) | vreg follows vdd above the loop's 13 to 14 MHz crossover. The one redesign that met both rejection rows broke pushing (section 6.7). |
+| psrr_30mhz | at least 20 dB | 15.8 dB (ff_hot; 14.3 dB at the crossings) | the same |
 | device_stress | at most 50 mV | 90.2 mV (ss_cold, set at release) | vreg falls below vss for about a nanosecond after release, and the pass device sees vdd against it (section 6.7). |
-| device_stress_cold_high_supply | at most 50 mV | 91.1 mV (set at release) | the same |
+| device_stress_cold_high_supply | at most 50 mV | 89.9 mV (set at release) | the same |
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator lifts vreg to 1.61 V within 30 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 2.41 core-hours and took 24.3 minutes, within the aims of 3 core-hours and 30 minutes. The last run, of commit 505c56d on a second machine, used 1.98 core-hours and took 19.1 minutes. An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
+The CI run of section 2 used 3.06 core-hours and took 27.8 minutes, within the 3.5 core-hours that CI may use and the 30-minute aim, but over the aim of 3 core-hours. Its machine ran the benches that the regulator's mend leaves alone 7 to 60 % longer than the machine of the run of commit 505c56d (1.98 core-hours, 19.1 minutes), and the whole bench now runs at ten settings (section 6.1). An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.

@@ -316,3 +316,4 @@ Figures in this section come from design runs on the extracted IP: the pdentry b
 | pda and pdk on the tracks beside the second stage's input x | Their wiring loaded x | Gain margin 11.1 dB at ff_hot and 0.5 mA. They run on the channel's outer tracks, 11.46 dB |
 | pdk's nfet at W 1 | It dropped CKB's plate over several nanoseconds at release, so the pull-up came late (pbias still at 1.14 V 4 ns after release at ff_hot) | vreg rose to 1.81 V after release at ff_hot (1.69 V with the plate on pd), device_stress 80.6 mV. At W 2, 1.66 V and 89.1 mV |
 | Kept: pdk's nfet at W 4 | | device_stress 69.8 mV at tt, 90.2 mV at ss_cold, 68.1 mV at ff_hot and 91.1 mV at ss_cold with 1.98 V, release setting each, and pbias at most 12 mV above vdd at entry. vreg peaks at 1.61 V at ff_hot and its 10 ns average settles within 1 mV 174, 256 and 180 ns after release. Gain margin 11.46 dB, phase margin at least 64.2 degrees. At the twenty crossings of section 20, rejection at least 21.99 dB at 1 MHz, 15.9 dB at 10 MHz and 14.3 dB at 30 MHz (15.8 and 12.3 dB with the plate on pd). The regulator's area grew to 34,510 um2 |
+| The clean-clone CI run of commit af522e5 used 3.64 core-hours, more than the 3.5 that CI may use | The whole bench ran at ten settings over two ripple periods at 10 ps, 4,148 s in all | The whole bench steps at 20 ps, which reads rejection within 0.005 dB of 10 ps and a /4 error of 5e-4 %. The CI run of commit 1a4f9d1 used 3.06 core-hours |
