@@ -111,8 +111,9 @@ set y [row ppullup 0 $y $row_gap $pullups]
 # Capacitors
 # ----------------------------------------------------------------------
 # The outer Miller capacitor, then the pbias kick from its driver's
-# output pdk with pbias's capacitor to vss and the inner Miller capacitor, and the decoupling with the ibias
-# kick next to the pass device's drain
+# output pdk with pbias's capacitor to vss and the inner Miller
+# capacitor, and the decoupling with the ibias kick next to the pass
+# device's drain
 
 set y [mim_row miller 0 $y -1 {
     {xcm1a 10 vreg n1} {xcm1b 10 vreg n1} {xcm1c 10 vreg n1}

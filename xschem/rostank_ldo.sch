@@ -779,7 +779,7 @@ C {devices/lab_pin.sym} 20 3090 0 1 {name=l201 sig_type=std_logic lab=pdk}
 C {devices/lab_pin.sym} -20 3120 0 0 {name=l202 sig_type=std_logic lab=pda}
 C {devices/lab_pin.sym} 20 3150 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 3120 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {W 4 L 0.15: drops pdk within a nanosecond of pd at release and holds CKB's plate at vss; at W 1 the late kick let vreg spike to 1.81 V at ff_hot} 130 3110 0 0 0.2 0.2 {}
+T {W 4 L 0.15: drops pdk about 2 ns after pd at release and holds CKB's plate at vss; at W 1 the later kick let vreg spike to 1.81 V at ff_hot} 130 3110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 3120 0 0 {name=MKP
 W=0.42
 L=4

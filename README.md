@@ -148,7 +148,7 @@ A unit that turns off holds the frequency low while its nodes charge to the off 
 
 ### 5.2 Regulator and bias
 
-rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair of W 16 L 0.8 with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 12 to 14 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Rejection at 1 MHz follows the loop gain at 1 MHz, which is least with slow transistors, high capacitors and 85 C, because the input pair runs at a fixed current and the high capacitors add to the outer Miller capacitor. The input pair therefore has a W/L of 20 (it was W 10 L 1), for 1.4 dB more loop gain there. The pull-up's bias line pbias carries 4.2 pF to ground (CPB to vss, and the kick capacitor CKB to its driver's output pdk, which sits at vss while the regulator runs), so that above a few megahertz the pull-up's current follows vdd and carries the pass gate with it. That adds 0.7 dB at 1 MHz and about 6 and 12 dB at 10 and 30 MHz, which the higher crossover would otherwise lower at 30 MHz (Design failures, section 20). Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels. The bias block's 10 uA alone takes about 100 ns to charge the regulator's ibias node at -40 C, and the pull-up bias pbias as long. With the drawn regulator the pass gate floated near 0.7 V through that interval, vreg ran up to 1.5 V (1.9 V at ff_hot) and then fell to 0.96 V when the bias arrived, and the core stopped for 20 ns. A 15 x 15 um kick capacitor from pdb lifts ibias at release, the pbias kick capacitor CKB is 38 x 38 um against CPB's 25 x 25 um, and the pmos bias diode takes 20 uA, so that vreg's 10 ns average settles within 1 mV 174 ns after release at tt, 256 ns at ss_cold and 180 ns at ff_hot, and vreg peaks at 1.50, 1.48 and 1.61 V on the way (design runs of the extracted IP at code 0 and 0.7 V). Before CPB and the larger CKB it took 150, 215 and 145 ns. CKB's plate has a driver of its own: an inverter from pd gives pda, and a second inverter from pda drives pdk with a fast nfet (W 4 L 0.15) and a weak pfet (W 0.42 L 4). At release pdk falls within a nanosecond of pd and kicks pbias down. At entry pdk rises over about 700 ns, so that MSP holds pbias at vdd, where a plate on pd itself would lift pbias past vdd before pdb falls (section 6.7).
+rostank_ldo regulates 1.45 V from the 0.8 V reference with a res_high_po divider. Its error amplifier has two stages (an nfet_01v8_lvt input pair of W 16 L 0.8 with a pfet mirror, then a non-inverting stage that drives the pass gate with 120 uA of pull-up), and the pfet_01v8 pass device (960 um at L 0.18, nf 96) sits inside the nested Miller loop. The outer Miller capacitor runs from vreg to the first stage's output and the inner one from vreg to the pass gate, so the output pole splits and stays above the 13 to 14 MHz crossover at 0.5 mA. The outer capacitor is five 10 x 10 um MIM units. It was three, but with the drawn core's 2.64 pF of decoupling on vreg the gain margin at ff_hot and 0.5 mA fell to 9.2 dB. The output carries 5.5 pF of MIM decoupling, and the drawn core 2.64 pF of MOS decoupling beside its pairs. Rejection at 1 MHz follows the loop gain at 1 MHz, which is least with slow transistors, high capacitors and 85 C, because the input pair runs at a fixed current and the high capacitors add to the outer Miller capacitor. The input pair therefore has a W/L of 20 (it was W 10 L 1), for 1.4 dB more loop gain there. The pull-up's bias line pbias carries 4.2 pF to ground (CPB to vss, and the kick capacitor CKB to its driver's output pdk, which sits at vss while the regulator runs), so that above a few megahertz the pull-up's current follows vdd and carries the pass gate with it. That adds 0.7 dB at 1 MHz and about 6 and 12 dB at 10 and 30 MHz, which the higher crossover would otherwise lower at 30 MHz (Design failures, section 20). Power-down pulls the pass gate to vdd, discharges vreg and turns every current off. It also holds the second stage's mirror node at vss, because otherwise the leakage of the switch that opens that stage is mirrored six times onto the pass gate. The pass device was first 800 um at the minimum length of 0.15 um, and in power-down it leaked 32 uA at ff_hot with its gate at vdd and vreg held at vss. At L 0.18 a single device leaks 300 times less (0.11 against 35 uA at ff, 85 C and 1.98 V, design runs), and the width grew with the length to keep the dropout. The longer gate lowered the loop's gain margin at 0.5 mA and ff_hot from 5.6 to 3.6 dB in the loop bench of that time, which left the input device's gate off the break point and overstated the margins (section 6.7). At release, MIM kick capacitors from the power-down inverters move the slow bias nodes close to their working levels. The bias block's 10 uA alone takes about 100 ns to charge the regulator's ibias node at -40 C, and the pull-up bias pbias as long. With the drawn regulator the pass gate floated near 0.7 V through that interval, vreg ran up to 1.5 V (1.9 V at ff_hot) and then fell to 0.96 V when the bias arrived, and the core stopped for 20 ns. A 15 x 15 um kick capacitor from pdb lifts ibias at release, the pbias kick capacitor CKB is 38 x 38 um against CPB's 25 x 25 um, and the pmos bias diode takes 20 uA, so that vreg's 10 ns average settles within 1 mV 174 ns after release at tt, 256 ns at ss_cold and 180 ns at ff_hot, and vreg peaks at 1.50, 1.48 and 1.61 V on the way (design runs of the extracted IP at code 0 and 0.7 V). Before CPB and the larger CKB it took 150, 215 and 145 ns. CKB's plate has a driver of its own: an inverter from pd gives pda, and a second inverter from pda drives pdk with a fast nfet (W 4 L 0.15) and a weak pfet (W 0.42 L 4). At release pdk falls 1.6 to 2.7 ns after pd (pdentry bench, CI run of section 2) and kicks pbias down. At entry pdk rises over about 700 ns, so that MSP holds pbias at vdd, where a plate on pd itself would lift pbias past vdd before pdb falls (section 6.7).
 
 rostank_bias takes the 20 uA from the ibias pin and hands each block its own current through cascoded pfet mirrors: 10 uA to the regulator, 210 uA to the core and 20 uA to the CML divider. Each block sinks its current in its own diode-connected nfet. Power-down turns every output off. The core's twenty-one mirror units load the pfet mirror's gate line, so its power-down kick capacitor is 44 x 44 um. The inverters that drive the block into power-down have slow edges (W 0.42, L 8) and its mirror nodes are held at vss there, because fast edges through the kick capacitors drove the mirror devices up to 0.46 V beyond the supply at entry (section 6.7). The regulator's bias node carries a 0.4 pF MOS capacitor, which holds it above vss when the bias block's cascode gate is kicked down at release.
 
