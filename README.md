@@ -293,33 +293,33 @@ The tune bench also prints the voltages on one unit of bits 0 and 3 (benches/swi
 
 The settled troughs lie below the 0.2 V that the off bias of 0.70 V was planned to keep. The off switch's gate is at 0 V, so its gate-source voltage stays below zero and it does not conduct. The code steps pull a newly opened unit's nodes to -0.65 V for a few nanoseconds.
 
-The table lists the benches with the run time of each run in three clean-clone CI runs: the run of section 2 (commit 1a4f9d1, on a third 8-core machine), with the regulator mended for rejection at 1 MHz and the whole bench at ten settings; the run of commit 505c56d on a second 8-core machine, before the mend, when the whole bench ran at three settings over one ripple period; and the run of commit e12ff34 on the first machine, the first with every block extracted. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 11,000 CPU-seconds (3.06 core-hours, 27.8 minutes) in the run of 1a4f9d1, 7,120 (1.98 core-hours, 19.1 minutes) in the run of 505c56d and 8,678 (2.41 core-hours, 24.3 minutes) in the run of e12ff34. The table sums to 11,135, 7,247 and 8,814 seconds, which includes the time that runs waited for a core. The benches that the mend leaves alone ran 7 to 60 % longer on the third machine than on the second (push 749 to 769 s against 629 to 634 s, tune 162 to 197 s against 103 to 125 s), so the machines differ. The rest of the growth is the whole bench, 2,442 s against 632 s, with ten settings and a 2.7 us transient each. The run of commit af522e5, with the whole bench at 10 ps, spent 4,148 s in it and 13,103 CPU-seconds in all (3.64 core-hours), more than the 3.5 core-hours that CI may use (section 2). On the first machine, against the run of commit 244c8f7 with only rostank_vco extracted, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower (653 against 403 s in all). DRC, LVS and the extraction took under a minute for each block, and the tests 98 seconds in the run of 1a4f9d1, 70 seconds in the run of 505c56d and 121 seconds in the run of e12ff34.
+The table lists the benches with the run time of each run in three clean-clone CI runs: the last, of commit 53f0958, on the same third 8-core machine as the run of section 2 (commit 1a4f9d1) and of the same circuits, with the regulator mended for rejection at 1 MHz and the whole bench at ten settings; the run of commit 505c56d on a second 8-core machine, before the mend, when the whole bench ran at three settings over one ripple period; and the run of commit e12ff34 on the first machine, the first with every block extracted. The times are taken from the files of each run's folder (the last file written, less the start of the run's first command or deck file). Each run is one ngspice process on one core, except the model bench, which runs its two transients side by side, and the flow, which runs OpenROAD and Yosys on one thread. The seven configurations start together, so for the first minutes more runs than cores shared the machine and those runs took longer than alone. For the whole of `make check` the shell counted 10,426 CPU-seconds (2.90 core-hours, 26.7 minutes) in the run of 53f0958, 11,000 (3.06 core-hours, 27.8 minutes) in the run of 1a4f9d1, 7,120 (1.98 core-hours, 19.1 minutes) in the run of 505c56d and 8,678 (2.41 core-hours, 24.3 minutes) in the run of e12ff34. The table sums to 10,512, 7,247 and 8,814 seconds, which includes the time that runs waited for a core. The benches that the mend leaves alone ran 5 to 55 % longer on the third machine than on the second (push 786 to 811 s against 629 to 634 s, divide 94 to 112 s against 70 to 72 s), so the machines differ, and between the runs of 1a4f9d1 and 53f0958 on the same machine single benches moved by up to 36 % (tune 162 to 197 s, then 113 to 145 s; pnoise 53 s, then 72 s). The rest of the growth is the whole bench, 2,396 s against 632 s, with ten settings and a 2.7 us transient each. The run of commit af522e5, with the whole bench at 10 ps, spent 4,148 s in it and 13,103 CPU-seconds in all (3.64 core-hours), more than the 3.5 core-hours that CI may use (section 2). On the first machine, against the run of commit 244c8f7 with only rostank_vco extracted, most benches of the run of e12ff34 ran within 15 % of their time, span 25 % faster, and pdentry slower (653 against 403 s in all). DRC, LVS and the extraction took under a minute for each block, and the tests 80 seconds in the run of 53f0958, 70 seconds in the run of 505c56d and 121 seconds in the run of e12ff34.
 
-| Bench | Rows | What it runs | Runs in CI | Seconds a run, e12ff34 | Seconds a run, 505c56d | Seconds a run, 1a4f9d1 | Seconds in all, 1a4f9d1 |
+| Bench | Rows | What it runs | Runs in CI | Seconds a run, e12ff34 | Seconds a run, 505c56d | Seconds a run, 53f0958 | Seconds in all, 53f0958 |
 |---|---|---|---|---|---|---|---|
-| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 715 to 741 | 629 to 634 | 749 to 769 | 2269 |
-| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 134 to 170 | 103 to 125 | 162 to 197 | 2336 |
-| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 64 to 74 | 49 to 57 | 73 to 92 | 505 |
-| whole | startup, function, psrr, psrr_temperature, psrr_slow_hot_high_supply, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, two periods of 20 mV, 1 MHz ripple on the source read over the second, then 10 mV at 10 and at 30 MHz, each read in two windows (20 ps; 10 ps and one ripple period in the runs of e12ff34 and 505c56d), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners, each also at -40 and 85 C, and ss_cold at 85 C and 1.98 V | 247 to 266 | 204 to 219 | 206 to 277 | 2442 |
-| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 277 | 245 | 263 | 263 |
-| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 80 to 92 | 70 to 72 | 77 to 89 | 333 |
-| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 56 | 48 | 53 | 53 |
+| push | pushing, supply_current, model_supply | codes 0 to 3 at both tuning ends to find 4.8 GHz (0.48 us at 10 ps), then that setting held from its operating point for 0.93 us at 2 ps with a 50 mV vdd step at 515 ns and three windows of 500 cycles, then the committed table's model in Icarus | 3 corners | 715 to 741 | 629 to 634 | 786 to 811 | 2398 |
+| tune | tune_low, tune_high, tune_overlap and their mismatch rows | code 11 at 0.2 V after a 200 ns settle, codes 0 to 10 at 0.2 V, then 11 to 0 at 1.2 V (1.16 us at 10 ps) | 3 corners and 10 mismatch samples at tt | 134 to 170 | 103 to 125 | 113 to 145 | 1695 |
+| edges | tune_low_temperature, tune_high_temperature | code 11 at 0.2 and 1.2 V after a 200 ns settle, then code 0 at 1.2 and 0.2 V (0.55 us at 10 ps) | 3 corners at -40 and 85 C | 64 to 74 | 49 to 57 | 55 to 60 | 348 |
+| whole | startup, function, psrr, psrr_temperature, psrr_slow_hot_high_supply, psrr_10mhz, psrr_30mhz | power-down release at code 11 and vtune 0.2 V, flat window at 300 to 400 ns, two periods of 20 mV, 1 MHz ripple on the source read over the second, then 10 mV at 10 and at 30 MHz, each read in two windows (20 ps; 10 ps and one ripple period in the runs of e12ff34 and 505c56d), and the tank swing every 4 ns up to 300 ns for the datasheet's start-up figure | 3 corners, each also at -40 and 85 C, and ss_cold at 85 C and 1.98 V | 247 to 266 | 204 to 219 | 218 to 276 | 2396 |
+| channels | function_typical | 12 codes at 5 tuning voltages, 40 ns a point after a 200 ns settle (2.56 us at 10 ps) | tt | 277 | 245 | 321 | 321 |
+| divide | divide2, divide4, divide_span_low, divide_span_high and the two crossing rows | codes 11 and 0 at both tuning ends with the /2 and /4 outputs counted over the tank's windows (0.55 us at 10 ps) | 3 corners and ss_cold at 1.98 V | 80 to 92 | 70 to 72 | 94 to 112 | 412 |
+| pnoise | phase_noise (stretch) | .ac search for 4.8 GHz, .noise at the tank, 200 ns transient at 10 ps for the swing | tt | 56 | 48 | 72 | 72 |
 | loop | phase_margin, gain_margin | two .ac runs of the regulator loop through a double-injection probe at the divider tap, with the extracted core and a current sink on vreg | 3 corners at 0.5 and 8 mA | 1 | 1 | 1 | 4 |
-| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 367 to 384 | 310 to 333 | 401 to 421 | 1233 |
-| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 55 to 71 | 49 to 56 | 62 to 77 | 208 |
-| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 101 to 208 | 83 to 178 | 112 to 221 | 704 |
+| model | model_agreement, model_channels, model_table | 40 points after a 200 ns settle (about 3 us at 10 ps), beside it the six temperature fit points at the far end of the temperature range, then the fit and Icarus | 3 corners | 367 to 384 | 310 to 333 | 407 to 424 | 1252 |
+| model_temperature | model_temperature | five points at the far end of the temperature range that no fit uses, against the committed table's model in Icarus | 3 corners | 55 to 71 | 49 to 56 | 63 to 73 | 205 |
+| pdentry | device_stress, device_stress_cold_high_supply | power-down release, 400 ns of oscillation, entry, 11.6 us held at a 1 ns maximum step, release again | 3 corners and ss_cold at 1.98 V | 101 to 208 | 83 to 178 | 97 to 224 | 689 |
 | logic | logic_bench, logic_reset | rostank_band_select in Icarus around rostank_model with the committed tables of tt, ss_cold and ff_hot, then the reset test | 1, no corner | 1 | under 1 | 1 | 1 |
-| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 120 | 101 | 124 | 124 |
-| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 to 2 | 1 | 1 | 4 |
-| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 58 to 66 | 41 to 49 | 57 to 68 | 373 |
-| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA | 3 | 2 to 3 | 2 to 5 | 23 |
-| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners | 2 to 3 | 2 | 2 | 6 |
-| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider, converter and TSPC divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core and a kit resistor for its current on vreg | 3 corners | 13 to 14 | 11 | 19 to 20 | 57 |
-| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners | 4 | 3 to 4 | 5 to 7 | 18 |
-| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners | 13 to 15 | 11 to 12 | 19 to 20 | 59 |
-| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 34, 156 and 2 | 22, 124 and 1 | 3, 113 and 1 | 117 |
+| flow | flow_setup, flow_hold, flow_violations, flow_derate | the stock OpenROAD flow on sky130hd through routing, then OpenROAD's timing of the final database at the slow and fast libraries and its antenna check | 1, no corner | 120 | 101 | 126 | 126 |
+| powerdown | power_down_current | the whole IP with pd high from the start, 20 us at a 20 ns maximum step | 3 corners | 1 to 2 | 1 | 2 | 7 |
+| span | span_high (signoff/rostank_vco.toml) | code 0 at 1.2 V from power-down release, with the regulator, the bias block and the divider's input (0.22 us at 8 ps) | 3 corners at -40 and 85 C | 58 to 66 | 41 to 49 | 42 to 59 | 330 |
+| loop (signoff/rostank_ldo.toml) | ldo_phase_margin | the loop bench on the extracted regulator | 3 corners at 0.5 and 8 mA | 3 | 2 to 3 | 2 to 4 | 19 |
+| bias_mirror | bias_currents (signoff/rostank_bias.toml) | operating point of the bias block into the extracted regulator, core and divider | 3 corners | 2 to 3 | 2 | 2 to 3 | 7 |
+| cml_div2 | cml_divide2 (signoff/rostank_cml_div2.toml) | the divider, converter and TSPC divider driven at 5.3 GHz through 332 Ohm a side, with the extracted core and a kit resistor for its current on vreg | 3 corners | 13 to 14 | 11 | 13 to 15 | 41 |
+| cml2cmos | converter_levels (signoff/rostank_cml2cmos.toml) | the converter at 2.7 GHz behind the divider's loads, into the extracted TSPC divider, 48 cycles settled and 32 judged | 3 corners | 4 | 3 to 4 | 4 | 11 |
+| tspc_div2 | tspc_divide2 (signoff/rostank_tspc_div2.toml) | the divider bench's 5.3 GHz drive through the extracted divider and converter, out4 counted over 32 clock cycles | 3 corners | 13 to 15 | 11 to 12 | 12 to 15 | 41 |
+| planted faults (signoff/rostank.toml) | phase_margin, model_temperature, logic_bench | each fault's build, then the bench of its row: loop, model_temperature and logic | 3 faults | 34, 156 and 2 | 22, 124 and 1 | 3, 131 and under 1 | 134 |
 | planted fault (signoff/rostank_vco.toml) | span_high | the layout_swap fault's build, then the span bench | 1 fault |  | 18 | 3 | 3 |
-| Sum | | | | 8,814 | 7,247 | | 11,135 |
+| Sum | | | | 8,814 | 7,247 | | 10,512 |
 
 The main job (benches/main.sp), the bank unit run (benches/bank_unit.sp), the core current run (benches/core_current.sp), the load step (benches/loadstep.sp) and the vreg sensitivity run (benches/vregsens.sp) are benches of signoff/rostank.toml that no row uses, so `signoff run` leaves them out. They take about 8 s (loadstep, a run) and 170 s (vregsens) in design runs.
 
