@@ -28,7 +28,7 @@ Every block of the diagram is drawn by its own Magic script and simulated as its
 
 ## 2 Results
 
-The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 1a4f9d1, with an empty HOME and PATH limited to the system's folders. It took 27 minutes 46 seconds on 8 cores and 11,000 CPU-seconds (3.06 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. The run before it, of commit af522e5, simulated the same circuits with the whole bench at 10 ps. It gave the same verdicts in 33.5 minutes and 13,103 CPU-seconds (3.64 core-hours), more than the 3.5 core-hours that CI may use, because the whole bench now runs at ten settings over two ripple periods, so the whole bench went to 20 ps (section 6.1). Its figures differ from the table's by at most 0.24 MHz in frequency (1.15 MHz in one mismatch sample), 0.01 dB in rejection, 0.008 MHz/V in pushing, 0.014 percentage points in model_table and 5 mV in device_stress_cold_high_supply (94.92 mV there). The run of commit 53f0958, which after 1a4f9d1 changes only comments, documents, the reasons of the pending rows and the context of a fault patch, gave the same verdicts in 26.7 minutes and 10,426 CPU-seconds (2.90 core-hours), with figures within 1.2 MHz of the table's (tune_high at ff_hot), and device_stress and rejection within 0.01 mV and 0.01 dB of it. The runs are not bit for bit repeatable. Between the runs of commits e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. Earlier clean-clone runs were of the regulator before its mend for rejection at 1 MHz (section 5.2). The last of them, of commit 505c56d on another 8-core machine, took 19.1 minutes and 7,120 CPU-seconds (1.98 core-hours) with the same verdicts, when the whole bench ran at three settings over one ripple period; device_stress read 103.0 mV at ss_cold.
+The table below holds every locked row and the project's own rows with the limit and the worst figure at each corner, from one run of `.ci/run` (`make check`) on a clean clone of commit 1a4f9d1, with an empty HOME and PATH limited to the system's folders. It took 27 minutes 46 seconds on 8 cores and 11,000 CPU-seconds (3.06 core-hours). signoff/rostank_vco.toml and the five blocks' own configurations (section 5.4) ended in SIGNOFF PASS. signoff/rostank.toml ended in SIGNOFF OPEN, because four of the project's own rows are not met (psrr_10mhz, psrr_30mhz, device_stress and device_stress_cold_high_supply), and these four are the only rows of signoff/pending (section 7). Every row of the specification is met. The Netlist column says what was simulated. "Extracted IP" means that every block is its extracted layout, with the coil, its leads and the bank trunk as the estimates of section 5.4 (the sign-off calls these netlists "configured"). The tt column of a mismatch row is the worst of its 10 samples, and a temperature, supply or load row gives the worst of its settings. The run before it, of commit af522e5, simulated the same circuits with the whole bench at 10 ps. It gave the same verdicts in 33.5 minutes and 13,103 CPU-seconds (3.64 core-hours), more than the 3.5 core-hours that CI may use, because the whole bench now runs at ten settings over two ripple periods, so the whole bench went to 20 ps (section 6.1). Its figures differ from the table's by at most 0.24 MHz in frequency (1.15 MHz in one mismatch sample), 0.01 dB in rejection, 0.008 MHz/V in pushing, 0.014 percentage points in model_table and 5 mV in device_stress_cold_high_supply (94.92 mV there). The run of commit 53f0958, which after 1a4f9d1 changes only comments, documents, the reasons of the pending rows and the context of a fault patch, gave the same verdicts in 26.7 minutes and 10,426 CPU-seconds (2.90 core-hours), with figures within 1.2 MHz of the table's (tune_high at ff_hot), and device_stress and rejection within 0.01 mV and 0.01 dB of it. The run of commit 5c942c3, which after 53f0958 changes only this README's bench table, gave the same verdicts in 28.1 minutes and 11,191 CPU-seconds (3.11 core-hours), with device_stress_cold_high_supply at 94.92 mV, as in the run of af522e5. The runs are not bit for bit repeatable. Between the runs of commits e80fa06 and 33b93ec, which simulated the same circuits, frequencies moved by up to 0.11 MHz, pushing by up to 0.0014 MHz/V and device_stress at ss_cold from 100.4 to 101.4 mV. Earlier clean-clone runs were of the regulator before its mend for rejection at 1 MHz (section 5.2). The last of them, of commit 505c56d on another 8-core machine, took 19.1 minutes and 7,120 CPU-seconds (1.98 core-hours) with the same verdicts, when the whole bench ran at three settings over one ripple period; device_stress read 103.0 mV at ss_cold.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -500,4 +500,4 @@ Every row of the specification is met on the extracted IP at every corner and in
 
 Figures short of aims that the plan or common practice set, though no row depends on them: the settled off-node trough of the bank switches is 0.10 to 0.16 V against the 0.2 V that the off bias was meant to keep (section 6.1), and the core's small-signal loop gain at code 11 is 1.25 to 1.58 against the aimed 2 (section 6.5). The band-select logic's offsets still come from a calibration that the IP does not hold, and the calibration mode is not built (review finding R36). The six blocks are drawn but not yet assembled into one cell with rings and pins, so the IP's area is the sum of the blocks' and start-up has not been run on an extracted whole. The drawn regulator lifts vreg to 1.61 V within 30 ns after release at ff_hot, before its loop takes hold (section 5.2), which stays within the 1.98 V supply.
 
-The CI run of section 2 used 3.06 core-hours and took 27.8 minutes, within the 3.5 core-hours that CI may use and the 30-minute aim, but over the aim of 3 core-hours. The run of commit 53f0958 on the same machine used 2.90 core-hours and 26.7 minutes. Its machine ran the benches that the regulator's mend leaves alone 7 to 60 % longer than the machine of the run of commit 505c56d (1.98 core-hours, 19.1 minutes), and the whole bench now runs at ten settings (section 6.1). An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
+The CI run of section 2 used 3.06 core-hours and took 27.8 minutes, within the 3.5 core-hours that CI may use and the 30-minute aim, but over the aim of 3 core-hours. The runs of commits 53f0958 and 5c942c3 on the same machine, of the same circuits, used 2.90 and 3.11 core-hours and 26.7 and 28.1 minutes, so this machine's spread between runs straddles the 3 core-hour aim. Its machine ran the benches that the regulator's mend leaves alone 7 to 60 % longer than the machine of the run of commit 505c56d (1.98 core-hours, 19.1 minutes), and the whole bench now runs at ten settings (section 6.1). An earlier run of the previous step, which shared the machine with design runs, used 3.32 core-hours and 32 minutes, so a loaded machine can still miss the wall-time aim. Some benches hold elements that are not the kit's. The frequency testbench (benches/tank_tb.inc) keeps the left-out converter's input as an ideal 7 fF on each I output. The loop and loadstep benches load vreg with an ideal current sink besides the extracted core, which stands for the core's current at the two loads of the specification. The converter bench drives the converter from ideal pulses with 150 ps edges behind the divider's own 0.69 kOhm load resistors, and the divider and TSPC benches drive the tank nodes from ideal sines behind the tank's own resistance. The bias bench and the design bench benches/core_current.sp, which no row uses, read currents through 0 V sources in the blocks' leads. Design failures met on the way are kept in the record Design failures, and the review of the plan and of the built IP in the rostank design review record, both in the doc folder.
